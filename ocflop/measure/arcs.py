@@ -1,0 +1,428 @@
+"""Decks and parsers for flop arcs: CLK->Q tables, D constraint searches and the bench sweep."""
+
+import math
+import re
+from dataclasses import dataclass
+
+from ocflop import spice
+from ocflop.measure import bisect
+
+PUSHOUT = 1.10
+SEARCH_STEP = "5p"
+DELAY_STEP = "2p"
+
+# the four cases of the flop bench and the constraint each one gives
+CASES = {
+    "DR-QR": dict(axis="setup", d_store=0, d_clock=0, d_final=1, q_before=0, q_after=1,
+                  timing_type="setup_rising", quantity="rise_constraint"),
+    "DF-QF": dict(axis="setup", d_store=1, d_clock=1, d_final=0, q_before=1, q_after=0,
+                  timing_type="setup_rising", quantity="fall_constraint"),
+    "DR-QF": dict(axis="hold", d_store=1, d_clock=0, d_final=1, q_before=1, q_after=0,
+                  timing_type="hold_rising", quantity="rise_constraint"),
+    "DF-QR": dict(axis="hold", d_store=0, d_clock=1, d_final=0, q_before=0, q_after=1,
+                  timing_type="hold_rising", quantity="fall_constraint"),
+}
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Roles:
+    clock: str
+    data: str
+    q: str
+    qn: str | None
+    clear: str | None
+    clear_level: int | None
+    preset: str | None
+    preset_level: int | None
+
+
+def _pin_of(expression):
+    match = re.fullmatch(r"\s*(!?)\s*\(?\s*(\w+)\s*\)?\s*", expression or "")
+    if not match:
+        raise ValueError(f"cannot read a single pin from {expression!r}")
+    return match.group(2), 0 if match.group(1) else 1
+
+
+def flop_roles(cs):
+    """Clock, data, outputs and asynchronous pins of a flop, from its ff group and pins."""
+    if cs.ff is None:
+        raise ValueError(f"{cs.name} has no ff group")
+    clock, level = _pin_of(cs.ff.clocked_on)
+    if level != 1:
+        raise ValueError(f"{cs.name}: only rising-edge flops are handled, clocked_on {cs.ff.clocked_on}")
+    data, _ = _pin_of(cs.ff.next_state)
+    q = qn = None
+    for pin in cs.pins.values():
+        if pin.direction == "output" and pin.function:
+            if pin.function.strip() == cs.ff.iq:
+                q = pin.name
+            elif pin.function.strip() == cs.ff.iqn:
+                qn = pin.name
+    if q is None:
+        raise ValueError(f"{cs.name}: no output pin with function {cs.ff.iq}")
+    clear = clear_level = preset = preset_level = None
+    if cs.ff.clear:
+        clear, active = _pin_of(cs.ff.clear)
+        clear_level = 1 - active
+    if cs.ff.preset:
+        preset, active = _pin_of(cs.ff.preset)
+        preset_level = 1 - active
+    return Roles(clock, data, q, qn, clear, clear_level, preset, preset_level)
+
+
+def ramp_ns(kit, slew_ns, edge):
+    """Full 0-100 % duration of an input edge of the given Liberty slew, a straight ramp."""
+    points = kit.header.ramp(slew_ns, edge=edge)
+    (t0, f0), (t1, f1) = points[0], points[-1]
+    for t, f in points[1:-1]:
+        expected = f0 + (f1 - f0) * (t - t0) / (t1 - t0)
+        if abs(f - expected) > 1e-3:
+            raise ValueError(f"{kit.name}: driver waveform is not a straight ramp at slew {slew_ns} ns")
+    return (t1 - t0) / (f1 - f0)
+
+
+def _threshold(kit, kind, edge):
+    return getattr(kit.header, f"{kind}_threshold_pct_{edge}") / 100.0
+
+
+def _s(ns):
+    return f"{ns * 1e-9:.6e}"
+
+
+class CellDeck:
+    """What every deck of one cell at one corner shares: models, netlist, supplies, instance."""
+
+    def __init__(self, kit, cell, corner):
+        self.kit = kit
+        self.cell = cell
+        self.corner = corner
+        self.cs = kit.cell(cell)
+        self.netlist = kit.netlist(cell)
+        self.ports = kit.ports(cell)
+        self.roles = flop_roles(self.cs) if self.cs.ff else None
+
+    def node(self, port):
+        supply = self.kit.supply_of(port)
+        if supply == "vdd":
+            return "vdd_supply"
+        if supply == "0":
+            return "0"
+        return port.lower()
+
+    def instance(self):
+        nodes = " ".join(self.node(port) for port in self.ports)
+        return f"xdut {nodes} {self.cell}"
+
+    def inputs(self):
+        return [p for p in self.ports if self.kit.supply_of(p) is None
+                and self.cs.pins.get(p) is not None and self.cs.pins[p].direction == "input"]
+
+    def fields(self, title):
+        return dict(
+            title=f"{self.cell} {title} at {self.corner.name}",
+            models="\n".join(self.kit.model_lines),
+            netlist=str(self.netlist),
+            temp=f"{self.corner.temp:g}",
+            vdd=f"{self.corner.vdd:g}",
+            options="nomod noinit",
+        )
+
+    def supply(self):
+        return "vsupply vdd_supply 0 {vdd}"
+
+    def deck(self, template, name, **fields):
+        text = spice.render(template, **fields)
+        return spice.Deck(text=text, kit=self.kit, netlist=self.netlist, name=name)
+
+
+# ----------------------------------------------------------------------------------
+# constraint searches
+
+
+def _measure_block(deck, case, vdd, window_ns, clock_ns, stop_ns):
+    """Measures of one transient, each behind a sentinel, copied into the const plot."""
+    roles = deck.roles
+    q = roles.q.lower()
+    clock_edge_threshold = _threshold(deck.kit, "input", "rise") * vdd
+    target_edge = "rise" if case["q_after"] > case["q_before"] else "fall"
+    q_threshold = _threshold(deck.kit, "output", target_edge) * vdd
+    lines = [
+        "let m_tclk = -1",
+        f"meas tran m_tclk when v({roles.clock.lower()})={clock_edge_threshold:.6g} rise=1 td={_s(window_ns)}",
+        "let const.s_tclk = m_tclk",
+        "if const.s_tclk < 0",
+        '  echo "OCFLOP_ABORT clock reference crossing missing"',
+        "  quit",
+        "end",
+        "let m_tq = -1",
+        f"meas tran m_tq when v({q})={q_threshold:.6g} {target_edge}=1 td={_s(window_ns)}",
+        "let const.s_tq = m_tq",
+    ]
+    for name, how in (("qpre", f"find v({q}) at={_s(clock_ns)}"),
+                      ("qend", f"find v({q}) at={_s(stop_ns - 0.01)}"),
+                      ("qmin", f"min v({q}) from={_s(clock_ns)} to={_s(stop_ns - 0.01)}"),
+                      ("qmax", f"max v({q}) from={_s(clock_ns)} to={_s(stop_ns - 0.01)}")):
+        lines += [f"let m_{name} = -9", f"meas tran m_{name} {how}", f"let const.s_{name} = m_{name}",
+                  f"if const.s_{name} < -8",
+                  f'  echo "OCFLOP_ABORT measure {name} missing"', "  quit", "end"]
+    before_ok = (f"const.s_qpre > {0.9 * vdd:.6g}" if case["q_before"] else f"const.s_qpre < {0.1 * vdd:.6g}")
+    lines += [f"if {before_ok}", "else",
+              '  echo "OCFLOP_ABORT stored state before the test edge is wrong"', "  quit", "end"]
+    return "\n".join("  " + line for line in lines)
+
+
+def _judge_block(case, vdd):
+    """Pass when Q reaches its new value no later than the pushout limit."""
+    reached = f"const.s_qend > {0.9 * vdd:.6g}" if case["q_after"] else f"const.s_qend < {0.1 * vdd:.6g}"
+    lines = [
+        "let const.s_ok = 0",
+        "let const.s_tcq = -1",
+        f"if {reached}",
+        "  if const.s_tq < 0",
+        '    echo "OCFLOP_ABORT Q reached its new value but its crossing is missing"',
+        "    quit",
+        "  end",
+        "  let const.s_tcq = const.s_tq - const.s_tclk",
+        "  if const.s_tcq <= const.s_limit",
+        "    let const.s_ok = 1",
+        "  end",
+        "end",
+    ]
+    return "\n".join("  " + line for line in lines)
+
+
+@dataclass
+class SearchPoint:
+    clock_slew: float      # ns, the related pin
+    data_slew: float       # ns, the constrained pin
+    prediction: float      # ps
+    key: tuple = ()        # index values in the template's order
+
+
+def _search_timing(deck, case, point):
+    kit = deck.kit
+    edge = "rise" if case["d_final"] else "fall"
+    clock_ramp = ramp_ns(kit, point.clock_slew, "rise")
+    data_ramp = ramp_ns(kit, point.data_slew, edge)
+    reach = abs(point.prediction) / 1000.0 + bisect.HALF_WIDTH_PS * 2 ** (bisect.MAX_WIDEN + 1) / 1000.0
+    t1 = 0.8
+    high = max(1.0, clock_ramp)
+    fall = t1 + clock_ramp + high
+    pre = t1 + clock_ramp + 0.5
+    t2 = max(fall + clock_ramp + 0.3, pre + 2 * data_ramp + reach + 0.5)
+    if case["axis"] == "setup":
+        stop = t2 + clock_ramp + 2.0
+        reference = reach + 0.2
+    else:
+        stop = t2 + clock_ramp + reach + data_ramp + 2.0
+        reference = 100.0
+    return dict(t1=t1, clock_ramp=clock_ramp, data_ramp=data_ramp, fall=fall, pre=pre, t2=t2,
+                stop=stop, reference=reference, window=(fall + clock_ramp + t2) / 2)
+
+
+def search_deck(kit, cell, corner, case_name, points, load_pf, title=None):
+    """One deck: every point of one constraint table, a bisection each, in the .control loop."""
+    deck = CellDeck(kit, cell, corner)
+    case = CASES[case_name]
+    roles = deck.roles
+    vdd = corner.vdd
+    th_clock = _threshold(kit, "input", "rise")
+    th_data = _threshold(kit, "input", "rise" if case["d_final"] else "fall")
+
+    # stimulus: a reset pulse, a storing edge, then the test edge at t2
+    params = [".param t1=1n clock_ramp=0.1n fall=2n pre=2n data_ramp=0.1n t2=4n axis=0 cl=1f"]
+    if case["axis"] == "setup":
+        params.append(f".param tdat={{t2 + {th_clock}*clock_ramp - axis - {th_data}*data_ramp}}")
+    else:
+        params.append(f".param tdat={{t2 + {th_clock}*clock_ramp + axis - {th_data}*data_ramp}}")
+    level = {0: "0", 1: "{vdd}"}
+    sources = [deck.supply(),
+               f"vclock {roles.clock.lower()} 0 pwl(0 0 {{t1}} 0 {{t1+clock_ramp}} {{vdd}} {{fall}} {{vdd}} "
+               f"{{fall+clock_ramp}} 0 {{t2}} 0 {{t2+clock_ramp}} {{vdd}})",
+               f"vdata {roles.data.lower()} 0 pwl(0 {level[case['d_store']]} {{pre}} {level[case['d_store']]} "
+               f"{{pre+data_ramp}} {level[case['d_clock']]} {{tdat}} {level[case['d_clock']]} "
+               f"{{tdat+data_ramp}} {level[case['d_final']]})"]
+    sources += _async_sources(deck)
+    loads = [f"cload {roles.q.lower()} 0 {{cl}}"]
+
+    blocks = []
+    for index, point in enumerate(points):
+        timing = _search_timing(deck, case, point)
+        alters = [f"alterparam {name} = {_s(timing[name])}"
+                  for name in ("t1", "clock_ramp", "fall", "pre", "data_ramp", "t2")]
+        alters.append(f"alterparam cl = {load_pf * 1e-12:.6e}")
+        half = bisect.HALF_WIDTH_PS * 1e-12
+        prediction = point.prediction * 1e-12
+        measures = _measure_block(deck, case, vdd, timing["window"], timing["t2"], timing["stop"])
+        blocks.append(spice.render(
+            "search_point.ctl",
+            point=str(index),
+            alters="\n".join(alters),
+            axis="axis",
+            reference=_s(timing["reference"]),
+            tstep=SEARCH_STEP,
+            tstop=_s(timing["stop"]),
+            measures=measures,
+            judge=_judge_block(case, vdd),
+            pushout=f"{PUSHOUT}",
+            pass_guess=f"{prediction + half:.6e}",
+            fail_guess=f"{prediction - half:.6e}",
+            width=f"{2 * half:.6e}",
+            sign="1",
+            max_widen=str(bisect.MAX_WIDEN),
+            resolution=f"{bisect.RESOLUTION_PS * 1e-12:.6e}",
+        ))
+    points_text = "\n".join(blocks)
+    state = sorted(set(re.findall(r"const\.(s_\w+)", points_text)))
+    fields = deck.fields(title or f"{case_name} {case['timing_type']} {case['quantity']}")
+    return deck.deck(
+        "transient.sp", f"search_{cell}_{case_name}",
+        params="\n".join(params), sources="\n".join(sources), instance=deck.instance(),
+        loads="\n".join(loads), points=points_text,
+        state="\n".join(f"let {name} = 0" for name in state), **fields)
+
+
+def _async_sources(deck):
+    """Reset or set pins: asserted for the first 0.2 ns to fix the state, then released."""
+    roles = deck.roles
+    lines = []
+    for pin, released in ((roles.clear, roles.clear_level), (roles.preset, roles.preset_level)):
+        if pin is None:
+            continue
+        high, low = ("{vdd}", "0") if released == 1 else ("0", "{vdd}")
+        lines.append(f"vasync_{pin.lower()} {pin.lower()} 0 pwl(0 {low} 0.2n {low} 0.25n {high})")
+    return lines
+
+
+def parse_search(result, points, pass_side="high"):
+    """Re-check every point's step log; return (values in ps or None, reasons, tccq in ps)."""
+    steps = {}
+    finals = {}
+    references = {}
+    for key, fields in result.lines:
+        if key == "STEP":
+            steps.setdefault(int(fields["point"]), []).append(
+                bisect.Step(fields["t"] * 1e12, fields["ok"] == 1, fields["tcq"] * 1e12, fields["qend"]))
+        elif key == "RESULT":
+            finals[int(fields["point"])] = fields
+        elif key == "REF":
+            references[int(fields["point"])] = fields["tccq"] * 1e12
+    values, reasons = [], []
+    for index in range(len(points)):
+        if index not in finals:
+            raise spice.SpiceError(f"search point {index} has no RESULT line")
+        final = finals[index]
+        search = bisect.Search(steps.get(index, []), int(final["status"]), final["pass"] * 1e12,
+                               final["fail"] * 1e12, int(final["widen"]), int(final["halve"]), pass_side)
+        try:
+            values.append(bisect.check(search))
+            reasons.append("")
+        except bisect.SearchError as error:
+            values.append(None)
+            reasons.append(str(error))
+    return values, reasons, references
+
+
+# ----------------------------------------------------------------------------------
+# CLK->Q delay and slew tables
+
+
+def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew):
+    """One transient a (slew, load) point: Q rises on the first edge and falls on the second."""
+    deck = CellDeck(kit, cell, corner)
+    roles = deck.roles
+    vdd = corner.vdd
+    header = kit.header
+    th_in = _threshold(kit, "input", "rise")
+    q = roles.q.lower()
+
+    params = [".param t1=1n clock_ramp=0.1n fall=2n dfall=3n t2=4n data_ramp=0.05n cl=1f"]
+    sources = [deck.supply(),
+               f"vclock {roles.clock.lower()} 0 pwl(0 0 {{t1}} 0 {{t1+clock_ramp}} {{vdd}} {{fall}} {{vdd}} "
+               f"{{fall+clock_ramp}} 0 {{t2}} 0 {{t2+clock_ramp}} {{vdd}})",
+               f"vdata {roles.data.lower()} 0 pwl(0 {{vdd}} {{dfall}} {{vdd}} {{dfall+data_ramp}} 0)"]
+    sources += _async_sources(deck)
+    loads = [f"cload {q} 0 {{cl}}"]
+
+    lower_r = header.slew_lower_threshold_pct_rise / 100 * vdd
+    upper_r = header.slew_upper_threshold_pct_rise / 100 * vdd
+    lower_f = header.slew_lower_threshold_pct_fall / 100 * vdd
+    upper_f = header.slew_upper_threshold_pct_fall / 100 * vdd
+    out_r = _threshold(kit, "output", "rise") * vdd
+    out_f = _threshold(kit, "output", "fall") * vdd
+    clk = roles.clock.lower()
+
+    blocks = []
+    index = 0
+    for slew in clock_slews:
+        clock_ramp = ramp_ns(kit, slew, "rise")
+        data_ramp = ramp_ns(kit, data_slew, "fall")
+        for load in loads_pf:
+            settle = 1.5 + 12.0 * load + clock_ramp
+            t1 = 0.8
+            fall = t1 + clock_ramp + settle
+            dfall = fall + clock_ramp + 0.3
+            t2 = dfall + data_ramp + 0.5
+            stop = t2 + clock_ramp + settle
+            lines = [f"* point {index}"]
+            lines += [f"alterparam {name} = {_s(value)}" for name, value in
+                      (("t1", t1), ("clock_ramp", clock_ramp), ("fall", fall), ("dfall", dfall),
+                       ("t2", t2), ("data_ramp", data_ramp))]
+            lines.append(f"alterparam cl = {load * 1e-12:.6e}")
+            lines += ["reset", f"tran {DELAY_STEP} {_s(stop)}"]
+            measures = [
+                ("c1", f"when v({clk})={th_in * vdd:.6g} rise=1 td={_s(t1 - 0.05)}"),
+                ("c2", f"when v({clk})={th_in * vdd:.6g} rise=1 td={_s(t2 - 0.05)}"),
+                ("q1", f"when v({q})={out_r:.6g} rise=1 td={_s(t1)}"),
+                ("q2", f"when v({q})={out_f:.6g} fall=1 td={_s(t2)}"),
+                ("r1", f"when v({q})={lower_r:.6g} rise=1 td={_s(t1)}"),
+                ("r2", f"when v({q})={upper_r:.6g} rise=1 td={_s(t1)}"),
+                ("f1", f"when v({q})={upper_f:.6g} fall=1 td={_s(t2)}"),
+                ("f2", f"when v({q})={lower_f:.6g} fall=1 td={_s(t2)}"),
+            ]
+            for name, how in measures:
+                lines += [f"let m_{name} = -1", f"meas tran m_{name} {how}",
+                          f"let const.s_{name} = m_{name}",
+                          f"if const.s_{name} < 0",
+                          f'  echo "OCFLOP_ABORT measure {name} missing at point {index}"',
+                          "  quit", "end"]
+            lines.append(
+                f'echo "POINT point={index} slew={slew:.6g} load={load:.6g} '
+                'd_rise=$&s_dr d_fall=$&s_df s_rise=$&s_sr s_fall=$&s_sf"')
+            # figures first, then the echo, so the line holds them
+            compute = ["let const.s_dr = const.s_q1 - const.s_c1",
+                       "let const.s_df = const.s_q2 - const.s_c2",
+                       "let const.s_sr = const.s_r2 - const.s_r1",
+                       "let const.s_sf = const.s_f2 - const.s_f1"]
+            lines = lines[:-1] + compute + lines[-1:] + ["destroy all"]
+            blocks.append("\n".join(lines))
+            index += 1
+    points_text = "\n".join(blocks)
+    state = sorted(set(re.findall(r"const\.(s_\w+)", points_text)))
+    fields = deck.fields("CLK->Q delay and slew")
+    return deck.deck(
+        "transient.sp", f"delay_{cell}_{clock_slews[0]:g}",
+        params="\n".join(params), sources="\n".join(sources), instance=deck.instance(),
+        loads="\n".join(loads), points=points_text,
+        state="\n".join(f"let {name} = 0" for name in state), **fields)
+
+
+def parse_delay(result, derate):
+    rows = []
+    for fields in result.records("POINT"):
+        for name in ("d_rise", "d_fall", "s_rise", "s_fall"):
+            if not math.isfinite(fields[name]) or fields[name] <= 0:
+                raise spice.SpiceError(f"non-positive {name} at point {int(fields['point'])}")
+        rows.append(dict(
+            slew=fields["slew"], load=fields["load"],
+            cell_rise=fields["d_rise"] * 1e9, cell_fall=fields["d_fall"] * 1e9,
+            rise_transition=fields["s_rise"] * 1e9 / derate,
+            fall_transition=fields["s_fall"] * 1e9 / derate))
+    return rows

@@ -1,0 +1,210 @@
+"""Deck rendering, hashing, caching and running. The only code that starts ngspice."""
+
+import functools
+import hashlib
+import json
+import os
+import re
+import shutil
+import string
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+DECKS = Path(__file__).parent / "decks"
+ABORT = "OCFLOP_ABORT"
+DONE = "OCFLOP_DONE"
+NGSPICE_VERSION = "ngspice-45"
+
+# ngspice refuses nothing it can't parse in a .control loop, so every figure we use
+# is echoed on a line of its own with a fixed keyword and parsed back here
+LINE = re.compile(r"^(STEP|POINT|RESULT|REF|VALUE)\s+(.*)$")
+
+
+class SpiceError(Exception):
+    """A deck that failed: ngspice error, abort token, missing figure or garbled log."""
+
+    def __init__(self, message, deck=None, log=None):
+        tail = ""
+        if log:
+            tail = "\n--- log tail ---\n" + "\n".join(log.splitlines()[-25:])
+        where = f" (deck {deck})" if deck else ""
+        super().__init__(f"{message}{where}{tail}")
+
+
+def template(name):
+    return string.Template((DECKS / name).read_text())
+
+
+def render(name, **fields):
+    """Fill a deck template; a missing field is an error, not an empty string."""
+    try:
+        return template(name).substitute(**fields)
+    except KeyError as missing:
+        raise SpiceError(f"deck template {name} needs field {missing}") from None
+
+
+@functools.lru_cache(maxsize=None)
+def file_digest(path):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+@functools.lru_cache(maxsize=1)
+def ngspice_version():
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    out = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
+    match = re.search(r"ngspice-(\d+)", out)
+    if not match:
+        raise SpiceError(f"cannot read the ngspice version from: {out.strip()[:200]}")
+    version = f"ngspice-{match.group(1)}"
+    if version != NGSPICE_VERSION:
+        raise SpiceError(f"{version} found, {NGSPICE_VERSION} needed")
+    return version
+
+
+@dataclass
+class Deck:
+    """A rendered deck and what it depends on outside its own text."""
+
+    text: str
+    kit: object
+    netlist: Path
+    name: str = "deck"
+    extra_files: list = field(default_factory=list)
+
+    def inputs(self):
+        files = [Path(self.netlist), *self.kit.model_files, *self.extra_files]
+        if self.kit.spiceinit:
+            files.append(Path(self.kit.spiceinit))
+        return sorted({str(path) for path in files})
+
+    @property
+    def hash(self):
+        # The content of every included file enters the key, so a changed
+        # extraction or model file never returns results of the old one.
+        digest = hashlib.sha256(self.text.encode())
+        digest.update(ngspice_version().encode())
+        for path in self.inputs():
+            digest.update(f"\n{path} {file_digest(path)}".encode())
+        return digest.hexdigest()
+
+
+@dataclass
+class Result:
+    deck_hash: str
+    lines: list
+    cached: bool = False
+
+    def records(self, kind):
+        return [fields for key, fields in self.lines if key == kind]
+
+
+def parse_log(log, deck_name="deck"):
+    """Pull the keyword lines out of an ngspice log; refuse aborted or unfinished runs."""
+    if ABORT in log:
+        reason = log.split(ABORT, 1)[1].splitlines()[0].strip()
+        raise SpiceError(f"deck aborted: {reason}", deck_name, log)
+    if DONE not in log:
+        raise SpiceError("deck did not reach its end", deck_name, log)
+    lines = []
+    for raw in log.splitlines():
+        match = LINE.match(raw.strip())
+        if not match:
+            continue
+        key, rest = match.groups()
+        fields = {}
+        for token in rest.split():
+            if "=" not in token:
+                raise SpiceError(f"garbled {key} line: {raw!r}", deck_name, log)
+            name, value = token.split("=", 1)
+            try:
+                fields[name] = float(value)
+            except ValueError:
+                raise SpiceError(f"unparsed value in {key} line: {raw!r}", deck_name, log) from None
+        lines.append((key, fields))
+    return lines
+
+
+# ngspice prints these for faults it then steps over; any of them voids a run
+FATAL = re.compile(
+    r"(^Error|error:|no such vector|no such variable|could not find|unknown subckt|"
+    r"timestep too small|singular matrix|Warning: .*not found)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+def check_errors(log, deck_name, allowed=()):
+    for match in FATAL.finditer(log):
+        line_start = log.rfind("\n", 0, match.start()) + 1
+        line_end = log.find("\n", match.end())
+        line = log[line_start:line_end if line_end >= 0 else None]
+        if any(token in line for token in allowed):
+            continue
+        raise SpiceError(f"ngspice error: {line.strip()}", deck_name, log)
+
+
+# a .measure that finds nothing prints this; the deck decides with sentinels, so it is expected
+MEASURE_MISS = ("measure", "out of interval", "meas ")
+
+
+class Cache:
+    def __init__(self, root):
+        self.root = Path(root)
+
+    def path(self, key):
+        return self.root / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        path = self.path(key)
+        if not path.exists():
+            return None
+        try:
+            data = json.loads(path.read_text())
+            return [(key_, fields) for key_, fields in data["lines"]]
+        except (ValueError, KeyError, TypeError) as error:
+            raise SpiceError(f"corrupt cache entry {path}: {error}") from None
+
+    def put(self, key, lines):
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_suffix(f".tmp{os.getpid()}")
+        temporary.write_text(json.dumps({"lines": lines}))
+        temporary.replace(path)
+
+
+def run(deck, workdir, cache=None, timeout_steps=None):
+    """Run one deck in its own folder, one thread; return parsed keyword lines."""
+    key = deck.hash
+    if cache is not None:
+        hit = cache.get(key)
+        if hit is not None:
+            return Result(key, hit, cached=True)
+
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    if deck.kit.spiceinit:
+        shutil.copyfile(deck.kit.spiceinit, workdir / ".spiceinit")
+    deck_path = workdir / f"{deck.name}.sp"
+    deck_path.write_text(deck.text)
+
+    env = dict(os.environ)
+    env.update(deck.kit.env)
+    env["OMP_NUM_THREADS"] = "1"
+    proc = subprocess.run(
+        ["ngspice", "-b", deck_path.name],
+        cwd=workdir, env=env, capture_output=True, text=True,
+    )
+    log = proc.stdout + proc.stderr
+    (workdir / f"{deck.name}.log").write_text(log)
+    if proc.returncode != 0:
+        raise SpiceError(f"ngspice exited {proc.returncode}", deck_path, log)
+    check_errors(log, deck_path, allowed=MEASURE_MISS)
+    lines = parse_log(log, deck_path)
+    if cache is not None:
+        cache.put(key, lines)
+    return Result(key, lines)
