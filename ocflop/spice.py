@@ -133,7 +133,7 @@ def parse_log(log, deck_name="deck"):
 # ngspice prints these for faults it then steps over; any of them voids a run
 FATAL = re.compile(
     r"(^Error|error:|no such vector|no such variable|could not find|unknown subckt|"
-    r"timestep too small|singular matrix|Warning: .*not found)",
+    r"timestep too small|singular matrix|non-increasing PWL|Warning: .*not found)",
     re.IGNORECASE | re.MULTILINE,
 )
 

@@ -8,7 +8,7 @@ from ocflop import spice
 from ocflop.measure import bisect
 
 PUSHOUT = 1.10
-SEARCH_STEP = "5p"
+SEARCH_STEP = "10p"
 DELAY_STEP = "2p"
 
 # the four cases of the flop bench and the constraint each one gives
@@ -259,8 +259,17 @@ def search_deck(kit, cell, corner, case_name, points, load_pf, title=None):
                   for name in ("t1", "clock_ramp", "fall", "pre", "data_ramp", "t2")]
         alters.append(f"alterparam cl = {load_pf * 1e-12:.6e}")
         half = bisect.HALF_WIDTH_PS * 1e-12
-        prediction = point.prediction * 1e-12
+        # Each point starts from its row neighbour's result, and a row from the previous
+        # row's first result; only the very first point uses the given prediction.
+        if index == 0:
+            centre = f"{point.prediction * 1e-12:.6e}"
+        elif point.key and points[index - 1].key and point.key[0] != points[index - 1].key[0]:
+            centre = "const.s_rowstart"
+        else:
+            centre = "const.s_last"
         measures = _measure_block(deck, case, vdd, timing["window"], timing["t2"], timing["stop"])
+        row_start = index == 0 or (point.key and points[index - 1].key
+                                   and point.key[0] != points[index - 1].key[0])
         blocks.append(spice.render(
             "search_point.ctl",
             point=str(index),
@@ -272,13 +281,15 @@ def search_deck(kit, cell, corner, case_name, points, load_pf, title=None):
             measures=measures,
             judge=_judge_block(case, vdd),
             pushout=f"{PUSHOUT}",
-            pass_guess=f"{prediction + half:.6e}",
-            fail_guess=f"{prediction - half:.6e}",
+            pass_guess=f"{centre} + {half:.6e}",
+            fail_guess=f"{centre} - {half:.6e}",
             width=f"{2 * half:.6e}",
             sign="1",
             max_widen=str(bisect.MAX_WIDEN),
             resolution=f"{bisect.RESOLUTION_PS * 1e-12:.6e}",
         ))
+        if row_start:
+            blocks.append("let const.s_rowstart = const.s_pe")
     points_text = "\n".join(blocks)
     state = sorted(set(re.findall(r"const\.(s_\w+)", points_text)))
     fields = deck.fields(title or f"{case_name} {case['timing_type']} {case['quantity']}")
@@ -426,3 +437,150 @@ def parse_delay(result, derate):
             rise_transition=fields["s_rise"] * 1e9 / derate,
             fall_transition=fields["s_fall"] * 1e9 / derate))
     return rows
+
+
+# ----------------------------------------------------------------------------------
+# flop bench sweep
+
+
+def sweep_deck(kit, cell, corner, case_name, axis_ps, clock_slew, data_slew, load_pf):
+    """One transient a point of tDC (setup cases) or CLK-to-D time (hold cases)."""
+    deck = CellDeck(kit, cell, corner)
+    case = CASES[case_name]
+    roles = deck.roles
+    vdd = corner.vdd
+    extent = max(abs(value) for value in axis_ps)
+    point = SearchPoint(clock_slew, data_slew, 0.0)
+    timing = _search_timing(deck, case, point)
+    grow = max(0.0, extent / 1000.0 - timing["reference"] + 0.5)
+    timing["t2"] += grow
+    timing["stop"] += grow + (extent / 1000.0 if case["axis"] == "hold" else 0.0)
+    timing["window"] = (timing["fall"] + timing["clock_ramp"] + timing["t2"]) / 2
+    th_clock = _threshold(kit, "input", "rise")
+    th_data = _threshold(kit, "input", "rise" if case["d_final"] else "fall")
+
+    params = [".param t1=1n clock_ramp=0.1n fall=2n pre=2n data_ramp=0.1n t2=4n axis=0 cl=1f"]
+    sign = "-" if case["axis"] == "setup" else "+"
+    params.append(f".param tdat={{t2 + {th_clock}*clock_ramp {sign} axis - {th_data}*data_ramp}}")
+    level = {0: "0", 1: "{vdd}"}
+    sources = [deck.supply(),
+               f"vclock {roles.clock.lower()} 0 pwl(0 0 {{t1}} 0 {{t1+clock_ramp}} {{vdd}} {{fall}} {{vdd}} "
+               f"{{fall+clock_ramp}} 0 {{t2}} 0 {{t2+clock_ramp}} {{vdd}})",
+               f"vdata {roles.data.lower()} 0 pwl(0 {level[case['d_store']]} {{pre}} {level[case['d_store']]} "
+               f"{{pre+data_ramp}} {level[case['d_clock']]} {{tdat}} {level[case['d_clock']]} "
+               f"{{tdat+data_ramp}} {level[case['d_final']]})"]
+    sources += _async_sources(deck)
+    loads = [f"cload {roles.q.lower()} 0 {{cl}}"]
+
+    reached = f"const.s_qend > {0.9 * vdd:.6g}" if case["q_after"] else f"const.s_qend < {0.1 * vdd:.6g}"
+    measures = _measure_block(deck, case, vdd, timing["window"], timing["t2"], timing["stop"])
+    blocks = []
+    alters = [f"alterparam {name} = {_s(timing[name])}"
+              for name in ("t1", "clock_ramp", "fall", "pre", "data_ramp", "t2")]
+    alters.append(f"alterparam cl = {load_pf * 1e-12:.6e}")
+    blocks.append("\n".join(alters))
+    for index, value in enumerate(axis_ps):
+        blocks.append("\n".join([
+            f"* point {index}",
+            f"alterparam axis = {value * 1e-12:.6e}",
+            "reset",
+            f"tran {SEARCH_STEP} {_s(timing['stop'])}",
+            measures,
+            "  let const.s_tcq = -1",
+            f"  if {reached}",
+            "    if const.s_tq < 0",
+            '      echo "OCFLOP_ABORT Q reached its new value but its crossing is missing"',
+            "      quit",
+            "    end",
+            "    let const.s_tcq = const.s_tq - const.s_tclk",
+            "  end",
+            f'echo "POINT point={index} axis={value * 1e-12:.6e} tcq=$&s_tcq"',
+            "destroy all",
+        ]))
+    points_text = "\n".join(blocks)
+    state = sorted(set(re.findall(r"const\.(s_\w+)", points_text)))
+    fields = deck.fields(f"flop bench sweep {case_name}")
+    return deck.deck(
+        "transient.sp", f"sweep_{cell}_{case_name}",
+        params="\n".join(params), sources="\n".join(sources), instance=deck.instance(),
+        loads="\n".join(loads), points=points_text,
+        state="\n".join(f"let {name} = 0" for name in state), **fields)
+
+
+def parse_sweep(result):
+    """(axis, tcq) in ps, tcq NaN where the correct value was not captured."""
+    axis, tcq = [], []
+    for fields in result.records("POINT"):
+        axis.append(fields["axis"] * 1e12)
+        tcq.append(fields["tcq"] * 1e12 if fields["tcq"] > 0 else math.nan)
+    return axis, tcq
+
+
+# ----------------------------------------------------------------------------------
+# pin capacitance
+
+
+def capacitance_deck(kit, cell, corner, slew):
+    """Each input swings up and down once with the others held; charge over swing gives C."""
+    deck = CellDeck(kit, cell, corner)
+    roles = deck.roles
+    vdd = corner.vdd
+    held = {}
+    for pin in deck.inputs():
+        if roles and pin == roles.clear:
+            held[pin] = roles.clear_level
+        elif roles and pin == roles.preset:
+            held[pin] = roles.preset_level
+        else:
+            held[pin] = 0
+    params = [".param ramp=0.1n"]
+    sources = [deck.supply()]
+    names = {}
+    for pin in deck.inputs():
+        names[pin] = f"vin_{pin.lower()}"
+        start = vdd * held[pin]
+        params.append(f".param from_{pin.lower()}={start:g} to_{pin.lower()}={start:g}")
+        sources.append(
+            f"{names[pin]} {pin.lower()} 0 pwl(0 {{from_{pin.lower()}}} 1n {{from_{pin.lower()}}} "
+            f"{{1n+ramp}} {{to_{pin.lower()}}} 4n {{to_{pin.lower()}}} {{4n+ramp}} {{from_{pin.lower()}}})")
+    ramp = ramp_ns(kit, slew, "rise")
+    blocks = [f"alterparam ramp = {_s(ramp)}"]
+    for index, pin in enumerate(deck.inputs()):
+        lines = [f"* pin {pin}"]
+        for other in deck.inputs():
+            level = held[other] if other != pin else 1 - held[other]
+            lines.append(f"alterparam to_{other.lower()} = {vdd * level:g}")
+        lines += ["reset", f"tran {DELAY_STEP} 7n"]
+        first, second = ("rise", "fall") if held[pin] == 0 else ("fall", "rise")
+        for name, start, stop in ((first, 1.0 - 0.01, 3.9), (second, 4.0 - 0.01, 6.9)):
+            lines += [f"let m_{name} = 1",
+                      f"meas tran m_{name} integ i({names[pin]}) from={_s(start)} to={_s(stop)}",
+                      f"let const.s_{name} = m_{name}",
+                      f"if const.s_{name} = 1",
+                      f'  echo "OCFLOP_ABORT charge of {pin} {name} missing"', "  quit", "end"]
+        lines += [f'echo "VALUE pin={index} rise=$&s_rise fall=$&s_fall"', "destroy all"]
+        blocks.append("\n".join(lines))
+    points_text = "\n".join(blocks)
+    state = sorted(set(re.findall(r"const\.(s_\w+)", points_text)))
+    fields = deck.fields("pin capacitance")
+    return deck.deck(
+        "transient.sp", f"capacitance_{cell}",
+        params="\n".join(params), sources="\n".join(sources), instance=deck.instance(),
+        loads="", points=points_text,
+        state="\n".join(f"let {name} = 0" for name in state), **fields), deck.inputs()
+
+
+def parse_capacitance(result, pins, vdd):
+    """Charge delivered by the source (ngspice's source current flows in at +) over VDD, in pF."""
+    values = {}
+    for fields in result.records("VALUE"):
+        pin = pins[int(fields["pin"])]
+        rise = -fields["rise"] / vdd * 1e12
+        fall = fields["fall"] / vdd * 1e12
+        if rise <= 0 or fall <= 0:
+            raise spice.SpiceError(f"non-positive capacitance on {pin}: rise {rise:.4g} pF, fall {fall:.4g} pF")
+        values[pin] = dict(rise_capacitance=rise, fall_capacitance=fall, capacitance=(rise + fall) / 2)
+    missing = set(pins) - set(values)
+    if missing:
+        raise spice.SpiceError(f"no capacitance line for {sorted(missing)}")
+    return values

@@ -1,0 +1,147 @@
+Design review
+=============
+
+Before any design work the plan went to three people outside the project, who worked concrete
+cases through it with their own ngspice runs. One took normal operation, one limits,
+errors and mode changes, and one the budgets. A later probe with signoff on the kit's own tables
+added R11. The table below keeps each finding with the case that exposed it, the fix we adopted
+and what now covers it. Where nothing is built yet, the row of ``signoff/pending`` that tracks it
+is named.
+
+.. list-table:: First review
+   :header-rows: 1
+   :widths: 4 18 26 6 26 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Searches whose correct result is "Q holds" were scored the wrong way round.
+     - ``dfrtp_4`` removal at tt with D = 1. Q stays reset from a 175 ps release on, but a search
+       that counts "no switch" as a fail lands near 104 ps, which STA would accept although the
+       reset is lost.
+     - high
+     - Each constraint takes its correct result from the ``ff`` group and has a declared pass
+       side. A hold-type pass is Q within 10 % of its rail over the whole window, and recovery
+       plus removal must be positive at every entry.
+     - ``tests/test_bisect.py`` (both orientations)
+   * - R2
+     - A failed ``.measure`` inside a ``.control`` loop is silent and falls to the ``else``
+       branch.
+     - ``dfrtp_4`` DR-QR at tDC = 20 ps. Q never switches, ngspice reports ``out of interval``,
+       exits with 0, and the comparison takes ``else``.
+     - high
+     - Every measured vector starts at a sentinel. Switching is decided only from measures that
+       always succeed, any other missing measure aborts the deck with a token, and Python checks
+       each step log again for order and straddle.
+     - ``tests/test_spice.py``
+   * - R3
+     - The hull of 12 corners on the service box leaves rail sag at the temperature extremes
+       unserved.
+     - A request at 1.62 V and −55 °C on sky130 was refused for every seed tried.
+     - high
+     - A sampling box wider than the service region, and a design picked from 20 000 candidates
+       by the depth of the service and held-out corners.
+     - not built yet (pending rows ``ocflop:surrogate:sampling`` and ``ocflop:surrogate:hull``)
+   * - R4
+     - Grid midpoints and ``when`` splits were chosen per corner, so corners did not share
+       entries.
+     - A ``dfrtp_4`` fall transition interval is 2.0 % off at tt but 1.8 % at ss, so the
+       midpoint exists at one corner and not the other.
+     - high
+     - One frozen structure per kit, decided at the nominal corner and committed in the kit file.
+       Tables are keyed by index values, and a differing index set is an error.
+     - not built yet (pending row ``ocflop:surrogate:frozen_structure``)
+   * - R5
+     - The cost of a corner was 2.5 to 4 times the budget.
+     - A ±20 ps warm start needs about 15.5 transients for each of the 327 sky130 constraint
+       points.
+     - high
+     - Brackets come from a prediction (the bench sweep along a row, later the nominal value
+       scaled by the delay ratio) with ±10 ps, about 7 transients a point.
+     - the measured cost in the Performance table of ``README.md``
+   * - R6
+     - CI could not rebuild everything within 60 minutes on 2 cores.
+     - The planned steps already added up to 57 minutes before prediction, data and mapping.
+     - high
+     - CI rebuilds a fixed sample of four cells and takes the rest from committed data.
+       ``[[rebuilt]]`` holds the committed Liberty to the build.
+     - ``.ci/run`` and its printed duration
+   * - R7
+     - The data runs did not fit a session, and the cache does not outlive one.
+     - 16 sky130 corners at 30 core-minutes each come to 8 hours on 2 cores.
+     - high
+     - Data is committed one corner at a time.
+     - not built yet (pending row ``ocflop:surrogate:corner_data``)
+   * - R8
+     - One Gaussian process over a whole kit cannot be fitted, and predict reran model selection
+       on every call.
+     - 33 750 training rows need about 64 GB.
+     - high
+     - One regressor per table, selected once by ``ocflop train`` and committed.
+     - not built yet (pending row ``ocflop:surrogate:residual``)
+   * - R9
+     - A DC operating point cannot pick a flop's stored state, so leakage per state was wrong.
+     - Two ``dfrtp_4`` states that differ only in Q share every input, and one ``.op`` answers
+       both.
+     - medium
+     - Each state is set by a transient and checked against its ``when`` before the current is
+       averaged.
+     - not built yet (pending row ``ocflop:power:leakage_states``)
+   * - R10
+     - PDP and EDP used ``tpcq`` where the paper uses ``tccq``.
+     - With ``tpcq`` the paper's Table 3 comes out 16 to 20 % high.
+     - medium
+     - PDP = average power × ``tccq``, EDP = PDP × ``tccq``.
+     - not built yet (pending row ``ocflop:bench:pdp_edp``)
+   * - R11
+     - Plain sky130 netlists sit far from the kit's tables.
+     - Against plain netlists the kit's ``tt_025C_1v80`` delays are slower by a median of 23 to
+       36 %, against Magic's C-only extraction within 6 %.
+     - high
+     - Every sky130 cell is characterised on its extracted netlist and held to the 10 % bound.
+       IHP stays plain with the 25 % bound.
+     - signoff ``reference`` at each kit corner, on netlists from ``signoff extract``
+
+Second review
+-------------
+
+A second review, raised as issue 4, found six more cases. Only the last one is fixed so far.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 4 40 20 36
+
+   * - #
+     - Failing case
+     - Status
+     - Covered by
+   * - 1
+     - The surrogate takes logs of delays and energies that can be zero or negative.
+     - not built yet
+     - pending row ``ocflop:surrogate:nonpositive_targets``
+   * - 2
+     - Leakage, pin capacitance and pulse width have no surrogate model and no held-out bound.
+     - not built yet
+     - pending row ``ocflop:surrogate:scalar_quantities``
+   * - 3
+     - Input edges that leave the output unchanged get no input-pin internal power.
+     - not built yet
+     - pending row ``ocflop:power:input_pin_internal_power``
+   * - 4
+     - Constraint tables are never checked between their widely spaced slew points.
+     - not built yet
+     - pending row ``ocflop:arcs:constraints_between_slews``
+   * - 5
+     - No held-out corner lies above nominal VDD, so half of the service region is unproven.
+     - not built yet
+     - pending row ``ocflop:proof:heldout_above_nominal``
+   * - 6
+     - The deck hash left out the cell netlist, so old data passed as current after a netlist
+       change.
+     - fixed: the cache key and the committed row hash include the content hash of the netlist,
+       the ``.spiceinit`` and the model files
+     - ``tests/test_spice.py``

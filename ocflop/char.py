@@ -1,0 +1,233 @@
+"""Characterise flops at a kit's nominal corner and run the flop bench."""
+
+import math
+import subprocess
+from dataclasses import dataclass, field
+from datetime import date
+
+import numpy as np
+import pandas as pd
+
+from ocflop import jobs, spice
+from ocflop.measure import arcs, flopbench
+
+SWEEP_COARSE_PS = 20.0
+SWEEP_FINE_PS = 1.0
+
+
+def commit():
+    try:
+        out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+        head = out.stdout.strip() or "uncommitted"
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True).stdout.strip()
+        return head + ("+changes" if dirty else "")
+    except OSError:
+        return "unknown"
+
+
+def run_line(command):
+    return f"`{command}` at commit {commit()} on {date.today().isoformat()}"
+
+
+@dataclass
+class Missing:
+    cell: str
+    table: str
+    reason: str
+
+
+@dataclass
+class Outcome:
+    frame: pd.DataFrame
+    missing: list = field(default_factory=list)
+    counts: dict = field(default_factory=dict)
+
+
+def nominal(kit):
+    return arcs.Corner(kit.nominal_corner, kit.vdd, kit.temp)
+
+
+def _arc(cs, timing_type, pin=None, related_pin=None):
+    for arc in cs.timing:
+        if arc.timing_type == timing_type and (pin is None or arc.pin == pin) \
+                and (related_pin is None or arc.related_pin == related_pin):
+            return arc
+    raise ValueError(f"{cs.name} has no {timing_type} arc on {pin} from {related_pin}")
+
+
+def bench_slews(kit, cs, roles):
+    """The bench runs at the first point of the kit's constraint grid and the least load."""
+    setup = _arc(cs, "setup_rising", roles.data, roles.clock)
+    shape = setup.tables["rise_constraint"]
+    delay = _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"]
+    return shape.index_1[0], shape.index_2[0], delay.index_2[0]
+
+
+# ----------------------------------------------------------------------------------
+# flop bench
+
+
+def sweep_axes(case, estimate=None):
+    """Coarse axis list; with an estimate, a fine window around it too."""
+    if estimate is None:
+        low, high = (-100.0, 500.0) if case["axis"] == "setup" else (-300.0, 300.0)
+        return list(np.arange(low, high + 0.1, SWEEP_COARSE_PS))
+    return list(np.arange(math.floor(estimate) - 15.0, math.floor(estimate) + 15.1, SWEEP_FINE_PS))
+
+
+def run_bench(kit, cell, build="build", jobs_count=None, searches=True, fine=True):
+    """Sweeps of the four cases (coarse, then fine near the knee) and their figures."""
+    corner = nominal(kit)
+    cs = kit.cell(cell)
+    roles = arcs.flop_roles(cs)
+    clock_slew, data_slew, load = bench_slews(kit, cs, roles)
+    names = list(arcs.CASES)
+
+    coarse = [arcs.sweep_deck(kit, cell, corner, name, sweep_axes(arcs.CASES[name]),
+                              clock_slew, data_slew, load) for name in names]
+    coarse_results = jobs.run_decks(coarse, build, jobs_count, label="bench sweep")
+    sweeps = {name: arcs.parse_sweep(result) for name, result in zip(names, coarse_results)}
+    estimates = {name: flopbench.pushout(*sweeps[name]) for name in names}
+
+    if not fine:
+        transients = sum(len(r.records("POINT")) for r in coarse_results)
+        return dict(corner=corner, estimates=estimates, transients=transients)
+
+    # fine window around the coarse pushout point, merged with the coarse sweep
+    fine_decks = [arcs.sweep_deck(kit, cell, corner, name, sweep_axes(arcs.CASES[name], estimates[name]),
+                            clock_slew, data_slew, load) for name in names]
+    fine_results = jobs.run_decks(fine_decks, build, jobs_count, label="bench fine")
+    for name, result in zip(names, fine_results):
+        axis, tcq = arcs.parse_sweep(result)
+        merged = dict(zip(*sweeps[name]))
+        merged.update(zip(axis, tcq))
+        keys = sorted(merged)
+        sweeps[name] = (keys, [merged[k] for k in keys])
+    figures = flopbench.figures({name: (np.array(a), np.array(t)) for name, (a, t) in sweeps.items()})
+
+    searched = {name: None for name in names}
+    if searches:
+        decks = [arcs.search_deck(kit, cell, corner, name,
+                                  [arcs.SearchPoint(clock_slew, data_slew, estimates[name])], load)
+                 for name in names]
+        results = jobs.run_decks(decks, build, jobs_count, label="bench search")
+        for name, result in zip(names, results):
+            values, reasons, _ = arcs.parse_search(result, [None])
+            if values[0] is None:
+                raise spice.SpiceError(f"bench search {name} failed: {reasons[0]}")
+            searched[name] = values[0]
+    transients = sum(len(r.records("POINT")) for r in coarse_results + fine_results)
+    return dict(corner=corner, sweeps=sweeps, figures=figures, searched=searched,
+                estimates=estimates, clock_slew=clock_slew, data_slew=data_slew, load=load,
+                transients=transients)
+
+
+# ----------------------------------------------------------------------------------
+# tables
+
+
+def _row(corner, cell, pin, related_pin, timing_type, timing_sense, quantity, template,
+         index_1, index_2, value, deck_hash, when=""):
+    return dict(corner=corner, cell=cell, pin=pin, related_pin=related_pin, timing_type=timing_type,
+                timing_sense=timing_sense or "", when=when, quantity=quantity, template=template,
+                index_1=index_1, index_2=index_2, value=value, deck_hash=deck_hash)
+
+
+def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=None):
+    """CLK->Q tables, D setup and hold tables and pin capacitances of one flop."""
+    corner = nominal(kit)
+    cs = kit.cell(cell)
+    roles = arcs.flop_roles(cs)
+    rows, missing = [], []
+    counts = dict(decks=0, transients=0)
+
+    # decks
+    clock_arc = _arc(cs, "rising_edge", roles.q, roles.clock)
+    shape = clock_arc.tables["cell_rise"]
+    for quantity in ("cell_fall", "rise_transition", "fall_transition"):
+        other = clock_arc.tables[quantity]
+        if other.index_1 != shape.index_1 or other.index_2 != shape.index_2:
+            raise ValueError(f"{cell}: {quantity} grid differs from cell_rise")
+    data_slew = shape.index_1[0]
+    delay_decks = [arcs.delay_deck(kit, cell, corner, [slew], shape.index_2, data_slew)
+                   for slew in shape.index_1]
+
+    search_tables = []
+    for name, case in arcs.CASES.items():
+        arc = _arc(cs, case["timing_type"], roles.data, roles.clock)
+        table = arc.tables[case["quantity"]]
+        variables = kit.header.templates[table.template].variables
+        points = []
+        for value_1 in table.index_1:
+            for value_2 in table.index_2:
+                slews = dict(zip(variables, (value_1, value_2)))
+                points.append(arcs.SearchPoint(slews["related_pin_transition"],
+                                               slews["constrained_pin_transition"],
+                                               predictions[name] if predictions else 0.0,
+                                               (value_1, value_2)))
+        search_tables.append((name, case, arc, table, points))
+    search_decks = [arcs.search_deck(kit, cell, corner, name, points, shape.index_2[0])
+                    for name, _, _, _, points in search_tables]
+
+    cap_slew = min(shape.index_1, key=lambda slew: abs(slew - 0.1))
+    cap_deck, cap_pins = arcs.capacitance_deck(kit, cell, corner, cap_slew)
+
+    decks = delay_decks + search_decks + [cap_deck]
+    results = jobs.run_decks(decks, build, jobs_count, label=cell, keep_errors=True)
+    counts["decks"] = len(decks)
+
+    # CLK->Q
+    delay_results = results[:len(delay_decks)]
+    failed = [r for r in delay_results if isinstance(r, Exception)]
+    if failed:
+        missing.append(Missing(cell, f"{roles.clock}->{roles.q} delay and slew", str(failed[0])))
+    else:
+        derate = kit.header.slew_derate_from_library
+        for result in delay_results:
+            counts["transients"] += len(result.records("POINT"))
+            for entry in arcs.parse_delay(result, derate):
+                for quantity in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    rows.append(_row(corner.name, cell, roles.q, roles.clock, "rising_edge",
+                                     clock_arc.timing_sense, quantity, clock_arc.tables[quantity].template,
+                                     _snap(entry["slew"], shape.index_1), _snap(entry["load"], shape.index_2),
+                                     entry[quantity], result.deck_hash))
+
+    # constraints
+    for (name, case, arc, table, points), result in zip(search_tables,
+                                                        results[len(delay_decks):-1]):
+        label = f"{roles.data} {case['timing_type']} {case['quantity']}"
+        if isinstance(result, Exception):
+            missing.append(Missing(cell, label, str(result)))
+            continue
+        counts["transients"] += len(result.records("STEP")) + len(result.records("REF"))
+        values, reasons, _ = arcs.parse_search(result, points)
+        bad = [(point.key, reason) for point, reason in zip(points, reasons) if reason]
+        if bad:
+            missing.append(Missing(cell, label, "; ".join(f"{key}: {reason}" for key, reason in bad)))
+            continue
+        for point, value in zip(points, values):
+            rows.append(_row(corner.name, cell, roles.data, roles.clock, case["timing_type"], "",
+                             case["quantity"], table.template, point.key[0], point.key[1],
+                             value / 1000.0, result.deck_hash))
+
+    # capacitance
+    cap_result = results[-1]
+    if isinstance(cap_result, Exception):
+        missing.append(Missing(cell, "pin capacitance", str(cap_result)))
+    else:
+        counts["transients"] += len(cap_pins)
+        for pin, values in arcs.parse_capacitance(cap_result, cap_pins, corner.vdd).items():
+            for quantity, value in values.items():
+                rows.append(_row(corner.name, cell, pin, "", "", "", quantity, "",
+                                 math.nan, math.nan, value, cap_result.deck_hash))
+    counts["model_loads"] = len(decks)
+    return Outcome(pd.DataFrame(rows), missing, counts)
+
+
+def _snap(value, index):
+    """The echoed index value, printed to six digits, back to the exact grid value."""
+    best = min(index, key=lambda candidate: abs(candidate - value))
+    if abs(best - value) > 1e-5 * max(abs(best), 1e-9):
+        raise spice.SpiceError(f"index value {value} is not on the grid {index}")
+    return best

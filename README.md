@@ -1,0 +1,92 @@
+# ocflop_vtscale
+
+ocflop characterises flip-flops and gates of two open PDKs, sky130 (`sky130_fd_sc_hd`) and IHP
+(`sg13g2_stdcell`), with ngspice and writes Liberty that OpenSTA and Yosys read. It is built for a
+space electronics team whose rails sag and whose boards swing between eclipse cold and full sun.
+The kits ship Liberty at a handful of corners, and those are not the corners the team needs.
+
+Flops are measured with the method of the flip-flop timing paper. One sweep of the data-to-clock
+time gives `tcQ` and `tDQ`, and from them setup, hold, `tccq` and `tpcq` by both the paper's
+criterion and the 10 % push-out criterion. Every constraint is a bisection with a declared pass
+side, and every number in a written Liberty comes from our own ngspice runs. The kit's Liberty
+supplies only the header, the index grids and the pin structure.
+
+The work lands in three releases.
+
+| release | what it gives | commands |
+|---|---|---|
+| 1 flop bench | Liberty at a kit's nominal corner and its proof against the kit's own tables | `ocflop char`, `ocflop bench`, `ocflop proof kit` |
+| 2 surrogate | Liberty at any supply and temperature of the service region from 12 simulated corners a kit, with the named corners `eclipse_cold`, `sunlit_hot` and `brownout` | `ocflop sample`, `ocflop train`, `ocflop predict`, `ocflop proof heldout`, `ocflop proof paths` |
+| 3 inversion map | for every arc, the VDD where d(delay)/dT changes sign | `ocflop inversion` |
+
+Release 1 is under way. What is not built yet is listed in `signoff/pending`.
+
+## Getting started
+
+On a fresh machine with the tools below, two commands cover it:
+
+```sh
+make demo    # creates the venv, installs, runs the IHP flop bench at typ_1p20V_25C
+make test    # creates the venv, installs, runs python -m pytest -q
+```
+
+The demo writes `reports/ihp/flopbench.md` and its plot. The test command is `python -m pytest -q`
+from the venv, which runs the unit tests and the tests marked `spice`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every simulation, one thread a run |
+| OpenSTA (`sta`) | reading our Liberty (`sta/read_check.tcl`) |
+| Yosys | mapping `tests/cases/small_design.v` onto our flops |
+| Magic | the C-only extraction of the sky130 cells, run through `signoff extract` |
+| signoff | judging what we build (`signoff run signoff/sky130.toml`, `signoff run signoff/ihp.toml`) |
+
+The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Only a `SIGNOFF PASS` verdict is
+signed off. `SIGNOFF OPEN` means every failure stands on `signoff/pending` with its reason, and CI
+accepts it while the work is incomplete.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `venv` | creates `.venv` and installs the package with its test extras |
+| `extract` | extracts the sky130 cells into `build/extracted/` with `signoff extract` |
+| `char` | characterises both kits at their nominal corners into `build/liberty/` and `build/data/` |
+| `bench` | runs the flop bench of both kits into `reports/` |
+| `liberty` | copies `build/liberty/*/*.lib` into `liberty/` for committing |
+| `signoff` | runs both signoff configurations |
+| `clean` | removes `build/` |
+
+`JOBS` sets the number of parallel ngspice processes (default 2), and `SKY130_CELLS` and
+`IHP_CELLS` the cells that `char` covers. For example, `make char JOBS=4` characterises on four
+cores.
+
+## Performance
+
+A whole corner is budgeted at 50 core-minutes for the five sky130 cells and 20 for the three IHP
+cells. The table holds measured runs on 2 cores.
+
+| kit | cell | corner | transients | model loads | wall time on 2 cores | command |
+|---|---|---|---|---|---|---|
+| sky130 | `sky130_fd_sc_hd__dfrtp_4` | `tt_025C_1v80` | not measured yet | not measured yet | not measured yet | `ocflop char --kit sky130 --cells sky130_fd_sc_hd__dfrtp_4 --jobs 2` |
+| IHP | `sg13g2_dfrbp_1` | `typ_1p20V_25C` | not measured yet | not measured yet | not measured yet | `ocflop char --kit ihp-sg13g2 --cells sg13g2_dfrbp_1 --jobs 2` |
+| sky130 | `sky130_fd_sc_hd__dfrtp_4` | `tt_025C_1v80` | not measured yet | not measured yet | not measured yet | `ocflop bench --kit sky130 --jobs 2` |
+| IHP | `sg13g2_dfrbp_1` | `typ_1p20V_25C` | not measured yet | not measured yet | not measured yet | `ocflop bench --kit ihp-sg13g2 --jobs 2` |
+
+## Repository
+
+Generated files that we commit are kept apart from the code.
+
+| path | contents |
+|---|---|
+| `liberty/<kit>/<corner>.lib` | Liberty, one file a corner (`liberty/sky130/tt_025C_1v80.lib`) |
+| `data/<kit>/<corner>.csv.gz` | every measured table entry of a corner, with the deck hash of each row |
+| `reports/<kit>/` | short reports and small plots, each naming the run that made it |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `build/` | everything else a run writes, never committed |
+
+CI (`.ci/run`) rebuilds a fixed sample at the nominal corners, maps the test design with the
+built Liberty, runs both signoff configurations whole and prints the pending list. It must finish
+within 60 minutes on 2 cores.
