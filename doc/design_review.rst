@@ -1,12 +1,11 @@
 Design review
 =============
 
-Before any design work the plan went to three people outside the project, who worked concrete
-cases through it with their own ngspice runs. One took normal operation, one limits,
-errors and mode changes, and one the budgets. A later probe with signoff on the kit's own tables
-added R11. The table below keeps each finding with the case that exposed it, the fix we adopted
-and what now covers it. Where nothing is built yet, the row of ``signoff/pending`` that tracks it
-is named.
+The plan was taken through concrete cases before design work started, some of them with
+ngspice runs: normal operation, limits and errors, and the budgets. R11 came later, from a signoff
+run on the kit's own tables. Each finding below keeps the case that showed it, the fix in the plan
+and what covers it in this repository. Where the part is not built yet, the row of
+``signoff/pending`` that tracks it is named.
 
 .. list-table:: First review
    :header-rows: 1
@@ -27,7 +26,8 @@ is named.
      - Each constraint takes its correct result from the ``ff`` group and has a declared pass
        side. A hold-type pass is Q within 10 % of its rail over the whole window, and recovery
        plus removal must be positive at every entry.
-     - ``tests/test_bisect.py`` (both orientations)
+     - ``tests/test_bisect.py`` (pass side on both orientations); the hold-type pass arrives with
+       removal (pending row ``ocflop:arcs:RESET_B/removal_rising``)
    * - R2
      - A failed ``.measure`` inside a ``.control`` loop is silent and falls to the ``else``
        branch.
@@ -109,39 +109,56 @@ is named.
 Second review
 -------------
 
-A second review, raised as issue 4, found six more cases. Only the last one is fixed so far.
+A second reading of the plan (issue 4) raised six cases. Each was checked with the shortest run
+that shows it where a part exists to run. The rule each unbuilt part must follow is stated here
+and in its pending row.
 
 .. list-table:: Second review
    :header-rows: 1
-   :widths: 4 40 20 36
+   :widths: 4 34 30 32
 
    * - #
-     - Failing case
-     - Status
-     - Covered by
+     - Case
+     - What we ran, and the status
+     - Rule for the part, and what covers it
    * - 1
-     - The surrogate takes logs of delays and energies that can be zero or negative.
-     - not built yet
-     - pending row ``ocflop:surrogate:nonpositive_targets``
+     - The surrogate takes logs of delays and energies, which can be zero or negative.
+     - Holds. One transient of the extracted ``sky130_fd_sc_hd__a21oi_2`` at ``tt_025C_1v80``,
+       B1 rising with a 1.5 ns slew into 0.5 fF (A1 = A2 = 0), gave a B1 to Y delay of
+       −35.9 ps. Not built yet.
+     - The arc's shared parameters are fitted on clearly positive entries only, and delay and
+       energy residuals are differences from a signed baseline per entry, as for constraints.
+       A table whose entries change sign gets a test. Pending row
+       ``ocflop:surrogate:nonpositive_targets``.
    * - 2
      - Leakage, pin capacitance and pulse width have no surrogate model and no held-out bound.
-     - not built yet
-     - pending row ``ocflop:surrogate:scalar_quantities``
+     - Holds for the plan. Not built yet (none of the three is predicted yet).
+     - Log leakage per state is modelled against 1/T and VDD, capacitance and pulse width per
+       entry, and all three join the held-out comparison with stated bounds. Pending row
+       ``ocflop:surrogate:scalar_quantities``.
    * - 3
-     - Input edges that leave the output unchanged get no input-pin internal power.
-     - not built yet
-     - pending row ``ocflop:power:input_pin_internal_power``
+     - Input edges that leave the output unchanged get no internal power, so an idle clocked
+       flop shows none.
+     - Holds for the plan. Not built yet (no power is written yet).
+     - Input-pin ``internal_power`` for both edges of each input, by state, with the output
+       steady; the CLK part is taken off the CLK→Q energy; the tables join the frozen
+       structure. Pending row ``ocflop:power:input_pin_internal_power``.
    * - 4
      - Constraint tables are never checked between their widely spaced slew points.
-     - not built yet
-     - pending row ``ocflop:arcs:constraints_between_slews``
+     - See the midpoint run in ``reports/constraint_midpoints.md``. Not built yet as a rule.
+     - Before freezing, the midpoints of constraint intervals are simulated at the nominal
+       corner and a point is added where interpolation is off by more than 2 ps; off-grid
+       constraint points join the held-out proof. Pending row
+       ``ocflop:arcs:constraints_between_slews``.
    * - 5
      - No held-out corner lies above nominal VDD, so half of the service region is unproven.
-     - not built yet
-     - pending row ``ocflop:proof:heldout_above_nominal``
+     - Holds for the plan. Not built yet (no held-out corner exists yet).
+     - Direct held-out data at 1.10 × nominal for −55 and 125 °C and at 0.90 × for 125 °C,
+       held to the same bounds in ``ocflop proof heldout``. Pending row
+       ``ocflop:proof:heldout_above_nominal``.
    * - 6
-     - The deck hash left out the cell netlist, so old data passed as current after a netlist
-       change.
-     - fixed: the cache key and the committed row hash include the content hash of the netlist,
-       the ``.spiceinit`` and the model files
-     - ``tests/test_spice.py``
+     - The deck hash left out the cell netlist, so old data could pass as current.
+     - Held for our first runner. Fixed: the cache key, and the hash kept with each data row,
+       take the content of the netlist, the ``.spiceinit`` and every model file the deck loads.
+     - ``tests/test_spice.py`` (a rewritten netlist or model file with the same size and time
+       changes the hash)

@@ -71,7 +71,7 @@ def bench_slews(kit, cs, roles):
 def sweep_axes(case, estimate=None):
     """Coarse axis list; with an estimate, a fine window around it too."""
     if estimate is None:
-        low, high = (-100.0, 500.0) if case["axis"] == "setup" else (-300.0, 300.0)
+        low, high = (-100.0, 600.0) if case["axis"] == "setup" else (-300.0, 700.0)
         return list(np.arange(low, high + 0.1, SWEEP_COARSE_PS))
     return list(np.arange(math.floor(estimate) - 15.0, math.floor(estimate) + 15.1, SWEEP_FINE_PS))
 
@@ -231,3 +231,47 @@ def _snap(value, index):
     if abs(best - value) > 1e-5 * max(abs(best), 1e-9):
         raise spice.SpiceError(f"index value {value} is not on the grid {index}")
     return best
+
+
+# ----------------------------------------------------------------------------------
+# constraint midpoints
+
+
+def constraint_midpoints(kit, cell, frame, case_name, build="build", jobs_count=None):
+    """Search the centre of every cell of one constraint table and compare with bilinear
+    interpolation of its corners, as STA would read it."""
+    from ocflop.liberty.interp import interpolate
+
+    corner = nominal(kit)
+    case = arcs.CASES[case_name]
+    cs = kit.cell(cell)
+    roles = arcs.flop_roles(cs)
+    table = frame[(frame["cell"] == cell) & (frame["timing_type"] == case["timing_type"])
+                  & (frame["quantity"] == case["quantity"])]
+    if table.empty:
+        raise ValueError(f"no {case['timing_type']} {case['quantity']} table of {cell} in the data")
+    index_1 = sorted(table["index_1"].unique())
+    index_2 = sorted(table["index_2"].unique())
+    grid = table.pivot(index="index_1", columns="index_2", values="value").loc[index_1, index_2]
+    values = grid.to_numpy() * 1000.0
+    variables = kit.header.templates[table["template"].iloc[0]].variables
+    load = _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"].index_2[0]
+
+    points = []
+    for low_1, high_1 in zip(index_1, index_1[1:]):
+        for low_2, high_2 in zip(index_2, index_2[1:]):
+            middle = ((low_1 + high_1) / 2, (low_2 + high_2) / 2)
+            estimate = float(interpolate(index_1, index_2, values, *middle))
+            slews = dict(zip(variables, middle))
+            points.append(arcs.SearchPoint(slews["related_pin_transition"],
+                                           slews["constrained_pin_transition"], estimate, middle))
+    decks = [arcs.search_deck(kit, cell, corner, case_name, [point], load) for point in points]
+    results = jobs.run_decks(decks, build, jobs_count, label="midpoints")
+    rows = []
+    for point, result in zip(points, results):
+        found, reasons, _ = arcs.parse_search(result, [point])
+        if found[0] is None:
+            raise spice.SpiceError(f"midpoint {point.key}: {reasons[0]}")
+        rows.append(dict(index_1=point.key[0], index_2=point.key[1], interpolated=point.prediction,
+                         simulated=found[0], difference=point.prediction - found[0]))
+    return variables, rows

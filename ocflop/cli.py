@@ -96,6 +96,34 @@ def cmd_bench(args):
     return 0
 
 
+def cmd_midpoints(args):
+    from ocflop import tables
+
+    kit = _kit(args.kit)
+    cell = args.cell or FLOPS[kit.short][0]
+    frame = tables.read_csv(args.data)
+    out = Path(args.report)
+    lines = [f"# Constraint midpoints of {cell}", "",
+             f"Made by {char.run_line(_command())} from `{args.data}`.", "",
+             "Each row is the centre of one cell of the table. The interpolated value is what STA "
+             "reads between the four grid entries (bilinear), the simulated one is a fresh "
+             "bisection at that point with the same criterion. Times in ps, slews in ns.", ""]
+    for case in args.cases:
+        variables, rows = char.constraint_midpoints(kit, cell, frame, case, args.build, args.jobs)
+        worst = max(abs(row["difference"]) for row in rows)
+        spec = char.arcs.CASES[case]
+        lines += [f"## {case}: {spec['timing_type']} {spec['quantity']}", "",
+                  f"| {variables[0]} | {variables[1]} | interpolated | simulated | difference |",
+                  "|---|---|---|---|---|"]
+        lines += [f"| {row['index_1']:.5g} | {row['index_2']:.5g} | {row['interpolated']:.1f} | "
+                  f"{row['simulated']:.1f} | {row['difference']:+.1f} |" for row in rows]
+        lines += ["", f"Largest difference {worst:.1f} ps.", ""]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    print(f"wrote {out}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ocflop")
     parser.add_argument("--build", default="build", help="build folder (runs, cache, outputs)")
@@ -115,6 +143,15 @@ def main(argv=None):
     bench_parser.add_argument("--jobs", type=int, default=None)
     bench_parser.add_argument("--reports", default="reports")
     bench_parser.set_defaults(func=cmd_bench)
+
+    midpoints_parser = sub.add_parser("midpoints", help="constraint table centres against interpolation")
+    midpoints_parser.add_argument("--kit", required=True)
+    midpoints_parser.add_argument("--cell")
+    midpoints_parser.add_argument("--data", required=True)
+    midpoints_parser.add_argument("--cases", nargs="+", default=["DR-QR", "DR-QF"])
+    midpoints_parser.add_argument("--jobs", type=int, default=None)
+    midpoints_parser.add_argument("--report", required=True)
+    midpoints_parser.set_defaults(func=cmd_midpoints)
 
     args = parser.parse_args(argv)
     try:

@@ -1,6 +1,9 @@
 """Map decks over a process pool, one run folder a worker."""
 
+import multiprocessing
+import multiprocessing.util
 import os
+import shutil
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
@@ -11,11 +14,22 @@ from ocflop import spice
 _worker_dir = None
 
 
-def _init(root, counter):
+def _init(root):
+    """Claim the first free run folder; two commands on one build never share a folder."""
     global _worker_dir
-    with counter.get_lock():
-        counter.value += 1
-        index = counter.value
+    Path(root).mkdir(parents=True, exist_ok=True)
+    index = 0
+    while True:
+        index += 1
+        claim = Path(root) / f"w{index:02d}.claimed"
+        try:
+            claim.mkdir()
+        except FileExistsError:
+            continue
+        break
+    # pool workers leave through multiprocessing's own exit path, which skips atexit
+    multiprocessing.util.Finalize(None, shutil.rmtree, args=(claim,),
+                                  kwargs=dict(ignore_errors=True), exitpriority=10)
     _worker_dir = Path(root) / f"w{index:02d}"
     _worker_dir.mkdir(parents=True, exist_ok=True)
 
@@ -34,15 +48,12 @@ def run_decks(decks, build="build", jobs=None, cache=True, label="decks", keep_e
 
     A failed deck raises, or with keep_errors stands in the list as its SpiceError.
     """
-    import multiprocessing
-
     jobs = jobs or default_jobs()
     runs = Path(build) / "runs"
     cache_root = str(Path(build) / "cache") if cache else None
-    counter = multiprocessing.Value("i", 0)
     results = [None] * len(decks)
     with ProcessPoolExecutor(max_workers=min(jobs, max(1, len(decks))),
-                             initializer=_init, initargs=(str(runs), counter)) as pool:
+                             initializer=_init, initargs=(str(runs),)) as pool:
         futures = {pool.submit(_run, deck, cache_root): index for index, deck in enumerate(decks)}
         with tqdm(total=len(decks), desc=label, unit="deck", disable=None) as bar:
             for future in as_completed(futures):

@@ -3,6 +3,7 @@
 import functools
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
@@ -44,7 +45,6 @@ def render(name, **fields):
         raise SpiceError(f"deck template {name} needs field {missing}") from None
 
 
-@functools.lru_cache(maxsize=None)
 def file_digest(path):
     digest = hashlib.sha256()
     with open(path, "rb") as handle:
@@ -107,7 +107,7 @@ class Result:
 def parse_log(log, deck_name="deck"):
     """Pull the keyword lines out of an ngspice log; refuse aborted or unfinished runs."""
     if ABORT in log:
-        reason = log.split(ABORT, 1)[1].splitlines()[0].strip()
+        reason = (log.split(ABORT, 1)[1].splitlines() or [""])[0].strip() or "no reason given"
         raise SpiceError(f"deck aborted: {reason}", deck_name, log)
     if DONE not in log:
         raise SpiceError("deck did not reach its end", deck_name, log)
@@ -123,9 +123,12 @@ def parse_log(log, deck_name="deck"):
                 raise SpiceError(f"garbled {key} line: {raw!r}", deck_name, log)
             name, value = token.split("=", 1)
             try:
-                fields[name] = float(value)
+                number = float(value)
             except ValueError:
                 raise SpiceError(f"unparsed value in {key} line: {raw!r}", deck_name, log) from None
+            if not math.isfinite(number):
+                raise SpiceError(f"non-finite value in {key} line: {raw!r}", deck_name, log)
+            fields[name] = number
         lines.append((key, fields))
     return lines
 
@@ -138,14 +141,36 @@ FATAL = re.compile(
 )
 
 
-def check_errors(log, deck_name, allowed=()):
+FINAL_STEP = re.compile(r"Timestep too small; time = (\S+?),")
+
+
+def check_errors(log, deck_name, allowed=(), stops=()):
+    """Refuse any ngspice error but those allowed.
+
+    ngspice 45 sometimes fails the very last step of a transient with 'timestep too small'
+    at exactly its end time; every point before it was accepted, so that one case is let
+    through when the time equals one of the deck's tran end times.
+    """
     for match in FATAL.finditer(log):
         line_start = log.rfind("\n", 0, match.start()) + 1
         line_end = log.find("\n", match.end())
         line = log[line_start:line_end if line_end >= 0 else None]
         if any(token in line for token in allowed):
             continue
+        final = FINAL_STEP.search(line)
+        if final and any(abs(float(final.group(1)) - stop) <= 1e-15 for stop in stops):
+            continue
         raise SpiceError(f"ngspice error: {line.strip()}", deck_name, log)
+
+
+def tran_stops(text):
+    stops = []
+    for value in re.findall(r"^\s*tran\s+\S+\s+(\S+)", text, re.MULTILINE | re.IGNORECASE):
+        try:
+            stops.append(float(value))
+        except ValueError:
+            pass
+    return stops
 
 
 # a .measure that finds nothing prints this; the deck decides with sentinels, so it is expected
@@ -187,8 +212,11 @@ def run(deck, workdir, cache=None, timeout_steps=None):
 
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    init = workdir / ".spiceinit"
     if deck.kit.spiceinit:
-        shutil.copyfile(deck.kit.spiceinit, workdir / ".spiceinit")
+        shutil.copyfile(deck.kit.spiceinit, init)
+    elif init.exists():
+        init.unlink()
     deck_path = workdir / f"{deck.name}.sp"
     deck_path.write_text(deck.text)
 
@@ -197,13 +225,13 @@ def run(deck, workdir, cache=None, timeout_steps=None):
     env["OMP_NUM_THREADS"] = "1"
     proc = subprocess.run(
         ["ngspice", "-b", deck_path.name],
-        cwd=workdir, env=env, capture_output=True, text=True,
+        cwd=workdir, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
     )
-    log = proc.stdout + proc.stderr
+    log = proc.stdout
     (workdir / f"{deck.name}.log").write_text(log)
     if proc.returncode != 0:
         raise SpiceError(f"ngspice exited {proc.returncode}", deck_path, log)
-    check_errors(log, deck_path, allowed=MEASURE_MISS)
+    check_errors(log, deck_path, allowed=MEASURE_MISS, stops=tran_stops(deck.text))
     lines = parse_log(log, deck_path)
     if cache is not None:
         cache.put(key, lines)

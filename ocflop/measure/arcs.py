@@ -8,7 +8,7 @@ from ocflop import spice
 from ocflop.measure import bisect
 
 PUSHOUT = 1.10
-SEARCH_STEP = "10p"
+SEARCH_STEP = "5p"
 DELAY_STEP = "2p"
 
 # the four cases of the flop bench and the constraint each one gives
@@ -94,6 +94,12 @@ def _threshold(kit, kind, edge):
 
 def _s(ns):
     return f"{ns * 1e-9:.6e}"
+
+
+def _stop(ns):
+    """A transient end on a 10 ps grid: ngspice 45 can abort with 'timestep too small' when
+    the end falls just after the last breakpoint of an odd-valued run."""
+    return math.ceil(ns * 100.0 - 1e-9) / 100.0
 
 
 class CellDeck:
@@ -206,25 +212,51 @@ class SearchPoint:
     key: tuple = ()        # index values in the template's order
 
 
+STORE_RAMP_NS = 0.02
+
+
 def _search_timing(deck, case, point):
+    """Edge times of one search point. Only the test edges use the table's slews; the storing
+    clock edge and the data pre-edge are fast, so slow slews do not stretch the transient."""
     kit = deck.kit
     edge = "rise" if case["d_final"] else "fall"
     clock_ramp = ramp_ns(kit, point.clock_slew, "rise")
     data_ramp = ramp_ns(kit, point.data_slew, edge)
     reach = abs(point.prediction) / 1000.0 + bisect.HALF_WIDTH_PS * 2 ** (bisect.MAX_WIDEN + 1) / 1000.0
-    t1 = 0.8
-    high = max(1.0, clock_ramp)
-    fall = t1 + clock_ramp + high
-    pre = t1 + clock_ramp + 0.5
-    t2 = max(fall + clock_ramp + 0.3, pre + 2 * data_ramp + reach + 0.5)
+    t1 = 0.5
+    fall = t1 + STORE_RAMP_NS + 0.5
+    pre = fall + STORE_RAMP_NS + 0.2
+    t2 = pre + STORE_RAMP_NS + 0.3 + reach + data_ramp
     if case["axis"] == "setup":
-        stop = t2 + clock_ramp + 2.0
-        reference = reach + 0.2
+        stop = t2 + clock_ramp + 1.5
+        reference = reach + 0.1
     else:
-        stop = t2 + clock_ramp + reach + data_ramp + 2.0
+        stop = t2 + clock_ramp + reach + data_ramp + 1.5
         reference = 100.0
     return dict(t1=t1, clock_ramp=clock_ramp, data_ramp=data_ramp, fall=fall, pre=pre, t2=t2,
-                stop=stop, reference=reference, window=(fall + clock_ramp + t2) / 2)
+                stop=_stop(stop), reference=reference, window=(fall + STORE_RAMP_NS + t2) / 2)
+
+
+def _flop_stimulus(deck, case):
+    """Reset pulse, a fast storing edge at t1, the test edge at t2 and D's edges around it."""
+    roles = deck.roles
+    kit = deck.kit
+    th_clock = _threshold(kit, "input", "rise")
+    th_data = _threshold(kit, "input", "rise" if case["d_final"] else "fall")
+    fast = f"{STORE_RAMP_NS}n"
+    params = [f".param t1=1n clock_ramp=0.1n fall=2n pre=2n data_ramp=0.1n t2=4n axis=0 cl=1f"]
+    sign = "-" if case["axis"] == "setup" else "+"
+    params.append(f".param tdat={{t2 + {th_clock}*clock_ramp {sign} axis - {th_data}*data_ramp}}")
+    level = {0: "0", 1: "{vdd}"}
+    store, at_clock, final = (level[case[key]] for key in ("d_store", "d_clock", "d_final"))
+    sources = [deck.supply(),
+               f"vclock {roles.clock.lower()} 0 pwl(0 0 {{t1}} 0 {{t1+{fast}}} {{vdd}} {{fall}} {{vdd}} "
+               f"{{fall+{fast}}} 0 {{t2}} 0 {{t2+clock_ramp}} {{vdd}})",
+               f"vdata {roles.data.lower()} 0 pwl(0 {store} {{pre}} {store} {{pre+{fast}}} {at_clock} "
+               f"{{tdat}} {at_clock} {{tdat+data_ramp}} {final})"]
+    sources += _async_sources(deck)
+    loads = [f"cload {roles.q.lower()} 0 {{cl}}"]
+    return params, sources, loads
 
 
 def search_deck(kit, cell, corner, case_name, points, load_pf, title=None):
@@ -233,24 +265,7 @@ def search_deck(kit, cell, corner, case_name, points, load_pf, title=None):
     case = CASES[case_name]
     roles = deck.roles
     vdd = corner.vdd
-    th_clock = _threshold(kit, "input", "rise")
-    th_data = _threshold(kit, "input", "rise" if case["d_final"] else "fall")
-
-    # stimulus: a reset pulse, a storing edge, then the test edge at t2
-    params = [".param t1=1n clock_ramp=0.1n fall=2n pre=2n data_ramp=0.1n t2=4n axis=0 cl=1f"]
-    if case["axis"] == "setup":
-        params.append(f".param tdat={{t2 + {th_clock}*clock_ramp - axis - {th_data}*data_ramp}}")
-    else:
-        params.append(f".param tdat={{t2 + {th_clock}*clock_ramp + axis - {th_data}*data_ramp}}")
-    level = {0: "0", 1: "{vdd}"}
-    sources = [deck.supply(),
-               f"vclock {roles.clock.lower()} 0 pwl(0 0 {{t1}} 0 {{t1+clock_ramp}} {{vdd}} {{fall}} {{vdd}} "
-               f"{{fall+clock_ramp}} 0 {{t2}} 0 {{t2+clock_ramp}} {{vdd}})",
-               f"vdata {roles.data.lower()} 0 pwl(0 {level[case['d_store']]} {{pre}} {level[case['d_store']]} "
-               f"{{pre+data_ramp}} {level[case['d_clock']]} {{tdat}} {level[case['d_clock']]} "
-               f"{{tdat+data_ramp}} {level[case['d_final']]})"]
-    sources += _async_sources(deck)
-    loads = [f"cload {roles.q.lower()} 0 {{cl}}"]
+    params, sources, loads = _flop_stimulus(deck, case)
 
     blocks = []
     for index, point in enumerate(points):
@@ -357,7 +372,7 @@ def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew):
     params = [".param t1=1n clock_ramp=0.1n fall=2n dfall=3n t2=4n data_ramp=0.05n cl=1f"]
     sources = [deck.supply(),
                f"vclock {roles.clock.lower()} 0 pwl(0 0 {{t1}} 0 {{t1+clock_ramp}} {{vdd}} {{fall}} {{vdd}} "
-               f"{{fall+clock_ramp}} 0 {{t2}} 0 {{t2+clock_ramp}} {{vdd}})",
+               f"{{fall+{STORE_RAMP_NS}n}} 0 {{t2}} 0 {{t2+clock_ramp}} {{vdd}})",
                f"vdata {roles.data.lower()} 0 pwl(0 {{vdd}} {{dfall}} {{vdd}} {{dfall+data_ramp}} 0)"]
     sources += _async_sources(deck)
     loads = [f"cload {q} 0 {{cl}}"]
@@ -379,9 +394,9 @@ def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew):
             settle = 1.5 + 12.0 * load + clock_ramp
             t1 = 0.8
             fall = t1 + clock_ramp + settle
-            dfall = fall + clock_ramp + 0.3
+            dfall = fall + STORE_RAMP_NS + 0.3
             t2 = dfall + data_ramp + 0.5
-            stop = t2 + clock_ramp + settle
+            stop = _stop(t2 + clock_ramp + settle)
             lines = [f"* point {index}"]
             lines += [f"alterparam {name} = {_s(value)}" for name, value in
                       (("t1", t1), ("clock_ramp", clock_ramp), ("fall", fall), ("dfall", dfall),
@@ -454,23 +469,9 @@ def sweep_deck(kit, cell, corner, case_name, axis_ps, clock_slew, data_slew, loa
     timing = _search_timing(deck, case, point)
     grow = max(0.0, extent / 1000.0 - timing["reference"] + 0.5)
     timing["t2"] += grow
-    timing["stop"] += grow + (extent / 1000.0 if case["axis"] == "hold" else 0.0)
-    timing["window"] = (timing["fall"] + timing["clock_ramp"] + timing["t2"]) / 2
-    th_clock = _threshold(kit, "input", "rise")
-    th_data = _threshold(kit, "input", "rise" if case["d_final"] else "fall")
-
-    params = [".param t1=1n clock_ramp=0.1n fall=2n pre=2n data_ramp=0.1n t2=4n axis=0 cl=1f"]
-    sign = "-" if case["axis"] == "setup" else "+"
-    params.append(f".param tdat={{t2 + {th_clock}*clock_ramp {sign} axis - {th_data}*data_ramp}}")
-    level = {0: "0", 1: "{vdd}"}
-    sources = [deck.supply(),
-               f"vclock {roles.clock.lower()} 0 pwl(0 0 {{t1}} 0 {{t1+clock_ramp}} {{vdd}} {{fall}} {{vdd}} "
-               f"{{fall+clock_ramp}} 0 {{t2}} 0 {{t2+clock_ramp}} {{vdd}})",
-               f"vdata {roles.data.lower()} 0 pwl(0 {level[case['d_store']]} {{pre}} {level[case['d_store']]} "
-               f"{{pre+data_ramp}} {level[case['d_clock']]} {{tdat}} {level[case['d_clock']]} "
-               f"{{tdat+data_ramp}} {level[case['d_final']]})"]
-    sources += _async_sources(deck)
-    loads = [f"cload {roles.q.lower()} 0 {{cl}}"]
+    timing["stop"] = _stop(timing["stop"] + grow + (extent / 1000.0 if case["axis"] == "hold" else 0.0))
+    timing["window"] = (timing["fall"] + STORE_RAMP_NS + timing["t2"]) / 2
+    params, sources, loads = _flop_stimulus(deck, case)
 
     reached = f"const.s_qend > {0.9 * vdd:.6g}" if case["q_after"] else f"const.s_qend < {0.1 * vdd:.6g}"
     measures = _measure_block(deck, case, vdd, timing["window"], timing["t2"], timing["stop"])

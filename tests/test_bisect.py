@@ -1,0 +1,259 @@
+import dataclasses
+import math
+
+import pytest
+
+from ocflop import spice
+from ocflop.measure import arcs, bisect
+from ocflop.measure.bisect import HALF_WIDTH_PS, MAX_WIDEN, RESOLUTION_PS, Search, SearchError, Step
+
+
+def step_at(boundary, pass_side):
+    if pass_side == "high":
+        return lambda t: t >= boundary
+    return lambda t: t <= boundary
+
+
+def reach(doublings):
+    """Furthest distance from the prediction that the search simulates after this many doublings."""
+    width = 2 * HALF_WIDTH_PS
+    edge = HALF_WIDTH_PS
+    for _ in range(doublings):
+        width *= 2
+        edge += width
+    return edge
+
+
+def log_of(*pairs):
+    return [Step(t, ok) for t, ok in pairs]
+
+
+# a clean search, pass side high, prediction 100 ps, boundary near 103.2 ps
+CLEAN = log_of((110.0, True), (90.0, False), (100.0, False), (105.0, True), (102.5, False),
+               (103.75, True), (103.125, False), (103.4375, True))
+
+
+def clean_search(**changes):
+    search = Search(list(CLEAN), 1, 103.4375, 103.125, widen=0, halve=6, pass_side="high")
+    return dataclasses.replace(search, **changes)
+
+
+# search against a step function
+
+@pytest.mark.parametrize("pass_side", ["high", "low"])
+@pytest.mark.parametrize("offset", [-7.3, 4.1, -37.9, 61.2])
+def test_result_is_the_passing_end_next_to_the_boundary(pass_side, offset):
+    boundary = 250.17
+    evaluate = step_at(boundary, pass_side)
+    search = bisect.bisect(evaluate, boundary + offset, pass_side)
+
+    assert search.status == 1
+    value = bisect.check(search)
+    assert value == search.pass_end
+    assert evaluate(value)
+    if pass_side == "high":
+        assert boundary <= value <= boundary + RESOLUTION_PS
+    else:
+        assert boundary - RESOLUTION_PS <= value <= boundary
+
+
+@pytest.mark.parametrize("pass_side", ["high", "low"])
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+def test_boundary_at_six_doublings_is_found(pass_side, direction):
+    prediction = 40.0
+    assert reach(MAX_WIDEN) - 1.0 > reach(MAX_WIDEN - 1)
+    boundary = prediction + direction * (reach(MAX_WIDEN) - 1.0)
+    search = bisect.bisect(step_at(boundary, pass_side), prediction, pass_side)
+
+    assert search.status == 1
+    assert search.widen == MAX_WIDEN
+    assert abs(bisect.check(search) - boundary) <= RESOLUTION_PS
+
+
+@pytest.mark.parametrize("pass_side", ["high", "low"])
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+def test_boundary_needing_seven_doublings_fails(pass_side, direction):
+    prediction = 40.0
+    boundary = prediction + direction * (reach(MAX_WIDEN) + 1.0)
+    search = bisect.bisect(step_at(boundary, pass_side), prediction, pass_side)
+
+    assert search.status == 2
+    assert search.widen == MAX_WIDEN + 1
+    with pytest.raises(SearchError, match="no straddle after the widening limit"):
+        bisect.check(search)
+
+
+def test_unknown_pass_side_refused():
+    with pytest.raises(SearchError, match="pass side"):
+        bisect.bisect(step_at(0.0, "high"), 0.0, "sideways")
+    with pytest.raises(SearchError, match="pass side"):
+        bisect.check(clean_search(pass_side="sideways"))
+
+
+# halving count
+
+@pytest.mark.parametrize("width", [0.51, 1.0, 20.0, 40.0, 1280.0, 2 * HALF_WIDTH_PS])
+def test_halving_limit_formula(width):
+    assert bisect.halving_limit(width) == math.ceil(math.log2(width / 0.5)) + 1
+
+
+def test_halving_limit_is_zero_inside_the_resolution():
+    assert bisect.halving_limit(0.5) == 0
+    assert bisect.halving_limit(0.3) == 0
+
+
+def test_halvings_at_the_limit_accepted_and_one_more_refused():
+    limit = bisect.halving_limit(2 * HALF_WIDTH_PS)
+    assert bisect.check(clean_search(halve=limit)) == 103.4375
+    with pytest.raises(SearchError, match=f"{limit + 1} halvings, more than the limit"):
+        bisect.check(clean_search(halve=limit + 1))
+
+
+def test_halving_limit_follows_the_widened_bracket():
+    # both ends fail first, so the bracket straddles only after one doubling
+    search = bisect.bisect(step_at(143.2, "high"), 100.0, "high")
+    assert search.widen == 1
+    limit = bisect.halving_limit(4 * HALF_WIDTH_PS)
+    assert limit > bisect.halving_limit(2 * HALF_WIDTH_PS)
+
+    assert bisect.check(dataclasses.replace(search, halve=limit)) == search.pass_end
+    with pytest.raises(SearchError, match="halvings, more than the limit"):
+        bisect.check(dataclasses.replace(search, halve=limit + 1))
+
+
+def test_widenings_past_the_limit_refused():
+    assert bisect.check(clean_search(widen=MAX_WIDEN)) == 103.4375
+    with pytest.raises(SearchError, match=f"{MAX_WIDEN + 1} widenings"):
+        bisect.check(clean_search(widen=MAX_WIDEN + 1))
+
+
+# step log re-check
+
+def test_clean_log_accepted():
+    assert bisect.check(clean_search()) == 103.4375
+
+
+@pytest.mark.parametrize("first, second", [(3, 4), (4, 3)])
+def test_interleaved_outcomes_refused(first, second):
+    # swap the outcomes at 105 ps (pass) and 102.5 ps (fail), in either log order
+    steps = list(CLEAN)
+    steps[3], steps[4] = Step(105.0, False), Step(102.5, True)
+    steps[first], steps[second] = steps[second], steps[first]
+    with pytest.raises(SearchError, match="out of order"):
+        bisect.check(clean_search(steps=steps))
+
+
+def test_log_read_in_the_wrong_orientation_refused():
+    with pytest.raises(SearchError, match="out of order"):
+        bisect.check(clean_search(pass_side="low"))
+
+
+def test_one_sided_log_refused():
+    steps = [step for step in CLEAN if step.ok]
+    with pytest.raises(SearchError, match="no pass or no fail"):
+        bisect.check(clean_search(steps=steps))
+
+
+@pytest.mark.parametrize("ends", [dict(pass_end=103.3), dict(fail_end=103.2),
+                                  dict(pass_end=103.125, fail_end=103.4375)])
+def test_final_ends_must_be_simulated(ends):
+    with pytest.raises(SearchError, match="not both simulated"):
+        bisect.check(clean_search(**ends))
+
+
+def test_final_bracket_just_past_the_resolution_refused():
+    inside = log_of((110.0, True), (90.0, False), (100.0, False), (100.5, True))
+    assert bisect.check(Search(inside, 1, 100.5, 100.0, widen=0, halve=2)) == 100.5
+
+    wide = log_of((110.0, True), (90.0, False), (100.0, False), (100.55, True))
+    with pytest.raises(SearchError, match="wider than 0.5 ps"):
+        bisect.check(Search(wide, 1, 100.55, 100.0, widen=0, halve=2))
+
+
+@pytest.mark.parametrize("status, reason", [
+    (2, "no straddle after the widening limit"),
+    (3, r"outcomes out of order \(fail on the pass side\)"),
+    (4, "halving limit reached before the resolution"),
+    (0, "unknown status 0"),
+])
+def test_unconverged_status_refused(status, reason):
+    with pytest.raises(SearchError, match=reason):
+        bisect.check(clean_search(status=status))
+
+
+def test_empty_log_refused():
+    with pytest.raises(SearchError, match="empty step log"):
+        bisect.check(clean_search(steps=[]))
+
+
+# parse_search on deck output
+
+# Figures as ngspice echoes them (six digits). Point 0 converges, point 1 ends
+# with status 3 and point 2 claims status 1 over a log with a flipped outcome.
+SEARCH_LOG = """\
+REF point=0 tccq=2.41250E-10
+STEP point=0 t=1.10000E-10 ok=1 tcq=2.50000E-10 qend=1.79
+STEP point=0 t=9.00000E-11 ok=0 tcq=-1 qend=0.012
+STEP point=0 t=1.00000E-10 ok=0 tcq=-1 qend=0.012
+STEP point=0 t=1.05000E-10 ok=1 tcq=2.60000E-10 qend=1.79
+STEP point=0 t=1.02500E-10 ok=0 tcq=2.70100E-10 qend=1.79
+STEP point=0 t=1.03750E-10 ok=1 tcq=2.64000E-10 qend=1.79
+STEP point=0 t=1.03125E-10 ok=0 tcq=2.68000E-10 qend=1.78
+STEP point=0 t=1.03438E-10 ok=1 tcq=2.65000E-10 qend=1.79
+RESULT point=0 status=1 pass=1.03438E-10 fail=1.03125E-10 widen=0 halve=6
+REF point=1 tccq=2.41300E-10
+STEP point=1 t=1.13438E-10 ok=0 tcq=-1 qend=0.011
+STEP point=1 t=9.34380E-11 ok=1 tcq=2.55000E-10 qend=1.79
+RESULT point=1 status=3 pass=1.13438E-10 fail=9.34380E-11 widen=0 halve=0
+REF point=2 tccq=2.41200E-10
+STEP point=2 t=1.20000E-10 ok=1 tcq=2.50000E-10 qend=1.79
+STEP point=2 t=1.00000E-10 ok=0 tcq=-1 qend=0.012
+STEP point=2 t=1.10000E-10 ok=1 tcq=2.58000E-10 qend=1.79
+STEP point=2 t=1.05000E-10 ok=1 tcq=2.61000E-10 qend=1.79
+STEP point=2 t=1.07500E-10 ok=0 tcq=2.70000E-10 qend=1.79
+STEP point=2 t=1.06250E-10 ok=0 tcq=2.71000E-10 qend=1.79
+STEP point=2 t=1.06875E-10 ok=1 tcq=2.64000E-10 qend=1.79
+STEP point=2 t=1.06562E-10 ok=0 tcq=2.66000E-10 qend=1.79
+RESULT point=2 status=1 pass=1.06875E-10 fail=1.06562E-10 widen=0 halve=6
+OCFLOP_DONE
+"""
+
+
+def search_result(text):
+    return spice.Result("0" * 64, spice.parse_log(text))
+
+
+def points(count):
+    return [arcs.SearchPoint(0.01, 0.01, 100.0, key=(0.01, 0.01 * (index + 1))) for index in range(count)]
+
+
+def test_parse_search_values_and_reasons():
+    values, reasons, references = arcs.parse_search(search_result(SEARCH_LOG), points(3))
+
+    assert values[0] == pytest.approx(103.438)
+    assert reasons[0] == ""
+    assert values[1] is None
+    assert "outcomes out of order" in reasons[1]
+    assert values[2] is None
+    assert "step log out of order" in reasons[2]
+    assert references == pytest.approx({0: 241.25, 1: 241.3, 2: 241.2})
+
+
+def test_parse_search_uses_the_pass_side():
+    values, reasons, _ = arcs.parse_search(search_result(SEARCH_LOG), points(1), pass_side="low")
+    assert values == [None]
+    assert "out of order" in reasons[0]
+
+
+def test_parse_search_point_without_steps_refused():
+    text = "RESULT point=0 status=1 pass=1.03438E-10 fail=1.03125E-10 widen=0 halve=6\nOCFLOP_DONE\n"
+    values, reasons, _ = arcs.parse_search(search_result(text), points(1))
+    assert values == [None]
+    assert reasons == ["empty step log"]
+
+
+def test_parse_search_missing_result_raises():
+    text = SEARCH_LOG.replace(
+        "RESULT point=2 status=1 pass=1.06875E-10 fail=1.06562E-10 widen=0 halve=6\n", "")
+    with pytest.raises(spice.SpiceError, match="search point 2 has no RESULT line"):
+        arcs.parse_search(search_result(text), points(3))
