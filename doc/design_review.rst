@@ -145,7 +145,8 @@ and in its pending row.
        structure. Pending row ``ocflop:power:input_pin_internal_power``.
    * - 4
      - Constraint tables are never checked between their widely spaced slew points.
-     - See the midpoint run in ``reports/constraint_midpoints.md``. Not built yet as a rule.
+     - See the midpoint runs in ``reports/sky130/constraint_midpoints.md`` and
+       ``reports/ihp/constraint_midpoints.md``. Not built yet as a rule.
      - Before freezing, the midpoints of constraint intervals are simulated at the nominal
        corner and a point is added where interpolation is off by more than 2 ps; off-grid
        constraint points join the held-out proof. Pending row

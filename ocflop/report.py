@@ -2,13 +2,13 @@
 
 import math
 import os
-import tempfile
 from pathlib import Path
 
 import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
+from ocflop import files
 from ocflop.measure.flopbench import CASES, PUSHOUT
 
 ROWS = (
@@ -16,20 +16,6 @@ ROWS = (
     ("1", "rises", "DR-QR", "DF-QR"),
 )
 PANELS = (("DF-QF", "DR-QF"), ("DR-QR", "DF-QR"))
-
-
-def _replace(path, write, suffix):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=suffix)
-    os.close(handle)
-    try:
-        write(temporary)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
 
 
 def _ps(value):
@@ -89,7 +75,7 @@ def _plot(png_path, title, sweeps, figures):
 
     figure.suptitle(title, fontsize=10)
     figure.tight_layout()
-    _replace(png_path, lambda name: figure.savefig(name, dpi=100, format="png"), ".png")
+    files.replace(png_path, lambda name: figure.savefig(name, dpi=100, format="png"))
 
 
 def write_bench_report(md_path, png_path, kit_name, cell, corner, sweeps, figures, searched, run_line,
@@ -170,4 +156,4 @@ def write_bench_report(md_path, png_path, kit_name, cell, corner, sweeps, figure
         with open(name, "w", encoding="utf-8") as stream:
             stream.write(text)
 
-    _replace(md_path, write, ".md")
+    files.replace(md_path, write)

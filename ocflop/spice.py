@@ -217,6 +217,9 @@ def run(deck, workdir, cache=None, timeout_steps=None):
         shutil.copyfile(deck.kit.spiceinit, init)
     elif init.exists():
         init.unlink()
+    # the deck includes its netlist by file name, so its text and hash do not depend on
+    # where the project is checked out
+    shutil.copyfile(deck.netlist, workdir / Path(deck.netlist).name)
     deck_path = workdir / f"{deck.name}.sp"
     deck_path.write_text(deck.text)
 

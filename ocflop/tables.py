@@ -4,11 +4,12 @@ import gzip
 import math
 import os
 import re
-import tempfile
 from collections.abc import Mapping
 
 import numpy as np
 import pandas as pd
+
+from ocflop import files
 
 COLUMNS = [
     "corner",
@@ -292,21 +293,12 @@ def write_csv(frame, path, header_line):
     if out.empty:
         raise TableError("refusing to write an empty tables frame")
 
-    path = os.fspath(path)
-    directory = os.path.dirname(path) or "."
-    os.makedirs(directory, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=directory, prefix=".tables-", suffix=".csv.gz")
-    try:
-        with os.fdopen(handle, "wb") as raw, gzip.GzipFile(fileobj=raw, mode="wb", mtime=0) as packed:
+    def write(temporary):
+        with open(temporary, "wb") as raw, gzip.GzipFile(fileobj=raw, mode="wb", mtime=0) as packed:
             packed.write(f"# {header_line}\n".encode())
             packed.write(out.to_csv(index=False, lineterminator="\n").encode())
-        # Files from mkstemp are private, and committed outputs must be readable
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
+
+    files.replace(path, write)
 
 
 def read_csv(path):

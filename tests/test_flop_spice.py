@@ -83,7 +83,7 @@ vdata d 0 pwl(0 {level(first)} 2.2n {level(first)} {2.2 + ramp}n {level(at_clock
 cload q 0 {load}p
 x1 q qn clk d rb vdd 0 sg13g2_dfrbp_1
 .control
-tran 1p 7n
+tran 0.9997p 7n
 meas tran tcq trig v(clk) val={vdd / 2:g} rise=2 targ v(q) val={vdd / 2:g} {q_edge}=1
 meas tran qend find v(q) at=6.9n
 echo "DIRECT tcq=$&tcq qend=$&qend"

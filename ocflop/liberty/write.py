@@ -3,9 +3,8 @@
 import math
 import os
 import re
-import tempfile
 
-from ocflop import tables
+from ocflop import files, tables
 from ocflop.tables import LOAD_VARIABLES, PIN_QUANTITIES, SLEW_VARIABLES, TABLE_QUANTITIES, TableError
 
 # Device models are qualified from -40 to 125 C
@@ -392,19 +391,9 @@ def write_library(path, kit, corner_name, vdd, temp, cells, frame, comment):
     groups = ["\n".join(writer.cell(cell, rows[rows["cell"] == cell.name])) for cell in structures]
     text += "\n" + "\n\n".join(groups) + "\n}\n"
 
-    path = os.fspath(path)
-    directory = os.path.dirname(path) or "."
-    os.makedirs(directory, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=directory, prefix=".liberty-", suffix=".lib")
-    try:
-        with os.fdopen(handle, "w") as stream:
+    def write(temporary):
+        with open(temporary, "w") as stream:
             stream.write(text)
-        # Files from mkstemp are private, and committed outputs must be readable
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
-    return path
+
+    return os.fspath(files.replace(path, write))
 

@@ -5,23 +5,27 @@ import re
 from dataclasses import dataclass
 
 from ocflop import spice
-from ocflop.measure import bisect
+from ocflop.measure import bisect, flopbench
 
 PUSHOUT = 1.10
-SEARCH_STEP = "5p"
-DELAY_STEP = "2p"
+# ngspice 45 with the IHP models can fail with 'timestep too small' when a PWL corner falls
+# exactly on a multiple of the print step, so the steps are deliberately not round numbers
+SEARCH_STEP = "4.9991p"
+DELAY_STEP = "1.9993p"
 
-# the four cases of the flop bench and the constraint each one gives
-CASES = {
-    "DR-QR": dict(axis="setup", d_store=0, d_clock=0, d_final=1, q_before=0, q_after=1,
-                  timing_type="setup_rising", quantity="rise_constraint"),
-    "DF-QF": dict(axis="setup", d_store=1, d_clock=1, d_final=0, q_before=1, q_after=0,
-                  timing_type="setup_rising", quantity="fall_constraint"),
-    "DR-QF": dict(axis="hold", d_store=1, d_clock=0, d_final=1, q_before=1, q_after=0,
-                  timing_type="hold_rising", quantity="rise_constraint"),
-    "DF-QR": dict(axis="hold", d_store=0, d_clock=1, d_final=0, q_before=0, q_after=1,
-                  timing_type="hold_rising", quantity="fall_constraint"),
-}
+
+
+def _stimulus_levels(case):
+    """D at the storing edge, at the test edge and after its move, from a bench case."""
+    final = 1 if case["d_edge"] == "rise" else 0
+    if case["axis"] == "setup":
+        store = at_clock = 1 - final
+    else:
+        store, at_clock = case["q_before"], case["q_after"]
+    return dict(case, d_store=store, d_clock=at_clock, d_final=final, quantity=case["table"])
+
+
+CASES = {name: _stimulus_levels(case) for name, case in flopbench.CASES.items()}
 
 
 @dataclass
@@ -96,12 +100,6 @@ def _s(ns):
     return f"{ns * 1e-9:.6e}"
 
 
-def _stop(ns):
-    """A transient end on a 10 ps grid: ngspice 45 can abort with 'timestep too small' when
-    the end falls just after the last breakpoint of an odd-valued run."""
-    return math.ceil(ns * 100.0 - 1e-9) / 100.0
-
-
 class CellDeck:
     """What every deck of one cell at one corner shares: models, netlist, supplies, instance."""
 
@@ -134,7 +132,7 @@ class CellDeck:
         return dict(
             title=f"{self.cell} {title} at {self.corner.name}",
             models="\n".join(self.kit.model_lines),
-            netlist=str(self.netlist),
+            netlist=self.netlist.name,
             temp=f"{self.corner.temp:g}",
             vdd=f"{self.corner.vdd:g}",
             options="nomod noinit",
@@ -143,8 +141,14 @@ class CellDeck:
     def supply(self):
         return "vsupply vdd_supply 0 {vdd}"
 
-    def deck(self, template, name, **fields):
-        text = spice.render(template, **fields)
+    def deck(self, name, title, params, sources, loads, blocks):
+        """The transient template around control blocks; every s_ vector starts in const."""
+        points = "\n".join(blocks)
+        state = sorted(set(re.findall(r"const\.(s_\w+)", points)))
+        text = spice.render(
+            "transient.sp", params="\n".join(params), sources="\n".join(sources),
+            instance=self.instance(), loads="\n".join(loads), points=points,
+            state="\n".join(f"let {name} = 0" for name in state), **self.fields(title))
         return spice.Deck(text=text, kit=self.kit, netlist=self.netlist, name=name)
 
 
@@ -234,7 +238,7 @@ def _search_timing(deck, case, point):
         stop = t2 + clock_ramp + reach + data_ramp + 1.5
         reference = 100.0
     return dict(t1=t1, clock_ramp=clock_ramp, data_ramp=data_ramp, fall=fall, pre=pre, t2=t2,
-                stop=_stop(stop), reference=reference, window=(fall + STORE_RAMP_NS + t2) / 2)
+                stop=stop, reference=reference, window=(fall + STORE_RAMP_NS + t2) / 2)
 
 
 def _flop_stimulus(deck, case):
@@ -244,7 +248,7 @@ def _flop_stimulus(deck, case):
     th_clock = _threshold(kit, "input", "rise")
     th_data = _threshold(kit, "input", "rise" if case["d_final"] else "fall")
     fast = f"{STORE_RAMP_NS}n"
-    params = [f".param t1=1n clock_ramp=0.1n fall=2n pre=2n data_ramp=0.1n t2=4n axis=0 cl=1f"]
+    params = [".param t1=1n clock_ramp=0.1n fall=2n pre=2n data_ramp=0.1n t2=4n axis=0 cl=1f"]
     sign = "-" if case["axis"] == "setup" else "+"
     params.append(f".param tdat={{t2 + {th_clock}*clock_ramp {sign} axis - {th_data}*data_ramp}}")
     level = {0: "0", 1: "{vdd}"}
@@ -263,7 +267,6 @@ def search_deck(kit, cell, corner, case_name, points, load_pf, title=None):
     """One deck: every point of one constraint table, a bisection each, in the .control loop."""
     deck = CellDeck(kit, cell, corner)
     case = CASES[case_name]
-    roles = deck.roles
     vdd = corner.vdd
     params, sources, loads = _flop_stimulus(deck, case)
 
@@ -305,14 +308,8 @@ def search_deck(kit, cell, corner, case_name, points, load_pf, title=None):
         ))
         if row_start:
             blocks.append("let const.s_rowstart = const.s_pe")
-    points_text = "\n".join(blocks)
-    state = sorted(set(re.findall(r"const\.(s_\w+)", points_text)))
-    fields = deck.fields(title or f"{case_name} {case['timing_type']} {case['quantity']}")
-    return deck.deck(
-        "transient.sp", f"search_{cell}_{case_name}",
-        params="\n".join(params), sources="\n".join(sources), instance=deck.instance(),
-        loads="\n".join(loads), points=points_text,
-        state="\n".join(f"let {name} = 0" for name in state), **fields)
+    title = title or f"{case_name} {case['timing_type']} {case['quantity']}"
+    return deck.deck(f"search_{cell}_{case_name}", title, params, sources, loads, blocks)
 
 
 def _async_sources(deck):
@@ -396,7 +393,7 @@ def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew):
             fall = t1 + clock_ramp + settle
             dfall = fall + STORE_RAMP_NS + 0.3
             t2 = dfall + data_ramp + 0.5
-            stop = _stop(t2 + clock_ramp + settle)
+            stop = t2 + clock_ramp + settle
             lines = [f"* point {index}"]
             lines += [f"alterparam {name} = {_s(value)}" for name, value in
                       (("t1", t1), ("clock_ramp", clock_ramp), ("fall", fall), ("dfall", dfall),
@@ -430,14 +427,8 @@ def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew):
             lines = lines[:-1] + compute + lines[-1:] + ["destroy all"]
             blocks.append("\n".join(lines))
             index += 1
-    points_text = "\n".join(blocks)
-    state = sorted(set(re.findall(r"const\.(s_\w+)", points_text)))
-    fields = deck.fields("CLK->Q delay and slew")
-    return deck.deck(
-        "transient.sp", f"delay_{cell}_{clock_slews[0]:g}",
-        params="\n".join(params), sources="\n".join(sources), instance=deck.instance(),
-        loads="\n".join(loads), points=points_text,
-        state="\n".join(f"let {name} = 0" for name in state), **fields)
+    return deck.deck(f"delay_{cell}_{clock_slews[0]:g}", "CLK->Q delay and slew",
+                     params, sources, loads, blocks)
 
 
 def parse_delay(result, derate):
@@ -462,14 +453,13 @@ def sweep_deck(kit, cell, corner, case_name, axis_ps, clock_slew, data_slew, loa
     """One transient a point of tDC (setup cases) or CLK-to-D time (hold cases)."""
     deck = CellDeck(kit, cell, corner)
     case = CASES[case_name]
-    roles = deck.roles
     vdd = corner.vdd
     extent = max(abs(value) for value in axis_ps)
     point = SearchPoint(clock_slew, data_slew, 0.0)
     timing = _search_timing(deck, case, point)
     grow = max(0.0, extent / 1000.0 - timing["reference"] + 0.5)
     timing["t2"] += grow
-    timing["stop"] = _stop(timing["stop"] + grow + (extent / 1000.0 if case["axis"] == "hold" else 0.0))
+    timing["stop"] += grow + (extent / 1000.0 if case["axis"] == "hold" else 0.0)
     timing["window"] = (timing["fall"] + STORE_RAMP_NS + timing["t2"]) / 2
     params, sources, loads = _flop_stimulus(deck, case)
 
@@ -498,14 +488,8 @@ def sweep_deck(kit, cell, corner, case_name, axis_ps, clock_slew, data_slew, loa
             f'echo "POINT point={index} axis={value * 1e-12:.6e} tcq=$&s_tcq"',
             "destroy all",
         ]))
-    points_text = "\n".join(blocks)
-    state = sorted(set(re.findall(r"const\.(s_\w+)", points_text)))
-    fields = deck.fields(f"flop bench sweep {case_name}")
-    return deck.deck(
-        "transient.sp", f"sweep_{cell}_{case_name}",
-        params="\n".join(params), sources="\n".join(sources), instance=deck.instance(),
-        loads="\n".join(loads), points=points_text,
-        state="\n".join(f"let {name} = 0" for name in state), **fields)
+    return deck.deck(f"sweep_{cell}_{case_name}", f"flop bench sweep {case_name}",
+                     params, sources, loads, blocks)
 
 
 def parse_sweep(result):
@@ -561,14 +545,8 @@ def capacitance_deck(kit, cell, corner, slew):
                       f'  echo "OCFLOP_ABORT charge of {pin} {name} missing"', "  quit", "end"]
         lines += [f'echo "VALUE pin={index} rise=$&s_rise fall=$&s_fall"', "destroy all"]
         blocks.append("\n".join(lines))
-    points_text = "\n".join(blocks)
-    state = sorted(set(re.findall(r"const\.(s_\w+)", points_text)))
-    fields = deck.fields("pin capacitance")
-    return deck.deck(
-        "transient.sp", f"capacitance_{cell}",
-        params="\n".join(params), sources="\n".join(sources), instance=deck.instance(),
-        loads="", points=points_text,
-        state="\n".join(f"let {name} = 0" for name in state), **fields), deck.inputs()
+    built = deck.deck(f"capacitance_{cell}", "pin capacitance", params, sources, [], blocks)
+    return built, deck.inputs()
 
 
 def parse_capacitance(result, pins, vdd):

@@ -1,0 +1,76 @@
+from types import SimpleNamespace
+
+import pytest
+
+from ocflop import char, spice
+from ocflop.kit import load_kit
+from ocflop.measure import arcs
+
+
+@pytest.fixture(scope="module")
+def ihp():
+    return load_kit("ihp-sg13g2")
+
+
+def test_roles_of_both_reset_flops(ihp):
+    roles = arcs.flop_roles(ihp.cell("sg13g2_dfrbp_1"))
+    assert (roles.clock, roles.data, roles.q, roles.qn) == ("CLK", "D", "Q", "Q_N")
+    assert (roles.clear, roles.clear_level, roles.preset) == ("RESET_B", 1, None)
+    sky = load_kit("sky130")
+    roles = arcs.flop_roles(sky.cell("sky130_fd_sc_hd__dfrtp_4"))
+    assert (roles.q, roles.qn, roles.clear) == ("Q", None, "RESET_B")
+
+
+def test_falling_edge_flop_is_refused():
+    ff = SimpleNamespace(clocked_on="!CLK", next_state="D", iq="IQ", iqn="IQN", clear=None, preset=None)
+    with pytest.raises(ValueError, match="rising-edge"):
+        arcs.flop_roles(SimpleNamespace(name="nokit_dfn", ff=ff, pins={}))
+
+
+def _kit_with_waveform(points):
+    header = SimpleNamespace(ramp=lambda slew, edge="rise": points)
+    return SimpleNamespace(name="nokit", header=header)
+
+
+def test_straight_ramp_duration():
+    kit = _kit_with_waveform([(0.0, 0.0), (0.25, 0.5), (0.5, 1.0)])
+    assert arcs.ramp_ns(kit, 0.3, "rise") == pytest.approx(0.5)
+
+
+def test_bent_driver_waveform_is_refused():
+    kit = _kit_with_waveform([(0.0, 0.0), (0.2, 0.5), (0.5, 1.0)])
+    with pytest.raises(ValueError, match="not a straight ramp"):
+        arcs.ramp_ns(kit, 0.3, "rise")
+
+
+def test_ihp_ramp_matches_its_thresholds(ihp):
+    # 20-80 % thresholds and no derating: the full edge is the slew over 0.6
+    assert arcs.ramp_ns(ihp, 0.3294, "rise") == pytest.approx(0.3294 / 0.6)
+
+
+def test_snap_to_grid():
+    grid = [0.0186, 0.0966, 0.174]
+    assert char._snap(0.0966001, grid) == 0.0966
+    with pytest.raises(spice.SpiceError, match="not on the grid"):
+        char._snap(0.0967, grid)
+
+
+def test_stimulus_levels_follow_the_bench_cases():
+    levels = {name: (case["d_store"], case["d_clock"], case["d_final"]) for name, case in arcs.CASES.items()}
+    assert levels == {"DR-QR": (0, 0, 1), "DF-QF": (1, 1, 0), "DR-QF": (1, 0, 1), "DF-QR": (0, 1, 0)}
+
+
+def test_search_deck_keeps_every_point_and_the_counts(ihp):
+    corner = arcs.Corner(ihp.nominal_corner, ihp.vdd, ihp.temp)
+    points = [arcs.SearchPoint(0.0186, 0.0186, 120.0, (0.0186, 0.0186)),
+              arcs.SearchPoint(0.0186, 0.51636, 120.0, (0.0186, 0.51636)),
+              arcs.SearchPoint(0.51636, 0.0186, 120.0, (0.51636, 0.0186))]
+    deck = arcs.search_deck(ihp, "sg13g2_dfrbp_1", corner, "DR-QR", points, 0.001)
+    text = deck.text
+    assert text.count("* point ") == 3
+    assert "let const.s_pe = 1.200000e-10 + 1.000000e-11" in text
+    assert "let const.s_pe = const.s_last + 1.000000e-11" in text
+    assert "let const.s_pe = const.s_rowstart + 1.000000e-11" in text
+    assert f"if const.s_widen > {arcs.bisect.MAX_WIDEN}" in text
+    # the netlist is included by name, so the deck text does not depend on the checkout
+    assert ".include sg13g2_stdcell.spice" in text
