@@ -62,15 +62,19 @@ def test_stimulus_levels_follow_the_bench_cases():
 
 def test_search_deck_keeps_every_point_and_the_counts(ihp):
     corner = arcs.Corner(ihp.nominal_corner, ihp.vdd, ihp.temp)
-    points = [arcs.SearchPoint(0.0186, 0.0186, 120.0, (0.0186, 0.0186)),
-              arcs.SearchPoint(0.0186, 0.51636, 120.0, (0.0186, 0.51636)),
-              arcs.SearchPoint(0.51636, 0.0186, 120.0, (0.51636, 0.0186))]
+    grid = [(a, b) for a in (0.0186, 0.51636, 1.263) for b in (0.0186, 0.51636, 1.263)]
+    points = [arcs.SearchPoint(b, a, 120.0, (a, b)) for a, b in grid]
     deck = arcs.search_deck(ihp, "sg13g2_dfrbp_1", corner, "DR-QR", points, 0.001)
     text = deck.text
-    assert text.count("* point ") == 3
-    assert "let const.s_pe = 1.200000e-10 + 1.000000e-11" in text
-    assert "let const.s_pe = const.s_last + 1.000000e-11" in text
-    assert "let const.s_pe = const.s_rowstart + 1.000000e-11" in text
+    assert text.count("* point ") == 9
+    centres = [line.split("=", 1)[1].rsplit("+", 1)[0].strip()
+               for line in text.splitlines() if line.startswith("let const.s_pe = ")]
+    assert centres == [
+        "1.200000e-10", "const.s_r0_0", "2 * const.s_r0_1 - const.s_r0_0",
+        "const.s_r0_0", "const.s_r0_1 + const.s_r1_0 - const.s_r0_0",
+        "const.s_r0_2 + const.s_r1_1 - const.s_r0_1",
+        "2 * const.s_r1_0 - const.s_r0_0", "const.s_r1_1 + const.s_r2_0 - const.s_r1_0",
+        "const.s_r1_2 + const.s_r2_1 - const.s_r1_1"]
     assert f"if const.s_widen > {arcs.bisect.MAX_WIDEN}" in text
     # the netlist is included by name, so the deck text does not depend on the checkout
     assert ".include sg13g2_stdcell.spice" in text

@@ -98,4 +98,3 @@ $judge
   end
 end
 echo "RESULT point=$point status=$$&s_status pass=$$&s_pe fail=$$&s_fe widen=$$&s_widen halve=$$&s_halve"
-let const.s_last = const.s_pe

@@ -263,6 +263,43 @@ def _flop_stimulus(deck, case):
     return params, sources, loads
 
 
+def _grid_position(points, index):
+    firsts = sorted({point.key[0] for point in points})
+    seconds = sorted({point.key[1] for point in points})
+    key = points[index].key
+    return firsts.index(key[0]), seconds.index(key[1])
+
+
+def _result_name(points, index):
+    row, column = _grid_position(points, index)
+    return f"s_r{row}_{column}"
+
+
+def _predictor(points, index):
+    """Bracket centre of a point: the given prediction for the first point of a table, else
+    the plane through the three finished neighbours, or a line through two along the edges.
+    Points run row by row, so those neighbours are always done."""
+    point = points[index]
+    if not point.key or index == 0:
+        return f"{point.prediction * 1e-12:.6e}"
+    row, column = _grid_position(points, index)
+    done = {_grid_position(points, earlier): _result_name(points, earlier) for earlier in range(index)}
+
+    def at(r, c):
+        return f"const.{done[(r, c)]}" if (r, c) in done else None
+
+    if row and column and at(row - 1, column) and at(row, column - 1) and at(row - 1, column - 1):
+        return f"{at(row - 1, column)} + {at(row, column - 1)} - {at(row - 1, column - 1)}"
+    for step in ((0, 1), (1, 0)):
+        near = at(row - step[0], column - step[1])
+        far = at(row - 2 * step[0], column - 2 * step[1])
+        if near and far:
+            return f"2 * {near} - {far}"
+        if near:
+            return near
+    return f"{point.prediction * 1e-12:.6e}"
+
+
 def search_deck(kit, cell, corner, case_name, points, load_pf, title=None):
     """One deck: every point of one constraint table, a bisection each, in the .control loop."""
     deck = CellDeck(kit, cell, corner)
@@ -277,17 +314,8 @@ def search_deck(kit, cell, corner, case_name, points, load_pf, title=None):
                   for name in ("t1", "clock_ramp", "fall", "pre", "data_ramp", "t2")]
         alters.append(f"alterparam cl = {load_pf * 1e-12:.6e}")
         half = bisect.HALF_WIDTH_PS * 1e-12
-        # Each point starts from its row neighbour's result, and a row from the previous
-        # row's first result; only the very first point uses the given prediction.
-        if index == 0:
-            centre = f"{point.prediction * 1e-12:.6e}"
-        elif point.key and points[index - 1].key and point.key[0] != points[index - 1].key[0]:
-            centre = "const.s_rowstart"
-        else:
-            centre = "const.s_last"
+        centre = _predictor(points, index)
         measures = _measure_block(deck, case, vdd, timing["window"], timing["t2"], timing["stop"])
-        row_start = index == 0 or (point.key and points[index - 1].key
-                                   and point.key[0] != points[index - 1].key[0])
         blocks.append(spice.render(
             "search_point.ctl",
             point=str(index),
@@ -306,8 +334,8 @@ def search_deck(kit, cell, corner, case_name, points, load_pf, title=None):
             max_widen=str(bisect.MAX_WIDEN),
             resolution=f"{bisect.RESOLUTION_PS * 1e-12:.6e}",
         ))
-        if row_start:
-            blocks.append("let const.s_rowstart = const.s_pe")
+        if point.key:
+            blocks.append(f"let const.{_result_name(points, index)} = const.s_pe")
     title = title or f"{case_name} {case['timing_type']} {case['quantity']}"
     return deck.deck(f"search_{cell}_{case_name}", title, params, sources, loads, blocks)
 
