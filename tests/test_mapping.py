@@ -111,6 +111,18 @@ def read_with_sta(liberty):
     return output
 
 
+def read_with_yosys(liberty, workdir):
+    path = resolve(liberty)
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], cwd=workdir,
+                            capture_output=True, text=True, timeout=600)
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise MappingError(f"yosys failed on {path.name} (exit {result.returncode}):\n{output[-2000:]}")
+    warnings = [line for line in output.splitlines() if re.match(r"\s*(Warning|ERROR)", line)]
+    if warnings:
+        raise MappingError(f"yosys warns on {path.name}:\n" + "\n".join(warnings))
+
+
 # our Liberty files
 
 @pytest.mark.parametrize("liberty", map_libraries())
@@ -121,6 +133,11 @@ def test_registers_map(liberty, tmp_path):
 @pytest.mark.parametrize("liberty", map_libraries())
 def test_sta_reads_without_warning(liberty):
     read_with_sta(liberty)
+
+
+@pytest.mark.parametrize("liberty", map_libraries())
+def test_yosys_reads_without_warning(liberty, tmp_path):
+    read_with_yosys(liberty, tmp_path)
 
 
 # stand-in libraries
@@ -251,6 +268,15 @@ def test_garbled_liberty_fails(tmp_path):
         map_registers(str(path), tmp_path)
     with pytest.raises(MappingError, match="sta failed"):
         read_with_sta(str(path))
+
+
+def test_yosys_refusal_fails(tmp_path):
+    # read_liberty is lenient about attributes, so the planted fault is a pin given twice
+    library = tmp_path / "twice.lib"
+    library.write_text(HEADER + "  cell (twice) { area : 1; pin (A) { direction : input; }\n"
+                       "    pin (A) { direction : input; } }\n}\n")
+    with pytest.raises(MappingError):
+        read_with_yosys(str(library), tmp_path)
 
 
 def test_sta_warning_fails(tmp_path):
