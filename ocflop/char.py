@@ -221,7 +221,6 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
             for quantity, value in values.items():
                 rows.append(_row(corner.name, cell, pin, "", "", "", quantity, "",
                                  math.nan, math.nan, value, cap_result.deck_hash))
-    counts["model_loads"] = len(decks)
     return Outcome(pd.DataFrame(rows), missing, counts)
 
 
