@@ -23,7 +23,7 @@ $(STAMP): pyproject.toml
 	.venv/bin/pip install -e '.[test]'
 	touch $@
 
-test: $(STAMP)
+test: $(STAMP) $(EXTRACTED)
 	$(PYTHON) -m pytest -q
 
 demo: $(STAMP)
