@@ -145,8 +145,11 @@ and in its pending row.
        structure. Pending row ``ocflop:power:input_pin_internal_power``.
    * - 4
      - Constraint tables are never checked between their widely spaced slew points.
-     - See the midpoint runs in ``reports/sky130/constraint_midpoints.md`` and
-       ``reports/ihp/constraint_midpoints.md``. Not built yet as a rule.
+     - Holds. A fresh bisection at the centre of every cell of the four D tables, against
+       bilinear interpolation of the committed nominal tables, was off by up to 12.2 ps on
+       sky130 ``dfrtp_4`` and 16.9 ps on IHP ``dfrbp_1``, on the optimistic side too
+       (``reports/sky130/constraint_midpoints.md``, ``reports/ihp/constraint_midpoints.md``).
+       Still open and listed; the fix changes the frozen structure.
      - Before freezing, the midpoints of constraint intervals are simulated at the nominal
        corner and a point is added where interpolation is off by more than 2 ps; off-grid
        constraint points join the held-out proof. Pending row

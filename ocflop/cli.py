@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 
 from ocflop import char, spice
 from ocflop.kit import KitError, load_kit
@@ -41,17 +42,13 @@ def cmd_char(args):
     started = time.time()
     frames, missing, counts = [], [], []
     for cell in cells:
-        predictions = None
-        if kit.short in ("sky130", "ihp"):
-            bench = char.run_bench(kit, cell, args.build, args.jobs, searches=False, fine=False)
-            predictions = bench["estimates"]
-        outcome = char.characterise_flop(kit, cell, args.build, args.jobs, predictions)
+        # the coarse bench sweep gives the first bracket of each constraint table
+        bench = char.run_bench(kit, cell, args.build, args.jobs, searches=False, fine=False)
+        outcome = char.characterise_flop(kit, cell, args.build, args.jobs, bench["estimates"])
         frames.append(outcome.frame)
         missing += outcome.missing
-        counts.append((cell, outcome.counts, bench["transients"] if predictions else 0,
-                       len(bench["estimates"]) if predictions else 0))
+        counts.append((cell, outcome.counts, bench["transients"], len(bench["estimates"])))
 
-    import pandas as pd
     frame = pd.concat(frames, ignore_index=True)
     for item in missing:
         print(f"missing: {item.cell} {item.table}: {item.reason}", file=sys.stderr)

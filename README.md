@@ -59,6 +59,10 @@ accepts it while the work is incomplete.
 | `signoff` | runs both signoff configurations |
 | `clean` | removes `build/` |
 
+The `ocflop` command itself has `char`, `bench` and `midpoints`. The last one bisects at the
+centre of every cell of a committed constraint table and compares with bilinear interpolation,
+which is how `reports/<kit>/constraint_midpoints.md` were made.
+
 `JOBS` sets the number of parallel ngspice processes (default 2), and `SKY130_CELLS` and
 `IHP_CELLS` the cells that `char` covers. For example, `make char JOBS=4` characterises on four
 cores.
