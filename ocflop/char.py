@@ -19,8 +19,9 @@ def commit():
     try:
         out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
         head = out.stdout.strip() or "uncommitted"
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True).stdout.strip()
+        # only the code counts: reports and Liberty written by the run itself do not
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                "ocflop", "pyproject.toml"], capture_output=True, text=True).stdout.strip()
         return head + ("+changes" if dirty else "")
     except OSError:
         return "unknown"
