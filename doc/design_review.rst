@@ -165,4 +165,5 @@ and in its pending row.
      - Held for our first runner. Fixed: the cache key, and the hash kept with each data row,
        take the content of the netlist, the ``.spiceinit`` and every model file the deck loads.
      - ``tests/test_spice.py`` (a rewritten netlist or model file with the same size and time
-       changes the hash)
+       changes the hash), and ``ocflop data-check`` in ``.ci/run``, which holds every committed
+       row's hash to the build

@@ -12,6 +12,7 @@ import pandas as pd
 from ocflop import char, spice
 from ocflop.kit import KitError, load_kit
 from ocflop.measure import bisect, flopbench
+from ocflop.tables import TableError
 
 FLOPS = {"sky130": ["sky130_fd_sc_hd__dfrtp_4"], "ihp": ["sg13g2_dfrbp_1"]}
 
@@ -122,6 +123,19 @@ def cmd_midpoints(args):
     return 0
 
 
+def cmd_data_check(args):
+    from ocflop import tables
+
+    problems = tables.stale_rows(tables.read_csv(args.committed), tables.read_csv(args.built))
+    for problem in problems:
+        print(f"stale: {problem}", file=sys.stderr)
+    if problems:
+        print(f"{len(problems)} entries of {args.committed} do not match the build", file=sys.stderr)
+        return 1
+    print(f"every entry of {args.committed} has the deck hash of the build")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ocflop")
     parser.add_argument("--build", default="build", help="build folder (runs, cache, outputs)")
@@ -151,13 +165,18 @@ def main(argv=None):
     midpoints_parser.add_argument("--report", required=True)
     midpoints_parser.set_defaults(func=cmd_midpoints)
 
+    check_parser = sub.add_parser("data-check", help="committed data rows against a fresh build")
+    check_parser.add_argument("--committed", required=True)
+    check_parser.add_argument("--built", required=True)
+    check_parser.set_defaults(func=cmd_data_check)
+
     args = parser.parse_args(argv)
     try:
         return args.func(args)
     except KitError as error:
         print(f"ocflop: {error}", file=sys.stderr)
         return 2
-    except (spice.SpiceError, bisect.SearchError, flopbench.SweepError) as error:
+    except (spice.SpiceError, bisect.SearchError, flopbench.SweepError, TableError) as error:
         print(f"ocflop: {error}", file=sys.stderr)
         return 1
 

@@ -329,3 +329,24 @@ def read_csv(path):
         raise TableError(f"{path}: no table rows")
     out.attrs["header"] = first[2:].rstrip("\n")
     return out
+
+
+def stale_rows(committed, built):
+    """Entries whose committed deck hash differs from the one just built, or that one side
+    lacks; each is named by its table and index values."""
+    key = TABLE_KEY + ["index_1", "index_2"]
+
+    def keyed(frame):
+        frame = validate(frame, require_hash=True).fillna({"index_1": -1.0, "index_2": -1.0})
+        return {tuple(row[column] for column in key): row["deck_hash"] for _, row in frame.iterrows()}
+
+    old, new = keyed(committed), keyed(built)
+    problems = []
+    for entry in sorted(set(old) | set(new), key=str):
+        if entry not in new:
+            problems.append(f"{table_name(entry[:len(TABLE_KEY)])} {entry[-2:]}: not built")
+        elif entry not in old:
+            problems.append(f"{table_name(entry[:len(TABLE_KEY)])} {entry[-2:]}: not committed")
+        elif old[entry] != new[entry]:
+            problems.append(f"{table_name(entry[:len(TABLE_KEY)])} {entry[-2:]}: deck hash differs")
+    return problems

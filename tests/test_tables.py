@@ -387,3 +387,42 @@ def test_read_csv_header_only_fails(tmp_path):
         stream.write("# x\n" + ",".join(tables.COLUMNS) + "\n")
     with pytest.raises(TableError, match="no table rows"):
         tables.read_csv(path)
+
+
+# committed rows against a fresh build
+
+def _hashed(frame, digest):
+    frame = frame.copy()
+    frame["deck_hash"] = digest
+    return frame
+
+
+def test_stale_rows_in_both_directions():
+    base = _hashed(small_frame(), "a" * 64)
+    assert tables.stale_rows(base, base.copy()) == []
+
+    changed = base.copy()
+    changed.loc[changed.index[0], "deck_hash"] = "b" * 64
+    assert [p for p in tables.stale_rows(base, changed) if "deck hash differs" in p]
+    assert [p for p in tables.stale_rows(changed, base) if "deck hash differs" in p]
+
+    # a whole table on one side only, both ways round
+    extra = _hashed(small_frame(), "c" * 64).assign(corner="other")
+    both = pd.concat([base, extra], ignore_index=True)
+    assert any("not committed" in p for p in tables.stale_rows(base, both))
+    assert any("not built" in p for p in tables.stale_rows(both, base))
+
+
+def test_data_check_command(tmp_path):
+    from ocflop import cli
+
+    base = _hashed(small_frame(), "a" * 64)
+    committed, built = tmp_path / "committed.csv.gz", tmp_path / "built.csv.gz"
+    tables.write_csv(base, committed, "test")
+    tables.write_csv(base, built, "test")
+    assert cli.main(["data-check", "--committed", str(committed), "--built", str(built)]) == 0
+    changed = base.copy()
+    changed.loc[changed.index[0], "deck_hash"] = "b" * 64
+    tables.write_csv(changed, built, "test")
+    assert cli.main(["data-check", "--committed", str(committed), "--built", str(built)]) == 1
+    assert cli.main(["data-check", "--committed", str(tmp_path / "none.csv.gz"), "--built", str(built)]) == 1
