@@ -7,12 +7,12 @@ from dataclasses import dataclass
 from ocflop import spice
 from ocflop.measure import bisect, flopbench
 
-PUSHOUT = 1.10
+PUSHOUT = flopbench.PUSHOUT
+
 # ngspice 45 with the IHP models can fail with 'timestep too small' when a PWL corner falls
 # exactly on a multiple of the print step, so the steps are deliberately not round numbers
 SEARCH_STEP = "4.9991p"
 DELAY_STEP = "1.9993p"
-
 
 
 def _stimulus_levels(case):
