@@ -78,3 +78,16 @@ def test_search_deck_keeps_every_point_and_the_counts(ihp):
     assert f"if const.s_widen > {arcs.bisect.MAX_WIDEN}" in text
     # the netlist is included by name, so the deck text does not depend on the checkout
     assert ".include sg13g2_stdcell.spice" in text
+
+
+def test_setup_reference_lets_the_slowest_data_edge_settle(ihp):
+    corner = arcs.Corner(ihp.nominal_corner, ihp.vdd, ihp.temp)
+    point = arcs.SearchPoint(0.0186, 2.5074, 100.0, (2.5074, 0.0186))
+    deck = arcs.search_deck(ihp, "sg13g2_dfrbp_1", corner, "DR-QR", [point], 0.001)
+    reference = float(next(line.split("=")[1] for line in deck.text.splitlines()
+                           if line.startswith("alterparam axis = ")))
+    ramp = 2.5074 / 0.6
+    # D's 50 % crossing lies at least half its ramp before the clock's, plus the search reach
+    assert reference * 1e9 > 0.5 * ramp + 0.1 + 1.28
+    assert "did not reach the correct Q" in deck.text
+    assert "has no Q crossing" in deck.text

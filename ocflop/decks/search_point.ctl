@@ -4,10 +4,7 @@ alterparam $axis = $reference
 reset
 tran $tstep $tstop
 $measures
-if const.s_tq < 0
-  echo "OCFLOP_ABORT reference run of point $point did not reach the correct Q"
-  quit
-end
+$reference_check
 let const.s_tccq = const.s_tq - const.s_tclk
 let const.s_limit = $pushout * const.s_tccq
 echo "REF point=$point tccq=$$&s_tccq"

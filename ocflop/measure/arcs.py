@@ -208,6 +208,22 @@ def _judge_block(case, vdd):
     return "\n".join("  " + line for line in lines)
 
 
+def _reference_block(case, vdd, index):
+    """The reference run must end at the new value with a Q crossing, or the deck stops."""
+    reached = f"const.s_qend > {0.9 * vdd:.6g}" if case["q_after"] else f"const.s_qend < {0.1 * vdd:.6g}"
+    return "\n".join([
+        f"if {reached}",
+        "  if const.s_tq < 0",
+        f'    echo "OCFLOP_ABORT reference run of point {index} has no Q crossing"',
+        "    quit",
+        "  end",
+        "else",
+        f'  echo "OCFLOP_ABORT reference run of point {index} did not reach the correct Q"',
+        "  quit",
+        "end",
+    ])
+
+
 @dataclass
 class SearchPoint:
     clock_slew: float      # ns, the related pin
@@ -233,7 +249,10 @@ def _search_timing(deck, case, point):
     t2 = pre + STORE_RAMP_NS + 0.3 + reach + data_ramp
     if case["axis"] == "setup":
         stop = t2 + clock_ramp + 1.5
-        reference = reach + 0.1
+        # the reference D edge ends before the clock's threshold, so tccq is the plateau
+        # even at the slowest data slew
+        threshold = _threshold(kit, "input", edge)
+        reference = reach + 0.1 + (1 - threshold) * data_ramp
     else:
         stop = t2 + clock_ramp + reach + data_ramp + 1.5
         reference = 100.0
@@ -322,6 +341,7 @@ def search_deck(kit, cell, corner, case_name, points, load_pf, title=None):
             alters="\n".join(alters),
             axis="axis",
             reference=_s(timing["reference"]),
+            reference_check=_reference_block(case, vdd, index),
             tstep=SEARCH_STEP,
             tstop=_s(timing["stop"]),
             measures=measures,
@@ -485,7 +505,8 @@ def sweep_deck(kit, cell, corner, case_name, axis_ps, clock_slew, data_slew, loa
     extent = max(abs(value) for value in axis_ps)
     point = SearchPoint(clock_slew, data_slew, 0.0)
     timing = _search_timing(deck, case, point)
-    grow = max(0.0, extent / 1000.0 - timing["reference"] + 0.5)
+    reach = abs(point.prediction) / 1000.0 + bisect.HALF_WIDTH_PS * 2 ** (bisect.MAX_WIDEN + 1) / 1000.0
+    grow = max(0.0, extent / 1000.0 - reach + 0.4)
     timing["t2"] += grow
     timing["stop"] += grow + (extent / 1000.0 if case["axis"] == "hold" else 0.0)
     timing["window"] = (timing["fall"] + STORE_RAMP_NS + timing["t2"]) / 2
