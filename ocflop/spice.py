@@ -87,10 +87,12 @@ class Deck:
     def hash(self):
         # The content of every included file enters the key, so a changed
         # extraction or model file never returns results of the old one.
+        # Files enter by name and content, never by folder, so the same deck hashes alike
+        # in every checkout.
         digest = hashlib.sha256(self.text.encode())
         digest.update(ngspice_version().encode())
-        for path in self.inputs():
-            digest.update(f"\n{path} {file_digest(path)}".encode())
+        for name, content in sorted((Path(path).name, file_digest(path)) for path in self.inputs()):
+            digest.update(f"\n{name} {content}".encode())
         return digest.hexdigest()
 
 

@@ -355,3 +355,14 @@ def test_timestep_too_small_before_or_after_the_end_time_fails(stop):
 def test_final_step_glitch_without_any_tran_fails():
     with pytest.raises(SpiceError):
         spice.check_errors(GLITCH, "deck", allowed=spice.MEASURE_MISS, stops=())
+
+
+def test_hash_is_the_same_in_another_checkout(inputs, tmp_path):
+    netlist, model = inputs
+    other = tmp_path / "elsewhere"
+    other.mkdir()
+    for path in (netlist, model):
+        (other / path.name).write_text(path.read_text())
+    here = spice.Deck("* deck\n.end\n", stand_in_kit([model]), netlist).hash
+    there = spice.Deck("* deck\n.end\n", stand_in_kit([other / model.name]), other / netlist.name).hash
+    assert here == there
