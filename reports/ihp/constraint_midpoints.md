@@ -1,6 +1,6 @@
 # Constraint midpoints of sg13g2_dfrbp_1
 
-Made by `ocflop --build build/mid-ihp midpoints --kit ihp-sg13g2 --data data/ihp/typ_1p20V_25C.csv.gz --cases DR-QR DF-QF DR-QF DF-QR --jobs 4 --report reports/ihp/constraint_midpoints.md` at commit 84a33c3 on 2026-12-20 from `data/ihp/typ_1p20V_25C.csv.gz`.
+Made by `ocflop --build build/mid-ihpb midpoints --kit ihp-sg13g2 --data data/ihp/typ_1p20V_25C.csv.gz --cases DR-QR DF-QF DR-QF DF-QR --jobs 4 --report reports/ihp/constraint_midpoints.md` at commit 3107c2a on 2026-12-20 from `data/ihp/typ_1p20V_25C.csv.gz`.
 
 Each row is the centre of one cell of the table. The interpolated value is what STA reads between the four grid entries (bilinear), the simulated one is a fresh bisection at that point with the same criterion. Times in ps, slews in ns.
 

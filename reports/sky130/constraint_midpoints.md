@@ -1,6 +1,6 @@
 # Constraint midpoints of sky130_fd_sc_hd__dfrtp_4
 
-Made by `ocflop --build build/mid-sky130 midpoints --kit sky130 --data build/time-sky130/data/sky130/tt_025C_1v80.csv.gz --cases DR-QR DF-QF DR-QF DF-QR --jobs 4 --report reports/sky130/constraint_midpoints.md` at commit 84a33c3 on 2026-12-20 from `build/time-sky130/data/sky130/tt_025C_1v80.csv.gz`.
+Made by `ocflop --build build/mid-sky130b midpoints --kit sky130 --data data/sky130/tt_025C_1v80.csv.gz --cases DR-QR DF-QF DR-QF DF-QR --jobs 4 --report reports/sky130/constraint_midpoints.md` at commit 3107c2a on 2026-12-20 from `data/sky130/tt_025C_1v80.csv.gz`.
 
 Each row is the centre of one cell of the table. The interpolated value is what STA reads between the four grid entries (bilinear), the simulated one is a fresh bisection at that point with the same criterion. Times in ps, slews in ns.
 
@@ -22,7 +22,7 @@ Largest difference 12.2 ps.
 | 0.255 | 0.255 | 167.2 | 155.0 | +12.2 |
 | 0.255 | 1 | 441.3 | 441.0 | +0.3 |
 | 1 | 0.255 | 80.4 | 74.8 | +5.6 |
-| 1 | 1 | 348.9 | 352.1 | -3.1 |
+| 1 | 1 | 349.0 | 352.1 | -3.1 |
 
 Largest difference 12.2 ps.
 
