@@ -59,10 +59,10 @@ def _arc(cs, timing_type, pin=None, related_pin=None):
 
 def bench_slews(kit, cs, roles):
     """The bench runs at the first point of the kit's constraint grid and the least load."""
-    setup = _arc(cs, "setup_rising", roles.data, roles.clock)
-    shape = setup.tables["rise_constraint"]
+    shape = _arc(cs, "setup_rising", roles.data, roles.clock).tables["rise_constraint"]
+    first = dict(zip(kit.header.templates[shape.template].variables, (shape.index_1[0], shape.index_2[0])))
     delay = _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"]
-    return shape.index_1[0], shape.index_2[0], delay.index_2[0]
+    return first["related_pin_transition"], first["constrained_pin_transition"], delay.index_2[0]
 
 
 # ----------------------------------------------------------------------------------

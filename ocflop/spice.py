@@ -9,7 +9,7 @@ import re
 import shutil
 import string
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 DECKS = Path(__file__).parent / "decks"
@@ -17,8 +17,7 @@ ABORT = "OCFLOP_ABORT"
 DONE = "OCFLOP_DONE"
 NGSPICE_VERSION = "ngspice-45"
 
-# ngspice refuses nothing it can't parse in a .control loop, so every figure we use
-# is echoed on a line of its own with a fixed keyword and parsed back here
+# every figure a deck reports is echoed on a line of its own behind one of these keywords
 LINE = re.compile(r"^(STEP|POINT|RESULT|REF|VALUE)\s+(.*)$")
 
 
@@ -75,20 +74,17 @@ class Deck:
     kit: object
     netlist: Path
     name: str = "deck"
-    extra_files: list = field(default_factory=list)
 
     def inputs(self):
-        files = [Path(self.netlist), *self.kit.model_files, *self.extra_files]
+        files = [Path(self.netlist), *self.kit.model_files]
         if self.kit.spiceinit:
             files.append(Path(self.kit.spiceinit))
         return sorted({str(path) for path in files})
 
     @property
     def hash(self):
-        # The content of every included file enters the key, so a changed
-        # extraction or model file never returns results of the old one.
-        # Files enter by name and content, never by folder, so the same deck hashes alike
-        # in every checkout.
+        # Included files enter by name and content: a changed extraction or model file never
+        # returns the old results, and the same deck hashes alike in every checkout.
         digest = hashlib.sha256(self.text.encode())
         digest.update(ngspice_version().encode())
         for name, content in sorted((Path(path).name, file_digest(path)) for path in self.inputs()):
@@ -175,8 +171,9 @@ def tran_stops(text):
     return stops
 
 
-# a .measure that finds nothing prints this; the deck decides with sentinels, so it is expected
-MEASURE_MISS = ("measure", "out of interval", "meas ")
+# a .measure whose crossing never comes prints this; the deck decides with sentinels.
+# Any other measure error, such as a node that does not exist, voids the run.
+MEASURE_MISS = ("out of interval",)
 
 
 class Cache:
@@ -204,7 +201,7 @@ class Cache:
         temporary.replace(path)
 
 
-def run(deck, workdir, cache=None, timeout_steps=None):
+def run(deck, workdir, cache=None):
     """Run one deck in its own folder, one thread; return parsed keyword lines."""
     key = deck.hash
     if cache is not None:

@@ -91,3 +91,17 @@ def test_setup_reference_lets_the_slowest_data_edge_settle(ihp):
     assert reference * 1e9 > 0.5 * ramp + 0.1 + 1.28
     assert "did not reach the correct Q" in deck.text
     assert "has no Q crossing" in deck.text
+
+
+def test_bench_slews_follow_the_template_variables():
+    # IHP orders constrained before related; the two first values differ here on purpose
+    template = SimpleNamespace(variables=["constrained_pin_transition", "related_pin_transition"])
+    kit = SimpleNamespace(header=SimpleNamespace(templates={"c": template}))
+    setup = SimpleNamespace(timing_type="setup_rising", pin="D", related_pin="CLK",
+                            tables={"rise_constraint": SimpleNamespace(template="c", index_1=[0.2, 1.0],
+                                                                       index_2=[0.05, 1.0])})
+    delay = SimpleNamespace(timing_type="rising_edge", pin="Q", related_pin="CLK",
+                            tables={"cell_rise": SimpleNamespace(index_2=[0.001, 0.3])})
+    cs = SimpleNamespace(name="nokit_dff", timing=[setup, delay])
+    roles = SimpleNamespace(data="D", clock="CLK", q="Q")
+    assert char.bench_slews(kit, cs, roles) == (0.05, 0.2, 0.001)

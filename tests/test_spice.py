@@ -91,6 +91,7 @@ MEASURE_MISSES = [
 
 FATAL_LINES = [
     "Error: no such vector as v(qx).",
+    "Error: measure  m_tq  when(WHEN) : no such vector as 'v(qx)'",
     'doAnalyses: TRAN:  Timestep too small; time = 2.03e-09, timestep = 1.25e-21: trouble with node "xdut.a1"',
     "Error: unknown subckt: xdut d clk q vdd_supply 0 nokit_dff",
     "Warning : voltage source vdata has non-increasing PWL time points.",

@@ -176,9 +176,7 @@ def _measure_block(deck, case, vdd, window_ns, clock_ns, stop_ns):
         "let const.s_tq = m_tq",
     ]
     for name, how in (("qpre", f"find v({q}) at={_s(clock_ns)}"),
-                      ("qend", f"find v({q}) at={_s(stop_ns - 0.01)}"),
-                      ("qmin", f"min v({q}) from={_s(clock_ns)} to={_s(stop_ns - 0.01)}"),
-                      ("qmax", f"max v({q}) from={_s(clock_ns)} to={_s(stop_ns - 0.01)}")):
+                      ("qend", f"find v({q}) at={_s(stop_ns - 0.01)}")):
         lines += [f"let m_{name} = -9", f"meas tran m_{name} {how}", f"let const.s_{name} = m_{name}",
                   f"if const.s_{name} < -8",
                   f'  echo "OCFLOP_ABORT measure {name} missing"', "  quit", "end"]
@@ -190,11 +188,10 @@ def _measure_block(deck, case, vdd, window_ns, clock_ns, stop_ns):
 
 def _judge_block(case, vdd):
     """Pass when Q reaches its new value no later than the pushout limit."""
-    reached = f"const.s_qend > {0.9 * vdd:.6g}" if case["q_after"] else f"const.s_qend < {0.1 * vdd:.6g}"
     lines = [
         "let const.s_ok = 0",
         "let const.s_tcq = -1",
-        f"if {reached}",
+        f"if {_reached(case, vdd)}",
         "  if const.s_tq < 0",
         '    echo "OCFLOP_ABORT Q reached its new value but its crossing is missing"',
         "    quit",
@@ -210,9 +207,8 @@ def _judge_block(case, vdd):
 
 def _reference_block(case, vdd, index):
     """The reference run must end at the new value with a Q crossing, or the deck stops."""
-    reached = f"const.s_qend > {0.9 * vdd:.6g}" if case["q_after"] else f"const.s_qend < {0.1 * vdd:.6g}"
     return "\n".join([
-        f"if {reached}",
+        f"if {_reached(case, vdd)}",
         "  if const.s_tq < 0",
         f'    echo "OCFLOP_ABORT reference run of point {index} has no Q crossing"',
         "    quit",
@@ -233,6 +229,22 @@ class SearchPoint:
 
 
 STORE_RAMP_NS = 0.02
+TIMING_PARAMS = ("t1", "clock_ramp", "fall", "pre", "data_ramp", "t2")
+
+
+def _reach(prediction_ps):
+    """How far from its prediction a search can move: the bracket after every widening."""
+    return abs(prediction_ps) / 1000.0 + bisect.HALF_WIDTH_PS * 2 ** (bisect.MAX_WIDEN + 1) / 1000.0
+
+
+def _reached(case, vdd):
+    """Q ended at the value the case must capture."""
+    return f"const.s_qend > {0.9 * vdd:.6g}" if case["q_after"] else f"const.s_qend < {0.1 * vdd:.6g}"
+
+
+def _timing_alters(timing, load_pf):
+    return [f"alterparam {name} = {_s(timing[name])}" for name in TIMING_PARAMS] + \
+        [f"alterparam cl = {load_pf * 1e-12:.6e}"]
 
 
 def _search_timing(deck, case, point):
@@ -242,7 +254,7 @@ def _search_timing(deck, case, point):
     edge = "rise" if case["d_final"] else "fall"
     clock_ramp = ramp_ns(kit, point.clock_slew, "rise")
     data_ramp = ramp_ns(kit, point.data_slew, edge)
-    reach = abs(point.prediction) / 1000.0 + bisect.HALF_WIDTH_PS * 2 ** (bisect.MAX_WIDEN + 1) / 1000.0
+    reach = _reach(point.prediction)
     t1 = 0.5
     fall = t1 + STORE_RAMP_NS + 0.5
     pre = fall + STORE_RAMP_NS + 0.2
@@ -329,9 +341,7 @@ def search_deck(kit, cell, corner, case_name, points, load_pf, title=None):
     blocks = []
     for index, point in enumerate(points):
         timing = _search_timing(deck, case, point)
-        alters = [f"alterparam {name} = {_s(timing[name])}"
-                  for name in ("t1", "clock_ramp", "fall", "pre", "data_ramp", "t2")]
-        alters.append(f"alterparam cl = {load_pf * 1e-12:.6e}")
+        alters = _timing_alters(timing, load_pf)
         half = bisect.HALF_WIDTH_PS * 1e-12
         centre = _predictor(points, index)
         measures = _measure_block(deck, case, vdd, timing["window"], timing["t2"], timing["stop"])
@@ -503,22 +513,15 @@ def sweep_deck(kit, cell, corner, case_name, axis_ps, clock_slew, data_slew, loa
     case = CASES[case_name]
     vdd = corner.vdd
     extent = max(abs(value) for value in axis_ps)
-    point = SearchPoint(clock_slew, data_slew, 0.0)
-    timing = _search_timing(deck, case, point)
-    reach = abs(point.prediction) / 1000.0 + bisect.HALF_WIDTH_PS * 2 ** (bisect.MAX_WIDEN + 1) / 1000.0
-    grow = max(0.0, extent / 1000.0 - reach + 0.4)
+    timing = _search_timing(deck, case, SearchPoint(clock_slew, data_slew, 0.0))
+    grow = max(0.0, extent / 1000.0 - _reach(0.0) + 0.4)
     timing["t2"] += grow
     timing["stop"] += grow + (extent / 1000.0 if case["axis"] == "hold" else 0.0)
     timing["window"] = (timing["fall"] + STORE_RAMP_NS + timing["t2"]) / 2
     params, sources, loads = _flop_stimulus(deck, case)
 
-    reached = f"const.s_qend > {0.9 * vdd:.6g}" if case["q_after"] else f"const.s_qend < {0.1 * vdd:.6g}"
     measures = _measure_block(deck, case, vdd, timing["window"], timing["t2"], timing["stop"])
-    blocks = []
-    alters = [f"alterparam {name} = {_s(timing[name])}"
-              for name in ("t1", "clock_ramp", "fall", "pre", "data_ramp", "t2")]
-    alters.append(f"alterparam cl = {load_pf * 1e-12:.6e}")
-    blocks.append("\n".join(alters))
+    blocks = ["\n".join(_timing_alters(timing, load_pf))]
     for index, value in enumerate(axis_ps):
         blocks.append("\n".join([
             f"* point {index}",
@@ -527,7 +530,7 @@ def sweep_deck(kit, cell, corner, case_name, axis_ps, clock_slew, data_slew, loa
             f"tran {SEARCH_STEP} {_s(timing['stop'])}",
             measures,
             "  let const.s_tcq = -1",
-            f"  if {reached}",
+            f"  if {_reached(case, vdd)}",
             "    if const.s_tq < 0",
             '      echo "OCFLOP_ABORT Q reached its new value but its crossing is missing"',
             "      quit",
