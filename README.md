@@ -70,26 +70,27 @@ cores.
 ## Performance
 
 Each corner below was run afresh (empty cache) on two cores, with `taskset -c 0,1` for sky130
-and `taskset -c 2,3` for IHP at the same time, at commit `3107c2a`. The flop bench sweep that
+and `taskset -c 2,3` for IHP at the same time, at commit `2245091`. The flop bench sweep that
 seeds the constraint brackets is part of every `char` run and is counted in it.
 
 | kit | cell | corner | decks, one model load each | transients | constraint points | transients a point | wall time on 2 cores | CPU time |
 |---|---|---|---|---|---|---|---|---|
-| sky130 | `sky130_fd_sc_hd__dfrtp_4` | `tt_025C_1v80` | 16 | 618 | 36 | 11.0 | 294 s | 560 s |
-| IHP | `sg13g2_dfrbp_1` | `typ_1p20V_25C` | 16 | 886 | 64 | 10.3 | 693 s | 1324 s |
+| sky130 | `sky130_fd_sc_hd__dfrtp_4` | `tt_025C_1v80` | 16 | 618 | 36 | 11.0 | 294 s | 559 s |
+| IHP | `sg13g2_dfrbp_1` | `typ_1p20V_25C` | 16 | 886 | 64 | 10.3 | 853 s | 1640 s |
 
 The commands were `ocflop --build build/time-sky130 char --kit sky130 --jobs 2` and
 `ocflop --build build/time-ihp char --kit ihp-sg13g2 --jobs 2`. A constraint point is the
-reference run for tccq plus its bisection steps.
+reference run for tccq plus its bisection steps. An earlier run of the same IHP decks took 693 s,
+so the load on the machine moves these times by about a fifth.
 
 Against the budgets of the plan (R5 in `doc/design_review.rst`) these runs are over. A point
 takes 10 to 11 transients where 7 were planned, because neighbouring entries of the kits' coarse
 constraint grids lie 40 to 300 ps apart and the bracket, centred on the plane through the finished
 neighbours, still has to widen once or twice. A sky130 transient costs about 0.7 s, near the
-planned 0.8 s, but an IHP one about 1.5 s against the planned 0.94 s, because the slowest IHP
+planned 0.8 s, but an IHP one about 1.8 s against the planned 0.94 s, because the slowest IHP
 edges (2.5 ns) stretch each transient to well over 10 ns. Scaled to the planned point counts, a
 sky130 corner's constraints would take about 43 core-minutes (327 points) and an IHP corner's
-about 28 (108 points), against 30 and 12 in the budget.
+about 34 (108 points), against 30 and 12 in the budget.
 
 ## Repository
 
