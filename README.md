@@ -106,6 +106,6 @@ Generated files that we commit are kept apart from the code.
 
 CI (`.ci/run`) rebuilds a fixed sample at the nominal corners, maps the test design with the
 built Liberty, runs both signoff configurations whole and prints the pending list. It must finish
-within 60 minutes on 2 cores. A fresh clone of commit `669551d`, run with an empty HOME under
-`taskset -c 0,1`, passed in 1261 s (about 3 minutes of tests, 5 minutes for the sky130 flop,
-11 for the IHP flop, and the two signoff runs).
+within 60 minutes on 2 cores. A fresh clone of commit `6373c8e`, run with an empty HOME under
+`taskset -c 0,1`, passed in 1374 s (about 3 minutes of tests, 5 minutes for the sky130 flop,
+13 for the IHP flop, and the two signoff runs).
