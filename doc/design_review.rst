@@ -156,10 +156,13 @@ and in its pending row.
        ``ocflop:arcs:constraints_between_slews``.
    * - 5
      - No held-out corner lies above nominal VDD, so half of the service region is unproven.
-     - Holds for the plan. Not built yet (no held-out corner exists yet).
-     - Direct held-out data at 1.10 × nominal for −55 and 125 °C and at 0.90 × for 125 °C,
-       held to the same bounds in ``ocflop proof heldout``. Pending row
-       ``ocflop:proof:heldout_above_nominal``.
+     - Holds for the plan. Folded in: the locked limits of both kits now hold
+       ``sunlit_brownout`` (0.90 ×, 125 °C), ``high_rail_cold`` (1.10 ×, −55 °C) and
+       ``high_rail_hot`` (1.10 ×, 125 °C) as held-out corners. Not built yet (no held-out corner
+       exists yet).
+     - Direct held-out data at the three corners, held to the same bounds in ``ocflop proof
+       heldout``. Pending rows ``sky130:liberty:CORNER/present`` and ``ihp:liberty:CORNER/present``
+       for each, and ``ocflop:proof:heldout``.
    * - 6
      - The deck hash left out the cell netlist, so old data could pass as current.
      - Held for our first runner. Fixed: the cache key, and the hash kept with each data row,
