@@ -26,8 +26,14 @@ and what covers it in this repository. Where the part is not built yet, the row 
      - Each constraint takes its correct result from the ``ff`` group and has a declared pass
        side. A hold-type pass is Q within 10 % of its rail over the whole window, and recovery
        plus removal must be positive at every entry.
-     - ``tests/test_bisect.py`` (pass side on both orientations); the hold-type pass arrives with
-       removal (pending row ``ocflop:arcs:RESET_B/removal_rising``)
+     - ``tests/test_bisect.py`` runs each step log through the search rules again and refuses a
+       RESULT line whose status, widenings, halvings or bracket differ from it.
+       ``tests/test_search_spice.py`` runs the search deck of ``sg13g2_dfrbp_1`` in ngspice
+       twice. A DR-QR search predicted at 3000 ps, whose boundary near 120 ps lies below the
+       sixth widening's reach (470 ps), fails by count. The DR-QF hold searched on tDC, with the
+       pass side low, lands within 0.5 ps of the same search on its own axis with the pass side
+       high (42.2 and −42.2 ps). The hold-type pass arrives with removal (pending row
+       ``ocflop:arcs:RESET_B/removal_rising``).
    * - R2
      - A failed ``.measure`` inside a ``.control`` loop is silent and falls to the ``else``
        branch.

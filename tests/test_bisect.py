@@ -90,7 +90,7 @@ def test_unknown_pass_side_refused():
         bisect.check(clean_search(pass_side="sideways"))
 
 
-# halving count
+# halving count and resolution
 
 @pytest.mark.parametrize("width", [0.51, 1.0, 20.0, 40.0, 1280.0, 2 * HALF_WIDTH_PS])
 def test_halving_limit_formula(width):
@@ -102,35 +102,75 @@ def test_halving_limit_is_zero_inside_the_resolution():
     assert bisect.halving_limit(0.3) == 0
 
 
-def test_halvings_at_the_limit_accepted_and_one_more_refused():
-    limit = bisect.halving_limit(2 * HALF_WIDTH_PS)
-    assert bisect.check(clean_search(halve=limit)) == 103.4375
-    with pytest.raises(SearchError, match=f"{limit + 1} halvings, more than the limit"):
-        bisect.check(clean_search(halve=limit + 1))
+def test_bracket_of_exactly_the_resolution_stops_and_one_just_wider_halves_again():
+    # half widths 8 and 8.8 ps halve down to 0.5 and 0.55 ps after five halvings
+    evaluate = step_at(3.3, "high")
+    exact = bisect.bisect(evaluate, 0.0, half_width=8.0)
+    assert (exact.status, exact.halve) == (1, 5)
+    assert exact.pass_end - exact.fail_end == pytest.approx(0.5)
+
+    wider = bisect.bisect(evaluate, 0.0, half_width=8.8)
+    assert (wider.status, wider.halve) == (1, 6)
+    assert wider.pass_end - wider.fail_end == pytest.approx(0.275)
 
 
-def test_halving_limit_follows_the_widened_bracket():
+def test_widened_search_recounts_its_halvings_from_the_wider_bracket():
     # both ends fail first, so the bracket straddles only after one doubling
     search = bisect.bisect(step_at(143.2, "high"), 100.0, "high")
     assert search.widen == 1
-    limit = bisect.halving_limit(4 * HALF_WIDTH_PS)
-    assert limit > bisect.halving_limit(2 * HALF_WIDTH_PS)
-
-    assert bisect.check(dataclasses.replace(search, halve=limit)) == search.pass_end
-    with pytest.raises(SearchError, match="halvings, more than the limit"):
-        bisect.check(dataclasses.replace(search, halve=limit + 1))
+    assert search.halve == bisect.halving_limit(4 * HALF_WIDTH_PS) - 1
+    assert bisect.check(search) == search.pass_end
 
 
-def test_widenings_past_the_limit_refused():
-    assert bisect.check(clean_search(widen=MAX_WIDEN)) == 103.4375
-    with pytest.raises(SearchError, match=f"{MAX_WIDEN + 1} widenings"):
-        bisect.check(clean_search(widen=MAX_WIDEN + 1))
-
-
-# step log re-check
+# the RESULT line against its step log
 
 def test_clean_log_accepted():
     assert bisect.check(clean_search()) == 103.4375
+
+
+@pytest.mark.parametrize("counts, said", [
+    (dict(halve=7), "halve 7 in RESULT, 6 in the log"),
+    (dict(halve=5), "halve 5 in RESULT, 6 in the log"),
+    (dict(widen=1), "widen 1 in RESULT, 0 in the log"),
+    (dict(status=4), "status 4 in RESULT, 1 in the log"),
+    (dict(status=0), "status 0 in RESULT, 1 in the log"),
+])
+def test_result_counts_that_differ_from_the_log_refused(counts, said):
+    with pytest.raises(SearchError, match=said):
+        bisect.check(clean_search(**counts))
+
+
+def test_result_of_a_deck_that_widens_past_its_limit_refused():
+    # A deck that never counts its widenings, or stops three later than the rules, still
+    # converges and says status 1 with widen 0. The rules stop the same log at seven.
+    prediction = 40.0
+    boundary = prediction - (reach(MAX_WIDEN) + 1.0)
+    loose = bisect.bisect(step_at(boundary, "high"), prediction, "high", max_widen=MAX_WIDEN + 3)
+    assert loose.status == 1 and loose.widen == MAX_WIDEN + 1
+
+    claimed = dataclasses.replace(loose, widen=0)
+    with pytest.raises(SearchError, match="goes on for .* steps after the search rules stop"):
+        bisect.check(claimed)
+    with pytest.raises(SearchError, match="goes on for"):
+        bisect.check(loose)
+
+
+def test_log_that_stops_early_refused():
+    with pytest.raises(SearchError, match="step log ends where the search rules take a step"):
+        bisect.check(clean_search(steps=list(CLEAN[:-1])))
+
+
+@pytest.mark.parametrize("shift, accepted", [(0.002, True), (0.004, False), (-0.004, False)])
+def test_step_just_past_the_echo_precision_refused(shift, accepted):
+    # at 103 ps the six-digit echo is good to about 0.003 ps
+    steps = list(CLEAN)
+    steps[4] = Step(steps[4].t + shift, steps[4].ok)
+    search = clean_search(steps=steps)
+    if accepted:
+        assert bisect.check(search) == 103.4375
+    else:
+        with pytest.raises(SearchError, match="where the search rules put it"):
+            bisect.check(search)
 
 
 @pytest.mark.parametrize("first, second", [(3, 4), (4, 3)])
@@ -139,46 +179,38 @@ def test_interleaved_outcomes_refused(first, second):
     steps = list(CLEAN)
     steps[3], steps[4] = Step(105.0, False), Step(102.5, True)
     steps[first], steps[second] = steps[second], steps[first]
-    with pytest.raises(SearchError, match="out of order"):
+    with pytest.raises(SearchError, match="where the search rules put it"):
         bisect.check(clean_search(steps=steps))
 
 
 def test_log_read_in_the_wrong_orientation_refused():
-    with pytest.raises(SearchError, match="out of order"):
+    with pytest.raises(SearchError, match="not the prediction ± 10 ps on the low pass side"):
         bisect.check(clean_search(pass_side="low"))
 
 
 def test_one_sided_log_refused():
     steps = [step for step in CLEAN if step.ok]
-    with pytest.raises(SearchError, match="no pass or no fail"):
+    with pytest.raises(SearchError, match="not the prediction"):
         bisect.check(clean_search(steps=steps))
 
 
 @pytest.mark.parametrize("ends", [dict(pass_end=103.3), dict(fail_end=103.2),
                                   dict(pass_end=103.125, fail_end=103.4375)])
-def test_final_ends_must_be_simulated(ends):
-    with pytest.raises(SearchError, match="not both simulated"):
+def test_final_ends_must_be_the_logs(ends):
+    with pytest.raises(SearchError, match="RESULT bracket .* is not the log's"):
         bisect.check(clean_search(**ends))
 
 
-def test_final_bracket_just_past_the_resolution_refused():
-    inside = log_of((110.0, True), (90.0, False), (100.0, False), (100.5, True))
-    assert bisect.check(Search(inside, 1, 100.5, 100.0, widen=0, halve=2)) == 100.5
+def test_unconverged_searches_give_their_reason():
+    beyond = bisect.bisect(step_at(40.0 + reach(MAX_WIDEN) + 1.0, "high"), 40.0, "high")
+    with pytest.raises(SearchError, match="no straddle after the widening limit"):
+        bisect.check(beyond)
 
-    wide = log_of((110.0, True), (90.0, False), (100.0, False), (100.55, True))
-    with pytest.raises(SearchError, match="wider than 0.5 ps"):
-        bisect.check(Search(wide, 1, 100.55, 100.0, widen=0, halve=2))
-
-
-@pytest.mark.parametrize("status, reason", [
-    (2, "no straddle after the widening limit"),
-    (3, r"outcomes out of order \(fail on the pass side\)"),
-    (4, "halving limit reached before the resolution"),
-    (0, "unknown status 0"),
-])
-def test_unconverged_status_refused(status, reason):
-    with pytest.raises(SearchError, match=reason):
-        bisect.check(clean_search(status=status))
+    # the pass end fails and the fail end passes
+    reversed_ = bisect.bisect(step_at(100.0, "low"), 100.0, "high")
+    assert reversed_.status == 3
+    with pytest.raises(SearchError, match=r"outcomes out of order \(fail on the pass side\)"):
+        bisect.check(reversed_)
 
 
 def test_empty_log_refused():
@@ -235,14 +267,14 @@ def test_parse_search_values_and_reasons():
     assert values[1] is None
     assert "outcomes out of order" in reasons[1]
     assert values[2] is None
-    assert "step log out of order" in reasons[2]
+    assert "where the search rules put it" in reasons[2]
     assert references == pytest.approx({0: 241.25, 1: 241.3, 2: 241.2})
 
 
 def test_parse_search_uses_the_pass_side():
     values, reasons, _ = arcs.parse_search(search_result(SEARCH_LOG), points(1), pass_side="low")
     assert values == [None]
-    assert "out of order" in reasons[0]
+    assert "on the low pass side" in reasons[0]
 
 
 def test_parse_search_point_without_steps_refused():

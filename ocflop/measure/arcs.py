@@ -272,7 +272,16 @@ def _search_timing(deck, case, point):
                 stop=stop, reference=reference, window=(fall + STORE_RAMP_NS + t2) / 2)
 
 
-def _flop_stimulus(deck, case):
+def pass_side(case_name, direction=None):
+    """Which end of the search axis passes. A case's own axis counts setup time before CLK and
+    hold time after it, so its pass side is high; the other direction turns it low."""
+    own = "before" if CASES[case_name]["axis"] == "setup" else "after"
+    if direction not in (None, "before", "after"):
+        raise ValueError(f"direction must be 'before' or 'after', not {direction!r}")
+    return "high" if direction in (None, own) else "low"
+
+
+def _flop_stimulus(deck, case, direction=None):
     """Reset pulse, a fast storing edge at t1, the test edge at t2 and D's edges around it."""
     roles = deck.roles
     kit = deck.kit
@@ -280,7 +289,8 @@ def _flop_stimulus(deck, case):
     th_data = _threshold(kit, "input", "rise" if case["d_final"] else "fall")
     fast = f"{STORE_RAMP_NS}n"
     params = [".param t1=1n clock_ramp=0.1n fall=2n pre=2n data_ramp=0.1n t2=4n axis=0 cl=1f"]
-    sign = "-" if case["axis"] == "setup" else "+"
+    direction = direction or ("before" if case["axis"] == "setup" else "after")
+    sign = "-" if direction == "before" else "+"
     params.append(f".param tdat={{t2 + {th_clock}*clock_ramp {sign} axis - {th_data}*data_ramp}}")
     level = {0: "0", 1: "{vdd}"}
     store, at_clock, final = (level[case[key]] for key in ("d_store", "d_clock", "d_final"))
@@ -331,12 +341,16 @@ def _predictor(points, index):
     return f"{point.prediction * 1e-12:.6e}"
 
 
-def search_deck(kit, cell, corner, case_name, points, load_pf, title=None):
-    """One deck: every point of one constraint table, a bisection each, in the .control loop."""
+def search_deck(kit, cell, corner, case_name, points, load_pf, title=None, direction=None):
+    """One deck: every point of one constraint table, a bisection each, in the .control loop.
+
+    With direction, the axis counts the time D's edge comes before or after CLK's whatever the
+    case; predictions and results are then in that direction (see pass_side)."""
     deck = CellDeck(kit, cell, corner)
     case = CASES[case_name]
     vdd = corner.vdd
-    params, sources, loads = _flop_stimulus(deck, case)
+    params, sources, loads = _flop_stimulus(deck, case, direction)
+    high = pass_side(case_name, direction) == "high"
 
     blocks = []
     for index, point in enumerate(points):
@@ -350,17 +364,17 @@ def search_deck(kit, cell, corner, case_name, points, load_pf, title=None):
             point=str(index),
             alters="\n".join(alters),
             axis="axis",
-            reference=_s(timing["reference"]),
+            reference=_s(timing["reference"] if high else -timing["reference"]),
             reference_check=_reference_block(case, vdd, index),
             tstep=SEARCH_STEP,
             tstop=_s(timing["stop"]),
             measures=measures,
             judge=_judge_block(case, vdd),
             pushout=f"{PUSHOUT}",
-            pass_guess=f"{centre} + {half:.6e}",
-            fail_guess=f"{centre} - {half:.6e}",
+            pass_guess=f"{centre} {'+' if high else '-'} {half:.6e}",
+            fail_guess=f"{centre} {'-' if high else '+'} {half:.6e}",
             width=f"{2 * half:.6e}",
-            sign="1",
+            sign="1" if high else "(-1)",
             max_widen=str(bisect.MAX_WIDEN),
             resolution=f"{bisect.RESOLUTION_PS * 1e-12:.6e}",
         ))

@@ -108,46 +108,60 @@ def bisect(evaluate, prediction, pass_side="high", half_width=HALF_WIDTH_PS,
             return Search(steps, 4, pass_end, fail_end, widen, halve, pass_side)
 
 
-def check(search, resolution=RESOLUTION_PS, max_widen=MAX_WIDEN, tolerance=1e-6):
-    """Re-check a finished search from its step log; return the passing end or raise."""
-    if search.status != 1:
-        raise SearchError(STATUS.get(search.status, f"unknown status {search.status}"))
+def _echoed(a, b):
+    """Equal as far as ngspice's echo of six significant digits lets us tell."""
+    return abs(a - b) <= 1e-3 + 2e-5 * max(abs(a), abs(b))
+
+
+def replay(steps, pass_side="high", half_width=HALF_WIDTH_PS, resolution=RESOLUTION_PS,
+           max_widen=MAX_WIDEN):
+    """Run the search rules again on the logged outcomes and return the Search they give.
+
+    The first two steps are always the bracket around the prediction, so the prediction and
+    half width come from them. Every later step must sit where the rules put it, and the log
+    must end where the rules stop."""
+    sign = sign_of(pass_side)
+    if len(steps) < 2:
+        raise SearchError(f"the step log has {len(steps)} steps, a search starts with two")
+    half = sign * (steps[0].t - steps[1].t) / 2
+    if not _echoed(half, half_width):
+        raise SearchError(f"the first two steps ({steps[0].t:.3f} and {steps[1].t:.3f} ps) are not "
+                          f"the prediction ± {half_width:g} ps on the {pass_side} pass side")
+    remaining = list(steps)
+
+    def logged(t):
+        if not remaining:
+            raise SearchError(f"the step log ends where the search rules take a step at {t:.3f} ps")
+        step = remaining.pop(0)
+        if not _echoed(step.t, t):
+            raise SearchError(f"step {len(steps) - len(remaining)} lies at {step.t:.3f} ps where the "
+                              f"search rules put it at {t:.3f} ps")
+        return step.ok
+
+    found = bisect(logged, (steps[0].t + steps[1].t) / 2, pass_side, half_width, resolution, max_widen)
+    if remaining:
+        raise SearchError(f"the step log goes on for {len(remaining)} steps after the search rules stop")
+    return found
+
+
+def check(search, resolution=RESOLUTION_PS, max_widen=MAX_WIDEN):
+    """Re-check a finished search from its step log; return the passing end or raise.
+
+    The status, counts and final bracket of the deck's RESULT line must be the ones that the
+    search rules give when run again on the logged outcomes. A log that passes this is ordered
+    as its pass side says and ends on a simulated pass and fail at most the resolution apart."""
     if not search.steps:
         raise SearchError("empty step log")
-    sign = sign_of(search.pass_side)
-
-    passes = [sign * step.t for step in search.steps if step.ok]
-    fails = [sign * step.t for step in search.steps if not step.ok]
-    if not passes or not fails:
-        raise SearchError("the step log has no pass or no fail, so nothing straddles")
-    if min(passes) <= max(fails):
-        raise SearchError("step log out of order: a fail lies on the pass side of a pass")
-
-    def simulated(t, ok):
-        return any(abs(step.t - t) <= tolerance and step.ok == ok for step in search.steps)
-
-    if not simulated(search.pass_end, True) or not simulated(search.fail_end, False):
-        raise SearchError("the final bracket ends were not both simulated")
-    if abs(search.pass_end - search.fail_end) > resolution + tolerance:
-        raise SearchError(f"final bracket {abs(search.pass_end - search.fail_end):.3f} ps "
-                          f"is wider than {resolution} ps")
-    if sign * (search.pass_end - search.fail_end) <= 0:
-        raise SearchError("final bracket does not straddle")
-    if search.widen > max_widen:
-        raise SearchError(f"{search.widen} widenings, more than {max_widen}")
-
-    # the halvings are the steps after the bracket first straddled
-    bracket = _straddle_width(search.steps, sign)
-    if search.halve > halving_limit(bracket, resolution):
-        raise SearchError(f"{search.halve} halvings, more than the limit for a "
-                          f"{bracket:.2f} ps bracket")
+    again = replay(search.steps, search.pass_side, resolution=resolution, max_widen=max_widen)
+    claimed = dict(status=search.status, widen=search.widen, halve=search.halve)
+    recounted = dict(status=again.status, widen=again.widen, halve=again.halve)
+    if claimed != recounted:
+        raise SearchError("RESULT line disagrees with its step log: " + ", ".join(
+            f"{name} {claimed[name]} in RESULT, {recounted[name]} in the log"
+            for name in claimed if claimed[name] != recounted[name]))
+    if not (_echoed(search.pass_end, again.pass_end) and _echoed(search.fail_end, again.fail_end)):
+        raise SearchError(f"RESULT bracket {search.pass_end:.3f}/{search.fail_end:.3f} ps is not the "
+                          f"log's {again.pass_end:.3f}/{again.fail_end:.3f} ps")
+    if search.status != 1:
+        raise SearchError(STATUS.get(search.status, f"unknown status {search.status}"))
     return search.pass_end
-
-
-def _straddle_width(steps, sign):
-    passes, fails = [], []
-    for step in steps:
-        (passes if step.ok else fails).append(sign * step.t)
-        if passes and fails and min(passes) > max(fails):
-            return min(passes) - max(fails)
-    raise SearchError("the step log never straddles")

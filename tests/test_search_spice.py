@@ -1,0 +1,75 @@
+import pytest
+
+from ocflop import jobs, spice
+from ocflop.kit import load_kit
+from ocflop.measure import arcs, bisect
+
+pytestmark = pytest.mark.spice
+
+CELL = "sg13g2_dfrbp_1"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("ihp-sg13g2")
+
+
+@pytest.fixture(scope="module")
+def corner(kit):
+    return arcs.Corner(kit.nominal_corner, kit.vdd, kit.temp)
+
+
+def _bench_point(kit, prediction):
+    cs = kit.cell(CELL)
+    setup = next(arc for arc in cs.timing if arc.timing_type == "setup_rising")
+    delay = next(arc for arc in cs.timing if arc.timing_type == "rising_edge" and arc.pin == "Q")
+    slew = setup.tables["rise_constraint"].index_1[0]
+    return arcs.SearchPoint(slew, slew, prediction), delay.tables["cell_rise"].index_2[0]
+
+
+def _search(result):
+    steps = [bisect.Step(fields["t"] * 1e12, fields["ok"] == 1) for fields in result.records("STEP")]
+    final = result.records("RESULT")[0]
+    return steps, final
+
+
+def test_boundary_beyond_the_widening_reach_fails_by_count(kit, corner, tmp_path):
+    # DR-QR passes from about 120 ps on. From a prediction of 3000 ps the sixth widening
+    # reaches down to 470 ps, where D still comes early enough, so the seventh is one too many.
+    point, load = _bench_point(kit, 3000.0)
+    result = spice.run(arcs.search_deck(kit, CELL, corner, "DR-QR", [point], load), tmp_path)
+    values, reasons, _ = arcs.parse_search(result, [point])
+
+    assert values == [None]
+    assert reasons == ["no straddle after the widening limit"]
+    steps, final = _search(result)
+    assert (final["status"], final["widen"], final["halve"]) == (2, bisect.MAX_WIDEN + 1, 0)
+    assert all(step.ok for step in steps)
+    assert min(step.t for step in steps) == pytest.approx(470.0, abs=0.01)
+
+
+def test_pass_side_low_finds_the_same_boundary(kit, corner, tmp_path):
+    # DR-QF hold searched on its own axis (D after CLK, pass side high) and on tDC (D before
+    # CLK, pass side low). Each result lies within the resolution of the boundary on its own
+    # pass side, so the two agree within one resolution once the sign is turned.
+    after, load = _bench_point(kit, -40.0)
+    before, _ = _bench_point(kit, 40.0)
+    decks = [arcs.search_deck(kit, CELL, corner, "DR-QF", [after], load),
+             arcs.search_deck(kit, CELL, corner, "DR-QF", [before], load, direction="before")]
+    assert "let const.s_fe = const.s_fe - (-1) * const.s_width" in decks[1].text
+    high, low = jobs.run_decks(decks, tmp_path, jobs=2, cache=False, label="pass sides")
+
+    assert arcs.pass_side("DR-QF", "before") == "low"
+    hold, reasons, _ = arcs.parse_search(high, [after])
+    assert hold[0] is not None, reasons[0]
+    tdc, reasons, _ = arcs.parse_search(low, [before], pass_side="low")
+    assert tdc[0] is not None, reasons[0]
+    assert abs(hold[0] + tdc[0]) <= bisect.RESOLUTION_PS + 0.01
+
+    # on the low side every pass lies below every fail
+    steps, final = _search(low)
+    assert final["status"] == 1
+    assert max(step.t for step in steps if step.ok) < min(step.t for step in steps if not step.ok)
+    with pytest.raises(bisect.SearchError):
+        bisect.check(bisect.Search(steps, 1, final["pass"] * 1e12, final["fail"] * 1e12,
+                                   int(final["widen"]), int(final["halve"]), "high"))
