@@ -132,7 +132,7 @@ def cmd_data_check(args):
     if problems:
         print(f"{len(problems)} entries of {args.committed} do not match the build", file=sys.stderr)
         return 1
-    print(f"every entry of {args.committed} has the deck hash of the build")
+    print(f"every entry of {args.committed} has the deck hash and value of the build")
     return 0
 
 

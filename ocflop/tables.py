@@ -10,6 +10,7 @@ import numpy as np
 import pandas as pd
 
 from ocflop import files
+from ocflop.measure.bisect import RESOLUTION_PS
 
 COLUMNS = [
     "corner",
@@ -331,22 +332,38 @@ def read_csv(path):
     return out
 
 
+# How far a fresh row may lie from its committed row. Times are in ns and held to the search
+# resolution; capacitances come from one transient and are held to 0.1 %.
+RECHECK = {**{quantity: (RESOLUTION_PS / 1000.0, 0.0) for quantity in TABLE_QUANTITIES},
+           **{quantity: (0.0, 1e-3) for quantity in PIN_QUANTITIES}}
+
+
 def stale_rows(committed, built):
-    """Entries whose committed deck hash differs from the one just built, or that one side
-    lacks; each is named by its table and index values."""
+    """Entries whose committed deck hash or value differs from the one just built, or that one
+    side lacks; each is named by its table and index values."""
     key = TABLE_KEY + ["index_1", "index_2"]
 
     def keyed(frame):
         frame = validate(frame, require_hash=True).fillna({"index_1": -1.0, "index_2": -1.0})
-        return {tuple(row[column] for column in key): row["deck_hash"] for _, row in frame.iterrows()}
+        return {tuple(row[column] for column in key): (row["deck_hash"], row["value"])
+                for _, row in frame.iterrows()}
 
     old, new = keyed(committed), keyed(built)
     problems = []
     for entry in sorted(set(old) | set(new), key=str):
+        name = f"{table_name(entry[:len(TABLE_KEY)])} {entry[-2:]}"
         if entry not in new:
-            problems.append(f"{table_name(entry[:len(TABLE_KEY)])} {entry[-2:]}: not built")
-        elif entry not in old:
-            problems.append(f"{table_name(entry[:len(TABLE_KEY)])} {entry[-2:]}: not committed")
-        elif old[entry] != new[entry]:
-            problems.append(f"{table_name(entry[:len(TABLE_KEY)])} {entry[-2:]}: deck hash differs")
+            problems.append(f"{name}: not built")
+            continue
+        if entry not in old:
+            problems.append(f"{name}: not committed")
+            continue
+        (old_hash, old_value), (new_hash, new_value) = old[entry], new[entry]
+        if old_hash != new_hash:
+            problems.append(f"{name}: deck hash differs")
+        absolute, relative = RECHECK[entry[TABLE_KEY.index("quantity")]]
+        allowed = absolute + relative * abs(old_value)
+        if not abs(new_value - old_value) <= allowed:
+            problems.append(f"{name}: value {old_value:.6g} committed, {new_value:.6g} built, "
+                            f"more than {allowed:.3g} apart")
     return problems

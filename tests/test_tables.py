@@ -413,6 +413,50 @@ def test_stale_rows_in_both_directions():
     assert any("not built" in p for p in tables.stale_rows(both, base))
 
 
+def _moved(frame, quantity, change):
+    moved = frame.copy()
+    row = moved.index[moved["quantity"] == quantity][0]
+    moved.loc[row, "value"] = change(moved.loc[row, "value"])
+    return moved
+
+
+@pytest.mark.parametrize("quantity", ["cell_rise", "rise_constraint"])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_time_just_past_the_search_resolution_is_stale(quantity, sign):
+    base = _hashed(small_frame(), "a" * 64)
+    inside = _moved(base, quantity, lambda value: value + sign * 0.00049)
+    assert tables.stale_rows(base, inside) == []
+    assert tables.stale_rows(inside, base) == []
+
+    outside = _moved(base, quantity, lambda value: value + sign * 0.00051)
+    for committed, built in ((base, outside), (outside, base)):
+        problems = tables.stale_rows(committed, built)
+        assert len(problems) == 1
+        assert quantity in problems[0] and "more than 0.0005 apart" in problems[0]
+
+
+@pytest.mark.parametrize("factor, stale", [(1.0009, False), (1.0011, True), (0.9989, True)])
+def test_capacitance_held_to_a_tenth_of_a_percent(factor, stale):
+    base = _hashed(small_frame(), "a" * 64)
+    moved = _moved(base, "capacitance", lambda value: value * factor)
+    assert bool(tables.stale_rows(base, moved)) == stale
+
+
+def test_every_quantity_has_a_recheck_bound():
+    assert set(tables.RECHECK) == set(tables.QUANTITIES)
+
+
+def test_data_check_refuses_a_committed_value_edited_with_its_hash_kept(tmp_path):
+    from ocflop import cli
+
+    base = _hashed(small_frame(), "a" * 64)
+    committed, built = tmp_path / "committed.csv.gz", tmp_path / "built.csv.gz"
+    tables.write_csv(base, built, "test")
+    edited = _moved(base, "rise_constraint", lambda value: value + 0.001)
+    tables.write_csv(edited, committed, "test")
+    assert cli.main(["data-check", "--committed", str(committed), "--built", str(built)]) == 1
+
+
 def test_data_check_command(tmp_path):
     from ocflop import cli
 
