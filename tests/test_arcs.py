@@ -1,3 +1,4 @@
+import math
 from types import SimpleNamespace
 
 import pytest
@@ -105,3 +106,42 @@ def test_bench_slews_follow_the_template_variables():
     cs = SimpleNamespace(name="nokit_dff", timing=[setup, delay])
     roles = SimpleNamespace(data="D", clock="CLK", q="Q")
     assert char.bench_slews(kit, cs, roles) == (0.05, 0.2, 0.001)
+
+
+def _result(text):
+    return spice.Result("0" * 64, spice.parse_log(text + "\nOCFLOP_DONE\n"))
+
+
+def test_sweep_reads_only_the_mark_as_not_captured():
+    result = _result("POINT point=0 axis=-2.00000E-11 tcq=-1\n"
+                     "POINT point=1 axis=0.00000E+00 tcq=2.61000E-10\n"
+                     "POINT point=2 axis=2.00000E-11 tcq=2.43000E-10")
+    axis, tcq = arcs.parse_sweep(result)
+    assert axis == pytest.approx([-20.0, 0.0, 20.0])
+    assert math.isnan(tcq[0])
+    assert tcq[1:] == pytest.approx([261.0, 243.0])
+
+
+@pytest.mark.parametrize("tcq", ["-2.0E-12", "0", "-1.00001"])
+def test_sweep_refuses_any_other_non_positive_tcq(tcq):
+    result = _result(f"POINT point=0 axis=1.00000E-10 tcq=2.43000E-10\nPOINT point=1 axis=1.20000E-10 tcq={tcq}")
+    with pytest.raises(spice.SpiceError, match="sweep point 1 has tcq .* neither positive nor the not-captured mark"):
+        arcs.parse_sweep(result)
+
+
+def test_sweep_refuses_a_line_without_tcq():
+    with pytest.raises(spice.SpiceError, match="POINT line without tcq"):
+        arcs.parse_sweep(_result("POINT point=0 axis=1.00000E-10"))
+
+
+@pytest.mark.parametrize("line, said", [
+    ("REF point=0 tccq=-2.00000E-12", "reference tccq -2.000 ps is not positive"),
+    ("REF point=0 tccq=2.41250E-10\nSTEP point=0 t=1.10000E-10 ok=1 tcq=-2.00000E-12 qend=1.79",
+     "step at 110.000 ps has tcQ -2.000 ps"),
+])
+def test_search_point_with_a_non_positive_tcq_fails(line, said):
+    log = (f"{line}\nRESULT point=0 status=1 pass=1.10000E-10 fail=9.00000E-11 widen=0 halve=0")
+    point = arcs.SearchPoint(0.01, 0.01, 100.0, key=(0.01, 0.01))
+    values, reasons, _ = arcs.parse_search(_result(log), [point])
+    assert values == [None]
+    assert said in reasons[0]

@@ -9,6 +9,9 @@ from ocflop.measure import bisect, flopbench
 
 PUSHOUT = flopbench.PUSHOUT
 
+# tcq a deck echoes when Q did not reach its new value; every other tcq must be positive
+NOT_CAPTURED = -1
+
 # ngspice 45 with the IHP models can fail with 'timestep too small' when a PWL corner falls
 # exactly on a multiple of the print step, so the steps are deliberately not round numbers
 SEARCH_STEP = "4.9991p"
@@ -190,7 +193,7 @@ def _judge_block(case, vdd):
     """Pass when Q reaches its new value no later than the pushout limit."""
     lines = [
         "let const.s_ok = 0",
-        "let const.s_tcq = -1",
+        f"let const.s_tcq = {NOT_CAPTURED}",
         f"if {_reached(case, vdd)}",
         "  if const.s_tq < 0",
         '    echo "OCFLOP_ABORT Q reached its new value but its crossing is missing"',
@@ -417,12 +420,22 @@ def parse_search(result, points, pass_side="high"):
         search = bisect.Search(steps.get(index, []), int(final["status"]), final["pass"] * 1e12,
                                final["fail"] * 1e12, int(final["widen"]), int(final["halve"]), pass_side)
         try:
+            _check_tcq(search.steps, references.get(index))
             values.append(bisect.check(search))
             reasons.append("")
         except bisect.SearchError as error:
             values.append(None)
             reasons.append(str(error))
     return values, reasons, references
+
+
+def _check_tcq(steps, reference):
+    if reference is not None and reference <= 0:
+        raise bisect.SearchError(f"reference tccq {reference:.3f} ps is not positive")
+    for step in steps:
+        if step.tcq != NOT_CAPTURED * 1e12 and step.tcq <= 0:
+            raise bisect.SearchError(f"step at {step.t:.3f} ps has tcQ {step.tcq:.3f} ps, "
+                                     f"neither positive nor the not-captured mark")
 
 
 # ----------------------------------------------------------------------------------
@@ -543,7 +556,7 @@ def sweep_deck(kit, cell, corner, case_name, axis_ps, clock_slew, data_slew, loa
             "reset",
             f"tran {SEARCH_STEP} {_s(timing['stop'])}",
             measures,
-            "  let const.s_tcq = -1",
+            f"  let const.s_tcq = {NOT_CAPTURED}",
             f"  if {_reached(case, vdd)}",
             "    if const.s_tq < 0",
             '      echo "OCFLOP_ABORT Q reached its new value but its crossing is missing"',
@@ -562,9 +575,22 @@ def parse_sweep(result):
     """(axis, tcq) in ps, tcq NaN where the correct value was not captured."""
     axis, tcq = [], []
     for fields in result.records("POINT"):
+        _fields(fields, "POINT", ("point", "axis", "tcq"))
         axis.append(fields["axis"] * 1e12)
-        tcq.append(fields["tcq"] * 1e12 if fields["tcq"] > 0 else math.nan)
+        if fields["tcq"] == NOT_CAPTURED:
+            tcq.append(math.nan)
+        elif fields["tcq"] > 0:
+            tcq.append(fields["tcq"] * 1e12)
+        else:
+            raise spice.SpiceError(f"sweep point {int(fields['point'])} has tcq {fields['tcq']:.6g} s, "
+                                   f"neither positive nor the not-captured mark")
     return axis, tcq
+
+
+def _fields(fields, kind, names):
+    missing = [name for name in names if name not in fields]
+    if missing:
+        raise spice.SpiceError(f"{kind} line without {', '.join(missing)}: {fields}")
 
 
 # ----------------------------------------------------------------------------------
