@@ -187,7 +187,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
         derate = kit.header.slew_derate_from_library
         for result in delay_results:
             counts["transients"] += len(result.records("POINT"))
-            for entry in arcs.parse_delay(result, derate):
+            for entry in arcs.parse_delay(result, derate, len(shape.index_2)):
                 for quantity in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     rows.append(_row(corner.name, cell, roles.q, roles.clock, "rising_edge",
                                      clock_arc.timing_sense, quantity, clock_arc.tables[quantity].template,

@@ -145,3 +145,76 @@ def test_search_point_with_a_non_positive_tcq_fails(line, said):
     values, reasons, _ = arcs.parse_search(_result(log), [point])
     assert values == [None]
     assert said in reasons[0]
+
+
+# delay and capacitance lines as the decks echo them
+
+DELAY_LOG = ("POINT point=0 slew=0.0186 load=0.001 d_rise=1.81000E-10 d_fall=1.60000E-10 "
+             "s_rise=4.20000E-11 s_fall=3.00000E-11\n"
+             "POINT point=1 slew=0.0186 load=0.3 d_rise=9.50000E-10 d_fall=8.00000E-10 "
+             "s_rise=1.20000E-09 s_fall=9.00000E-10")
+
+
+def test_delay_rows_in_ns():
+    rows = arcs.parse_delay(_result(DELAY_LOG), 0.5, 2)
+    assert [row["cell_rise"] for row in rows] == pytest.approx([0.181, 0.95])
+    assert rows[0]["cell_fall"] == pytest.approx(0.16)
+    # the Liberty slew is the measured one over the derate
+    assert rows[1]["rise_transition"] == pytest.approx(2.4)
+    assert rows[1]["fall_transition"] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("name", ["d_rise", "d_fall", "s_rise", "s_fall"])
+def test_non_positive_clock_to_q_delay_or_slew_refused(name):
+    log = DELAY_LOG.replace(f" {name}=", f" {name}=-", 1)
+    with pytest.raises(spice.SpiceError, match=f"non-positive {name} at point 0"):
+        arcs.parse_delay(_result(log), 1.0, 2)
+
+
+def test_gate_delay_may_be_negative_but_not_its_slew():
+    log = DELAY_LOG.replace("d_rise=1.81000E-10", "d_rise=-3.59000E-11")
+    rows = arcs.parse_delay(_result(log), 1.0, 2, sequential=False)
+    assert rows[0]["cell_rise"] == pytest.approx(-0.0359)
+    with pytest.raises(spice.SpiceError, match="non-positive s_fall at point 1"):
+        arcs.parse_delay(_result(log.replace("s_fall=9.00000E-10", "s_fall=0")), 1.0, 2, sequential=False)
+
+
+def test_delay_line_missing_or_garbled_refused():
+    first, second = DELAY_LOG.splitlines()
+    with pytest.raises(spice.SpiceError, match=r"points \[0\], expected 0 to 1, missing \[1\]"):
+        arcs.parse_delay(_result(first), 1.0, 2)
+    with pytest.raises(spice.SpiceError, match="POINT line without d_fall"):
+        arcs.parse_delay(_result(first + "\n" + second.replace(" d_fall=8.00000E-10", "")), 1.0, 2)
+    with pytest.raises(spice.SpiceError, match="unparsed value"):
+        arcs.parse_delay(_result(first + "\n" + second.replace("d_fall=8.00000E-10", "d_fall=8.0E-10x")), 1.0, 2)
+
+
+# charges of 3.6 fC into and out of a pin at 1.2 V are 3 fF
+CAP_LOG = "VALUE pin=0 rise=-3.60000E-15 fall=3.60000E-15\nVALUE pin=1 rise=-1.20000E-15 fall=1.32000E-15"
+
+
+def test_capacitance_is_charge_over_swing():
+    values = arcs.parse_capacitance(_result(CAP_LOG), ["CLK", "D"], 1.2)
+    assert values["CLK"]["rise_capacitance"] == pytest.approx(0.003)
+    assert values["D"]["rise_capacitance"] == pytest.approx(0.001)
+    assert values["D"]["fall_capacitance"] == pytest.approx(0.0011)
+    assert values["D"]["capacitance"] == pytest.approx(0.00105)
+
+
+@pytest.mark.parametrize("change", [("rise=-1.20000E-15", "rise=1.20000E-15"),
+                                    ("fall=1.32000E-15", "fall=0")])
+def test_non_positive_capacitance_refused(change):
+    with pytest.raises(spice.SpiceError, match="non-positive capacitance on D"):
+        arcs.parse_capacitance(_result(CAP_LOG.replace(*change)), ["CLK", "D"], 1.2)
+
+
+def test_capacitance_line_missing_or_garbled_refused():
+    first = CAP_LOG.splitlines()[0]
+    with pytest.raises(spice.SpiceError, match=r"missing \[1\]"):
+        arcs.parse_capacitance(_result(first), ["CLK", "D"], 1.2)
+    with pytest.raises(spice.SpiceError, match="VALUE line without fall"):
+        arcs.parse_capacitance(_result(CAP_LOG.replace(" fall=1.32000E-15", "")), ["CLK", "D"], 1.2)
+    with pytest.raises(spice.SpiceError, match="garbled VALUE line"):
+        arcs.parse_capacitance(_result(CAP_LOG.replace("fall=1.32000E-15", "fall 1.32000E-15")), ["CLK", "D"], 1.2)
+    with pytest.raises(spice.SpiceError, match="expected 0 to 1"):
+        arcs.parse_capacitance(_result(CAP_LOG.replace("pin=1", "pin=0")), ["CLK", "D"], 1.2)

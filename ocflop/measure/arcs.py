@@ -516,18 +516,32 @@ def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew):
                      params, sources, loads, blocks)
 
 
-def parse_delay(result, derate):
+def parse_delay(result, derate, count, sequential=True):
+    """Delay and slew rows in ns of a deck with count points. A slew must be positive, and so
+    must a delay from a clock edge; a gate's delay can be negative (a slow input into a light
+    load), so sequential=False lets that through."""
     rows = []
-    for fields in result.records("POINT"):
-        for name in ("d_rise", "d_fall", "s_rise", "s_fall"):
-            if not math.isfinite(fields[name]) or fields[name] <= 0:
+    records = result.records("POINT")
+    for fields in records:
+        _fields(fields, "POINT", ("point", "slew", "load", "d_rise", "d_fall", "s_rise", "s_fall"))
+        names = ("d_rise", "d_fall", "s_rise", "s_fall") if sequential else ("s_rise", "s_fall")
+        for name in names:
+            if fields[name] <= 0:
                 raise spice.SpiceError(f"non-positive {name} at point {int(fields['point'])}")
         rows.append(dict(
             slew=fields["slew"], load=fields["load"],
             cell_rise=fields["d_rise"] * 1e9, cell_fall=fields["d_fall"] * 1e9,
             rise_transition=fields["s_rise"] * 1e9 / derate,
             fall_transition=fields["s_fall"] * 1e9 / derate))
+    _all_points([fields["point"] for fields in records], count, "POINT")
     return rows
+
+
+def _all_points(indices, count, kind):
+    if sorted(indices) != [float(index) for index in range(count)]:
+        missing = sorted(set(range(count)) - {int(index) for index in indices})
+        raise spice.SpiceError(f"{kind} lines for points {sorted(int(i) for i in indices)}, "
+                               f"expected 0 to {count - 1}" + (f", missing {missing}" if missing else ""))
 
 
 # ----------------------------------------------------------------------------------
@@ -644,14 +658,15 @@ def capacitance_deck(kit, cell, corner, slew):
 def parse_capacitance(result, pins, vdd):
     """Charge delivered by the source (ngspice's source current flows in at +) over VDD, in pF."""
     values = {}
-    for fields in result.records("VALUE"):
+    records = result.records("VALUE")
+    for fields in records:
+        _fields(fields, "VALUE", ("pin", "rise", "fall"))
+    _all_points([fields["pin"] for fields in records], len(pins), "VALUE")
+    for fields in records:
         pin = pins[int(fields["pin"])]
         rise = -fields["rise"] / vdd * 1e12
         fall = fields["fall"] / vdd * 1e12
         if rise <= 0 or fall <= 0:
             raise spice.SpiceError(f"non-positive capacitance on {pin}: rise {rise:.4g} pF, fall {fall:.4g} pF")
         values[pin] = dict(rise_capacitance=rise, fall_capacitance=fall, capacitance=(rise + fall) / 2)
-    missing = set(pins) - set(values)
-    if missing:
-        raise spice.SpiceError(f"no capacitance line for {sorted(missing)}")
     return values
