@@ -8,7 +8,7 @@ from datetime import date
 import numpy as np
 import pandas as pd
 
-from ocflop import jobs, spice
+from ocflop import jobs, spice, tables
 from ocflop.measure import arcs, flopbench
 
 SWEEP_COARSE_PS = 20.0
@@ -237,25 +237,18 @@ def _snap(value, index):
 # constraint midpoints
 
 
-def constraint_midpoints(kit, cell, frame, case_name, build="build", jobs_count=None):
-    """Search the centre of every cell of one constraint table and compare with bilinear
-    interpolation of its corners, as STA would read it."""
+def midpoint_points(frame, cell, case_name, variables):
+    """Centre of every cell of one committed constraint table, with the value STA reads there by
+    bilinear interpolation of the four corners, as search points (ps, slews in ns)."""
     from ocflop.liberty.interp import interpolate
 
-    corner = nominal(kit)
     case = arcs.CASES[case_name]
-    cs = kit.cell(cell)
-    roles = arcs.flop_roles(cs)
     table = frame[(frame["cell"] == cell) & (frame["timing_type"] == case["timing_type"])
                   & (frame["quantity"] == case["quantity"])]
     if table.empty:
         raise ValueError(f"no {case['timing_type']} {case['quantity']} table of {cell} in the data")
-    index_1 = sorted(table["index_1"].unique())
-    index_2 = sorted(table["index_2"].unique())
-    grid = table.pivot(index="index_1", columns="index_2", values="value").loc[index_1, index_2]
-    values = grid.to_numpy() * 1000.0
-    variables = kit.header.templates[table["template"].iloc[0]].variables
-    load = _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"].index_2[0]
+    index_1, index_2, values = tables.table_grid(table)
+    values = values * 1000.0
 
     points = []
     for low_1, high_1 in zip(index_1, index_1[1:]):
@@ -265,6 +258,28 @@ def constraint_midpoints(kit, cell, frame, case_name, build="build", jobs_count=
             slews = dict(zip(variables, middle))
             points.append(arcs.SearchPoint(slews["related_pin_transition"],
                                            slews["constrained_pin_transition"], estimate, middle))
+    return points
+
+
+def worst_midpoint(rows):
+    """The row whose interpolation is furthest from the simulated value, its sign kept."""
+    if not rows:
+        raise ValueError("no midpoint rows")
+    return max(rows, key=lambda row: abs(row["difference"]))
+
+
+def constraint_midpoints(kit, cell, frame, case_name, build="build", jobs_count=None):
+    """Search the centre of every cell of one constraint table and compare with bilinear
+    interpolation of its corners, as STA would read it."""
+    corner = nominal(kit)
+    case = arcs.CASES[case_name]
+    cs = kit.cell(cell)
+    roles = arcs.flop_roles(cs)
+    arc = _arc(cs, case["timing_type"], roles.data, roles.clock)
+    variables = kit.header.templates[arc.tables[case["quantity"]].template].variables
+    points = midpoint_points(frame, cell, case_name, variables)
+    load = _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"].index_2[0]
+
     decks = [arcs.search_deck(kit, cell, corner, case_name, [point], load) for point in points]
     results = jobs.run_decks(decks, build, jobs_count, label="midpoints")
     rows = []

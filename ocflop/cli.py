@@ -109,14 +109,15 @@ def cmd_midpoints(args):
              "bisection at that point with the same criterion. Times in ps, slews in ns.", ""]
     for case in args.cases:
         variables, rows = char.constraint_midpoints(kit, cell, frame, case, args.build, args.jobs)
-        worst = max(abs(row["difference"]) for row in rows)
+        worst = char.worst_midpoint(rows)
         spec = char.arcs.CASES[case]
         lines += [f"## {case}: {spec['timing_type']} {spec['quantity']}", "",
                   f"| {variables[0]} | {variables[1]} | interpolated | simulated | difference |",
                   "|---|---|---|---|---|"]
         lines += [f"| {row['index_1']:.5g} | {row['index_2']:.5g} | {row['interpolated']:.1f} | "
                   f"{row['simulated']:.1f} | {row['difference']:+.1f} |" for row in rows]
-        lines += ["", f"Largest difference {worst:.1f} ps.", ""]
+        lines += ["", f"Largest difference {worst['difference']:+.1f} ps, at {worst['index_1']:.5g} and "
+                  f"{worst['index_2']:.5g}.", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
     print(f"wrote {out}")

@@ -218,3 +218,64 @@ def test_capacitance_line_missing_or_garbled_refused():
         arcs.parse_capacitance(_result(CAP_LOG.replace("fall=1.32000E-15", "fall 1.32000E-15")), ["CLK", "D"], 1.2)
     with pytest.raises(spice.SpiceError, match="expected 0 to 1"):
         arcs.parse_capacitance(_result(CAP_LOG.replace("pin=1", "pin=0")), ["CLK", "D"], 1.2)
+
+
+# constraint midpoints
+
+CLOCK_SLEWS = [0.1, 0.5, 1.3]
+DATA_SLEWS = [0.02, 0.4, 1.0]
+
+
+def _setup_ps(clock, data):
+    # bilinear, so interpolation at a cell centre is exact; no two corners are equal
+    return 100.0 + 200.0 * clock + 50.0 * data + 80.0 * clock * data
+
+
+def _setup_frame(variables):
+    import pandas as pd
+
+    rows = []
+    for clock in CLOCK_SLEWS:
+        for data in DATA_SLEWS:
+            by_variable = {"related_pin_transition": clock, "constrained_pin_transition": data}
+            index_1, index_2 = (by_variable[name] for name in variables)
+            rows.append(dict(corner="tt", cell="nokit_dff", pin="D", related_pin="CLK",
+                             timing_type="setup_rising", timing_sense="", when="",
+                             quantity="rise_constraint", template="constraint_3x3", index_1=index_1,
+                             index_2=index_2, value=_setup_ps(clock, data) / 1000.0,
+                             deck_hash="0" * 64))
+    return pd.DataFrame(rows)
+
+
+@pytest.mark.parametrize("variables", [("related_pin_transition", "constrained_pin_transition"),
+                                       ("constrained_pin_transition", "related_pin_transition")])
+def test_midpoints_are_cell_centres_with_their_interpolated_values(variables):
+    points = char.midpoint_points(_setup_frame(variables), "nokit_dff", "DR-QR", variables)
+    assert len(points) == 4
+
+    centres = sorted((round(point.clock_slew, 9), round(point.data_slew, 9)) for point in points)
+    assert centres == [(0.3, 0.21), (0.3, 0.7), (0.9, 0.21), (0.9, 0.7)]
+    for point in points:
+        assert point.prediction == pytest.approx(_setup_ps(point.clock_slew, point.data_slew))
+    # the last cell of both axes: 100 + 180 + 35 + 50.4
+    last = next(point for point in points if point.clock_slew == pytest.approx(0.9)
+                and point.data_slew == pytest.approx(0.7))
+    assert last.prediction == pytest.approx(365.4)
+
+
+def test_midpoints_of_a_missing_table_refused():
+    frame = _setup_frame(("related_pin_transition", "constrained_pin_transition"))
+    with pytest.raises(ValueError, match="no hold_rising rise_constraint table"):
+        char.midpoint_points(frame, "nokit_dff", "DR-QF", ("related_pin_transition", "constrained_pin_transition"))
+
+
+@pytest.mark.parametrize("differences, worst", [([3.0, -5.0, 4.9], -5.0), ([-3.0, 5.0, -4.9], 5.0)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_midpoint_keeps_its_sign(differences, worst, order):
+    rows = [dict(index_1=0.1 * n, index_2=0.2, difference=value) for n, value in enumerate(differences)]
+    assert char.worst_midpoint(rows[::order])["difference"] == worst
+
+
+def test_worst_midpoint_of_nothing_refused():
+    with pytest.raises(ValueError, match="no midpoint rows"):
+        char.worst_midpoint([])
