@@ -8,8 +8,17 @@ The kits ship Liberty at a handful of corners, and those are not the corners the
 Flops are measured with the method of the flip-flop timing paper. One sweep of the data-to-clock
 time gives `tcQ` and `tDQ`, and from them setup, hold, `tccq` and `tpcq` by both the paper's
 criterion and the 10 % push-out criterion. Every constraint is a bisection with a declared pass
-side, and every number in a written Liberty comes from our own ngspice runs. The kit's Liberty
-supplies only the header, the index grids and the pin structure.
+side. Every table and pin capacitance in a written Liberty comes from our own ngspice runs, and
+the few values that do not are these.
+
+| in the written Liberty | where it comes from |
+|---|---|
+| index values of every table | the kit's own table of the same arc |
+| `area` | the cell's `SIZE` in the kit's LEF, width times height |
+| `max_transition` of an input pin | the largest slew index of the library's timing tables |
+| `max_capacitance` of an output pin | the largest load index of the pin's delay tables, the least of them where the tables differ |
+| the header (units, thresholds, `default_max_transition` and the other defaults, templates) | the kit's Liberty header, written back with the corner's `nom_voltage`, `nom_temperature`, operating conditions and voltage map |
+| pins, directions, `function`, `ff` and `pg_pin` groups | the kit's Liberty cell group |
 
 The work lands in three releases.
 
