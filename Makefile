@@ -26,8 +26,9 @@ $(STAMP): pyproject.toml
 test: $(STAMP) $(EXTRACTED)
 	$(PYTHON) -m pytest -q
 
+# the demo writes under build/, so a fresh clone stays clean; make bench renews reports/
 demo: $(STAMP)
-	$(OCFLOP) bench --kit ihp-sg13g2 --jobs $(JOBS)
+	$(OCFLOP) bench --kit ihp-sg13g2 --jobs $(JOBS) --reports build/demo
 
 # sky130 cells are characterised on Magic's C-only extraction
 extract: $(EXTRACTED)

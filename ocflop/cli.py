@@ -87,10 +87,12 @@ def cmd_bench(args):
     out = Path(args.reports) / kit.short
     out.mkdir(parents=True, exist_ok=True)
     sweeps = {name: (np.array(a), np.array(t)) for name, (a, t) in bench["sweeps"].items()}
-    write_bench_report(out / "flopbench.md", out / "flopbench.png", kit.name, cell, bench["corner"].name,
-                       sweeps, bench["figures"], bench["searched"], char.run_line(_command()),
-                       clock_slew_ps=bench["clock_slew"] * 1000, data_slew_ps=bench["data_slew"] * 1000,
-                       load_ff=bench["load"] * 1000)
+    table = write_bench_report(out / "flopbench.md", out / "flopbench.png", kit.name, cell,
+                               bench["corner"].name, sweeps, bench["figures"], bench["searched"],
+                               char.run_line(_command()), clock_slew_ps=bench["clock_slew"] * 1000,
+                               data_slew_ps=bench["data_slew"] * 1000, load_ff=bench["load"] * 1000)
+    print(f"{cell} at {bench['corner'].name}, times in ps")
+    print("\n".join(table))
     print(f"wrote {out / 'flopbench.md'} in {time.time() - started:.0f} s")
     return 0
 

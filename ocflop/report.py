@@ -80,6 +80,7 @@ def _plot(png_path, title, sweeps, figures):
 
 def write_bench_report(md_path, png_path, kit_name, cell, corner, sweeps, figures, searched, run_line,
                        *, clock_slew_ps, data_slew_ps, load_ff):
+    """Write the report and its plot; return the Table 2 lines for the terminal."""
     missing = [case for case in CASES if case not in figures or case not in sweeps or case not in searched]
     if missing:
         raise ValueError(f"flop bench report needs every case in sweeps, figures and searched, missing {missing}")
@@ -157,3 +158,4 @@ def write_bench_report(md_path, png_path, kit_name, cell, corner, sweeps, figure
             stream.write(text)
 
     files.replace(md_path, write)
+    return table

@@ -35,12 +35,14 @@ Release 1 is under way. What is not built yet is listed in `signoff/pending`.
 On a fresh machine with the tools below, two commands cover it:
 
 ```sh
-make demo    # creates the venv, installs, runs the IHP flop bench at typ_1p20V_25C
+make demo    # creates the venv, installs, runs the IHP flop bench at typ_1p20V_25C into build/
 make test    # creates the venv, installs, runs python -m pytest -q
 ```
 
-The demo writes `reports/ihp/flopbench.md` and its plot. The test command is `python -m pytest -q`
-from the venv, which runs the unit tests and the tests marked `spice`.
+The demo prints the flop bench table of `sg13g2_dfrbp_1` (tccq, tpcq, setup and hold by both
+criteria) and writes the whole report with its plot to `build/demo/ihp/flopbench.md`. The
+committed reports under `reports/` change only through `make bench`. The test command is
+`python -m pytest -q` from the venv, which runs the unit tests and the tests marked `spice`.
 
 ## Tools
 
