@@ -117,8 +117,8 @@ Generated files that we commit are kept apart from the code.
 
 `ocflop data-check` holds every committed data row to the row that CI has just built. The
 deck hash must be the same, and the value must agree within the search resolution (0.5 ps) for
-times and within 0.1 % for pin capacitances, so a changed unit factor in the Python or a value
-edited by hand fails even when the deck is unchanged. Rows that CI does not build again are
+times and within 0.1 % for pin capacitances, so a changed unit factor in the Python or an
+edited value in the committed file fails even when the deck is unchanged. Rows that CI does not build again are
 trusted from the commit that made them and are listed here. At present CI builds every committed
 row again (`dfrtp_4` and `dfrbp_1` at their nominal corners), so none is trusted.
 
