@@ -289,3 +289,9 @@ def test_parse_search_missing_result_raises():
         "RESULT point=2 status=1 pass=1.06875E-10 fail=1.06562E-10 widen=0 halve=6\n", "")
     with pytest.raises(spice.SpiceError, match="search point 2 has no RESULT line"):
         arcs.parse_search(search_result(text), points(3))
+
+
+def test_parse_search_line_without_a_field_raises():
+    text = SEARCH_LOG.replace("STEP point=0 t=9.00000E-11 ok=0 tcq=-1 qend=0.012", "STEP point=0 t=9.00000E-11 tcq=-1 qend=0.012")
+    with pytest.raises(spice.SpiceError, match="STEP line without ok"):
+        arcs.parse_search(search_result(text), points(3))

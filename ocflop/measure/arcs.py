@@ -399,12 +399,17 @@ def _async_sources(deck):
     return lines
 
 
+SEARCH_FIELDS = {"STEP": ("point", "t", "ok", "tcq", "qend"), "REF": ("point", "tccq"),
+                 "RESULT": ("point", "status", "pass", "fail", "widen", "halve")}
+
+
 def parse_search(result, points, pass_side="high"):
     """Re-check every point's step log; return (values in ps or None, reasons, tccq in ps)."""
     steps = {}
     finals = {}
     references = {}
     for key, fields in result.lines:
+        _fields(fields, key, SEARCH_FIELDS.get(key, ()))
         if key == "STEP":
             steps.setdefault(int(fields["point"]), []).append(
                 bisect.Step(fields["t"] * 1e12, fields["ok"] == 1, fields["tcq"] * 1e12, fields["qend"]))
@@ -522,10 +527,10 @@ def parse_delay(result, derate, count, sequential=True):
     load), so sequential=False lets that through."""
     rows = []
     records = result.records("POINT")
+    signed = ("d_rise", "d_fall", "s_rise", "s_fall") if sequential else ("s_rise", "s_fall")
     for fields in records:
         _fields(fields, "POINT", ("point", "slew", "load", "d_rise", "d_fall", "s_rise", "s_fall"))
-        names = ("d_rise", "d_fall", "s_rise", "s_fall") if sequential else ("s_rise", "s_fall")
-        for name in names:
+        for name in signed:
             if fields[name] <= 0:
                 raise spice.SpiceError(f"non-positive {name} at point {int(fields['point'])}")
         rows.append(dict(
