@@ -77,13 +77,13 @@ def sweep_axes(case, estimate=None):
     return list(np.arange(math.floor(estimate) - 15.0, math.floor(estimate) + 15.1, SWEEP_FINE_PS))
 
 
-def run_bench(kit, cell, build="build", jobs_count=None, searches=True, fine=True):
-    """Sweeps of the four cases (coarse, then fine near the knee) and their figures."""
+def run_bench(kit, cell, build="build", jobs_count=None, searches=True, fine=True, cases=None):
+    """Sweeps of the bench cases (coarse, then fine near the knee) and their figures."""
     corner = nominal(kit)
     cs = kit.cell(cell)
     roles = arcs.flop_roles(cs)
     clock_slew, data_slew, load = bench_slews(kit, cs, roles)
-    names = list(arcs.CASES)
+    names = list(cases or arcs.CASES)
 
     coarse = [arcs.sweep_deck(kit, cell, corner, name, sweep_axes(arcs.CASES[name]),
                               clock_slew, data_slew, load) for name in names]
