@@ -63,6 +63,7 @@ accepts it while the work is incomplete.
 | target | what it does |
 |---|---|
 | `venv` | creates `.venv` and installs the package with its test extras |
+| `demo` | runs the IHP flop bench into `build/demo/` and prints its table |
 | `extract` | extracts the sky130 cells into `build/extracted/` with `signoff extract` |
 | `char` | characterises both kits at their nominal corners into `build/liberty/` and `build/data/` |
 | `bench` | runs the flop bench of both kits into `reports/` |
@@ -70,9 +71,9 @@ accepts it while the work is incomplete.
 | `signoff` | runs both signoff configurations |
 | `clean` | removes `build/` |
 
-The `ocflop` command itself has `char`, `bench` and `midpoints`. The last one bisects at the
-centre of every cell of a committed constraint table and compares with bilinear interpolation,
-which is how `reports/<kit>/constraint_midpoints.md` were made.
+The `ocflop` command itself has `char`, `bench`, `midpoints` and `data-check`. `midpoints`
+bisects at the centre of every cell of a committed constraint table and compares with bilinear
+interpolation, which is how `reports/<kit>/constraint_midpoints.md` were made.
 
 `JOBS` sets the number of parallel ngspice processes (default 2), and `SKY130_CELLS` and
 `IHP_CELLS` the cells that `char` covers. For example, `make char JOBS=4` characterises on four
