@@ -1,22 +1,10 @@
 import pytest
+from test_flop_spice import CELL, corner, kit  # noqa: F401  (module fixtures of the IHP flop)
 
 from ocflop import jobs, spice
-from ocflop.kit import load_kit
 from ocflop.measure import arcs, bisect
 
 pytestmark = pytest.mark.spice
-
-CELL = "sg13g2_dfrbp_1"
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit("ihp-sg13g2")
-
-
-@pytest.fixture(scope="module")
-def corner(kit):
-    return arcs.Corner(kit.nominal_corner, kit.vdd, kit.temp)
 
 
 def _bench_point(kit, prediction):
