@@ -125,6 +125,7 @@ row again (`dfrtp_4` and `dfrbp_1` at their nominal corners), so none is trusted
 
 CI (`.ci/run`) rebuilds a fixed sample at the nominal corners, maps the test design with the
 built Liberty, runs both signoff configurations whole and prints the pending list. It must finish
-within 60 minutes on 2 cores. A fresh clone of commit `6373c8e`, run with an empty HOME under
-`taskset -c 0,1`, passed in 1374 s (about 3 minutes of tests, 5 minutes for the sky130 flop,
-13 for the IHP flop, and the two signoff runs).
+within 60 minutes on 2 cores. A fresh clone of commit `6a13f6d`, run with an empty HOME under
+`taskset -c 0,1`, passed in 1773 s. That was about 5.5 minutes of tests, 6 for the sky130 flop
+and 12 for the IHP flop, and the two signoff runs with their planted faults (3 minutes of them
+for the two IHP faults that run ngspice tests).
