@@ -125,7 +125,8 @@ row again (`dfrtp_4` and `dfrbp_1` at their nominal corners), so none is trusted
 
 CI (`.ci/run`) rebuilds a fixed sample at the nominal corners, maps the test design with the
 built Liberty, runs both signoff configurations whole and prints the pending list. It must finish
-within 60 minutes on 2 cores. A fresh clone of commit `6a13f6d`, run with an empty HOME under
-`taskset -c 0,1`, passed in 1773 s. That was about 5.5 minutes of tests, 6 for the sky130 flop
-and 12 for the IHP flop, and the two signoff runs with their planted faults (3 minutes of them
-for the two IHP faults that run ngspice tests).
+within 60 minutes on 2 cores. A fresh clone of commit `2d4e3e6`, run under `taskset -c 0,1`
+with a bare environment (`env -i`, an empty HOME and only PATH kept), passed in 1517 s. That was
+about 5 minutes of tests, 5 for the sky130 flop and 10 for the IHP flop, and the two signoff runs
+with their planted faults (2.5 minutes of them for the two IHP faults that run ngspice tests).
+`.ci/run` takes `PDK_ROOT` from `/opt/pdk` when the caller sets none.
