@@ -2,6 +2,7 @@
 
 import argparse
 import shlex
+import signal
 import sys
 import time
 from pathlib import Path
@@ -174,14 +175,22 @@ def main(argv=None):
     check_parser.set_defaults(func=cmd_data_check)
 
     args = parser.parse_args(argv)
+    # SIGTERM is handled as Ctrl-C, so the pool workers still end their ngspice runs
+    previous = signal.signal(signal.SIGTERM, signal.default_int_handler)
     try:
         return args.func(args)
+    except KeyboardInterrupt:
+        print(f"ocflop: run interrupted, a rerun resumes from the decks cached in {args.build}/cache",
+              file=sys.stderr)
+        return 130
     except KitError as error:
         print(f"ocflop: {error}", file=sys.stderr)
         return 2
     except (spice.SpiceError, bisect.SearchError, flopbench.SweepError, TableError) as error:
         print(f"ocflop: {error}", file=sys.stderr)
         return 1
+    finally:
+        signal.signal(signal.SIGTERM, previous)
 
 
 if __name__ == "__main__":

@@ -225,11 +225,17 @@ def run(deck, workdir, cache=None):
     env = dict(os.environ)
     env.update(deck.kit.env)
     env["OMP_NUM_THREADS"] = "1"
-    proc = subprocess.run(
+    proc = subprocess.Popen(
         ["ngspice", "-b", deck_path.name],
         cwd=workdir, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
     )
-    log = proc.stdout
+    try:
+        log = proc.communicate()[0]
+    except BaseException:
+        # ngspice in batch mode can outlive Ctrl-C, so it is killed here and not waited for
+        proc.kill()
+        proc.wait()
+        raise
     (workdir / f"{deck.name}.log").write_text(log)
     if proc.returncode != 0:
         raise SpiceError(f"ngspice exited {proc.returncode}", deck_path, log)
