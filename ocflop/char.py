@@ -109,12 +109,12 @@ def run_bench(kit, cell, build="build", jobs_count=None, searches=True, fine=Tru
 
     searched = {name: None for name in names}
     if searches:
-        decks = [arcs.search_deck(kit, cell, corner, name,
-                                  [arcs.SearchPoint(clock_slew, data_slew, estimates[name])], load)
+        built = [arcs.search_deck(kit, cell, corner, [arcs.SearchTable(
+                     name, [arcs.SearchPoint(clock_slew, data_slew, estimates[name])])], load)
                  for name in names]
-        results = jobs.run_decks(decks, build, jobs_count, label="bench search")
-        for name, result in zip(names, results):
-            values, reasons, _ = arcs.parse_search(result, [None])
+        results = jobs.run_decks([deck for deck, _ in built], build, jobs_count, label="bench search")
+        for name, result, (_, plan) in zip(names, results, built):
+            values, reasons, _ = arcs.parse_search(result, plan)
             if values[0] is None:
                 raise spice.SpiceError(f"bench search {name} failed: {reasons[0]}")
             searched[name] = values[0]
@@ -155,7 +155,8 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
                    for slew in shape.index_1]
 
     search_tables = []
-    for name, case in arcs.CASES.items():
+    for name in arcs.TABLE_ORDER:
+        case = arcs.CASES[name]
         arc = _arc(cs, case["timing_type"], roles.data, roles.clock)
         table = arc.tables[case["quantity"]]
         variables = kit.header.templates[table.template].variables
@@ -168,13 +169,14 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
                                                predictions[name] if predictions else 0.0,
                                                (value_1, value_2)))
         search_tables.append((name, case, arc, table, points))
-    search_decks = [arcs.search_deck(kit, cell, corner, name, points, shape.index_2[0])
-                    for name, _, _, _, points in search_tables]
+    search_deck, plan = arcs.search_deck(
+        kit, cell, corner, [arcs.SearchTable(name, points) for name, _, _, _, points in search_tables],
+        shape.index_2[0], partners=arcs.PARTNERS)
 
     cap_slew = min(shape.index_1, key=lambda slew: abs(slew - 0.1))
     cap_deck, cap_pins = arcs.capacitance_deck(kit, cell, corner, cap_slew)
 
-    decks = delay_decks + search_decks + [cap_deck]
+    decks = delay_decks + [search_deck, cap_deck]
     results = jobs.run_decks(decks, build, jobs_count, label=cell, keep_errors=True)
     counts["decks"] = len(decks)
 
@@ -195,22 +197,27 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
                                      entry[quantity], result.deck_hash))
 
     # constraints
-    for (name, case, arc, table, points), result in zip(search_tables,
-                                                        results[len(delay_decks):-1]):
-        label = f"{roles.data} {case['timing_type']} {case['quantity']}"
-        if isinstance(result, Exception):
-            missing.append(Missing(cell, label, str(result)))
-            continue
+    result = results[len(delay_decks)]
+    if isinstance(result, Exception):
+        for name, case, _, _, _ in search_tables:
+            missing.append(Missing(cell, f"{roles.data} {case['timing_type']} {case['quantity']}", str(result)))
+    else:
         counts["transients"] += len(result.records("STEP")) + len(result.records("REF"))
-        values, reasons, _ = arcs.parse_search(result, points)
-        bad = [(point.key, reason) for point, reason in zip(points, reasons) if reason]
-        if bad:
-            missing.append(Missing(cell, label, "; ".join(f"{key}: {reason}" for key, reason in bad)))
-            continue
-        for point, value in zip(points, values):
-            rows.append(_row(corner.name, cell, roles.data, roles.clock, case["timing_type"], "",
-                             case["quantity"], table.template, point.key[0], point.key[1],
-                             value / 1000.0, result.deck_hash))
+        counts["constraint_points"] = len(plan)
+        counts["constraint_transients"] = len(result.records("STEP")) + len(result.records("REF"))
+        values, reasons, _ = arcs.parse_search(result, plan)
+        for table_index, (name, case, arc, table, points) in enumerate(search_tables):
+            mine = [(planned, value, reason) for planned, value, reason in zip(plan, values, reasons)
+                    if planned.table == table_index]
+            bad = [(planned.point.key, reason) for planned, _, reason in mine if reason]
+            if bad:
+                missing.append(Missing(cell, f"{roles.data} {case['timing_type']} {case['quantity']}",
+                                       "; ".join(f"{key}: {reason}" for key, reason in bad)))
+                continue
+            for planned, value, _ in mine:
+                rows.append(_row(corner.name, cell, roles.data, roles.clock, case["timing_type"], "",
+                                 case["quantity"], table.template, planned.point.key[0],
+                                 planned.point.key[1], value / 1000.0, result.deck_hash))
 
     # capacitance
     cap_result = results[-1]
@@ -280,13 +287,15 @@ def constraint_midpoints(kit, cell, frame, case_name, build="build", jobs_count=
     points = midpoint_points(frame, cell, case_name, variables)
     load = _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"].index_2[0]
 
-    decks = [arcs.search_deck(kit, cell, corner, case_name, [point], load) for point in points]
-    results = jobs.run_decks(decks, build, jobs_count, label="midpoints")
+    built = [arcs.search_deck(kit, cell, corner, [arcs.SearchTable(case_name, [point])], load)
+             for point in points]
+    results = jobs.run_decks([deck for deck, _ in built], build, jobs_count, label="midpoints")
     rows = []
-    for point, result in zip(points, results):
-        found, reasons, _ = arcs.parse_search(result, [point])
+    for point, result, (_, plan) in zip(points, results, built):
+        found, reasons, _ = arcs.parse_search(result, plan)
         if found[0] is None:
             raise spice.SpiceError(f"midpoint {point.key}: {reasons[0]}")
         rows.append(dict(index_1=point.key[0], index_2=point.key[1], interpolated=point.prediction,
                          simulated=found[0], difference=point.prediction - found[0]))
     return variables, rows
+

@@ -140,6 +140,7 @@ FATAL = re.compile(
 
 
 FINAL_STEP = re.compile(r"Timestep too small; time = (\S+?),")
+ECHOED_STOP = re.compile(r"^(?:STEP|REF)\s.*\bstop=(\S+)", re.MULTILINE)
 
 
 def check_errors(log, deck_name, allowed=(), stops=()):
@@ -149,6 +150,8 @@ def check_errors(log, deck_name, allowed=(), stops=()):
     at exactly its end time; every point before it was accepted, so that one case is let
     through when the time equals one of the deck's tran end times.
     """
+    # search loops pick each transient's end as they go and echo it
+    stops = list(stops) + [_number(value) for value in ECHOED_STOP.findall(log)]
     for match in FATAL.finditer(log):
         line_start = log.rfind("\n", 0, match.start()) + 1
         line_end = log.find("\n", match.end())
@@ -156,9 +159,18 @@ def check_errors(log, deck_name, allowed=(), stops=()):
         if any(token in line for token in allowed):
             continue
         final = FINAL_STEP.search(line)
-        if final and any(abs(float(final.group(1)) - stop) <= 1e-15 for stop in stops):
+        # ngspice prints that time to six digits, the deck may hold seven
+        if final and any(abs(float(final.group(1)) - stop) <= 1e-6 * abs(stop) for stop in stops):
             continue
         raise SpiceError(f"ngspice error: {line.strip()}", deck_name, log)
+
+
+def _number(text):
+    """A float, or NaN for text that parse_log will refuse anyway."""
+    try:
+        return float(text)
+    except ValueError:
+        return math.nan
 
 
 def tran_stops(text):

@@ -1,4 +1,5 @@
 import math
+import re
 from types import SimpleNamespace
 
 import pytest
@@ -61,37 +62,202 @@ def test_stimulus_levels_follow_the_bench_cases():
     assert levels == {"DR-QR": (0, 0, 1), "DF-QF": (1, 1, 0), "DR-QF": (1, 0, 1), "DF-QR": (0, 1, 0)}
 
 
-def test_search_deck_keeps_every_point_and_the_counts(ihp):
+def _deck(ihp, tables, partners=None):
     corner = arcs.Corner(ihp.nominal_corner, ihp.vdd, ihp.temp)
-    grid = [(a, b) for a in (0.0186, 0.51636, 1.263) for b in (0.0186, 0.51636, 1.263)]
-    points = [arcs.SearchPoint(b, a, 120.0, (a, b)) for a, b in grid]
-    deck = arcs.search_deck(ihp, "sg13g2_dfrbp_1", corner, "DR-QR", points, 0.001)
+    return arcs.search_deck(ihp, "sg13g2_dfrbp_1", corner, tables, 0.001, partners=partners)
+
+
+def _grid_table(case_name, slews, prediction=100.0):
+    # keys in the IHP template order, constrained pin first
+    return arcs.SearchTable(case_name, [arcs.SearchPoint(clock, data, prediction, (data, clock))
+                                        for data in slews for clock in slews])
+
+
+def _brackets(text):
+    """Centre and half width in ps of every search's pass end, in deck order."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("let const.s_pe = "):
+            centre, half = line.removeprefix("let const.s_pe = ").rsplit(" + ", 1)
+            found.append((centre, float(half) * 1e12))
+    return found
+
+
+def test_search_deck_keeps_every_point_and_the_counts(ihp):
+    deck, plan = _deck(ihp, [_grid_table("DR-QR", (0.0186, 0.51636, 1.263), 120.0)])
     text = deck.text
-    assert text.count("* point ") == 9
-    centres = [line.split("=", 1)[1].rsplit("+", 1)[0].strip()
-               for line in text.splitlines() if line.startswith("let const.s_pe = ")]
-    assert centres == [
-        "1.200000e-10", "const.s_r0_0", "2 * const.s_r0_1 - const.s_r0_0",
-        "const.s_r0_0", "const.s_r0_1 + const.s_r1_0 - const.s_r0_0",
-        "const.s_r0_2 + const.s_r1_1 - const.s_r0_1",
-        "2 * const.s_r1_0 - const.s_r0_0", "const.s_r1_1 + const.s_r2_0 - const.s_r1_0",
-        "const.s_r1_2 + const.s_r2_1 - const.s_r1_1"]
+    assert text.count("* search ") == len(plan) == 9
+    assert [centre for centre, _ in _brackets(text)] == [
+        "1.200000e-10", "const.s_v0_0_0", "2 * (const.s_v0_0_1) - (const.s_v0_0_0)",
+        "const.s_v0_0_0", "const.s_v0_0_1 + const.s_v0_1_0 - const.s_v0_0_0",
+        "const.s_v0_0_2 + const.s_v0_1_1 - const.s_v0_0_1",
+        "2 * (const.s_v0_1_0) - (const.s_v0_0_0)", "const.s_v0_1_1 + const.s_v0_2_0 - const.s_v0_1_0",
+        "const.s_v0_1_2 + const.s_v0_2_1 - const.s_v0_1_1"]
+    assert [half for _, half in _brackets(text)] == pytest.approx(
+        [arcs.HALF_WIDTHS_PS[planned.kind] for planned in plan])
     assert f"if const.s_widen > {arcs.bisect.MAX_WIDEN}" in text
+    # the deck stops and counts halvings with the same slack as bisect.py
+    assert f"ln(2) - {arcs.bisect.SLACK:g}) + 1" in text
+    assert f"<= {arcs.bisect.RESOLUTION_PS * (1 + arcs.bisect.SLACK) * 1e-12:.9e}" in text
     # the netlist is included by name, so the deck text does not depend on the checkout
     assert ".include sg13g2_stdcell.spice" in text
+    # sources are changed with alter, so no transient parses the netlist and models again
+    assert not re.search(r"^\s*(reset|alterparam)\b", text, re.MULTILINE)
+    assert text.count("alter @vclock[pwl]") == text.count("alter @vdata[pwl]") == 9 + 3
 
 
-def test_setup_reference_lets_the_slowest_data_edge_settle(ihp):
-    corner = arcs.Corner(ihp.nominal_corner, ihp.vdd, ihp.temp)
-    point = arcs.SearchPoint(0.0186, 2.5074, 100.0, (2.5074, 0.0186))
-    deck = arcs.search_deck(ihp, "sg13g2_dfrbp_1", corner, "DR-QR", [point], 0.001)
-    reference = float(next(line.split("=")[1] for line in deck.text.splitlines()
-                           if line.startswith("alterparam axis = ")))
-    ramp = 2.5074 / 0.6
-    # D's 50 % crossing lies at least half its ramp before the clock's, plus the search reach
-    assert reference * 1e9 > 0.5 * ramp + 0.1 + 1.28
-    assert "did not reach the correct Q" in deck.text
-    assert "has no Q crossing" in deck.text
+def _pwl_points(block, source):
+    """(time in ns, level) pairs of an `alter @source[pwl]` line."""
+    vector = re.search(rf"alter @{source}\[pwl\] = \[ ([^\]]+) \]", block).group(1).split()
+    return [(float(time) * 1e9, float(level)) for time, level in zip(vector[::2], vector[1::2])]
+
+
+def _reference_blocks(text):
+    return [block.split("destroy all")[0] for block in text.split("* reference ")[1:]]
+
+
+def test_reference_run_settles_d_long_before_both_test_edges(ihp):
+    # slowest CLK edge of the IHP tables; the reference uses its own fast D edges
+    slow, fast = (_deck(ihp, [arcs.SearchTable("DR-QR", [arcs.SearchPoint(2.5074, data, 100.0)])])[0]
+                  for data in (2.5074, 0.0186))
+    (block,) = _reference_blocks(slow.text)
+    assert _reference_blocks(fast.text) == [block]
+
+    clock, data = (_pwl_points(block, source) for source in ("vclock", "vdata"))
+    assert [level for _, level in clock] == [0, 0, ihp.vdd, ihp.vdd, 0, 0, ihp.vdd, ihp.vdd, 0, 0, ihp.vdd]
+    assert [level for _, level in data] == [0, 0, ihp.vdd, ihp.vdd, 0]
+    ns = dict(t2=clock[5][0], clock_ramp=clock[6][0] - clock[5][0], t3=clock[7][0], t4=clock[9][0],
+              data_ramp=data[4][0] - data[3][0])
+    assert clock[10][0] - clock[9][0] == pytest.approx(ns["clock_ramp"])
+    data_fall = data[3][0]
+    stop = float(re.search(r"stop=([^\s\"]+)", block).group(1)) * 1e9
+    assert f"tran {arcs.SEARCH_STEP} {stop * 1e-9:.6e}" in block
+
+    # D rises at pre and falls between the test edges, settled each time 0.4 ns ahead of the
+    # next edge, several times the flop's setup. D falls only once the first edge has captured.
+    assert ns["t2"] - (arcs.PRE_NS + arcs.STORE_RAMP_NS) >= 0.4
+    assert data_fall - (ns["t2"] + ns["clock_ramp"]) >= 0.4
+    assert ns["t4"] - (data_fall + ns["data_ramp"]) >= 0.4
+    assert data_fall + ns["data_ramp"] < ns["t3"] < ns["t4"]
+    assert stop > ns["t4"] + ns["clock_ramp"] + 1.0
+
+    # Q low before the first edge, high before the second and low at the end, or the run aborts
+    guards = re.findall(r"meas tran m_(q\w+) find v\(q\) at=(\S+)\n.*\nif const\.s_\w+ ([<>]) (\S+)\n"
+                        r'else\n  echo "OCFLOP_ABORT reference run 0 did not capture 1 and then 0"', block)
+    assert [(name, sign) for name, _, sign, _ in guards] == [("qpre", "<"), ("qmid", ">"), ("qlast", "<")]
+    assert [float(at) * 1e9 for _, at, _, _ in guards] == pytest.approx(
+        [ns["t2"], ns["t3"], stop - arcs.END_MARGIN_NS])
+    assert [float(level) / ihp.vdd for *_, level in guards] == pytest.approx([0.1, 0.9, 0.1])
+    for name in ("c1", "q1", "c2", "q2"):
+        assert f"reference run 0 has no {name} crossing" in block
+
+
+def test_one_reference_per_clock_slew_in_order_of_first_use(ihp):
+    # two tables over the same CLK slews share their two references
+    slews = (0.0186, 0.51636)
+    deck, plan = _deck(ihp, [_grid_table("DR-QR", slews), _grid_table("DF-QF", slews)])
+    assert [block.splitlines()[0] for block in _reference_blocks(deck.text)] == [
+        "0, CLK slew 0.0186 ns", "1, CLK slew 0.51636 ns"]
+    assert deck.text.count('echo "REF ') == 2
+    assert [planned.clock for planned in plan] == [0, 0, 1, 1, 0, 0, 1, 1]
+    assert deck.text.index("* reference 1,") < deck.text.index("* search 2:")
+    assert deck.text.index("* search 1:") < deck.text.index("* reference 1,")
+    limits = re.findall(r"let const.s_limit = \S+ \* const.s_ref_(\w+)", deck.text)
+    assert limits == [f"{planned.edge}_{planned.clock}" for planned in plan]
+    assert [planned.edge for planned in plan[:2]] == ["rise", "fall"]
+
+    # first use, not slew order
+    points = [arcs.SearchPoint(clock, 0.0186, 100.0) for clock in (1.263, 0.0186, 1.263)]
+    deck, plan = _deck(ihp, [arcs.SearchTable("DR-QR", points)])
+    assert [block.splitlines()[0] for block in _reference_blocks(deck.text)] == [
+        "0, CLK slew 1.263 ns", "1, CLK slew 0.0186 ns"]
+    assert [planned.clock for planned in plan] == [0, 1, 0]
+
+
+# search plan
+
+LEADER_KINDS = {(0, 0): "first", (0, 1): "one", (0, 2): "line",
+                (1, 0): "one", (1, 1): "plane", (1, 2): "plane",
+                (2, 0): "line", (2, 1): "plane", (2, 2): "plane"}
+
+
+def test_plan_of_four_tables_runs_entry_by_entry_with_partners():
+    slews = (0.0186, 0.51636, 1.263)
+    tables = [_grid_table(name, slews) for name in arcs.TABLE_ORDER]
+    plan = arcs.search_plan(tables, arcs.PARTNERS)
+
+    assert [planned.index for planned in plan] == list(range(36))
+    assert [planned.case_name for planned in plan] == list(arcs.TABLE_ORDER) * 9
+    assert [planned.table for planned in plan] == [0, 1, 2, 3] * 9
+    assert [planned.position for planned in plan[::4]] == list(LEADER_KINDS)
+    for position, kind in LEADER_KINDS.items():
+        entry = [planned.kind for planned in plan if planned.position == position]
+        assert entry == ([kind] * 4 if kind == "first" else [kind] + [f"partner_{kind}"] * 3)
+    assert [planned.edge for planned in plan[:4]] == ["rise", "fall", "fall", "rise"]
+    assert {planned.pass_side for planned in plan} == {"high"}
+    for planned in plan:
+        row, column = planned.position
+        assert planned.point.key == (slews[row], slews[column])
+
+    # a table is predicted only through a partner searched before it
+    alone = arcs.search_plan(tables)
+    assert [planned.kind for planned in alone] == [kind for kind in LEADER_KINDS.values() for _ in range(4)]
+    turned = arcs.search_plan([tables[1], tables[0]], arcs.PARTNERS)
+    assert [planned.kind for planned in turned[2:4]] == ["one", "one"]
+
+
+def test_plan_refuses_tables_on_different_grids():
+    first = _grid_table("DR-QR", (0.0186, 0.51636))
+    other = _grid_table("DR-QF", (0.0186, 0.51636))
+    other.points[3] = arcs.SearchPoint(0.51636, 0.5164, 100.0, (0.5164, 0.51636))
+    with pytest.raises(ValueError, match="table DR-QF does not hold the grid of DR-QR"):
+        arcs.search_plan([first, other], arcs.PARTNERS)
+    doubled = _grid_table("DR-QF", (0.0186, 0.51636))
+    doubled.points[3] = doubled.points[2]
+    with pytest.raises(ValueError, match="does not hold the grid"):
+        arcs.search_plan([first, doubled])
+    with pytest.raises(ValueError, match="3 points do not fill a 2 x 2 grid"):
+        arcs.search_plan([arcs.SearchTable("DR-QR", first.points[:3])])
+
+
+def test_plan_extrapolates_only_from_finished_entries(ihp):
+    # the same 2 x 2 grid listed from its last entry back
+    deck, _ = _deck(ihp, [_grid_table("DR-QR", (0.51636, 0.0186))])
+    finished = set()
+    for line in deck.text.splitlines():
+        if line.startswith("* search "):
+            label = line
+        elif line.startswith("let const.s_pe = "):
+            unset = set(re.findall(r"const\.s_v\d+_\d+_\d+", line)) - finished
+            assert not unset, f"{label} reads {sorted(unset)} before they are set"
+        elif re.fullmatch(r"let const\.s_v\d+_\d+_\d+ = const\.s_pe", line):
+            finished.add(line.split()[1])
+    assert len(finished) == 4
+
+
+def test_centres_of_a_plane_entry_and_its_partners(ihp):
+    tables = [_grid_table(name, (0.0186, 0.51636)) for name in arcs.TABLE_ORDER]
+    deck, plan = _deck(ihp, tables, arcs.PARTNERS)
+    centres = {(planned.case_name, planned.position): centre
+               for planned, (centre, _) in zip(plan, _brackets(deck.text))}
+
+    assert centres["DR-QR", (1, 1)] == "const.s_v0_0_1 + const.s_v0_1_0 - const.s_v0_0_0"
+    # hold from the setup + hold window of DR-QR
+    assert centres["DR-QF", (1, 1)] == (
+        "((const.s_v1_0_1 + const.s_v0_0_1) + (const.s_v1_1_0 + const.s_v0_1_0) - "
+        "(const.s_v1_0_0 + const.s_v0_0_0)) - const.s_v0_1_1")
+    # falling setup from its offset to the rising one
+    assert centres["DF-QF", (1, 1)] == (
+        "((const.s_v2_0_1 - const.s_v0_0_1) + (const.s_v2_1_0 - const.s_v0_1_0) - "
+        "(const.s_v2_0_0 - const.s_v0_0_0)) + const.s_v0_1_1")
+    assert centres["DF-QR", (0, 1)] == "((const.s_v3_0_0 + const.s_v2_0_0)) - const.s_v2_0_1"
+    assert centres["DF-QF", (1, 0)] == "((const.s_v2_0_0 - const.s_v0_0_0)) + const.s_v0_1_0"
+    assert centres["DR-QR", (0, 0)] == "1.000000e-10"
+
+    # every entry sets the value its neighbours read
+    for planned in plan:
+        row, column = planned.position
+        assert f"let const.s_v{planned.table}_{row}_{column} = const.s_pe" in deck.text
 
 
 def test_bench_slews_follow_the_template_variables():
@@ -134,17 +300,58 @@ def test_sweep_refuses_a_line_without_tcq():
         arcs.parse_sweep(_result("POINT point=0 axis=1.00000E-10"))
 
 
-@pytest.mark.parametrize("line, said", [
-    ("REF point=0 tccq=-2.00000E-12", "reference tccq -2.000 ps is not positive"),
-    ("REF point=0 tccq=2.41250E-10\nSTEP point=0 t=1.10000E-10 ok=1 tcq=-2.00000E-12 qend=1.79",
-     "step at 110.000 ps has tcQ -2.000 ps"),
-])
-def test_search_point_with_a_non_positive_tcq_fails(line, said):
-    log = (f"{line}\nRESULT point=0 status=1 pass=1.10000E-10 fail=9.00000E-11 widen=0 halve=0")
-    point = arcs.SearchPoint(0.01, 0.01, 100.0, key=(0.01, 0.01))
-    values, reasons, _ = arcs.parse_search(_result(log), [point])
+def _search_log(search, point=0):
+    """Step and RESULT lines of a search as the deck echoes them, six digits."""
+    lines = [f"STEP point={point} t={step.t * 1e-12:.5E} ok={int(step.ok)} "
+             f"tcq={2.5e-10 if step.ok else -1} qend={1.79 if step.ok else 0.012} stop=5.06200E-09"
+             for step in search.steps]
+    lines.append(f"RESULT point={point} status={search.status} pass={search.pass_end * 1e-12:.5E} "
+                 f"fail={search.fail_end * 1e-12:.5E} widen={search.widen} halve={search.halve}")
+    return "\n".join(lines)
+
+
+CONVERGED = arcs.bisect.bisect(lambda t: t >= 103.2, 100.0)
+
+
+def _single_plan(case_name):
+    return arcs.search_plan([arcs.SearchTable(case_name, [arcs.SearchPoint(0.0186, 0.0186, 100.0)])])
+
+
+@pytest.mark.parametrize("case_name", ["DR-QR", "DR-QF"])
+@pytest.mark.parametrize("rise, fall", [("-2.00000E-12", "2.28000E-10"), ("2.41250E-10", "0"),
+                                        ("1.00000E-15", "2.28000E-10"), ("2.41250E-10", "2.28000E-10")])
+def test_reference_of_the_own_q_edge_only_voids_a_search(case_name, rise, fall):
+    log = f"REF clock=0 rise={rise} fall={fall} stop=5.062000e-09\n{_search_log(CONVERGED)}"
+    plan = _single_plan(case_name)
+    values, reasons, tccq = arcs.parse_search(_result(log), plan)
+
+    own = float(rise if plan[0].edge == "rise" else fall) * 1e12
+    assert tccq == pytest.approx([own])
+    if own > 0:
+        assert values == [pytest.approx(CONVERGED.pass_end, abs=0.001)]
+        assert reasons == [""]
+    else:
+        assert values == [None]
+        assert f"reference tccq {own:.3f} ps is not positive" in reasons[0]
+
+
+def test_search_with_a_non_positive_step_tcq_fails():
+    log = f"REF clock=0 rise=2.41250E-10 fall=2.28000E-10 stop=5.062000e-09\n{_search_log(CONVERGED)}"
+    log = log.replace("tcq=2.5e-10", "tcq=-2.00000E-12", 1)
+    values, reasons, _ = arcs.parse_search(_result(log), _single_plan("DR-QR"))
     assert values == [None]
-    assert said in reasons[0]
+    assert "step at 110.000 ps has tcQ -2.000 ps" in reasons[0]
+
+
+@pytest.mark.parametrize("reference, said", [
+    ("REF clock=0 rise=2.41250E-10 stop=5.062000e-09", "REF line without fall"),
+    ("REF clock=0 rise=2.41250E-10 fall=2.28000E-10", "REF line without stop"),
+    ("REF rise=2.41250E-10 fall=2.28000E-10 stop=5.062000e-09", "REF line without clock"),
+    ("REF clock=1 rise=2.41250E-10 fall=2.28000E-10 stop=5.062000e-09", "search 0 has no reference run 0"),
+])
+def test_search_with_a_missing_or_garbled_reference_raises(reference, said):
+    with pytest.raises(spice.SpiceError, match=said):
+        arcs.parse_search(_result(f"{reference}\n{_search_log(CONVERGED)}"), _single_plan("DR-QR"))
 
 
 # delay and capacitance lines as the decks echo them

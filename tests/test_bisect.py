@@ -122,6 +122,34 @@ def test_widened_search_recounts_its_halvings_from_the_wider_bracket():
     assert bisect.check(search) == search.pass_end
 
 
+# The deck bisects in seconds and Python in ps. Brackets of 0.5 ps times a power of two
+# land exactly on the resolution, where the seconds can round either way; 41.9 - 0.3 ps
+# is a case that takes one more halving in seconds without the slack.
+@pytest.mark.parametrize("half_width", [2.0, 4.0, 16.0])
+@pytest.mark.parametrize("pass_side", ["high", "low"])
+@pytest.mark.parametrize("prediction, offset", [(41.9, -0.3), (123.4567, 0.77), (87.31, -1.1)])
+def test_power_of_two_bracket_ends_on_the_same_step_in_seconds(half_width, pass_side, prediction, offset):
+    boundary = prediction + offset
+    in_ps = bisect.bisect(step_at(boundary, pass_side), prediction, pass_side, half_width)
+    in_seconds = bisect.bisect(step_at(boundary * 1e-12, pass_side), prediction * 1e-12, pass_side,
+                               half_width * 1e-12, RESOLUTION_PS * 1e-12)
+
+    halvings = round(math.log2(2 * half_width / RESOLUTION_PS))
+    assert (in_ps.status, in_ps.halve, len(in_ps.steps)) == (1, halvings, halvings + 2)
+    assert (in_seconds.status, in_seconds.halve, len(in_seconds.steps)) == (1, halvings, halvings + 2)
+    assert in_seconds.pass_end * 1e12 == pytest.approx(in_ps.pass_end)
+    assert bisect.check(in_ps, half_width=half_width) == in_ps.pass_end
+
+
+@pytest.mark.parametrize("half_width", [4.0 * (1 + 1e-5), 4.0 * (1 - 1e-5)])
+def test_bracket_just_off_a_power_of_two_keeps_its_own_count(half_width):
+    # a shade wider halves once more, a shade narrower stops inside the resolution
+    search = bisect.bisect(step_at(41.6, "high"), 41.9, "high", half_width)
+    assert search.status == 1
+    assert search.halve == (5 if half_width > 4.0 else 4)
+    assert bisect.check(search, half_width=half_width) == search.pass_end
+
+
 # the RESULT line against its step log
 
 def test_clean_log_accepted():
@@ -220,32 +248,33 @@ def test_empty_log_refused():
 
 # parse_search on deck output
 
-# Figures as ngspice echoes them (six digits). Point 0 converges, point 1 ends
-# with status 3 and point 2 claims status 1 over a log with a flipped outcome.
+# Figures as ngspice echoes them (six digits). Search 0 converges, search 1 ends with
+# status 3 and search 2 claims status 1 over a log with a flipped outcome. Each runs at
+# its own CLK slew, so each has its own reference.
 SEARCH_LOG = """\
-REF point=0 tccq=2.41250E-10
-STEP point=0 t=1.10000E-10 ok=1 tcq=2.50000E-10 qend=1.79
-STEP point=0 t=9.00000E-11 ok=0 tcq=-1 qend=0.012
-STEP point=0 t=1.00000E-10 ok=0 tcq=-1 qend=0.012
-STEP point=0 t=1.05000E-10 ok=1 tcq=2.60000E-10 qend=1.79
-STEP point=0 t=1.02500E-10 ok=0 tcq=2.70100E-10 qend=1.79
-STEP point=0 t=1.03750E-10 ok=1 tcq=2.64000E-10 qend=1.79
-STEP point=0 t=1.03125E-10 ok=0 tcq=2.68000E-10 qend=1.78
-STEP point=0 t=1.03438E-10 ok=1 tcq=2.65000E-10 qend=1.79
+REF clock=0 rise=2.41250E-10 fall=2.28000E-10 stop=5.06200E-09
+STEP point=0 t=1.10000E-10 ok=1 tcq=2.50000E-10 qend=1.79 stop=5.30201E-09
+STEP point=0 t=9.00000E-11 ok=0 tcq=-1 qend=0.012 stop=5.28201E-09
+STEP point=0 t=1.00000E-10 ok=0 tcq=-1 qend=0.012 stop=5.29201E-09
+STEP point=0 t=1.05000E-10 ok=1 tcq=2.60000E-10 qend=1.79 stop=5.29701E-09
+STEP point=0 t=1.02500E-10 ok=0 tcq=2.70100E-10 qend=1.79 stop=5.29451E-09
+STEP point=0 t=1.03750E-10 ok=1 tcq=2.64000E-10 qend=1.79 stop=5.29576E-09
+STEP point=0 t=1.03125E-10 ok=0 tcq=2.68000E-10 qend=1.78 stop=5.29514E-09
+STEP point=0 t=1.03438E-10 ok=1 tcq=2.65000E-10 qend=1.79 stop=5.29545E-09
 RESULT point=0 status=1 pass=1.03438E-10 fail=1.03125E-10 widen=0 halve=6
-REF point=1 tccq=2.41300E-10
-STEP point=1 t=1.13438E-10 ok=0 tcq=-1 qend=0.011
-STEP point=1 t=9.34380E-11 ok=1 tcq=2.55000E-10 qend=1.79
+REF clock=1 rise=2.41300E-10 fall=2.28100E-10 stop=5.06300E-09
+STEP point=1 t=1.13438E-10 ok=0 tcq=-1 qend=0.011 stop=5.30545E-09
+STEP point=1 t=9.34380E-11 ok=1 tcq=2.55000E-10 qend=1.79 stop=5.28545E-09
 RESULT point=1 status=3 pass=1.13438E-10 fail=9.34380E-11 widen=0 halve=0
-REF point=2 tccq=2.41200E-10
-STEP point=2 t=1.20000E-10 ok=1 tcq=2.50000E-10 qend=1.79
-STEP point=2 t=1.00000E-10 ok=0 tcq=-1 qend=0.012
-STEP point=2 t=1.10000E-10 ok=1 tcq=2.58000E-10 qend=1.79
-STEP point=2 t=1.05000E-10 ok=1 tcq=2.61000E-10 qend=1.79
-STEP point=2 t=1.07500E-10 ok=0 tcq=2.70000E-10 qend=1.79
-STEP point=2 t=1.06250E-10 ok=0 tcq=2.71000E-10 qend=1.79
-STEP point=2 t=1.06875E-10 ok=1 tcq=2.64000E-10 qend=1.79
-STEP point=2 t=1.06562E-10 ok=0 tcq=2.66000E-10 qend=1.79
+REF clock=2 rise=2.41200E-10 fall=2.28200E-10 stop=5.06400E-09
+STEP point=2 t=1.20000E-10 ok=1 tcq=2.50000E-10 qend=1.79 stop=5.31201E-09
+STEP point=2 t=1.00000E-10 ok=0 tcq=-1 qend=0.012 stop=5.29201E-09
+STEP point=2 t=1.10000E-10 ok=1 tcq=2.58000E-10 qend=1.79 stop=5.30201E-09
+STEP point=2 t=1.05000E-10 ok=1 tcq=2.61000E-10 qend=1.79 stop=5.29701E-09
+STEP point=2 t=1.07500E-10 ok=0 tcq=2.70000E-10 qend=1.79 stop=5.29951E-09
+STEP point=2 t=1.06250E-10 ok=0 tcq=2.71000E-10 qend=1.79 stop=5.29826E-09
+STEP point=2 t=1.06875E-10 ok=1 tcq=2.64000E-10 qend=1.79 stop=5.29889E-09
+STEP point=2 t=1.06562E-10 ok=0 tcq=2.66000E-10 qend=1.79 stop=5.29857E-09
 RESULT point=2 status=1 pass=1.06875E-10 fail=1.06562E-10 widen=0 halve=6
 OCFLOP_DONE
 """
@@ -255,12 +284,17 @@ def search_result(text):
     return spice.Result("0" * 64, spice.parse_log(text))
 
 
-def points(count):
-    return [arcs.SearchPoint(0.01, 0.01, 100.0, key=(0.01, 0.01 * (index + 1))) for index in range(count)]
+def plan_of(count, direction=None):
+    """Single DR-QR points, each at a CLK slew of its own, with the given ±10 ps bracket."""
+    points = [arcs.SearchPoint(0.01 * (index + 1), 0.01, 100.0) for index in range(count)]
+    return arcs.search_plan([arcs.SearchTable("DR-QR", points, direction)])
 
 
 def test_parse_search_values_and_reasons():
-    values, reasons, references = arcs.parse_search(search_result(SEARCH_LOG), points(3))
+    plan = plan_of(3)
+    assert [(planned.kind, planned.clock, planned.edge) for planned in plan] == [
+        ("given", 0, "rise"), ("given", 1, "rise"), ("given", 2, "rise")]
+    values, reasons, references = arcs.parse_search(search_result(SEARCH_LOG), plan)
 
     assert values[0] == pytest.approx(103.438)
     assert reasons[0] == ""
@@ -268,18 +302,31 @@ def test_parse_search_values_and_reasons():
     assert "outcomes out of order" in reasons[1]
     assert values[2] is None
     assert "where the search rules put it" in reasons[2]
-    assert references == pytest.approx({0: 241.25, 1: 241.3, 2: 241.2})
+    assert references == pytest.approx([241.25, 241.3, 241.2])
 
 
 def test_parse_search_uses_the_pass_side():
-    values, reasons, _ = arcs.parse_search(search_result(SEARCH_LOG), points(1), pass_side="low")
+    plan = plan_of(1, direction="after")
+    assert plan[0].pass_side == "low"
+    values, reasons, _ = arcs.parse_search(search_result(SEARCH_LOG), plan)
     assert values == [None]
     assert "on the low pass side" in reasons[0]
 
 
+@pytest.mark.parametrize("kind", ["first", "line", "one", "plane"])
+def test_parse_search_takes_the_half_width_from_the_plan(kind):
+    # the log is a ±10 ps search; read as any other bracket it must fail
+    plan = [dataclasses.replace(planned, kind=kind) for planned in plan_of(1)]
+    values, reasons, _ = arcs.parse_search(search_result(SEARCH_LOG), plan)
+    assert values == [None]
+    assert f"not the prediction ± {arcs.HALF_WIDTHS_PS[kind]:g} ps" in reasons[0]
+    assert arcs.parse_search(search_result(SEARCH_LOG), plan_of(1))[0] == [pytest.approx(103.438)]
+
+
 def test_parse_search_point_without_steps_refused():
-    text = "RESULT point=0 status=1 pass=1.03438E-10 fail=1.03125E-10 widen=0 halve=6\nOCFLOP_DONE\n"
-    values, reasons, _ = arcs.parse_search(search_result(text), points(1))
+    text = ("REF clock=0 rise=2.41250E-10 fall=2.28000E-10 stop=5.06200E-09\n"
+            "RESULT point=0 status=1 pass=1.03438E-10 fail=1.03125E-10 widen=0 halve=6\nOCFLOP_DONE\n")
+    values, reasons, _ = arcs.parse_search(search_result(text), plan_of(1))
     assert values == [None]
     assert reasons == ["empty step log"]
 
@@ -287,11 +334,29 @@ def test_parse_search_point_without_steps_refused():
 def test_parse_search_missing_result_raises():
     text = SEARCH_LOG.replace(
         "RESULT point=2 status=1 pass=1.06875E-10 fail=1.06562E-10 widen=0 halve=6\n", "")
-    with pytest.raises(spice.SpiceError, match="search point 2 has no RESULT line"):
-        arcs.parse_search(search_result(text), points(3))
+    with pytest.raises(spice.SpiceError, match="search 2 has no RESULT line"):
+        arcs.parse_search(search_result(text), plan_of(3))
 
 
-def test_parse_search_line_without_a_field_raises():
-    text = SEARCH_LOG.replace("STEP point=0 t=9.00000E-11 ok=0 tcq=-1 qend=0.012", "STEP point=0 t=9.00000E-11 tcq=-1 qend=0.012")
-    with pytest.raises(spice.SpiceError, match="STEP line without ok"):
-        arcs.parse_search(search_result(text), points(3))
+def test_parse_search_missing_reference_of_the_clock_raises():
+    text = SEARCH_LOG.replace("REF clock=2 rise=2.41200E-10 fall=2.28200E-10 stop=5.06400E-09\n", "")
+    assert arcs.parse_search(search_result(text), plan_of(2))[0][0] == pytest.approx(103.438)
+    with pytest.raises(spice.SpiceError, match="search 2 has no reference run 2"):
+        arcs.parse_search(search_result(text), plan_of(3))
+
+
+@pytest.mark.parametrize("old, new, said", [
+    ("STEP point=0 t=9.00000E-11 ok=0 ", "STEP point=0 t=9.00000E-11 ", "STEP line without ok"),
+    (" qend=0.012 stop=5.28201E-09", " qend=0.012", "STEP line without stop"),
+    ("REF clock=1 rise=2.41300E-10 ", "REF clock=1 ", "REF line without rise"),
+])
+def test_parse_search_line_without_a_field_raises(old, new, said):
+    text = SEARCH_LOG.replace(old, new, 1)
+    assert text != SEARCH_LOG
+    with pytest.raises(spice.SpiceError, match=said):
+        arcs.parse_search(search_result(text), plan_of(3))
+
+
+def test_parse_search_garbled_reference_raises():
+    with pytest.raises(spice.SpiceError, match="unparsed value in REF line"):
+        search_result(SEARCH_LOG.replace("fall=2.28000E-10", "fall=$&s_ref_fall_0"))

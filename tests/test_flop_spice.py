@@ -156,8 +156,9 @@ def test_search_result_holds_in_a_direct_transient(kit, corner, tmp_path, case):
     slew, load = _slews(kit)
     prediction = 120.0 if case == "DR-QR" else -40.0
     point = arcs.SearchPoint(slew, slew, prediction)
-    result = spice.run(arcs.search_deck(kit, CELL, corner, case, [point], load), tmp_path / "search")
-    values, reasons, references = arcs.parse_search(result, [point])
+    deck, plan = arcs.search_deck(kit, CELL, corner, [arcs.SearchTable(case, [point])], load)
+    result = spice.run(deck, tmp_path / "search")
+    values, reasons, references = arcs.parse_search(result, plan)
     assert values[0] is not None, reasons[0]
     value = values[0]
 

@@ -25,8 +25,10 @@ def test_boundary_beyond_the_widening_reach_fails_by_count(kit, corner, tmp_path
     # DR-QR passes from about 120 ps on. From a prediction of 3000 ps the sixth widening
     # reaches down to 470 ps, where D still comes early enough, so the seventh is one too many.
     point, load = _bench_point(kit, 3000.0)
-    result = spice.run(arcs.search_deck(kit, CELL, corner, "DR-QR", [point], load), tmp_path)
-    values, reasons, _ = arcs.parse_search(result, [point])
+    deck, plan = arcs.search_deck(kit, CELL, corner, [arcs.SearchTable("DR-QR", [point])], load)
+    assert plan[0].half_width == bisect.HALF_WIDTH_PS
+    result = spice.run(deck, tmp_path)
+    values, reasons, _ = arcs.parse_search(result, plan)
 
     assert values == [None]
     assert reasons == ["no straddle after the widening limit"]
@@ -42,15 +44,16 @@ def test_pass_side_low_finds_the_same_boundary(kit, corner, tmp_path):
     # pass side, so the two agree within one resolution once the sign is turned.
     after, load = _bench_point(kit, -40.0)
     before, _ = _bench_point(kit, 40.0)
-    decks = [arcs.search_deck(kit, CELL, corner, "DR-QF", [after], load),
-             arcs.search_deck(kit, CELL, corner, "DR-QF", [before], load, direction="before")]
-    assert "let const.s_fe = const.s_fe - (-1) * const.s_width" in decks[1].text
-    high, low = jobs.run_decks(decks, tmp_path, jobs=2, cache=False, label="pass sides")
+    (high_deck, high_plan), (low_deck, low_plan) = (
+        arcs.search_deck(kit, CELL, corner, [arcs.SearchTable("DR-QF", [point], direction)], load)
+        for point, direction in ((after, None), (before, "before")))
+    assert "let const.s_fe = const.s_fe - (-1) * const.s_width" in low_deck.text
+    high, low = jobs.run_decks([high_deck, low_deck], tmp_path, jobs=2, cache=False, label="pass sides")
 
-    assert arcs.pass_side("DR-QF", "before") == "low"
-    hold, reasons, _ = arcs.parse_search(high, [after])
+    assert [high_plan[0].pass_side, low_plan[0].pass_side] == ["high", "low"]
+    hold, reasons, _ = arcs.parse_search(high, high_plan)
     assert hold[0] is not None, reasons[0]
-    tdc, reasons, _ = arcs.parse_search(low, [before], pass_side="low")
+    tdc, reasons, _ = arcs.parse_search(low, low_plan)
     assert tdc[0] is not None, reasons[0]
     assert abs(hold[0] + tdc[0]) <= bisect.RESOLUTION_PS + 0.01
 

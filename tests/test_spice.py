@@ -19,9 +19,9 @@ Circuit: * ocflop: dff DR-QR setup_rising rise_constraint at tt
 
 No. of Data Rows : 514
 m_tclk              =  1.010000e-09
-REF point=0 tccq=2.41250E-10
-  STEP point=0 t=1.10000E-10 ok=1 tcq=2.50000E-10 qend=1.79
-STEP point=0 t=9.00000E-11 ok=0 tcq=-1 qend=0.012
+REF clock=0 rise=2.41250E-10 fall=2.28000E-10 stop=5.06200E-09
+  STEP point=0 t=1.10000E-10 ok=1 tcq=2.50000E-10 qend=1.79 stop=5.30201E-09
+STEP point=0 t=9.00000E-11 ok=0 tcq=-1 qend=0.012 stop=5.28201E-09
 RESULT point=0 status=1 pass=1.10000E-10 fail=9.00000E-11 widen=0 halve=0
 OCFLOP_DONE
 ngspice-45 done
@@ -32,7 +32,9 @@ def test_parse_log_reads_keyword_lines_as_floats():
     lines = spice.parse_log(GOOD_LOG)
 
     assert [key for key, _ in lines] == ["REF", "STEP", "STEP", "RESULT"]
-    assert lines[1] == ("STEP", {"point": 0.0, "t": 1.1e-10, "ok": 1.0, "tcq": 2.5e-10, "qend": 1.79})
+    assert lines[0] == ("REF", {"clock": 0.0, "rise": 2.4125e-10, "fall": 2.28e-10, "stop": 5.062e-09})
+    assert lines[1] == ("STEP", {"point": 0.0, "t": 1.1e-10, "ok": 1.0, "tcq": 2.5e-10, "qend": 1.79,
+                                 "stop": 5.30201e-09})
     assert lines[2][1]["tcq"] == -1.0
     assert all(isinstance(value, float) for _, fields in lines for value in fields.values())
     result = spice.Result(KEY, lines)
@@ -46,7 +48,7 @@ def test_parse_log_abort_names_its_reason():
 
 
 def test_parse_log_abort_wins_over_done():
-    log = GOOD_LOG.replace("REF point=0", "OCFLOP_ABORT measure qend missing\nREF point=0")
+    log = GOOD_LOG.replace("REF clock=0", "OCFLOP_ABORT measure qend missing\nREF clock=0")
     with pytest.raises(SpiceError, match="deck aborted: measure qend missing"):
         spice.parse_log(log)
 
@@ -128,8 +130,8 @@ def test_clean_log_has_no_errors():
 # result cache
 
 LINES = [
-    ("REF", {"point": 0.0, "tccq": 2.4125e-10}),
-    ("STEP", {"point": 0.0, "t": 1.1e-10, "ok": 1.0, "tcq": -1.0, "qend": 1.79}),
+    ("REF", {"clock": 0.0, "rise": 2.4125e-10, "fall": 2.28e-10, "stop": 5.062e-09}),
+    ("STEP", {"point": 0.0, "t": 1.1e-10, "ok": 1.0, "tcq": -1.0, "qend": 1.79, "stop": 5.30201e-09}),
 ]
 
 
@@ -356,6 +358,38 @@ def test_timestep_too_small_before_or_after_the_end_time_fails(stop):
 def test_final_step_glitch_without_any_tran_fails():
     with pytest.raises(SpiceError):
         spice.check_errors(GLITCH, "deck", allowed=spice.MEASURE_MISS, stops=())
+
+
+# search loops pick each transient's end as they run and echo it on the STEP and REF lines
+@pytest.mark.parametrize("echo", [
+    "STEP point=3 t=1.10000E-10 ok=1 tcq=2.50000E-10 qend=1.79 stop=5.73000E-09",
+    "REF clock=0 rise=2.41250E-10 fall=2.28000E-10 stop=5.730000e-09",
+])
+def test_final_step_glitch_at_an_echoed_stop_is_let_through(echo):
+    spice.check_errors(GLITCH + echo + "\n", "deck", allowed=spice.MEASURE_MISS)
+
+
+@pytest.mark.parametrize("echo", [
+    "STEP point=3 t=1.10000E-10 ok=1 tcq=2.50000E-10 qend=1.79 stop=5.73001E-09",
+    "REF clock=0 rise=2.41250E-10 fall=2.28000E-10 stop=5.72999E-09",
+    "STEP point=3 t=1.10000E-10 ok=1 tcq=2.50000E-10 qend=1.79 stop=$&s_stop",
+    "STEP point=3 t=1.10000E-10 ok=1 tcq=2.50000E-10 qend=1.79",
+    "RESULT point=3 status=1 pass=1.1E-10 fail=1.0E-10 widen=0 halve=5 stop=5.73000E-09",
+    "m_tq = 5.73000E-09 stop=5.73000E-09",
+])
+def test_final_step_glitch_without_a_matching_echoed_stop_fails(echo):
+    with pytest.raises(SpiceError, match="Timestep too small"):
+        spice.check_errors(GLITCH + echo + "\n", "deck", allowed=spice.MEASURE_MISS)
+
+
+def test_final_step_glitch_at_a_seven_digit_reference_stop_is_let_through():
+    # ngspice prints the time with %g, six digits, while the reference line echoes the stop
+    # that Python wrote into its tran line. sky130 ramps come in sixtieths of a ns, so its
+    # reference runs end on seven digits like this one.
+    glitch = GLITCH.replace("5.73e-09", "5.03333e-09")
+    echo = "REF clock=0 rise=2.41250E-10 fall=2.28000E-10 stop=5.033333e-09\n"
+    spice.check_errors(glitch + echo, "deck", allowed=spice.MEASURE_MISS,
+                       stops=spice.tran_stops("tran 4.9991p 5.033333e-09\n"))
 
 
 def test_hash_is_the_same_in_another_checkout(inputs, tmp_path):

@@ -7,6 +7,10 @@ RESOLUTION_PS = 0.5
 HALF_WIDTH_PS = 10.0
 MAX_WIDEN = 6
 
+# Brackets of a power of two times the resolution end exactly on it, where rounding in the
+# deck's arithmetic in seconds could add one halving; both sides compare with this slack.
+SLACK = 1e-6
+
 # status codes written by the deck's RESULT line
 STATUS = {
     1: "converged",
@@ -53,7 +57,7 @@ def sign_of(pass_side):
 def halving_limit(width, resolution=RESOLUTION_PS):
     if width <= resolution:
         return 0
-    return math.ceil(math.log2(width / resolution)) + 1
+    return math.ceil(math.log2(width / resolution) - SLACK) + 1
 
 
 def bisect(evaluate, prediction, pass_side="high", half_width=HALF_WIDTH_PS,
@@ -102,7 +106,7 @@ def bisect(evaluate, prediction, pass_side="high", half_width=HALF_WIDTH_PS,
                 phase = 0
         if widen > max_widen:
             return Search(steps, 2, pass_end, fail_end, widen, halve, pass_side)
-        if phase == 2 and abs(pass_end - fail_end) <= resolution:
+        if phase == 2 and abs(pass_end - fail_end) <= resolution * (1 + SLACK):
             return Search(steps, 1, pass_end, fail_end, widen, halve, pass_side)
         if phase == 2 and halve >= limit:
             return Search(steps, 4, pass_end, fail_end, widen, halve, pass_side)
@@ -144,7 +148,7 @@ def replay(steps, pass_side="high", half_width=HALF_WIDTH_PS, resolution=RESOLUT
     return found
 
 
-def check(search, resolution=RESOLUTION_PS, max_widen=MAX_WIDEN):
+def check(search, resolution=RESOLUTION_PS, max_widen=MAX_WIDEN, half_width=HALF_WIDTH_PS):
     """Re-check a finished search from its step log; return the passing end or raise.
 
     The status, counts and final bracket of the deck's RESULT line must be the ones that the
@@ -152,7 +156,7 @@ def check(search, resolution=RESOLUTION_PS, max_widen=MAX_WIDEN):
     as its pass side says and ends on a simulated pass and fail at most the resolution apart."""
     if not search.steps:
         raise SearchError("empty step log")
-    again = replay(search.steps, search.pass_side, resolution=resolution, max_widen=max_widen)
+    again = replay(search.steps, search.pass_side, half_width, resolution, max_widen)
     claimed = dict(status=search.status, widen=search.widen, halve=search.halve)
     recounted = dict(status=again.status, widen=again.widen, halve=again.halve)
     if claimed != recounted:
