@@ -299,3 +299,38 @@ def constraint_midpoints(kit, cell, frame, case_name, build="build", jobs_count=
                          simulated=found[0], difference=point.prediction - found[0]))
     return variables, rows
 
+
+def case_of(timing_type, quantity):
+    """The search case of a D constraint table."""
+    for name, case in arcs.CASES.items():
+        if case["timing_type"] == timing_type and case["quantity"] == quantity:
+            return name
+    raise ValueError(f"no search case for {timing_type} {quantity}")
+
+
+def fine_searches(kit, cell, entries, build="build", jobs_count=None, resolution_ps=0.1, gaps=None):
+    """Bisect single constraint entries (case name, index values, prediction in ps) to a finer
+    resolution, each with its own rest before the test when gaps (ns) are given; returns the
+    pass ends in ps."""
+    corner = nominal(kit)
+    cs = kit.cell(cell)
+    roles = arcs.flop_roles(cs)
+    load = _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"].index_2[0]
+    built = []
+    gaps = gaps or [arcs.GAP_NS] * len(entries)
+    for (case_name, key, prediction), gap in zip(entries, gaps):
+        case = arcs.CASES[case_name]
+        table = _arc(cs, case["timing_type"], roles.data, roles.clock).tables[case["quantity"]]
+        slews = dict(zip(kit.header.templates[table.template].variables, key))
+        point = arcs.SearchPoint(slews["related_pin_transition"], slews["constrained_pin_transition"],
+                                 prediction, key)
+        built.append(arcs.search_deck(kit, cell, corner, [arcs.SearchTable(case_name, [point])], load,
+                                      resolution_ps=resolution_ps, gap_ns=gap))
+    results = jobs.run_decks([deck for deck, _ in built], build, jobs_count, label="fine searches")
+    found = []
+    for (case_name, key, _), result, (_, plan) in zip(entries, results, built):
+        values, reasons, _ = arcs.parse_search(result, plan)
+        if values[0] is None:
+            raise spice.SpiceError(f"fine search {case_name} at {key}: {reasons[0]}")
+        found.append(values[0])
+    return found

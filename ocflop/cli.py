@@ -12,7 +12,8 @@ import pandas as pd
 
 from ocflop import char, spice
 from ocflop.kit import KitError, load_kit
-from ocflop.measure import bisect, flopbench
+from ocflop.measure import arcs, bisect, flopbench
+from ocflop.searchbench import BenchError
 from ocflop.tables import TableError
 
 FLOPS = {"sky130": ["sky130_fd_sc_hd__dfrtp_4"], "ihp": ["sg13g2_dfrbp_1"]}
@@ -127,6 +128,94 @@ def cmd_midpoints(args):
     return 0
 
 
+def cmd_bench_search(args):
+    from ocflop import searchbench
+
+    kit = _kit(args.kit)
+    cell = args.cell or FLOPS[kit.short][0]
+    kit.cell(cell)
+    root = Path(args.folder).resolve()
+    runs = []
+    if args.against:
+        tree = searchbench.export_commit(args.against, root / args.against / "tree")
+        runs.append((args.against, tree, root / args.against))
+    runs.append((char.commit(), searchbench.REPO_ROOT, root / "this"))
+
+    # one run after the other on the same machine, each from an empty cache
+    costs = []
+    for label, tree, folder in runs:
+        print(f"bench-search: {label}, `ocflop char --kit {args.kit} --cells {cell} --jobs {args.jobs}`",
+              file=sys.stderr)
+        process, log = searchbench.start(tree, folder, args.kit, cell, args.jobs)
+        if process.wait() != 0:
+            print(f"ocflop: char at {label} failed, see {folder / 'char.out'}", file=sys.stderr)
+            return 1
+        costs.append(searchbench.measure(label, folder, log))
+
+    lines = searchbench.table(costs)
+    if args.against:
+        lines += [""] + _move_report(kit, cell, runs, args)
+    summary = f"{cell} at {kit.nominal_corner}: {costs[-1].transients_a_point:.2f} transients and " \
+              f"{costs[-1].cpu_a_point:.2f} CPU s a constraint point"
+    if len(costs) == 2:
+        old, new = costs
+        summary += f", {new.transients_a_point / old.transients_a_point:.2f} and " \
+                   f"{new.cpu_a_point / old.cpu_a_point:.2f} times {old.label}"
+    print("\n".join(lines))
+    if args.report:
+        Path(args.report).write_text("\n".join([f"Made by {char.run_line(_command())}.", ""] + lines) + "\n")
+    print(summary)
+    return 0
+
+
+def _move_report(kit, cell, runs, args):
+    """Largest move of each constraint table against the data of the earlier commit, and a fine
+    bisection of every entry that moved by the resolution or more."""
+    from ocflop import searchbench, tables
+
+    corner = char.nominal(kit).name
+    (old_label, old_tree, _), (_, _, this_folder) = runs
+    committed = tables.read_csv(Path(old_tree) / "data" / kit.short / f"{corner}.csv.gz")
+    fresh = tables.read_csv(this_folder / "build" / "data" / kit.short / f"{corner}.csv.gz")
+    both = searchbench.moves(fresh[fresh["cell"] == cell], committed[committed["cell"] == cell])
+    lines = [f"Constraint entries against the data committed at {old_label}, in ps:", "",
+             "| table | largest move | at index_1, index_2 |", "|---|---|---|"]
+    for timing_type, quantity, index_1, index_2, move in searchbench.largest_moves(both):
+        lines.append(f"| {timing_type} {quantity} | {move:+.3f} | {index_1:g}, {index_2:g} |")
+
+    # six printed digits of ns leave 0.001 ps either way
+    resolution = bisect.RESOLUTION_PS
+    far = both[both["move"].abs() >= resolution - 0.001]
+    if far.empty:
+        lines += ["", f"Every entry lies within {resolution} ps of {old_label}."]
+        return lines
+    entries = [(char.case_of(row.timing_type, row.quantity), (row.index_1, row.index_2), row.value * 1000.0)
+               for row in far.itertuples()]
+    rests = [searchbench.earlier_rest_ns(kit, cell, name, key, row.value_committed * 1000.0)
+             for (name, key, _), row in zip(entries, far.itertuples())]
+    fine = char.fine_searches(kit, cell, entries + entries, str(this_folder / "build"), args.jobs, FINE_PS,
+                              [arcs.GAP_NS] * len(entries) + rests)
+    lines += ["", f"Entries that moved by {resolution} ps or more, bisected again to {FINE_PS} ps with "
+              f"this tree's rest of {arcs.GAP_NS:g} ns before the test and with the rest that the "
+              f"decks of {old_label} gave them. Each shift column bounds how far the boundary of "
+              f"that run lies from the committed search's.", "",
+              "| table | index_1, index_2 | committed | this tree | fine | shift between | earlier rest | "
+              "fine | shift between |", "|---|---|---|---|---|---|---|---|---|"]
+    for index, row in enumerate(far.itertuples()):
+        committed_ps = row.value_committed * 1000.0
+        cells = []
+        for value in (fine[index], fine[len(entries) + index]):
+            low, high = searchbench.shift_bounds(value, FINE_PS, committed_ps, resolution)
+            cells.append((f"{value:.3f}", f"{low:+.3f} and {high:+.3f}"))
+        lines.append(f"| {row.timing_type} {row.quantity} | {row.index_1:g}, {row.index_2:g} | "
+                     f"{committed_ps:.3f} | {row.value * 1000:.3f} | {cells[0][0]} | {cells[0][1]} | "
+                     f"{rests[index]:.2f} ns | {cells[1][0]} | {cells[1][1]} |")
+    return lines
+
+
+FINE_PS = 0.1
+
+
 def cmd_data_check(args):
     from ocflop import tables
 
@@ -169,6 +258,16 @@ def main(argv=None):
     midpoints_parser.add_argument("--report", required=True)
     midpoints_parser.set_defaults(func=cmd_midpoints)
 
+    search_bench_parser = sub.add_parser(
+        "bench-search", help="transients and CPU a constraint point, against an earlier commit")
+    search_bench_parser.add_argument("--kit", required=True)
+    search_bench_parser.add_argument("--cell")
+    search_bench_parser.add_argument("--against", help="commit to run side by side with this tree")
+    search_bench_parser.add_argument("--jobs", type=int, default=2)
+    search_bench_parser.add_argument("--folder", default="build/bench-search")
+    search_bench_parser.add_argument("--report", help="markdown file for the table")
+    search_bench_parser.set_defaults(func=cmd_bench_search)
+
     check_parser = sub.add_parser("data-check", help="committed data rows against a fresh build")
     check_parser.add_argument("--committed", required=True)
     check_parser.add_argument("--built", required=True)
@@ -186,7 +285,7 @@ def main(argv=None):
     except KitError as error:
         print(f"ocflop: {error}", file=sys.stderr)
         return 2
-    except (spice.SpiceError, bisect.SearchError, flopbench.SweepError, TableError) as error:
+    except (spice.SpiceError, bisect.SearchError, flopbench.SweepError, TableError, BenchError) as error:
         print(f"ocflop: {error}", file=sys.stderr)
         return 1
     finally:

@@ -1,0 +1,197 @@
+"""Cost of the constraint searches of one flop, this tree against an earlier commit."""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tarfile
+import io
+from dataclasses import dataclass
+from pathlib import Path
+
+from ocflop.kit import REPO_ROOT
+from ocflop.measure import arcs
+
+# ngspice goes through this wrapper, which appends the deck name and the CPU seconds of its
+# own ngspice child to a log; the Liberty and data of the two runs stay where they are written
+WRAPPER = """#!{python}
+import json, os, resource, subprocess, sys
+run = subprocess.run([{ngspice!r}] + sys.argv[1:])
+used = resource.getrusage(resource.RUSAGE_CHILDREN)
+with open({log!r}, "a") as handle:
+    handle.write(json.dumps(dict(deck=sys.argv[-1], cpu=used.ru_utime + used.ru_stime)) + "\\n")
+sys.exit(run.returncode)
+"""
+
+KEYWORD = re.compile(r"^(STEP|REF|RESULT|POINT)\s", re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Cost:
+    label: str
+    points: int
+    transients: int
+    search_decks: int
+    search_cpu: float
+    seed_transients: int
+    seed_cpu: float
+    total_cpu: float
+
+    @property
+    def transients_a_point(self):
+        return self.transients / self.points
+
+    @property
+    def cpu_a_point(self):
+        return self.search_cpu / self.points
+
+
+def export_commit(commit, folder):
+    """The committed tree of commit, unpacked into folder."""
+    archive = subprocess.run(["git", "-C", str(REPO_ROOT), "archive", "--format=tar", commit],
+                             capture_output=True)
+    if archive.returncode != 0:
+        raise BenchError(f"git archive {commit}: {archive.stderr.decode().strip()}")
+    folder.mkdir(parents=True, exist_ok=True)
+    with tarfile.open(fileobj=io.BytesIO(archive.stdout)) as tar:
+        tar.extractall(folder, filter="data")
+    return folder
+
+
+def _wrapper(folder):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise BenchError("ngspice is not on PATH")
+    bin_dir = folder / "bin"
+    bin_dir.mkdir(parents=True, exist_ok=True)
+    log = folder / "ngspice-cpu.jsonl"
+    log.unlink(missing_ok=True)
+    script = bin_dir / "ngspice"
+    script.write_text(WRAPPER.format(python=sys.executable, ngspice=ngspice, log=str(log)))
+    script.chmod(0o755)
+    return bin_dir, log
+
+
+def start(tree, folder, kit, cell, jobs):
+    """Start `ocflop char` of one tree with an empty cache; returns the process and its log."""
+    folder = Path(folder).resolve()
+    build = folder / "build"
+    if build.exists():
+        shutil.rmtree(build)
+    bin_dir, log = _wrapper(folder)
+    extracted = REPO_ROOT / "build" / "extracted"
+    if extracted.is_dir() and Path(tree).resolve() != REPO_ROOT.resolve():
+        target = Path(tree) / "build" / "extracted"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if not target.exists():
+            target.symlink_to(extracted)
+    env = dict(os.environ, PATH=f"{bin_dir}{os.pathsep}{os.environ.get('PATH', '')}",
+               PYTHONPATH=str(tree), OMP_NUM_THREADS="1")
+    command = [sys.executable, "-m", "ocflop.cli", "--build", str(build), "char", "--kit", kit,
+               "--cells", cell, "--jobs", str(jobs)]
+    # the run's progress bars go on to our stderr, its summary to a file
+    output = open(folder / "char.out", "w")
+    process = subprocess.Popen(command, cwd=tree, env=env, stdout=output)
+    return process, log
+
+
+def measure(label, folder, log):
+    """Constraint points, their transients and CPU from the run logs and the wrapper's log."""
+    if not log.exists():
+        raise BenchError(f"{label}: no ngspice run was recorded in {log}")
+    records = [json.loads(line) for line in log.read_text().splitlines() if line.strip()]
+    cpu = {}
+    for record in records:
+        name = Path(record["deck"]).stem
+        if name == "--version":
+            continue
+        cpu[name] = cpu.get(name, 0.0) + record["cpu"]
+
+    logs = {path.stem: path.read_text() for path in (folder / "build" / "runs").glob("w*/*.log")}
+    missing = sorted(set(cpu) - set(logs))
+    if missing:
+        raise BenchError(f"{label}: no run log of {', '.join(missing)}")
+    points = transients = seed = 0
+    search_cpu = seed_cpu = 0.0
+    search_decks = 0
+    for name, text in logs.items():
+        keys = KEYWORD.findall(text)
+        if name.startswith("search_"):
+            search_decks += 1
+            points += keys.count("RESULT")
+            transients += keys.count("STEP") + keys.count("REF")
+            search_cpu += cpu[name]
+        elif name.startswith("sweep_"):
+            seed += keys.count("POINT")
+            seed_cpu += cpu[name]
+    if not points:
+        raise BenchError(f"{label}: the run has no constraint search")
+    return Cost(label, points, transients, search_decks, search_cpu, seed, seed_cpu, sum(cpu.values()))
+
+
+def table(costs):
+    lines = ["| tree | constraint points | search decks | transients a point | CPU s a point | "
+             "bench sweep transients | whole char CPU s |",
+             "|---|---|---|---|---|---|---|"]
+    for cost in costs:
+        lines.append(f"| {cost.label} | {cost.points} | {cost.search_decks} | "
+                     f"{cost.transients_a_point:.2f} | {cost.cpu_a_point:.2f} | "
+                     f"{cost.seed_transients} | {cost.total_cpu:.0f} |")
+    return lines
+
+
+MOVE_KEY = ["cell", "pin", "related_pin", "timing_type", "quantity", "index_1", "index_2"]
+
+
+def moves(fresh, committed):
+    """Constraint entries of fresh against committed, in ps, one row an entry."""
+    both = fresh.merge(committed, on=MOVE_KEY, suffixes=("", "_committed"))
+    both = both[both["quantity"].str.endswith("_constraint")].copy()
+    if len(both) != (fresh["quantity"].str.endswith("_constraint")).sum():
+        raise BenchError("the fresh constraint entries and the committed ones differ in their grid")
+    both["move"] = (both["value"] - both["value_committed"]) * 1000.0
+    return both
+
+
+def largest_moves(both):
+    """(timing_type, quantity, index_1, index_2, move) of the largest move of each table."""
+    rows = []
+    for (timing_type, quantity), table in both.groupby(["timing_type", "quantity"]):
+        worst = table.loc[table["move"].abs().idxmax()]
+        rows.append((timing_type, quantity, worst["index_1"], worst["index_2"], worst["move"]))
+    return rows
+
+
+def shift_bounds(fine_pass, fine_resolution, committed, resolution, pass_side="high"):
+    """The interval, in ps, that holds the boundary's shift from the committed search to a fine
+    one. A search on the high pass side ends with the boundary in (pass - resolution, pass]."""
+    if pass_side == "high":
+        return (fine_pass - fine_resolution - committed, fine_pass - committed + resolution)
+    return (fine_pass - committed - resolution, fine_pass + fine_resolution - committed)
+
+
+def earlier_rest_ns(kit, cell, case_name, key, value_ps):
+    """The rest before the test edge that the search decks of 6373c8e gave an entry, as the
+    gap of this tree's decks: 0.3 ns, the search reach around the prediction (taken at the
+    entry's value) and D's ramp, less the lead that this tree adds for the ramp."""
+    from ocflop import char
+
+    cs = kit.cell(cell)
+    roles = arcs.flop_roles(cs)
+    case = arcs.CASES[case_name]
+    table = char._arc(cs, case["timing_type"], roles.data, roles.clock).tables[case["quantity"]]
+    slews = dict(zip(kit.header.templates[table.template].variables, key))
+    edge = "rise" if case["d_final"] else "fall"
+    clock_ramp = arcs.ramp_ns(kit, slews["related_pin_transition"], "rise")
+    data_ramp = arcs.ramp_ns(kit, slews["constrained_pin_transition"], edge)
+    sign = -1 if case["axis"] == "setup" else 1
+    th_clock = kit.header.input_threshold_pct_rise / 100.0
+    th_data = getattr(kit.header, f"input_threshold_pct_{edge}") / 100.0
+    lead = max(0.0, th_data * data_ramp - th_clock * clock_ramp - sign * value_ps / 1000.0)
+    return 0.3 + arcs._reach(value_ps) + data_ramp - lead

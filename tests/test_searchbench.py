@@ -1,0 +1,108 @@
+import json
+import math
+
+import pandas as pd
+import pytest
+
+from ocflop import searchbench, tables
+from ocflop.kit import load_kit
+from ocflop.measure import arcs
+
+
+def _run_folder(tmp_path, decks, records):
+    """A finished char run as the benchmark finds it: run logs and the wrapper's CPU log."""
+    for name, text in decks.items():
+        path = tmp_path / "build" / "runs" / "w01" / f"{name}.log"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    log = tmp_path / "ngspice-cpu.jsonl"
+    log.write_text("".join(json.dumps(record) + "\n" for record in records))
+    return log
+
+
+SEARCH = ("REF clock=0 rise=1e-10 fall=1e-10 stop=1e-9\n"
+          "STEP point=0 t=1 ok=1 tcq=1 qend=1 stop=1\nSTEP point=0 t=1 ok=0 tcq=1 qend=1 stop=1\n"
+          "RESULT point=0 status=1\n"
+          "STEP point=1 t=1 ok=1 tcq=1 qend=1 stop=1\nRESULT point=1 status=1\n")
+SWEEP = "POINT point=0 axis=0 tcq=1\nPOINT point=1 axis=0 tcq=1\nPOINT point=2 axis=0 tcq=1\n"
+
+
+def test_cost_counts_search_transients_and_cpu_a_point(tmp_path):
+    log = _run_folder(tmp_path, {"search_x_4_tables": SEARCH, "sweep_x_DR-QR": SWEEP, "delay_x": "POINT a=1\n"},
+                      [dict(deck="search_x_4_tables.sp", cpu=9.0), dict(deck="sweep_x_DR-QR.sp", cpu=2.0),
+                       dict(deck="delay_x.sp", cpu=1.5), dict(deck="--version", cpu=0.01)])
+    cost = searchbench.measure("this", tmp_path, log)
+    # two points, one reference and three steps
+    assert (cost.points, cost.transients, cost.search_decks) == (2, 4, 1)
+    assert cost.transients_a_point == 2.0
+    assert cost.cpu_a_point == 4.5
+    assert (cost.seed_transients, cost.seed_cpu) == (3, 2.0)
+    assert cost.total_cpu == pytest.approx(12.5)
+    assert "| this | 2 | 1 | 2.00 | 4.50 | 3 | 12 |" in searchbench.table([cost])
+
+
+def test_cost_of_a_run_without_a_search_fails(tmp_path):
+    log = _run_folder(tmp_path, {"sweep_x_DR-QR": SWEEP}, [dict(deck="sweep_x_DR-QR.sp", cpu=2.0)])
+    with pytest.raises(searchbench.BenchError, match="no constraint search"):
+        searchbench.measure("this", tmp_path, log)
+
+
+def test_cost_of_a_deck_without_its_log_fails(tmp_path):
+    log = _run_folder(tmp_path, {"search_x_4_tables": SEARCH},
+                      [dict(deck="search_x_4_tables.sp", cpu=9.0), dict(deck="delay_y.sp", cpu=1.0)])
+    with pytest.raises(searchbench.BenchError, match="no run log of delay_y"):
+        searchbench.measure("this", tmp_path, log)
+
+
+def test_cost_without_the_cpu_log_fails(tmp_path):
+    with pytest.raises(searchbench.BenchError, match="no ngspice run was recorded"):
+        searchbench.measure("this", tmp_path, tmp_path / "ngspice-cpu.jsonl")
+
+
+def _constraints(values, quantity="rise_constraint"):
+    rows = [dict(corner="tt", cell="nokit_dff", pin="D", related_pin="CLK", timing_type="hold_rising",
+                 timing_sense="", when="", quantity=quantity, template="t", index_1=0.01, index_2=slew,
+                 value=value, deck_hash="a" * 64) for slew, value in values]
+    rows.append(dict(corner="tt", cell="nokit_dff", pin="CLK", related_pin="", timing_type="",
+                     timing_sense="", when="", quantity="capacitance", template="", index_1=math.nan,
+                     index_2=math.nan, value=0.002, deck_hash="c" * 64))
+    return pd.DataFrame(rows)[tables.COLUMNS]
+
+
+@pytest.mark.parametrize("fresh, at, move", [
+    ([(0.01, -0.0201), (0.5, -0.0797)], 0.5, 0.3),
+    ([(0.01, -0.0203), (0.5, -0.0801)], 0.01, -0.3),
+])
+def test_largest_move_of_a_table_keeps_its_sign_in_both_orders(fresh, at, move):
+    committed = _constraints([(0.01, -0.0200), (0.5, -0.0800)])
+    both = searchbench.moves(_constraints(fresh), committed)
+    [(timing_type, quantity, _, index_2, found)] = searchbench.largest_moves(both)
+    assert (timing_type, quantity, index_2) == ("hold_rising", "rise_constraint", at)
+    assert found == pytest.approx(move)
+
+
+def test_moves_refuse_grids_that_differ():
+    committed = _constraints([(0.01, -0.0200), (0.5, -0.0800)])
+    fresh = _constraints([(0.01, -0.0200), (1.5, -0.0800)])
+    with pytest.raises(searchbench.BenchError, match="differ in their grid"):
+        searchbench.moves(fresh, committed)
+
+
+def test_shift_bounds_against_a_hand_calculation():
+    # committed pass end 10.0 at 0.5 ps: boundary in (9.5, 10.0]; fine pass end 10.3 at 0.1 ps:
+    # boundary in (10.2, 10.3]; the shift lies in (0.2, 0.8)
+    assert searchbench.shift_bounds(10.3, 0.1, 10.0, 0.5) == pytest.approx((0.2, 0.8))
+    # on the low pass side the boundary lies in [pass, pass + resolution)
+    assert searchbench.shift_bounds(10.3, 0.1, 10.0, 0.5, "low") == pytest.approx((-0.2, 0.4))
+
+
+def test_earlier_rest_against_a_hand_calculation():
+    ihp = load_kit("ihp-sg13g2")
+    # DF-QR at the slowest slews of dfrbp_1, value -234.3 ps: 0.3 ns, then the reach of
+    # 0.2343 + 10 ps * 2**7 = 1.5143 ns, then D's ramp of 2.5074 / 0.6 = 4.179 ns; the lead
+    # 0.5 * 4.179 - 0.5 * 4.179 + 0.2343 comes off
+    ramp = 2.5074 / 0.6
+    expected = 0.3 + 0.2343 + 1.28 + ramp - 0.2343
+    rest = searchbench.earlier_rest_ns(ihp, "sg13g2_dfrbp_1", "DF-QR", (2.5074, 2.5074), -234.3)
+    assert rest == pytest.approx(expected, abs=1e-6)
+    assert arcs.GAP_NS < rest
