@@ -135,8 +135,9 @@ def _row(corner, cell, pin, related_pin, timing_type, timing_sense, quantity, te
                 index_1=index_1, index_2=index_2, value=value, deck_hash=deck_hash)
 
 
-def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=None):
-    """CLK->Q tables, D setup and hold tables and pin capacitances of one flop."""
+def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=None, selection=None):
+    """CLK->Q tables, D setup and hold tables and pin capacitances of one flop; with a
+    selection, only its entries."""
     corner = nominal(kit)
     cs = kit.cell(cell)
     roles = arcs.flop_roles(cs)
@@ -151,8 +152,10 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
         if other.index_1 != shape.index_1 or other.index_2 != shape.index_2:
             raise ValueError(f"{cell}: {quantity} grid differs from cell_rise")
     data_slew = shape.index_1[0]
-    delay_decks = [arcs.delay_deck(kit, cell, corner, [slew], shape.index_2, data_slew)
-                   for slew in shape.index_1]
+    clock_slews, loads = shape.index_1, shape.index_2
+    if selection is not None:
+        clock_slews, loads = selection.clock_slews, selection.loads
+    delay_decks = [arcs.delay_deck(kit, cell, corner, [slew], loads, data_slew) for slew in clock_slews]
 
     search_tables = []
     for name in arcs.TABLE_ORDER:
@@ -164,6 +167,10 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
         for value_1 in table.index_1:
             for value_2 in table.index_2:
                 slews = dict(zip(variables, (value_1, value_2)))
+                if selection is not None and (slews["related_pin_transition"],
+                                              slews["constrained_pin_transition"]) \
+                        not in selection.constraint_entries():
+                    continue
                 points.append(arcs.SearchPoint(slews["related_pin_transition"],
                                                slews["constrained_pin_transition"],
                                                predictions[name] if predictions else 0.0,
@@ -189,7 +196,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
         derate = kit.header.slew_derate_from_library
         for result in delay_results:
             counts["transients"] += len(result.records("POINT"))
-            for entry in arcs.parse_delay(result, derate, len(shape.index_2)):
+            for entry in arcs.parse_delay(result, derate, len(loads)):
                 for quantity in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     rows.append(_row(corner.name, cell, roles.q, roles.clock, "rising_edge",
                                      clock_arc.timing_sense, quantity, clock_arc.tables[quantity].template,
@@ -226,6 +233,8 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
     else:
         counts["transients"] += len(cap_pins)
         for pin, values in arcs.parse_capacitance(cap_result, cap_pins, corner.vdd).items():
+            if selection is not None and pin not in selection.capacitance:
+                continue
             for quantity, value in values.items():
                 rows.append(_row(corner.name, cell, pin, "", "", "", quantity, "",
                                  math.nan, math.nan, value, cap_result.deck_hash))

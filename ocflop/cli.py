@@ -13,6 +13,7 @@ import pandas as pd
 from ocflop import char, spice
 from ocflop.kit import KitError, load_kit
 from ocflop.measure import arcs, bisect, flopbench
+from ocflop.points import PointsError
 from ocflop.searchbench import BenchError
 from ocflop.tables import TableError
 
@@ -42,17 +43,35 @@ def cmd_char(args):
     data = Path(args.data or f"{args.build}/data/{kit.short}/{corner.name}.csv.gz")
     line = char.run_line(_command())
 
+    selections = committed = None
+    if args.points:
+        if not args.committed:
+            raise KitError("--points needs --committed, the data that holds every other entry")
+        from ocflop import points
+
+        listed = points.read_points(args.points)
+        selections = {}
+        for cell in cells:
+            if (kit.short, cell) not in listed:
+                raise KitError(f"{args.points} lists no entry of {cell} of {kit.short}")
+            selections[cell] = points.on_grid(listed[(kit.short, cell)], points.kit_rule(kit, cell))
+        committed = tables.read_csv(args.committed)
+
     started = time.time()
     frames, missing, counts = [], [], []
     for cell in cells:
         # the coarse bench sweep gives the first bracket of each constraint table
         bench = char.run_bench(kit, cell, args.build, args.jobs, searches=False, fine=False)
-        outcome = char.characterise_flop(kit, cell, args.build, args.jobs, bench["estimates"])
+        outcome = char.characterise_flop(kit, cell, args.build, args.jobs, bench["estimates"],
+                                         selections[cell] if selections else None)
         frames.append(outcome.frame)
         missing += outcome.missing
         counts.append((cell, outcome.counts, bench["transients"], len(bench["estimates"])))
 
     frame = pd.concat(frames, ignore_index=True)
+    fresh = len(frame)
+    if committed is not None:
+        frame = tables.merge_missing(frame, committed[committed["cell"].isin(cells)])
     for item in missing:
         print(f"missing: {item.cell} {item.table}: {item.reason}", file=sys.stderr)
     if missing:
@@ -74,7 +93,8 @@ def cmd_char(args):
         print(f"{cell}: {count['decks'] + bench_decks} decks, one model load each, "
               f"{count['transients'] + bench_transients} transients "
               f"({bench_transients} of them in the bench sweep for the brackets)")
-    print(f"wrote {lib} and {data} in {elapsed:.0f} s")
+    taken = f", {len(frame) - fresh} taken from {args.committed}" if committed is not None else ""
+    print(f"wrote {lib} and {data} in {elapsed:.0f} s: {fresh} entries simulated{taken}")
     return 1 if missing else 0
 
 
@@ -240,6 +260,8 @@ def main(argv=None):
     char_parser.add_argument("--jobs", type=int, default=None)
     char_parser.add_argument("--lib")
     char_parser.add_argument("--data")
+    char_parser.add_argument("--points", help="simulate only the entries of this list")
+    char_parser.add_argument("--committed", help="data that holds every entry the list leaves out")
     char_parser.set_defaults(func=cmd_char)
 
     bench_parser = sub.add_parser("bench", help="the flop bench of the kit's reset flop")
@@ -282,7 +304,7 @@ def main(argv=None):
         print(f"ocflop: run interrupted, a rerun resumes from the decks cached in {args.build}/cache",
               file=sys.stderr)
         return 130
-    except KitError as error:
+    except (KitError, PointsError) as error:
         print(f"ocflop: {error}", file=sys.stderr)
         return 2
     except (spice.SpiceError, bisect.SearchError, flopbench.SweepError, TableError, BenchError) as error:

@@ -338,6 +338,18 @@ RECHECK = {**{quantity: (RESOLUTION_PS / 1000.0, 0.0) for quantity in TABLE_QUAN
            **{quantity: (0.0, 1e-3) for quantity in PIN_QUANTITIES}}
 
 
+def merge_missing(fresh, committed):
+    """The fresh rows, and every committed row of an entry that the fresh rows lack."""
+    key = TABLE_KEY + ["index_1", "index_2"]
+
+    def keys(frame):
+        return [tuple(row) for row in frame[key].fillna(-1.0).itertuples(index=False)]
+
+    have = set(keys(fresh))
+    kept = committed[[entry not in have for entry in keys(committed)]]
+    return pd.concat([fresh, kept[fresh.columns]], ignore_index=True)
+
+
 def stale_rows(committed, built):
     """Entries whose committed deck hash or value differs from the one just built, or that one
     side lacks; each is named by its table and index values."""
