@@ -88,7 +88,7 @@ def run_decks(decks, build="build", jobs=None, cache=True, label="decks", keep_e
             # log it is redrawn every 10 s to keep the log short.
             interval = 0.1 if sys.stderr.isatty() else 10
             with tqdm(total=len(decks), desc=label, unit="deck", disable=False,
-                      mininterval=interval) as bar:
+                      mininterval=interval, miniters=1) as bar:
                 for future in as_completed(futures):
                     try:
                         results[futures[future]] = future.result()

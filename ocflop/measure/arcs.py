@@ -439,7 +439,6 @@ def _extrapolate(kind, position, value):
 def _centre(planned, plan, tables, partners):
     if planned.kind in ("given", "first"):
         return f"{planned.point.prediction * 1e-12:.6e}"
-    own = planned.table
     kind = planned.kind.removeprefix("partner_")
     if not planned.kind.startswith("partner_"):
         return _extrapolate(kind, planned.position, lambda r, c: _value_name(planned, (r, c)))
