@@ -155,11 +155,17 @@ def cmd_bench_search(args):
     cell = args.cell or FLOPS[kit.short][0]
     kit.cell(cell)
     root = Path(args.folder).resolve()
+    line = char.run_line(_command())
+
+    # both trees are unpacked from their commits, so edits made during the runs do not count
+    head = char.commit()
+    if head.endswith("+changes"):
+        head = head.removesuffix("+changes")
+        print(f"bench-search: measuring {head}; the uncommitted changes are left out", file=sys.stderr)
     runs = []
-    if args.against:
-        tree = searchbench.export_commit(args.against, root / args.against / "tree")
-        runs.append((args.against, tree, root / args.against))
-    runs.append((char.commit(), searchbench.REPO_ROOT, root / "this"))
+    for label in ([args.against] if args.against else []) + [head]:
+        tree = searchbench.export_commit(label, root / label / "tree")
+        runs.append((label, tree, root / label))
 
     # one run after the other on the same machine, each from an empty cache
     costs = []
@@ -183,7 +189,7 @@ def cmd_bench_search(args):
                    f"{new.cpu_a_point / old.cpu_a_point:.2f} times {old.label}"
     print("\n".join(lines))
     if args.report:
-        Path(args.report).write_text("\n".join([f"Made by {char.run_line(_command())}.", ""] + lines) + "\n")
+        Path(args.report).write_text("\n".join([f"Made by {line}.", ""] + lines) + "\n")
     print(summary)
     return 0
 

@@ -86,7 +86,7 @@ def start(tree, folder, kit, cell, jobs):
         shutil.rmtree(build)
     bin_dir, log = _wrapper(folder)
     extracted = REPO_ROOT / "build" / "extracted"
-    if extracted.is_dir() and Path(tree).resolve() != REPO_ROOT.resolve():
+    if extracted.is_dir():
         target = Path(tree) / "build" / "extracted"
         target.parent.mkdir(parents=True, exist_ok=True)
         if not target.exists():
