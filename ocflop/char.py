@@ -210,8 +210,6 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
             missing.append(Missing(cell, f"{roles.data} {case['timing_type']} {case['quantity']}", str(result)))
     else:
         counts["transients"] += len(result.records("STEP")) + len(result.records("REF"))
-        counts["constraint_points"] = len(plan)
-        counts["constraint_transients"] = len(result.records("STEP")) + len(result.records("REF"))
         values, reasons, _ = arcs.parse_search(result, plan)
         for table_index, (name, case, arc, table, points) in enumerate(search_tables):
             mine = [(planned, value, reason) for planned, value, reason in zip(plan, values, reasons)
