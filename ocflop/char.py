@@ -183,12 +183,13 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
     cap_slew = min(shape.index_1, key=lambda slew: abs(slew - 0.1))
     cap_deck, cap_pins = arcs.capacitance_deck(kit, cell, corner, cap_slew)
 
-    decks = delay_decks + [search_deck, cap_deck]
+    # the search deck is by far the longest, so it starts first
+    decks = [search_deck] + delay_decks + [cap_deck]
     results = jobs.run_decks(decks, build, jobs_count, label=cell, keep_errors=True)
     counts["decks"] = len(decks)
 
     # CLK->Q
-    delay_results = results[:len(delay_decks)]
+    delay_results = results[1:1 + len(delay_decks)]
     failed = [r for r in delay_results if isinstance(r, Exception)]
     if failed:
         missing.append(Missing(cell, f"{roles.clock}->{roles.q} delay and slew", str(failed[0])))
@@ -204,7 +205,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
                                      entry[quantity], result.deck_hash))
 
     # constraints
-    result = results[len(delay_decks)]
+    result = results[0]
     if isinstance(result, Exception):
         for name, case, _, _, _ in search_tables:
             missing.append(Missing(cell, f"{roles.data} {case['timing_type']} {case['quantity']}", str(result)))
