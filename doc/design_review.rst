@@ -176,3 +176,36 @@ and in its pending row.
      - ``tests/test_spice.py`` (a rewritten netlist or model file with the same size and time
        changes the hash), and ``ocflop data-check`` in ``.ci/run``, which holds every committed
        row's hash to the build
+
+Third review
+------------
+
+The third reading (issue 7) found that the data budget did not close at the first runs' cost of
+a constraint point, and that the CI sample could not hold the IHP flop once the grids grow.
+
+.. list-table:: Third review
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Case
+     - What we ran, and the status
+     - Rule, and what covers it
+   * - R13
+     - A constraint point took 10 to 11 transients, so 900 sky130 and 320 IHP points a corner
+       would not fit the sessions.
+     - Fixed. ``ocflop bench-search`` against ``6373c8e`` gives the transients and CPU a point
+       of both kits (README, Performance). Predictions through the setup + hold window and the
+       falling-edge offset, brackets by what the prediction rests on, one reference run a CLK
+       slew, a 1 ns rest, an end once the outcome is due and sources changed with ``alter``.
+     - The bisection stays at 0.5 ps with the convergence check by count, replayed in Python
+       (``tests/test_bisect.py``, ``tests/test_search_spice.py``); ``tests/test_early_end.py``
+       shows the early end gives the outcome of a full transient.
+   * - R14
+     - Whole cells in CI would not fit once the grids grow, and dropping ``dfrbp_1`` would empty
+       the IHP constraint gate.
+     - Fixed. CI simulates the entries of ``tests/cases/ci_points.toml`` and takes every other
+       entry from the committed data. Today the list holds every entry of both flops, because
+       the tables hold only the kits' own index points.
+     - ``tests/test_points.py`` holds the list to its rule and to ``.ci/run``; ``ocflop
+       data-check`` holds every fresh row to its committed row.

@@ -309,8 +309,8 @@ PARTNERS = {"DR-QF": ("DR-QR", 1), "DF-QF": ("DR-QR", -1), "DF-QR": ("DF-QF", 1)
 # Search transients: D and the stored state rest this long after the storing edges before
 # anything moves, and a transient ends this long after the later of the clock threshold plus
 # the pushout limit and the end of D's edge, when Q has long settled on the outcome. The rest
-# is fixed because the flops' stacked transistors leave nodes that leak: an IHP hold boundary
-# drifts by about 0.1 ps for every ns of rest, with no end in sight at 10 ns.
+# is fixed because the flops' stacked transistors leave nodes that leak, and an IHP hold
+# boundary at slow edges moves by up to 0.4 ps for every ns of rest.
 GAP_NS = 1.0
 SETTLE_NS = 0.3
 END_MARGIN_NS = 0.01
@@ -486,7 +486,7 @@ def _pwl(values):
 
 def _search_stimulus(deck, load_pf):
     """Sources whose PWL points every transient sets with `alter`, so that no `reset` has to
-    parse the netlist and its models again (a third of a sky130 transient)."""
+    parse the netlist and its models again."""
     roles = deck.roles
     vdd = deck.corner.vdd
     clock = _clock_pwl(vdd, 4.0, (4.1, 2e3 + 0.1)).strip("[] ")

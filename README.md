@@ -71,38 +71,115 @@ accepts it while the work is incomplete.
 | `signoff` | runs both signoff configurations |
 | `clean` | removes `build/` |
 
-The `ocflop` command itself has `char`, `bench`, `midpoints` and `data-check`. `midpoints`
-bisects at the centre of every cell of a committed constraint table and compares with bilinear
-interpolation, which is how `reports/<kit>/constraint_midpoints.md` were made.
+The `ocflop` command itself has `char`, `bench`, `midpoints`, `data-check` and `bench-search`.
+`midpoints` bisects at the centre of every cell of a committed constraint table and compares with
+bilinear interpolation, which is how `reports/<kit>/constraint_midpoints.md` were made.
+`char --points LIST --committed DATA` simulates only the entries of a list and takes every other
+entry from committed data, which is how CI builds. `bench-search` measures the constraint
+searches against an earlier commit (see Performance).
 
 `JOBS` sets the number of parallel ngspice processes (default 2), and `SKY130_CELLS` and
 `IHP_CELLS` the cells that `char` covers. For example, `make char JOBS=4` characterises on four
-cores.
+cores. Ctrl-C ends the running ngspice processes at once. Finished decks stay in
+`build/cache`, so a rerun resumes where the run stopped.
+
+## Constraint searches
+
+Every setup and hold entry is a bisection to 0.5 ps inside an ngspice deck, and Python runs
+each step log through the search rules again before it takes the result
+(`ocflop/measure/bisect.py`). One deck holds the four D tables of a flop and runs them entry by
+entry over the grid, so that each entry is predicted from what the deck has already found.
+
+| table | predicted from |
+|---|---|
+| setup, D rising (`DR-QR`) | its own finished neighbours |
+| hold, D rising (`DR-QF`) | the setup + hold window of D rising at the finished neighbours, less this entry's setup |
+| setup, D falling (`DF-QF`) | its offset from the D-rising setup at the finished neighbours |
+| hold, D falling (`DF-QR`) | the window of D falling, as for `DR-QF` |
+
+The first entry of each table comes from the flop bench's coarse sweep. After that, one finished
+neighbour is carried over, two in a row give a straight line and three around a corner give a
+plane. The window and the offset change far less across a table than setup or hold do, which is
+why the three later tables cost less than `DR-QR` at the table's edges. The bracket is the
+prediction plus and minus a half width that follows what the prediction rests on.
+
+| prediction | half width |
+|---|---|
+| first entry, from the bench sweep | 4 ps |
+| one neighbour | 16 ps, or 4 ps through the window or offset |
+| two in a row | 8 ps |
+| plane through three | 2 ps |
+| handed in for a single point (bench search, midpoints) | 10 ps |
+
+Each half width is a power of two times the resolution, so a bracket that straddles needs
+exactly log2(2h / 0.5 ps) halvings. The widths were chosen by replaying the search rules on the
+tables committed at `6373c8e`. They set the cost, not the result, because every bracket that
+misses widens by doubling, at most six times, as before.
+
+Every transient has the same shape. The flop is reset, stores its first value on a fast clock
+edge at 0.5 ns, and D takes its level for the test at 1.24 ns. The test edge comes 1 ns later, or
+later still when D's ramp has to start earlier, so D and the stored state always rest 1 ns before
+anything moves. The transient ends 0.3 ns after the later of the clock threshold plus the
+push-out limit and the end of D's ramp, when the outcome is decided. `tests/test_early_end.py`
+runs a setup and two hold searches once so and once with 3 ns more, and gets the same steps. The
+sources change with `alter` between transients, so no `reset` parses the netlist and the models
+again, which matters most for the large sky130 model set. One reference run for each CLK slew
+captures 1 and then 0 and gives `tccq` of both Q edges to every entry with that slew.
+
+Note that the rest before the test edge moves the result. The flops' stacked transistors leave
+internal nodes that leak, so the state keeps changing for nanoseconds after the storing edges.
+In `reports/ihp/search_cost.md`, the hold boundaries of `dfrbp_1` at slow edges come out 0.05
+to 0.38 ps lower for every nanosecond of extra rest, between a rest of 1 ns and one of 2.5 to
+5.8 ns.
+The decks before this design rested between 1.6 and 6 ns, depending on the prediction and on
+D's ramp. The rest is now 1 ns at every entry and corner.
 
 ## Performance
 
-Each corner below was run afresh (empty cache) on two cores, with `taskset -c 0,1` for sky130
-and `taskset -c 2,3` for IHP at the same time, at commit `2245091`. The flop bench sweep that
-seeds the constraint brackets is part of every `char` run and is counted in it.
+`ocflop bench-search --kit KIT --against 6373c8e --jobs 2` runs `ocflop char` of the kit's flop
+from an empty cache, first at `6373c8e` and then at the current commit, one after the other on
+the same cores. Both trees are unpacked from their commits. ngspice runs behind a wrapper that
+logs the CPU time of every deck. A constraint point is charged with its share of the search
+decks, their model loads and reference runs included. The flop bench sweep that seeds the first
+bracket of each table is the same at both commits and is counted apart. The figures below are
+from `reports/sky130/search_cost.md` and `reports/ihp/search_cost.md`, both run at commit
+`39a5958` at the same time, sky130 under `taskset -c 4,5` and IHP under `taskset -c 6,7`.
 
-| kit | cell | corner | decks, one model load each | transients | constraint points | transients a point | wall time on 2 cores | CPU time |
-|---|---|---|---|---|---|---|---|---|
-| sky130 | `sky130_fd_sc_hd__dfrtp_4` | `tt_025C_1v80` | 16 | 618 | 36 | 11.0 | 294 s | 559 s |
-| IHP | `sg13g2_dfrbp_1` | `typ_1p20V_25C` | 16 | 886 | 64 | 10.3 | 853 s | 1640 s |
+| kit | cell | commit | constraint points | search decks | transients a point | CPU s a point | whole `char` CPU s |
+|---|---|---|---|---|---|---|---|
+| sky130 | `sky130_fd_sc_hd__dfrtp_4` | `6373c8e` | 36 | 4 | 10.89 | 8.24 | 535 |
+| sky130 | `sky130_fd_sc_hd__dfrtp_4` | `39a5958` | 36 | 1 | 8.31 | 2.96 | 366 |
+| IHP | `sg13g2_dfrbp_1` | `6373c8e` | 64 | 4 | 10.31 | 15.81 | 1375 |
+| IHP | `sg13g2_dfrbp_1` | `39a5958` | 64 | 1 | 8.41 | 6.89 | 925 |
 
-The commands were `ocflop --build build/time-sky130 char --kit sky130 --jobs 2` and
-`ocflop --build build/time-ihp char --kit ihp-sg13g2 --jobs 2`. A constraint point is the
-reference run for tccq plus its bisection steps. An earlier run of the same IHP decks took 693 s,
-so the load on the machine moves these times by about a fifth.
+Against `6373c8e`, a sky130 point takes 0.76 times the transients and 0.36 times the CPU, and an
+IHP point 0.82 times the transients and 0.44 times the CPU. The targets were 8.5 transients a
+point and half the CPU. An earlier run of the same search code (commit `50b4547`) gave 0.36 and
+0.49, so the IHP ratio moves by about a tenth with the load on the machine. An IHP transient
+gains less than a sky130 one because its PSP models cost more per time point and less to load.
 
-Against the budgets of the plan (R5 in `doc/design_review.rst`) these runs are over. A point
-takes 10 to 11 transients where 7 were planned, because neighbouring entries of the kits' coarse
-constraint grids lie 40 to 300 ps apart and the bracket, centred on the plane through the finished
-neighbours, still has to widen once or twice. A sky130 transient costs about 0.7 s, near the
-planned 0.8 s, but an IHP one about 1.8 s against the planned 0.94 s, because the slowest IHP
-edges (2.5 ns) stretch each transient to well over 10 ns. Scaled to the planned point counts, a
-sky130 corner's constraints would take about 43 core-minutes (327 points) and an IHP corner's
-about 34 (108 points), against 30 and 12 in the budget.
+The largest move of each constraint table against the data committed at `6373c8e` is below, in
+ps (positive is a larger value now).
+
+| kit | setup, D rising | setup, D falling | hold, D rising | hold, D falling |
+|---|---|---|---|---|
+| sky130 | +0.375 | +0.375 | +0.500 | −0.250 |
+| IHP | +0.188 | +0.375 | +0.937 | +1.250 |
+
+A search that ends on a 0.5 ps bracket can land anywhere in that bracket, so the same boundary
+may come out up to 0.5 ps apart. The benchmark bisects every entry that moved by 0.5 ps or more
+again to 0.1 ps, once with the 1 ns rest and once with the rest that the decks of `6373c8e` gave
+it. The one sky130 entry (hold, D rising, at 0.5 and 0.5 ns) is 0.500 ps apart in the data's six
+digits, and the fine bisection puts its boundary between −0.07 and +0.53 ps of the committed
+search's, so it has not moved beyond the resolution. The twelve IHP entries are all hold entries
+at slow edges, which the earlier decks had rested 2.5 to 5.8 ns. With the 1 ns rest their
+boundaries lie +0.5 to +1.5 ps from the committed ones. With the earlier rest, eleven of them
+land within the resolution of the committed value, so the rest before the test explains their
+move (see Constraint searches). The twelfth (hold, D rising, at 2.5074 and 0.0186 ns) is still
+0.13 to 0.73 ps lower than the committed search. Its reference differs as well. In the step log
+of `6373c8e` there, tcQ rises only 0.115 ps per ps near the limit, so the boundary moves about
+ten times as far as `tccq` does (1.1 / 0.115), and the shared reference run gives `tccq` of the
+falling edge 0.085 ps above that deck's own reference (160.244 against 160.159 ps).
 
 ## Repository
 
@@ -119,11 +196,20 @@ Generated files that we commit are kept apart from the code.
 `ocflop data-check` holds every committed data row to the row that CI has just built. The
 deck hash must be the same, and the value must agree within the search resolution (0.5 ps) for
 times and within 0.1 % for pin capacitances, so a changed unit factor in the Python or an
-edited value in the committed file fails even when the deck is unchanged. Rows that CI does not build again are
-trusted from the commit that made them and are listed here. At present CI builds every committed
-row again (`dfrtp_4` and `dfrbp_1` at their nominal corners), so none is trusted.
+edited value in the committed file fails even when the deck is unchanged.
 
-CI (`.ci/run`) rebuilds a fixed sample at the nominal corners, maps the test design with the
+CI simulates the entries listed in `tests/cases/ci_points.toml` afresh and takes every other
+entry from the committed data. The list names, by the kit's own index values, every CLK->Q delay
+and slew entry and every pin capacitance of each characterised flop, and every constraint entry
+on the kit's own index points; `tests/test_points.py` holds it to that rule. Rows that CI does
+not build again are trusted from the commit that made them. At present the tables hold only the
+kits' index points, so the list covers every committed row of `dfrtp_4` and `dfrbp_1` and none
+is trusted. Note that a listed entry runs in the same deck as in a whole build only when the
+list holds all of that deck's entries (a CLK slew with all its loads, the whole constraint grid
+of the flop). Otherwise its deck and deck hash differ from the committed row's, and
+`ocflop data-check` reports the row.
+
+CI (`.ci/run`) builds the listed entries at the nominal corners, maps the test design with the
 built Liberty, runs both signoff configurations whole and prints the pending list. It must finish
 within 60 minutes on 2 cores. A fresh clone of commit `2d4e3e6`, run under `taskset -c 0,1`
 with a bare environment (`env -i`, an empty HOME and only PATH kept), passed in 1517 s. That was
