@@ -106,3 +106,15 @@ def test_earlier_rest_against_a_hand_calculation():
     rest = searchbench.earlier_rest_ns(ihp, "sg13g2_dfrbp_1", "DF-QR", (2.5074, 2.5074), -234.3)
     assert rest == pytest.approx(expected, abs=1e-6)
     assert arcs.GAP_NS < rest
+
+
+def test_an_unknown_commit_is_refused(tmp_path):
+    with pytest.raises(searchbench.BenchError, match="git archive nokit0"):
+        searchbench.export_commit("nokit0", tmp_path / "tree")
+
+
+def test_a_commit_unpacks_with_its_own_search_code(tmp_path):
+    tree = searchbench.export_commit("6373c8e", tmp_path / "tree")
+    old = (tree / "ocflop" / "decks" / "search_point.ctl").read_text()
+    assert "alterparam $axis = $reference" in old
+    assert not (tree / "ocflop" / "searchbench.py").exists()
