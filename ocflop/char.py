@@ -316,6 +316,17 @@ def case_of(timing_type, quantity):
     raise ValueError(f"no search case for {timing_type} {quantity}")
 
 
+def entry_point(kit, cell, case_name, key, prediction):
+    """The search point of one entry of a D table, from its index values in template order."""
+    cs = kit.cell(cell)
+    roles = arcs.flop_roles(cs)
+    case = arcs.CASES[case_name]
+    table = _arc(cs, case["timing_type"], roles.data, roles.clock).tables[case["quantity"]]
+    slews = dict(zip(kit.header.templates[table.template].variables, key))
+    return arcs.SearchPoint(slews["related_pin_transition"], slews["constrained_pin_transition"],
+                            prediction, key)
+
+
 def fine_searches(kit, cell, entries, build="build", jobs_count=None, resolution_ps=0.1, gaps=None):
     """Bisect single constraint entries (case name, index values, prediction in ps) to a finer
     resolution, each with its own rest before the test when gaps (ns) are given; returns the
@@ -327,11 +338,7 @@ def fine_searches(kit, cell, entries, build="build", jobs_count=None, resolution
     built = []
     gaps = gaps or [arcs.GAP_NS] * len(entries)
     for (case_name, key, prediction), gap in zip(entries, gaps):
-        case = arcs.CASES[case_name]
-        table = _arc(cs, case["timing_type"], roles.data, roles.clock).tables[case["quantity"]]
-        slews = dict(zip(kit.header.templates[table.template].variables, key))
-        point = arcs.SearchPoint(slews["related_pin_transition"], slews["constrained_pin_transition"],
-                                 prediction, key)
+        point = entry_point(kit, cell, case_name, key, prediction)
         built.append(arcs.search_deck(kit, cell, corner, [arcs.SearchTable(case_name, [point])], load,
                                       resolution_ps=resolution_ps, gap_ns=gap))
     results = jobs.run_decks([deck for deck, _ in built], build, jobs_count, label="fine searches")

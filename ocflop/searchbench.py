@@ -182,16 +182,8 @@ def earlier_rest_ns(kit, cell, case_name, key, value_ps):
     entry's value) and D's ramp, less the lead that this tree adds for the ramp."""
     from ocflop import char
 
-    cs = kit.cell(cell)
-    roles = arcs.flop_roles(cs)
     case = arcs.CASES[case_name]
-    table = char._arc(cs, case["timing_type"], roles.data, roles.clock).tables[case["quantity"]]
-    slews = dict(zip(kit.header.templates[table.template].variables, key))
-    edge = "rise" if case["d_final"] else "fall"
-    clock_ramp = arcs.ramp_ns(kit, slews["related_pin_transition"], "rise")
-    data_ramp = arcs.ramp_ns(kit, slews["constrained_pin_transition"], edge)
+    _, data_ramp, lead = arcs.ramps(kit, case, char.entry_point(kit, cell, case_name, key, value_ps))
     sign = -1 if case["axis"] == "setup" else 1
-    th_clock = kit.header.input_threshold_pct_rise / 100.0
-    th_data = getattr(kit.header, f"input_threshold_pct_{edge}") / 100.0
-    lead = max(0.0, th_data * data_ramp - th_clock * clock_ramp - sign * value_ps / 1000.0)
+    lead = max(0.0, lead - sign * value_ps / 1000.0)
     return 0.3 + arcs._reach(value_ps) + data_ramp - lead

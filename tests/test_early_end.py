@@ -1,5 +1,6 @@
 import pytest
 from test_flop_spice import CELL, corner, kit  # noqa: F401  (module fixtures of the IHP flop)
+from test_search_spice import _bench_point
 
 from ocflop import jobs
 from ocflop.measure import arcs
@@ -10,20 +11,11 @@ pytestmark = pytest.mark.spice
 FULL_NS = 3.0
 
 
-def _point(kit, prediction, slowest):
-    cs = kit.cell(CELL)
-    setup = next(arc for arc in cs.timing if arc.timing_type == "setup_rising")
-    delay = next(arc for arc in cs.timing if arc.timing_type == "rising_edge" and arc.pin == "Q")
-    slews = setup.tables["rise_constraint"].index_1
-    slew = slews[-1] if slowest else slews[0]
-    return arcs.SearchPoint(slew, slew, prediction), delay.tables["cell_rise"].index_2[0]
-
-
 # the slowest edges put D's ramp end well past the clock, so the end follows D there
 @pytest.mark.parametrize("case, prediction, slowest", [
     ("DR-QR", 120.0, False), ("DR-QF", -40.0, False), ("DF-QR", -234.0, True)])
 def test_early_end_gives_the_outcome_of_a_full_transient(kit, corner, tmp_path, case, prediction, slowest):
-    point, load = _point(kit, prediction, slowest)
+    point, load = _bench_point(kit, prediction, slowest)
     built = [arcs.search_deck(kit, CELL, corner, [arcs.SearchTable(case, [point])], load, settle_ns=settle)
              for settle in (arcs.SETTLE_NS, FULL_NS)]
     early, full = jobs.run_decks([deck for deck, _ in built], tmp_path, jobs=2, cache=False, label=case)

@@ -7,11 +7,12 @@ from ocflop.measure import arcs, bisect
 pytestmark = pytest.mark.spice
 
 
-def _bench_point(kit, prediction):
+def _bench_point(kit, prediction, slowest=False):
+    """Both slews at the first (or last) constraint index, and the least load."""
     cs = kit.cell(CELL)
     setup = next(arc for arc in cs.timing if arc.timing_type == "setup_rising")
     delay = next(arc for arc in cs.timing if arc.timing_type == "rising_edge" and arc.pin == "Q")
-    slew = setup.tables["rise_constraint"].index_1[0]
+    slew = setup.tables["rise_constraint"].index_1[-1 if slowest else 0]
     return arcs.SearchPoint(slew, slew, prediction), delay.tables["cell_rise"].index_2[0]
 
 

@@ -540,6 +540,18 @@ def _reference_block(deck, index, clock_slew, gap_ns):
     return "\n".join(lines)
 
 
+def ramps(kit, case, point):
+    """Full CLK and D ramps of a search point in ns, and how far D's ramp starts ahead of its
+    threshold crossing less the clock's (the deck moves the test edge later by this, less the
+    axis value, when it is positive)."""
+    data_edge = "rise" if case["d_final"] else "fall"
+    clock_ramp = ramp_ns(kit, point.clock_slew, "rise")
+    data_ramp = ramp_ns(kit, point.data_slew, data_edge)
+    lead = (_threshold(kit, "input", data_edge) * data_ramp
+            - _threshold(kit, "input", "rise") * clock_ramp)
+    return clock_ramp, data_ramp, lead
+
+
 def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, settle_ns=SETTLE_NS,
                 resolution_ps=bisect.RESOLUTION_PS, gap_ns=GAP_NS):
     """One deck of bisections in its .control loop; returns the deck and its plan.
@@ -565,10 +577,7 @@ def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, s
             blocks.append(_reference_block(deck, planned.clock, point.clock_slew, gap_ns))
             referenced.add(planned.clock)
 
-        data_edge = "rise" if case["d_final"] else "fall"
-        th_data = _threshold(kit, "input", data_edge)
-        clock_ramp = ramp_ns(kit, point.clock_slew, "rise")
-        data_ramp = ramp_ns(kit, point.data_slew, data_edge)
+        clock_ramp, data_ramp, lead = ramps(kit, case, point)
         direction = table.direction or ("before" if case["axis"] == "setup" else "after")
         sign = -1 if direction == "before" else 1
         high = planned.pass_side == "high"
@@ -588,7 +597,7 @@ def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, s
             clock_ramp=_s(clock_ramp),
             reference=f"const.s_ref_{planned.edge}_{planned.clock}",
             pushout=f"{PUSHOUT}",
-            lead=_s(th_data * data_ramp - th_clock * clock_ramp),
+            lead=_s(lead),
             sign=str(sign),
             base=_s(PRE_NS + STORE_RAMP_NS + gap_ns),
             clock_offset=_s(th_clock * clock_ramp),
