@@ -211,9 +211,9 @@ of the flop). Otherwise its deck and deck hash differ from the committed row's, 
 
 CI (`.ci/run`) builds the listed entries at the nominal corners, maps the test design with the
 built Liberty, runs both signoff configurations whole and prints the pending list. It must finish
-within 60 minutes on 2 cores. A fresh clone of commit `1a6e9d8`, run under `taskset -c 0,1`
-with a bare environment (`env -i`, an empty HOME and only PATH kept), passed in 1551 s. That was
-6 minutes of tests, 3.6 for the listed sky130 entries and 11.2 for the IHP ones, and the two
+within 60 minutes on 2 cores. A fresh clone of commit `359fbd6`, run under `taskset -c 0,1`
+with a bare environment (`env -i`, an empty HOME and only PATH kept), passed in 1615 s. That was
+7 minutes of tests, 3.6 for the listed sky130 entries and 11.5 for the IHP ones, and the two
 signoff runs with their planted faults. The IHP build waits on its one search deck, which runs
 on one core while the other finishes the rest.
 `.ci/run` takes `PDK_ROOT` from `/opt/pdk` when the caller sets none.
