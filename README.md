@@ -213,7 +213,7 @@ CI (`.ci/run`) builds the listed entries at the nominal corners, maps the test d
 built Liberty, runs both signoff configurations whole and prints the pending list. It must finish
 within 60 minutes on 2 cores. A fresh clone of commit `359fbd6`, run under `taskset -c 0,1`
 with a bare environment (`env -i`, an empty HOME and only PATH kept), passed in 1615 s. That was
-7 minutes of tests, 3.6 for the listed sky130 entries and 11.5 for the IHP ones, and the two
+7 minutes of tests, 4.4 for the listed sky130 entries and 10.4 for the IHP ones, and the two
 signoff runs with their planted faults. The IHP build waits on its one search deck, which runs
 on one core while the other finishes the rest.
 `.ci/run` takes `PDK_ROOT` from `/opt/pdk` when the caller sets none.
