@@ -2,6 +2,7 @@
 
 import math
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from datetime import date
 
@@ -9,6 +10,7 @@ import numpy as np
 import pandas as pd
 
 from ocflop import jobs, spice, tables
+from ocflop.kit import KitError
 from ocflop.measure import arcs, flopbench
 
 SWEEP_COARSE_PS = 20.0
@@ -157,28 +159,10 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
         clock_slews, loads = selection.clock_slews, selection.loads
     delay_decks = [arcs.delay_deck(kit, cell, corner, [slew], loads, data_slew) for slew in clock_slews]
 
-    search_tables = []
-    for name in arcs.TABLE_ORDER:
-        case = arcs.CASES[name]
-        arc = _arc(cs, case["timing_type"], roles.data, roles.clock)
-        table = arc.tables[case["quantity"]]
-        variables = kit.header.templates[table.template].variables
-        points = []
-        for value_1 in table.index_1:
-            for value_2 in table.index_2:
-                slews = dict(zip(variables, (value_1, value_2)))
-                if selection is not None and (slews["related_pin_transition"],
-                                              slews["constrained_pin_transition"]) \
-                        not in selection.constraint_entries():
-                    continue
-                points.append(arcs.SearchPoint(slews["related_pin_transition"],
-                                               slews["constrained_pin_transition"],
-                                               predictions[name] if predictions else 0.0,
-                                               (value_1, value_2)))
-        search_tables.append((name, case, arc, table, points))
-    search_deck, plan = arcs.search_deck(
-        kit, cell, corner, [arcs.SearchTable(name, points) for name, _, _, _, points in search_tables],
-        shape.index_2[0], partners=arcs.PARTNERS)
+    # constraint tables: the kit's own points in one deck, the points the structure adds after it
+    grids = constraint_grids(kit, cell)
+    wanted = None if selection is None else set(selection.constraint_entries())
+    search_deck, plan, search_tables = kit_points_deck(kit, cell, grids, predictions, wanted)
 
     cap_slew = min(shape.index_1, key=lambda slew: abs(slew - 0.1))
     cap_deck, cap_pins = arcs.capacitance_deck(kit, cell, corner, cap_slew)
@@ -204,26 +188,58 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
                                      _snap(entry["slew"], shape.index_1), _snap(entry["load"], shape.index_2),
                                      entry[quantity], result.deck_hash))
 
-    # constraints
+    # constraints on the kit's points
     result = results[0]
+    found = {}
     if isinstance(result, Exception):
-        for name, case, _, _, _ in search_tables:
-            missing.append(Missing(cell, f"{roles.data} {case['timing_type']} {case['quantity']}", str(result)))
+        for name, case, grid, _ in search_tables:
+            missing.append(Missing(cell, grid.title, str(result)))
     else:
         counts["transients"] += len(result.records("STEP")) + len(result.records("REF"))
         values, reasons, _ = arcs.parse_search(result, plan)
-        for table_index, (name, case, arc, table, points) in enumerate(search_tables):
+        for table_index, (name, case, grid, _) in enumerate(search_tables):
             mine = [(planned, value, reason) for planned, value, reason in zip(plan, values, reasons)
                     if planned.table == table_index]
             bad = [(planned.point.key, reason) for planned, _, reason in mine if reason]
             if bad:
-                missing.append(Missing(cell, f"{roles.data} {case['timing_type']} {case['quantity']}",
-                                       "; ".join(f"{key}: {reason}" for key, reason in bad)))
+                missing.append(Missing(cell, grid.title, "; ".join(f"{key}: {reason}" for key, reason in bad)))
                 continue
-            for planned, value, _ in mine:
-                rows.append(_row(corner.name, cell, roles.data, roles.clock, case["timing_type"], "",
-                                 case["quantity"], table.template, planned.point.key[0],
-                                 planned.point.key[1], value / 1000.0, result.deck_hash))
+            found[name] = {planned.point.key: (value, result.deck_hash) for planned, value, _ in mine}
+
+    # constraints on the added points, bracketed by interpolation of the kit's points
+    entries = []
+    for name, case, grid, added in search_tables:
+        if not added or name not in found:
+            continue
+        if len(found[name]) != len(grid.kit_keys()):
+            raise KitError(f"{cell} {grid.title}: an added point needs every kit point of its table "
+                           f"in the same run")
+        entries += [(name, key, grid.predict(found[name], key)) for key in added]
+    added_decks = entry_decks(kit, cell, grids, entries)
+    added_results = jobs.run_decks([deck for _, deck, _ in added_decks], build, jobs_count,
+                                   label=f"{cell} added points", keep_errors=True) if added_decks else []
+    counts["decks"] += len(added_decks)
+    for (positions, _, added_plan), result in zip(added_decks, added_results):
+        name = entries[positions[0]][0]
+        title = next(grid.title for grid in grids if grid.case_name == name)
+        if isinstance(result, Exception):
+            missing.append(Missing(cell, title, str(result)))
+            found.pop(name, None)
+            continue
+        counts["transients"] += len(result.records("STEP")) + len(result.records("REF"))
+        values, reasons, _ = arcs.parse_search(result, added_plan)
+        bad = [(planned.point.key, reason) for planned, reason in zip(added_plan, reasons) if reason]
+        if bad:
+            missing.append(Missing(cell, title, "; ".join(f"{key}: {reason}" for key, reason in bad)))
+            found.pop(name, None)
+        elif name in found:
+            found[name].update({planned.point.key: (value, result.deck_hash)
+                                for planned, value in zip(added_plan, values)})
+
+    for name, case, grid, _ in search_tables:
+        for key, (value, deck_hash) in sorted(found.get(name, {}).items()):
+            rows.append(_row(corner.name, cell, roles.data, roles.clock, case["timing_type"], "",
+                             case["quantity"], grid.shape.template, key[0], key[1], value / 1000.0, deck_hash))
 
     # capacitance
     cap_result = results[-1]
@@ -240,72 +256,124 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
     return Outcome(pd.DataFrame(rows), missing, counts)
 
 
+# searches a deck off the kit's points, so they spread over the cores
+ENTRIES_A_DECK = 10
+
+
+def entry_decks(kit, cell, grids, entries, size=ENTRIES_A_DECK):
+    """Decks of (case name, key, prediction ps) entries, a few of one table each, every search
+    bracketing its own prediction; returns (entry positions, deck, plan) a deck."""
+    by_case = {grid.case_name: grid for grid in grids}
+    unknown = sorted({entry[0] for entry in entries} - set(by_case))
+    if unknown:
+        raise KitError(f"{cell} has no D table {unknown} to search")
+    corner, load = nominal(kit), first_load(kit, cell)
+    decks = []
+    for case_name in arcs.TABLE_ORDER:
+        mine = [position for position, entry in enumerate(entries) if entry[0] == case_name]
+        for start in range(0, len(mine), size):
+            positions = mine[start:start + size]
+            points = [by_case[case_name].point(*entries[position][1:]) for position in positions]
+            deck, plan = arcs.search_deck(kit, cell, corner, [arcs.SearchTable(case_name, points)], load,
+                                          given=True, name=f"search_{cell}_{case_name}_added")
+            decks.append((positions, deck, plan))
+    return decks
+
+
+@dataclass
+class ConstraintGrid:
+    """One constraint table's grid: the kit's index values and those of the frozen structure."""
+    case_name: str
+    title: str
+    variables: list
+    kit_shape: object
+    shape: object
+    left_out: str | None = None
+
+    @classmethod
+    def of(cls, kit, cell, arc, quantity, case_name, frozen=True):
+        kit_shape = arc.tables[quantity]
+        shape = kit.table_shape(cell, arc, quantity) if frozen else kit_shape
+        frozen = kit.frozen_table(cell, arc, quantity) if frozen else None
+        title = f"{arc.pin} {arc.timing_type} {quantity}"
+        grid = cls(case_name, title, list(kit.header.templates[kit_shape.template].variables), kit_shape,
+                   shape, frozen.left_out if frozen else None)
+        lost = set(grid.kit_keys()) - set(grid.keys())
+        if lost:
+            raise KitError(f"{cell} {title}: the frozen grid lacks the kit's points {sorted(lost)}")
+        return grid
+
+    def keys(self):
+        return [(a, b) for a in self.shape.index_1 for b in self.shape.index_2]
+
+    def kit_keys(self):
+        return [(a, b) for a in self.kit_shape.index_1 for b in self.kit_shape.index_2]
+
+    def added_keys(self):
+        kit_keys = set(self.kit_keys())
+        return [key for key in self.keys() if key not in kit_keys]
+
+    def slews(self, key):
+        """(CLK slew, D slew) of an entry."""
+        named = dict(zip(self.variables, key))
+        return named["related_pin_transition"], named["constrained_pin_transition"]
+
+    def point(self, key, prediction):
+        return arcs.SearchPoint(*self.slews(key), prediction, key)
+
+    def predict(self, values, key):
+        """Bilinear interpolation of the kit's points (values in ps by key) at key."""
+        from ocflop.liberty.interp import interpolate
+
+        index_1, index_2 = self.kit_shape.index_1, self.kit_shape.index_2
+        grid = np.array([[values[(a, b)][0] for b in index_2] for a in index_1])
+        return float(interpolate(index_1, index_2, grid, *key))
+
+
+def constraint_grids(kit, cell, frozen=True):
+    """The D tables of a flop in search order, on the frozen structure's grids or the kit's; a
+    table that the structure leaves out is dropped."""
+    cs = kit.cell(cell)
+    roles = arcs.flop_roles(cs)
+    grids = []
+    for name in arcs.TABLE_ORDER:
+        case = arcs.CASES[name]
+        arc = _arc(cs, case["timing_type"], roles.data, roles.clock)
+        grid = ConstraintGrid.of(kit, cell, arc, case["quantity"], name, frozen)
+        if grid.left_out:
+            print(f"{cell}: {grid.title} is left out: {grid.left_out}", file=sys.stderr)
+            continue
+        grids.append(grid)
+    return grids
+
+
+def first_load(kit, cell):
+    cs = kit.cell(cell)
+    roles = arcs.flop_roles(cs)
+    return _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"].index_2[0]
+
+
+def kit_points_deck(kit, cell, grids, predictions=None, wanted=None):
+    """One deck of every table's entries on the kit's own points, bracketed from the bench
+    estimates and then from finished neighbours; with wanted, only those (CLK slew, D slew)."""
+    search_tables = []
+    for grid in grids:
+        points = [grid.point(key, predictions[grid.case_name] if predictions else 0.0)
+                  for key in grid.kit_keys() if wanted is None or grid.slews(key) in wanted]
+        added = [key for key in grid.added_keys() if wanted is None or grid.slews(key) in wanted]
+        search_tables.append((grid.case_name, arcs.CASES[grid.case_name], grid, added, points))
+    deck, plan = arcs.search_deck(kit, cell, nominal(kit),
+                                  [arcs.SearchTable(name, points) for name, _, _, _, points in search_tables],
+                                  first_load(kit, cell), partners=arcs.PARTNERS)
+    return deck, plan, [item[:4] for item in search_tables]
+
+
 def _snap(value, index):
     """The echoed index value, printed to six digits, back to the exact grid value."""
     best = min(index, key=lambda candidate: abs(candidate - value))
     if abs(best - value) > 1e-5 * max(abs(best), 1e-9):
         raise spice.SpiceError(f"index value {value} is not on the grid {index}")
     return best
-
-
-# ----------------------------------------------------------------------------------
-# constraint midpoints
-
-
-def midpoint_points(frame, cell, case_name, variables):
-    """Centre of every cell of one committed constraint table, with the value STA reads there by
-    bilinear interpolation of the four corners, as search points (ps, slews in ns)."""
-    from ocflop.liberty.interp import interpolate
-
-    case = arcs.CASES[case_name]
-    table = frame[(frame["cell"] == cell) & (frame["timing_type"] == case["timing_type"])
-                  & (frame["quantity"] == case["quantity"])]
-    if table.empty:
-        raise ValueError(f"no {case['timing_type']} {case['quantity']} table of {cell} in the data")
-    index_1, index_2, values = tables.table_grid(table)
-    values = values * 1000.0
-
-    points = []
-    for low_1, high_1 in zip(index_1, index_1[1:]):
-        for low_2, high_2 in zip(index_2, index_2[1:]):
-            middle = ((low_1 + high_1) / 2, (low_2 + high_2) / 2)
-            estimate = float(interpolate(index_1, index_2, values, *middle))
-            slews = dict(zip(variables, middle))
-            points.append(arcs.SearchPoint(slews["related_pin_transition"],
-                                           slews["constrained_pin_transition"], estimate, middle))
-    return points
-
-
-def worst_midpoint(rows):
-    """The row whose interpolation is furthest from the simulated value, its sign kept."""
-    if not rows:
-        raise ValueError("no midpoint rows")
-    return max(rows, key=lambda row: abs(row["difference"]))
-
-
-def constraint_midpoints(kit, cell, frame, case_name, build="build", jobs_count=None):
-    """Search the centre of every cell of one constraint table and compare with bilinear
-    interpolation of its corners, as STA would read it."""
-    corner = nominal(kit)
-    case = arcs.CASES[case_name]
-    cs = kit.cell(cell)
-    roles = arcs.flop_roles(cs)
-    arc = _arc(cs, case["timing_type"], roles.data, roles.clock)
-    variables = kit.header.templates[arc.tables[case["quantity"]].template].variables
-    points = midpoint_points(frame, cell, case_name, variables)
-    load = _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"].index_2[0]
-
-    built = [arcs.search_deck(kit, cell, corner, [arcs.SearchTable(case_name, [point])], load)
-             for point in points]
-    results = jobs.run_decks([deck for deck, _ in built], build, jobs_count, label="midpoints")
-    rows = []
-    for point, result, (_, plan) in zip(points, results, built):
-        found, reasons, _ = arcs.parse_search(result, plan)
-        if found[0] is None:
-            raise spice.SpiceError(f"midpoint {point.key}: {reasons[0]}")
-        rows.append(dict(index_1=point.key[0], index_2=point.key[1], interpolated=point.prediction,
-                         simulated=found[0], difference=point.prediction - found[0]))
-    return variables, rows
 
 
 def case_of(timing_type, quantity):

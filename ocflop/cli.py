@@ -14,6 +14,7 @@ from ocflop import char, spice
 from ocflop.kit import KitError, load_kit
 from ocflop.measure import arcs, bisect, flopbench
 from ocflop.points import PointsError
+from ocflop.refine import RefineError
 from ocflop.searchbench import BenchError
 from ocflop.tables import TableError
 
@@ -120,32 +121,32 @@ def cmd_bench(args):
 
 
 def cmd_midpoints(args):
-    from ocflop import tables
+    from ocflop import refine
+    from ocflop.kit import structure_text, write_structure
 
     kit = _kit(args.kit)
-    cell = args.cell or FLOPS[kit.short][0]
-    frame = tables.read_csv(args.data)
+    cells = args.cells or FLOPS[kit.short]
+    line = char.run_line(_command())
+    lines, frozen, summary = [], [], []
+    for cell in cells:
+        cs = kit.cell(cell)
+        roles = char.arcs.flop_roles(cs)
+        grids, tables = refine.refine_flop(kit, cell, args.build, args.jobs)
+        lines += refine.report_lines(cell, tables, grids, line)
+        for table, grid in zip(tables, grids):
+            timing_type, quantity = grid.title.split(" ")[1:]
+            frozen.append(table.frozen(cell, roles.data, roles.clock, timing_type, quantity))
+            worst = table.worst()["difference"]
+            summary.append(f"{table.case_name} {len(table.index_1)}x{len(table.index_2)} "
+                           f"{'left out' if table.left_out else 'worst'} {worst:+.1f} ps")
     out = Path(args.report)
-    lines = [f"# Constraint midpoints of {cell}", "",
-             f"Made by {char.run_line(_command())} from `{args.data}`.", "",
-             "Each row is the centre of one cell of the table. The interpolated value is what STA "
-             "reads between the four grid entries (bilinear), the simulated one is a fresh "
-             "bisection at that point with the same criterion. Times in ps, slews in ns.", ""]
-    for case in args.cases:
-        variables, rows = char.constraint_midpoints(kit, cell, frame, case, args.build, args.jobs)
-        worst = char.worst_midpoint(rows)
-        spec = char.arcs.CASES[case]
-        lines += [f"## {case}: {spec['timing_type']} {spec['quantity']}", "",
-                  f"| {variables[0]} | {variables[1]} | interpolated | simulated | difference |",
-                  "|---|---|---|---|---|"]
-        lines += [f"| {row['index_1']:.5g} | {row['index_2']:.5g} | {row['interpolated']:.1f} | "
-                  f"{row['simulated']:.1f} | {row['difference']:+.1f} |" for row in rows]
-        lines += ["", f"Largest difference {worst['difference']:+.1f} ps, at {worst['index_1']:.5g} and "
-                  f"{worst['index_2']:.5g}.", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
-    print(f"wrote {out}")
-    return 0
+    if args.write_kit:
+        write_structure(kit.path, structure_text(line, frozen))
+        print(f"wrote the constraint grids into {kit.path}")
+    print(f"wrote {out}: {', '.join(summary)}")
+    return 1 if any(table.left_out for table in frozen) else 0
 
 
 def cmd_bench_search(args):
@@ -277,13 +278,14 @@ def main(argv=None):
     bench_parser.add_argument("--reports", default="reports")
     bench_parser.set_defaults(func=cmd_bench)
 
-    midpoints_parser = sub.add_parser("midpoints", help="constraint table centres against interpolation")
+    midpoints_parser = sub.add_parser(
+        "midpoints", help="refine the constraint grids until every cell centre meets interpolation")
     midpoints_parser.add_argument("--kit", required=True)
-    midpoints_parser.add_argument("--cell")
-    midpoints_parser.add_argument("--data", required=True)
-    midpoints_parser.add_argument("--cases", nargs="+", default=["DR-QR", "DR-QF"])
+    midpoints_parser.add_argument("--cells", nargs="*")
     midpoints_parser.add_argument("--jobs", type=int, default=None)
     midpoints_parser.add_argument("--report", required=True)
+    midpoints_parser.add_argument("--write-kit", action="store_true",
+                                  help="write the refined grids into the kit file's frozen structure")
     midpoints_parser.set_defaults(func=cmd_midpoints)
 
     search_bench_parser = sub.add_parser(
@@ -313,7 +315,8 @@ def main(argv=None):
     except (KitError, PointsError) as error:
         print(f"ocflop: {error}", file=sys.stderr)
         return 2
-    except (spice.SpiceError, bisect.SearchError, flopbench.SweepError, TableError, BenchError) as error:
+    except (spice.SpiceError, bisect.SearchError, flopbench.SweepError, TableError, BenchError,
+            RefineError) as error:
         print(f"ocflop: {error}", file=sys.stderr)
         return 1
     finally:

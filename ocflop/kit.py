@@ -424,6 +424,9 @@ class Kit:
         self._ports: dict[str, list[str]] = {}
         self._cells: dict[str, CellStructure] = {}
 
+        self.constraint_template = config.get("liberty", {}).get("constraint_template")
+        self.structure_made_by, self.frozen = _frozen_tables(config.get("structure"), self.path)
+
     def __repr__(self) -> str:
         return f"Kit({self.name!r})"
 
@@ -625,6 +628,52 @@ class Kit:
         # LEF sizes are on a 1 nm or 0.5 nm grid, so eight decimals hold the product.
         return round(width * height, 8)
 
+    # frozen structure
+
+    def frozen_table(self, cell: str, arc: Arc, quantity: str) -> FrozenTable | None:
+        key = (cell, arc.pin, arc.related_pin or "", arc.timing_type or "", quantity)
+        return next((table for table in self.frozen if table.key == key), None)
+
+    def table_shape(self, cell: str, arc: Arc, quantity: str) -> TableShape:
+        """The table's grid in the frozen structure, else the kit's, in the template's order."""
+        shape = arc.tables[quantity]
+        frozen = self.frozen_table(cell, arc, quantity)
+        if frozen is None:
+            return shape
+        variables = self.header.templates[shape.template].variables
+        if sorted(frozen.axes) != sorted(variables):
+            raise KitError(f"kit file {self.path}: {frozen.name} gives {sorted(frozen.axes)}, "
+                           f"its template {shape.template} has {variables}")
+        index_1, index_2 = (frozen.axes[variable] for variable in variables)
+        return TableShape(self.size_template(shape.template, len(index_1), len(index_2)), index_1, index_2)
+
+    def size_template(self, template: str, count_1: int, count_2: int) -> str:
+        """Our template of a refined constraint table, named for its size."""
+        if not self.constraint_template:
+            raise KitError(f"kit file {self.path} has no liberty.constraint_template for refined tables")
+        return self.constraint_template.format(n1=count_1, n2=count_2)
+
+    @cached_property
+    def templates(self) -> dict[str, Template]:
+        """The header's templates and the size-named ones that refined tables use."""
+        templates = dict(self.header.templates)
+        for frozen in self.frozen:
+            cs = self.cell(frozen.cell)
+            arcs = [arc for arc in cs.timing if (arc.pin, arc.related_pin or "", arc.timing_type or "")
+                    == frozen.key[1:4] and frozen.quantity in arc.tables]
+            if not arcs:
+                raise KitError(f"kit file {self.path}: {frozen.name} is not a table of the kit's {frozen.cell}")
+            kit_template = self.header.templates[arcs[0].tables[frozen.quantity].template]
+            shape = self.table_shape(frozen.cell, arcs[0], frozen.quantity)
+            ours = Template(shape.template, list(kit_template.variables),
+                            [list(range(1, len(shape.index_1) + 1)), list(range(1, len(shape.index_2) + 1))])
+            known = templates.get(ours.name)
+            if known is not None and known.variables != ours.variables:
+                raise KitError(f"{self.liberty_path}: template {ours.name} has variables {known.variables}, "
+                               f"a refined table needs {ours.variables}")
+            templates.setdefault(ours.name, ours)
+        return templates
+
     def cell(self, cell: str) -> CellStructure:
         if cell not in self.cells:
             raise KitError(f"{self.name} has no cell {cell!r}; known cells: {', '.join(self.cells)}")
@@ -671,6 +720,91 @@ def load_kit(name: str | os.PathLike, root: str | os.PathLike | None = None) -> 
     else:
         path = _kit_file(text)
     return Kit(path, root)
+
+
+# frozen structure
+
+STRUCTURE_MARK = "# Frozen structure"
+STRUCTURE_KEYS = ("cell", "pin", "related_pin", "timing_type", "quantity")
+
+
+@dataclass(frozen=True)
+class FrozenTable:
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    quantity: str
+    axes: dict[str, list[float]]
+    worst_ps: float | None = None
+    left_out: str | None = None
+
+    @property
+    def key(self):
+        return (self.cell, self.pin, self.related_pin, self.timing_type, self.quantity)
+
+    @property
+    def name(self):
+        return f"{self.cell} {self.related_pin}->{self.pin} {self.timing_type} {self.quantity}"
+
+
+def _frozen_tables(section, path) -> tuple[str | None, list[FrozenTable]]:
+    if section is None:
+        return None, []
+    if not isinstance(section, dict) or "made_by" not in section:
+        raise KitError(f"kit file {path}: [structure] needs made_by")
+    found = []
+    for entry in section.get("constraint", []):
+        where = f"kit file {path}: structure.constraint {entry.get('cell')} {entry.get('timing_type')}"
+        missing = [key for key in STRUCTURE_KEYS if not isinstance(entry.get(key), str)]
+        if missing:
+            raise KitError(f"{where} has no {', '.join(missing)}")
+        axes = {}
+        for variable, values in entry.items():
+            if variable in STRUCTURE_KEYS or variable in ("worst_ps", "left_out"):
+                continue
+            if variable not in ("related_pin_transition", "constrained_pin_transition"):
+                raise KitError(f"{where}: unknown key {variable}")
+            numbers = _floats(values, f"{where} {variable}")
+            if len(numbers) < 2 or any(b <= a for a, b in zip(numbers, numbers[1:])):
+                raise KitError(f"{where}: {variable} must rise through at least two values")
+            axes[variable] = numbers
+        if len(axes) != 2:
+            raise KitError(f"{where} needs related_pin_transition and constrained_pin_transition")
+        table = FrozenTable(*(entry[key] for key in STRUCTURE_KEYS), axes,
+                            entry.get("worst_ps"), entry.get("left_out"))
+        if any(table.key == other.key for other in found):
+            raise KitError(f"{where} is given twice")
+        found.append(table)
+    return str(section["made_by"]), found
+
+
+def structure_text(made_by: str, tables: list[FrozenTable]) -> str:
+    """The generated end of a kit file, from STRUCTURE_MARK on."""
+    lines = [STRUCTURE_MARK + ": constraint grids refined at the nominal corner.",
+             "# Written by ocflop midpoints, which rewrites everything from the line above to the end.",
+             "[structure]", f"made_by = {_toml_string(made_by)}"]
+    for table in tables:
+        lines += ["", "[[structure.constraint]]"]
+        lines += [f"{key} = {_toml_string(getattr(table, key))}" for key in STRUCTURE_KEYS]
+        for variable, values in table.axes.items():
+            lines.append(f"{variable} = [{', '.join(repr(float(value)) for value in values)}]")
+        if table.worst_ps is not None:
+            lines.append(f"worst_ps = {round(float(table.worst_ps), 3)!r}")
+        if table.left_out:
+            lines.append(f"left_out = {_toml_string(table.left_out)}")
+    return "\n".join(lines) + "\n"
+
+
+def write_structure(path: Path, text: str) -> None:
+    """Replace the generated end of a kit file, keeping the written part above it."""
+    old = Path(path).read_text()
+    head = old.split("\n" + STRUCTURE_MARK, 1)[0].rstrip("\n")
+    Path(path).write_text(head + "\n\n" + text)
+
+
+def _toml_string(text: str) -> str:
+    return '"' + str(text).replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
 # helpers

@@ -49,6 +49,7 @@ class Kit:
     def __init__(self, name, short, header, cells):
         self.name, self.short, self.header = name, short, header
         self._cells = {cell.name: cell for cell in cells}
+        self.templates = dict(header.templates)
 
     def cell(self, name):
         return self._cells[name]

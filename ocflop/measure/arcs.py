@@ -371,11 +371,12 @@ def _kind(done, position):
     return "one"
 
 
-def search_plan(tables, partners=None, resolution_ps=bisect.RESOLUTION_PS):
+def search_plan(tables, partners=None, resolution_ps=bisect.RESOLUTION_PS, given=False):
     """Deck order of every search with its bracket kind, pass side, Q edge and clock reference.
 
     Keyed points run entry by entry over the grid, the tables in their given order at each
-    entry; a table with a partner earlier in the list is predicted through it."""
+    entry; a table with a partner earlier in the list is predicted through it. With given,
+    or points without keys, every search brackets its own handed-in prediction."""
     partners = partners or {}
     names = [table.case_name for table in tables]
     plan = []
@@ -391,7 +392,7 @@ def search_plan(tables, partners=None, resolution_ps=bisect.RESOLUTION_PS):
                             "rise" if case["q_after"] > case["q_before"] else "fall",
                             clocks.index(point.clock_slew), resolution_ps))
 
-    if any(not point.key for table in tables for point in table.points):
+    if given or any(not point.key for table in tables for point in table.points):
         for table_index, table in enumerate(tables):
             for point in table.points:
                 add(table_index, point, None, "given")
@@ -553,7 +554,7 @@ def ramps(kit, case, point):
 
 
 def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, settle_ns=SETTLE_NS,
-                resolution_ps=bisect.RESOLUTION_PS, gap_ns=GAP_NS):
+                resolution_ps=bisect.RESOLUTION_PS, gap_ns=GAP_NS, given=False, name=None):
     """One deck of bisections in its .control loop; returns the deck and its plan.
 
     A table's direction, when given, makes its axis count the time D's edge comes before or
@@ -563,7 +564,7 @@ def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, s
     finer one serves to locate a boundary that moved)."""
     deck = CellDeck(kit, cell, corner)
     vdd = corner.vdd
-    plan = search_plan(tables, partners, resolution_ps)
+    plan = search_plan(tables, partners, resolution_ps, given)
     params, sources, loads = _search_stimulus(deck, load_pf)
     th_clock = _threshold(kit, "input", "rise")
 
@@ -622,7 +623,7 @@ def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, s
 
     cases = [table.case_name for table in tables]
     title = title or ("constraint searches " + " ".join(cases))
-    name = f"search_{cell}_{cases[0]}" if len(cases) == 1 else f"search_{cell}_{len(cases)}_tables"
+    name = name or (f"search_{cell}_{cases[0]}" if len(cases) == 1 else f"search_{cell}_{len(cases)}_tables")
     return deck.deck(name, title, params, sources, loads, blocks), plan
 
 

@@ -1,0 +1,171 @@
+import math
+
+import pytest
+
+from ocflop import refine
+
+VARIABLES = ["related_pin_transition", "constrained_pin_transition"]
+KIT_GRID = [0.0186, 0.51636, 1.263, 2.5074]
+
+
+def _table(function, index_1=KIT_GRID, index_2=KIT_GRID):
+    table = refine.TableRefinement("DR-QR", "D setup_rising rise_constraint", VARIABLES, list(index_1),
+                                   list(index_2))
+    table.values = {key: function(*key) for key in table.keys()}
+    return table
+
+
+def _run(table, function, **limits):
+    asked = []
+
+    def simulate(entries):
+        asked.extend(entries)
+        return [function(*key) for _, key, _ in entries]
+
+    refine.refine([table], simulate, **limits)
+    return asked
+
+
+# centres and interpolation
+
+def _bilinear(x, y):
+    # no two corners equal, and interpolation at a centre is exact
+    return 100.0 + 200.0 * x + 50.0 * y + 80.0 * x * y
+
+
+def test_bilinear_table_is_done_after_one_round():
+    table = _table(_bilinear, [0.1, 0.5, 1.3], [0.02, 0.4, 1.0])
+    asked = _run(table, _bilinear)
+    assert table.done and table.left_out is None
+    assert len(table.rounds) == 1 and table.index_1 == [0.1, 0.5, 1.3]
+    centres = sorted((round(key[0], 9), round(key[1], 9)) for _, key, _ in asked)
+    assert centres == [(0.3, 0.21), (0.3, 0.7), (0.9, 0.21), (0.9, 0.7)]
+    # the last cell of both axes: 100 + 180 + 35 + 50.4
+    last = next(row for row in table.rounds[0].rows if row["cell"] == (1, 1))
+    assert last["interpolated"] == pytest.approx(365.4)
+    for _, key, prediction in asked:
+        assert prediction == pytest.approx(_bilinear(*key))
+
+
+def test_centres_follow_the_axes_of_the_template():
+    # a table that bends along the first axis only, read in both axis orders
+    def bend(x, y):
+        return 40.0 * x * x + 3.0 * y
+
+    table = _table(bend, [0.0, 1.0, 2.0], [0.0, 1.0])
+    rows = refine.centre_rows(table.index_1, table.index_2, {**table.values,
+                                                             (0.5, 0.5): bend(0.5, 0.5), (1.5, 0.5): bend(1.5, 0.5)})
+    # interpolation of 40 x^2 over a unit interval lies 10 ps high at its centre
+    assert [round(row["difference"], 9) for row in rows] == [10.0, 10.0]
+    swapped = {(b, a): value for (a, b), value in table.values.items()}
+    swapped.update({(0.5, 0.5): bend(0.5, 0.5), (0.5, 1.5): bend(1.5, 0.5)})
+    rows = refine.centre_rows([0.0, 1.0], [0.0, 1.0, 2.0], swapped)
+    assert [round(row["difference"], 9) for row in rows] == [10.0, 10.0]
+
+
+# the bound and the split
+
+@pytest.mark.parametrize("difference, misses", [(2.01, True), (-2.01, True), (1.99, False), (-1.99, False),
+                                                (2.0, False)])
+def test_bound_on_both_sides(difference, misses):
+    # a centre that lies `difference` below interpolation on the first cell
+    def shaped(x, y):
+        return 0.0
+
+    table = _table(shaped, [0.0, 1.0], [0.0, 1.0])
+    table.take({(0.5, 0.5): -difference})
+    assert bool(table.misses) == misses
+    assert table.done != misses
+
+
+def test_one_axis_when_it_is_enough():
+    def bend(x, y):
+        return 40.0 * x * x + 3.0 * y
+
+    table = _table(bend, [0.0, 1.0, 2.0], [0.0, 1.0])
+    _run(table, bend)
+    # only the first axis bends, so the second keeps its two points
+    assert table.index_2 == [0.0, 1.0]
+    assert table.rounds[0].added_1 == [0.5, 1.5] and table.rounds[0].added_2 == []
+    assert set(table.rounds[0].axes.values()) == {(1,)}
+
+
+def test_second_axis_alone_when_it_bends():
+    def bend(x, y):
+        return 3.0 * x + 40.0 * y * y
+
+    table = _table(bend, [0.0, 1.0], [0.0, 1.0, 2.0])
+    _run(table, bend)
+    assert table.index_1 == [0.0, 1.0] and table.rounds[0].added_2 == [0.5, 1.5]
+
+
+def test_both_axes_when_one_is_not_enough():
+    def bend(x, y):
+        return 40.0 * x * x + 40.0 * y * y
+
+    table = _table(bend, [0.0, 1.0], [0.0, 1.0])
+    _run(table, bend)
+    assert table.rounds[0].axes[(0.5, 0.5)] == (1, 2)
+    assert table.done and table.left_out is None
+    assert abs(table.worst()["difference"]) <= refine.BOUND_PS
+
+
+def test_grows_to_the_bound_within_nine_points():
+    def curved(x, y):
+        return 300.0 * math.sqrt(x + 0.05) + 20.0 * x * y + 10.0 * y * y
+
+    table = _table(curved)
+    _run(table, curved)
+    assert table.done and table.left_out is None
+    assert len(table.index_1) <= 9 and len(table.index_2) <= 9
+    assert abs(table.worst()["difference"]) <= refine.BOUND_PS
+    # every centre of the final grid was simulated, and the grid holds the kit's points
+    final = table.rounds[-1]
+    assert final.index_1 == table.index_1 and len(final.rows) == (len(table.index_1) - 1) * (len(table.index_2) - 1)
+    assert set(KIT_GRID) <= set(table.index_1)
+
+
+def test_table_that_cannot_meet_the_bound_is_left_out():
+    def kinked(x, y):
+        return 300.0 * math.sqrt(x) + 10.0 * y
+
+    table = _table(kinked)
+    _run(table, kinked, max_points=6)
+    assert table.done and table.left_out
+    assert "the most an axis may hold is 6" in table.left_out
+    assert len(table.index_1) <= 6
+    frozen = table.frozen("nokit_dff", "D", "CLK", "setup_rising", "rise_constraint")
+    assert frozen.left_out == table.left_out and abs(frozen.worst_ps) > refine.BOUND_PS
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_split_takes_the_worst_intervals_when_the_axis_is_nearly_full(order):
+    misses = [dict(difference=3.0), dict(difference=-7.0), dict(difference=5.0)]
+    intervals = [0, 1, 2]
+    index = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+    chosen = refine.split_points(index, intervals[::order], misses[::order], max_points=9)
+    assert chosen == [1.5]
+    assert refine.split_points(index, intervals[::order], misses[::order], max_points=8) == []
+
+
+@pytest.mark.parametrize("differences, worst", [([3.0, -5.0, 4.9], -5.0), ([-3.0, 5.0, -4.9], 5.0)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_centre_keeps_its_sign(differences, worst, order):
+    rows = [dict(key=(0.1 * n, 0.2), difference=value) for n, value in enumerate(differences)]
+    assert refine.worst_row(rows[::order])["difference"] == worst
+
+
+def test_worst_of_nothing_refused():
+    with pytest.raises(refine.RefineError, match="no cell centres"):
+        refine.worst_row([])
+
+
+def test_simulator_that_loses_an_entry_fails():
+    table = _table(_bilinear, [0.1, 0.5, 1.3], [0.02, 0.4, 1.0])
+    with pytest.raises(refine.RefineError, match="4 entries simulated, 3 values"):
+        refine.refine([table], lambda entries: [0.0] * (len(entries) - 1))
+
+
+def test_added_points_keep_five_digits():
+    assert refine.midpoint(0.0186, 0.51636) == 0.26748
+    assert refine.midpoint(0.26748, 0.51636) == 0.39192
