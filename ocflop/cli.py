@@ -14,6 +14,7 @@ from ocflop import char, spice
 from ocflop.kit import KitError, load_kit
 from ocflop.measure import arcs, bisect, flopbench
 from ocflop.points import PointsError
+from ocflop.offgrid import OffgridError
 from ocflop.refine import RefineError
 from ocflop.searchbench import BenchError
 from ocflop.tables import TableError
@@ -147,6 +148,14 @@ def cmd_midpoints(args):
         print(f"wrote the constraint grids into {kit.path}")
     print(f"wrote {out}: {', '.join(summary)}")
     return 1 if any(table.left_out for table in frozen) else 0
+
+
+def cmd_offgrid(args):
+    from ocflop import offgrid
+
+    lines, _, passed = offgrid.run_gate(args.kit, args.lib, args.report, args.build, args.jobs)
+    print("\n".join(lines))
+    return 0 if passed else 1
 
 
 def cmd_bench_search(args):
@@ -288,6 +297,13 @@ def main(argv=None):
                                   help="write the refined grids into the kit file's frozen structure")
     midpoints_parser.set_defaults(func=cmd_midpoints)
 
+    offgrid_parser = sub.add_parser("offgrid", help="constraint tables against fresh searches off their grid")
+    offgrid_parser.add_argument("--kit", required=True)
+    offgrid_parser.add_argument("--lib", required=True)
+    offgrid_parser.add_argument("--report", required=True)
+    offgrid_parser.add_argument("--jobs", type=int, default=None)
+    offgrid_parser.set_defaults(func=cmd_offgrid)
+
     search_bench_parser = sub.add_parser(
         "bench-search", help="transients and CPU a constraint point, against an earlier commit")
     search_bench_parser.add_argument("--kit", required=True)
@@ -316,7 +332,7 @@ def main(argv=None):
         print(f"ocflop: {error}", file=sys.stderr)
         return 2
     except (spice.SpiceError, bisect.SearchError, flopbench.SweepError, TableError, BenchError,
-            RefineError) as error:
+            RefineError, OffgridError) as error:
         print(f"ocflop: {error}", file=sys.stderr)
         return 1
     finally:

@@ -7,7 +7,7 @@ import numpy as np
 from ocflop import jobs, spice
 from ocflop.kit import FrozenTable
 from ocflop.liberty.interp import interpolate
-from ocflop.liberty.write import format_index
+from ocflop.liberty.write import format_index, format_value
 from ocflop.measure import arcs
 
 # a cell centre may lie this far from bilinear interpolation of its corners
@@ -79,7 +79,8 @@ class TableRefinement:
         this = self.rounds[-1]
         votes_1, votes_2 = [], []
         for row in self.misses:
-            this.axes[row["key"]] = axes = split_axes(self.index_1, self.index_2, self.values, row, bound)
+            this.axes[row["key"]] = axes = split_axes(self.index_1, self.index_2, self.values, row, bound,
+                                                      max_points)
             if 1 in axes:
                 votes_1.append(row)
             if 2 in axes:
@@ -135,12 +136,16 @@ def centre_rows(index_1, index_2, values):
     return rows
 
 
-def split_axes(index_1, index_2, values, row, bound=BOUND_PS):
+def split_axes(index_1, index_2, values, row, bound=BOUND_PS, max_points=MAX_POINTS):
     """Which intervals of a missing cell to split. Splitting one axis alone leaves the centre
     at the mean of that axis's two edge midpoints, so the simulated edge midpoints tell how far
-    it would still miss. One axis is enough when it brings the centre within the bound."""
+    it would still miss. One axis is enough when it brings the centre within the bound, and an
+    axis that holds max_points already takes no more."""
     edges = [values[key] for key in edge_midpoints(index_1, index_2, row["cell"])]
     left = {1: (edges[0] + edges[1]) / 2 - row["simulated"], 2: (edges[2] + edges[3]) / 2 - row["simulated"]}
+    open_axes = [axis for axis, index in ((1, index_1), (2, index_2)) if len(index) < max_points]
+    if len(open_axes) < 2:
+        return tuple(open_axes)
     best = min(left, key=lambda axis: (abs(left[axis]), axis))
     return (best,) if abs(left[best]) <= bound else (1, 2)
 
@@ -283,12 +288,12 @@ def _values(values):
 
 
 def _at(table, row):
-    return ", ".join(f"{name} {format_index(value)}" for name, value in zip(table.variables, row["key"]))
+    return ", ".join(f"{name} {format_value(value)}" for name, value in zip(table.variables, row["key"]))
 
 
 def _table(table, rows):
     name_1, name_2 = table.variables
     lines = [f"| {name_1} | {name_2} | interpolated | simulated | difference |", "|---|---|---|---|---|"]
-    lines += [f"| {format_index(row['key'][0])} | {format_index(row['key'][1])} | {row['interpolated']:.1f} | "
+    lines += [f"| {format_value(row['key'][0])} | {format_value(row['key'][1])} | {row['interpolated']:.1f} | "
               f"{row['simulated']:.1f} | {row['difference']:+.1f} |" for row in rows]
     return lines

@@ -244,3 +244,118 @@ def test_unknown_cell_names_known_ones(ihp):
         ihp.cell("nokit_cell")
     for name in ihp.cells:
         assert name in str(error.value)
+
+
+# frozen structure
+
+def _frozen(tmp_path, tables, made_by="`ocflop midpoints --kit ihp-sg13g2` at commit 0000000 on 2026-01-01"):
+    from ocflop.kit import structure_text, write_structure
+
+    path = tmp_path / "ihp-sg13g2.toml"
+    path.write_text((KIT_DIR / "ihp-sg13g2.toml").read_text())
+    write_structure(path, structure_text(made_by, tables))
+    return path
+
+
+def _setup(**axes):
+    from ocflop.kit import FrozenTable
+
+    return FrozenTable(DFRBP, "D", "CLK", "setup_rising", "rise_constraint", axes, 1.2)
+
+
+REFINED_CLOCK = [0.0186, 0.26748, 0.51636, 1.263, 2.5074]
+KIT_DATA = [0.0186, 0.51636, 1.263, 2.5074]
+
+
+def test_frozen_grid_and_its_template(tmp_path):
+    path = _frozen(tmp_path, [_setup(related_pin_transition=REFINED_CLOCK, constrained_pin_transition=KIT_DATA)])
+    kit = load_kit(path)
+    assert kit.name == "ihp-sg13g2" and kit.structure_made_by.startswith("`ocflop midpoints")
+    arc = next(arc for arc in kit.cell(DFRBP).timing if arc.timing_type == "setup_rising")
+    shape = kit.table_shape(DFRBP, arc, "rise_constraint")
+    # the IHP template puts the constrained pin first
+    assert shape.template == "CONSTRAINT_4x5"
+    assert shape.index_1 == KIT_DATA and shape.index_2 == REFINED_CLOCK
+    assert kit.templates["CONSTRAINT_4x5"].variables == ["constrained_pin_transition", "related_pin_transition"]
+    # a table the structure does not name keeps the kit's grid and template
+    assert kit.table_shape(DFRBP, arc, "fall_constraint").template == "CONSTRAINT_4x4"
+
+
+def test_frozen_structure_is_rewritten_in_place(tmp_path):
+    path = _frozen(tmp_path, [_setup(related_pin_transition=REFINED_CLOCK, constrained_pin_transition=KIT_DATA)])
+    from ocflop.kit import structure_text, write_structure
+
+    swapped = _setup(related_pin_transition=KIT_DATA, constrained_pin_transition=REFINED_CLOCK)
+    write_structure(path, structure_text("again", [swapped]))
+    text = path.read_text()
+    assert text.count("[structure]") == 1 and text.count("[[structure.constraint]]") == 1
+    assert text.startswith((KIT_DIR / "ihp-sg13g2.toml").read_text().split("\n# Frozen structure")[0].rstrip())
+    kit = load_kit(path)
+    assert kit.structure_made_by == "again"
+    assert kit.frozen[0].axes["constrained_pin_transition"] == REFINED_CLOCK
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("made_by =", "made_at ="), "needs made_by"),
+    (lambda text: text.replace("related_pin_transition =", "related_slew ="), "unknown key related_slew"),
+    (lambda text: text.replace("0.26748, 0.51636", "0.51636, 0.26748"), "must rise"),
+    (lambda text: text.replace('timing_type = "setup_rising"\n', ""), "has no timing_type"),
+    (lambda text: text + text[text.index("[[structure.constraint]]"):], "given twice"),
+    (lambda text: text.replace("0.26748, 0.51636", "0.26748, oops"), "does not parse"),
+])
+def test_garbled_frozen_structure_refused(tmp_path, change, message):
+    path = _frozen(tmp_path, [_setup(related_pin_transition=REFINED_CLOCK, constrained_pin_transition=KIT_DATA)])
+    path.write_text(change(path.read_text()))
+    with pytest.raises(KitError, match=message):
+        load_kit(path)
+
+
+def test_frozen_grid_must_hold_the_kit_points(tmp_path):
+    from ocflop import char
+
+    path = _frozen(tmp_path, [_setup(related_pin_transition=[0.0186, 0.26748, 1.263, 2.5074],
+                                     constrained_pin_transition=KIT_DATA)])
+    with pytest.raises(KitError, match=r"lacks the kit's points \[\(0.0186, 0.51636\)"):
+        char.constraint_grids(load_kit(path), DFRBP)
+
+
+def test_committed_structure_holds_every_kit_point():
+    # every committed kit file's refined grids keep the kit's own index values
+    from ocflop import char
+    from ocflop.cli import FLOPS
+
+    for name in KNOWN_KITS:
+        kit = load_kit(name)
+        for cell in FLOPS[kit.short]:
+            for grid in char.constraint_grids(kit, cell):
+                assert set(grid.kit_keys()) <= set(grid.keys())
+                assert len(grid.shape.index_1) <= 9 and len(grid.shape.index_2) <= 9
+
+
+DATA = {"sky130": "data/sky130/tt_025C_1v80.csv.gz", "ihp": "data/ihp/typ_1p20V_25C.csv.gz"}
+
+
+@pytest.mark.parametrize("name", KNOWN_KITS)
+def test_committed_data_is_on_the_frozen_grids(name):
+    from ocflop import char, tables
+    from ocflop.cli import FLOPS
+
+    kit = load_kit(name)
+    frame = tables.read_csv(Path(__file__).resolve().parents[1] / DATA[kit.short])
+    for cell in FLOPS[kit.short]:
+        for grid in char.constraint_grids(kit, cell):
+            case = char.arcs.CASES[grid.case_name]
+            rows = frame[(frame["cell"] == cell) & (frame["timing_type"] == case["timing_type"])
+                         & (frame["quantity"] == case["quantity"])]
+            assert sorted(zip(rows["index_1"], rows["index_2"])) == sorted(grid.keys()), grid.title
+            assert set(rows["template"]) == {grid.shape.template}
+
+
+@pytest.mark.parametrize("name", KNOWN_KITS)
+def test_every_table_left_out_stands_on_the_pending_list(name):
+    from ocflop import pending
+
+    keys = {row[0] for row in pending.rows((Path(__file__).resolve().parents[1] / "signoff" / "pending").read_text())}
+    for table in load_kit(name).frozen:
+        if table.left_out:
+            assert f"ocflop:arcs:{table.cell}/{table.pin}/{table.timing_type}/{table.quantity}" in keys

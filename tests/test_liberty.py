@@ -542,7 +542,7 @@ def test_cell_without_tables_at_the_corner_refused(tmp_path):
 def test_template_missing_from_the_header_refused(tmp_path):
     frame = flop_frame("sky130")
     frame.loc[frame["template"] == "vio_3_3_1", "template"] = "vio_9_9_9"
-    with pytest.raises(LibertyError, match="template vio_9_9_9 is not in the kit header"):
+    with pytest.raises(LibertyError, match="template vio_9_9_9 is in neither the kit header nor its structure"):
         write(tmp_path, "sky130", frame=frame)
 
 
@@ -750,3 +750,50 @@ def test_interpolation_matches_opensta(tmp_path):
             index_1, index_2, values = tables.table_grid(frame[frame["quantity"] == quantity])
             ours = interpolate(index_1, index_2, values, slew, load)
             assert reported[4 * number + offset] == pytest.approx(ours, rel=2e-6, abs=2e-7), (quantity, slew, load)
+
+
+# Refined constraint grids
+
+SIZE_TEMPLATE = {"sky130": "vio_{n1}_{n2}_1", "ihp": "CONSTRAINT_{n1}x{n2}"}
+REFINED_RELATED = [0.01, 0.255, 0.5, 1.0, 1.5]
+
+
+def refined(short):
+    """A frame whose D tables hold five CLK slews and the kit's three D slews, and a kit that
+    knows their size-named template."""
+    style = STYLE[short]
+    frame = flop_frame(short, constraint_slews=REFINED_RELATED)
+    variables = style["constraint_variables"]
+    position = variables.index("constrained_pin_transition") + 1
+    constraint = frame["quantity"].str.endswith("_constraint")
+    frame = frame[~constraint | frame[f"index_{position}"].isin(CONSTRAINT_SLEWS)].copy()
+    sizes = {"related_pin_transition": len(REFINED_RELATED), "constrained_pin_transition": len(CONSTRAINT_SLEWS)}
+    name = SIZE_TEMPLATE[short].format(n1=sizes[variables[0]], n2=sizes[variables[1]])
+    frame.loc[frame["quantity"].str.endswith("_constraint"), "template"] = name
+    kit = make_kit(short)
+    kit.templates[name] = Template(name, variables, [list(range(1, sizes[v] + 1)) for v in variables])
+    return frame, kit, name
+
+
+@pytest.mark.parametrize("short", ["sky130", "ihp"])
+def test_refined_tables_get_a_template_named_for_their_size(tmp_path, short):
+    frame, kit, name = refined(short)
+    path = write(tmp_path, short, frame=frame, kit=kit)
+    text = path.read_text()
+    assert text.count(f'lu_table_template ("{name}")') == 1
+    assert text.index(f'lu_table_template ("{name}")') < text.index("cell (")
+    assert text.count(f'_constraint ("{name}")') == 4
+
+    _, back = read_library(path)
+    expected = tables.sort_frame(tables.validate(frame.assign(deck_hash="")))
+    pd.testing.assert_frame_equal(tables.sort_frame(back), expected, check_exact=True)
+
+    script = tmp_path / "read.tcl"
+    script.write_text(f'read_liberty {path.name}\nputs "cells [llength [get_lib_cells */*]]"\n')
+    code, output = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], tmp_path)
+    assert code == 0, output
+    assert_clean(output)
+    code, output = run_tool(["yosys", "-p", f"read_liberty -lib {path.name}"], tmp_path)
+    assert code == 0, output
+    assert_clean(output)
+

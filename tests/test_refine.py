@@ -169,3 +169,21 @@ def test_simulator_that_loses_an_entry_fails():
 def test_added_points_keep_five_digits():
     assert refine.midpoint(0.0186, 0.51636) == 0.26748
     assert refine.midpoint(0.26748, 0.51636) == 0.39192
+
+
+def test_full_axis_hands_the_split_to_the_other():
+    # the first axis bends most, but it is full, so the second one is split
+    def bend(x, y):
+        return 40.0 * x * x + 12.0 * y * y
+
+    table = _table(bend, [0.0, 1.0, 2.0], [0.0, 1.0])
+    _run(table, bend, max_points=3)
+    assert table.rounds[0].axes[(0.5, 0.5)] == (2,)
+    assert table.index_1 == [0.0, 1.0, 2.0] and table.index_2[:2] == [0.0, 0.5]
+
+
+def test_split_axes_with_both_axes_full():
+    values = {key: 0.0 for key in refine.edge_midpoints([0.0, 1.0], [0.0, 1.0], (0, 0))}
+    row = dict(cell=(0, 0), simulated=-5.0)
+    assert refine.split_axes([0.0, 1.0], [0.0, 1.0], values, row, max_points=2) == ()
+    assert refine.split_axes([0.0, 1.0], [0.0, 1.0], values, row, max_points=3) == (1, 2)

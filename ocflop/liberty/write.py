@@ -166,7 +166,7 @@ def _header_indent(text):
 def _template_variables(kit, template, name):
     shape = kit.templates.get(template)
     if shape is None:
-        raise LibertyError(f"{name}: template {template} is not in the kit header")
+        raise LibertyError(f"{name}: template {template} is in neither the kit header nor its structure")
     return list(shape.variables)
 
 
@@ -418,11 +418,8 @@ def write_library(path, kit, corner_name, vdd, temp, cells, frame, comment):
     slews = _axis_limits(kit, timing, SLEW_VARIABLES)
     max_transition = max(slews) if slews else None
 
-    used = sorted({name for name in timing["template"] if name})
-    unknown = [name for name in used if name not in kit.templates]
-    if unknown:
-        raise LibertyError(f"tables use templates {unknown} that neither the kit header nor its structure has")
-    added = [name for name in used if name not in kit.header.templates]
+    # every table's template is known by now, from _axis_limits
+    added = sorted({name for name in timing["template"] if name and name not in kit.header.templates})
     text = header_text(kit, corner_name, vdd, temp, comment, added)
     writer = _CellWriter(kit, _header_indent(kit.header.text), max_transition)
     groups = ["\n".join(writer.cell(cell, rows[rows["cell"] == cell.name])) for cell in structures]
