@@ -340,7 +340,7 @@ def test_search_with_a_non_positive_step_tcq_fails():
     log = log.replace("tcq=2.5e-10", "tcq=-2.00000E-12", 1)
     values, reasons, _ = arcs.parse_search(_result(log), _single_plan("DR-QR"))
     assert values == [None]
-    assert "step at 110.000 ps has tcQ -2.000 ps" in reasons[0]
+    assert "step at 108.000 ps has tcQ -2.000 ps" in reasons[0]
 
 
 @pytest.mark.parametrize("reference, said", [

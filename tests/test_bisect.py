@@ -29,12 +29,12 @@ def log_of(*pairs):
 
 
 # a clean search, pass side high, prediction 100 ps, boundary near 103.2 ps
-CLEAN = log_of((110.0, True), (90.0, False), (100.0, False), (105.0, True), (102.5, False),
-               (103.75, True), (103.125, False), (103.4375, True))
+CLEAN = log_of((108.0, True), (92.0, False), (100.0, False), (104.0, True), (102.0, False),
+               (103.0, False), (103.5, True))
 
 
 def clean_search(**changes):
-    search = Search(list(CLEAN), 1, 103.4375, 103.125, widen=0, halve=6, pass_side="high")
+    search = Search(list(CLEAN), 1, 103.5, 103.0, widen=0, halve=5, pass_side="high")
     return dataclasses.replace(search, **changes)
 
 
@@ -116,7 +116,7 @@ def test_bracket_of_exactly_the_resolution_stops_and_one_just_wider_halves_again
 
 def test_widened_search_recounts_its_halvings_from_the_wider_bracket():
     # both ends fail first, so the bracket straddles only after one doubling
-    search = bisect.bisect(step_at(143.2, "high"), 100.0, "high")
+    search = bisect.bisect(step_at(131.2, "high"), 100.0, "high")
     assert search.widen == 1
     assert search.halve == bisect.halving_limit(4 * HALF_WIDTH_PS) - 1
     assert bisect.check(search) == search.pass_end
@@ -153,12 +153,12 @@ def test_bracket_just_off_a_power_of_two_keeps_its_own_count(half_width):
 # the RESULT line against its step log
 
 def test_clean_log_accepted():
-    assert bisect.check(clean_search()) == 103.4375
+    assert bisect.check(clean_search()) == 103.5
 
 
 @pytest.mark.parametrize("counts, said", [
-    (dict(halve=7), "halve 7 in RESULT, 6 in the log"),
-    (dict(halve=5), "halve 5 in RESULT, 6 in the log"),
+    (dict(halve=6), "halve 6 in RESULT, 5 in the log"),
+    (dict(halve=4), "halve 4 in RESULT, 5 in the log"),
     (dict(widen=1), "widen 1 in RESULT, 0 in the log"),
     (dict(status=4), "status 4 in RESULT, 1 in the log"),
     (dict(status=0), "status 0 in RESULT, 1 in the log"),
@@ -195,7 +195,7 @@ def test_step_just_past_the_echo_precision_refused(shift, accepted):
     steps[4] = Step(steps[4].t + shift, steps[4].ok)
     search = clean_search(steps=steps)
     if accepted:
-        assert bisect.check(search) == 103.4375
+        assert bisect.check(search) == 103.5
     else:
         with pytest.raises(SearchError, match="where the search rules put it"):
             bisect.check(search)
@@ -203,16 +203,16 @@ def test_step_just_past_the_echo_precision_refused(shift, accepted):
 
 @pytest.mark.parametrize("first, second", [(3, 4), (4, 3)])
 def test_interleaved_outcomes_refused(first, second):
-    # swap the outcomes at 105 ps (pass) and 102.5 ps (fail), in either log order
+    # swap the outcomes at 104 ps (pass) and 102 ps (fail), in either log order
     steps = list(CLEAN)
-    steps[3], steps[4] = Step(105.0, False), Step(102.5, True)
+    steps[3], steps[4] = Step(104.0, False), Step(102.0, True)
     steps[first], steps[second] = steps[second], steps[first]
     with pytest.raises(SearchError, match="where the search rules put it"):
         bisect.check(clean_search(steps=steps))
 
 
 def test_log_read_in_the_wrong_orientation_refused():
-    with pytest.raises(SearchError, match="not the prediction ± 10 ps on the low pass side"):
+    with pytest.raises(SearchError, match="not the prediction ± 8 ps on the low pass side"):
         bisect.check(clean_search(pass_side="low"))
 
 
@@ -223,7 +223,7 @@ def test_one_sided_log_refused():
 
 
 @pytest.mark.parametrize("ends", [dict(pass_end=103.3), dict(fail_end=103.2),
-                                  dict(pass_end=103.125, fail_end=103.4375)])
+                                  dict(pass_end=103.0, fail_end=103.5)])
 def test_final_ends_must_be_the_logs(ends):
     with pytest.raises(SearchError, match="RESULT bracket .* is not the log's"):
         bisect.check(clean_search(**ends))
@@ -253,29 +253,27 @@ def test_empty_log_refused():
 # its own CLK slew, so each has its own reference.
 SEARCH_LOG = """\
 REF clock=0 rise=2.41250E-10 fall=2.28000E-10 stop=5.06200E-09
-STEP point=0 t=1.10000E-10 ok=1 tcq=2.50000E-10 qend=1.79 stop=5.30201E-09
-STEP point=0 t=9.00000E-11 ok=0 tcq=-1 qend=0.012 stop=5.28201E-09
+STEP point=0 t=1.08000E-10 ok=1 tcq=2.50000E-10 qend=1.79 stop=5.30201E-09
+STEP point=0 t=9.20000E-11 ok=0 tcq=-1 qend=0.012 stop=5.28201E-09
 STEP point=0 t=1.00000E-10 ok=0 tcq=-1 qend=0.012 stop=5.29201E-09
-STEP point=0 t=1.05000E-10 ok=1 tcq=2.60000E-10 qend=1.79 stop=5.29701E-09
-STEP point=0 t=1.02500E-10 ok=0 tcq=2.70100E-10 qend=1.79 stop=5.29451E-09
-STEP point=0 t=1.03750E-10 ok=1 tcq=2.64000E-10 qend=1.79 stop=5.29576E-09
-STEP point=0 t=1.03125E-10 ok=0 tcq=2.68000E-10 qend=1.78 stop=5.29514E-09
-STEP point=0 t=1.03438E-10 ok=1 tcq=2.65000E-10 qend=1.79 stop=5.29545E-09
-RESULT point=0 status=1 pass=1.03438E-10 fail=1.03125E-10 widen=0 halve=6
+STEP point=0 t=1.04000E-10 ok=1 tcq=2.60000E-10 qend=1.79 stop=5.29701E-09
+STEP point=0 t=1.02000E-10 ok=0 tcq=2.70100E-10 qend=1.79 stop=5.29451E-09
+STEP point=0 t=1.03000E-10 ok=0 tcq=2.68000E-10 qend=1.78 stop=5.29514E-09
+STEP point=0 t=1.03500E-10 ok=1 tcq=2.65000E-10 qend=1.79 stop=5.29545E-09
+RESULT point=0 status=1 pass=1.03500E-10 fail=1.03000E-10 widen=0 halve=5
 REF clock=1 rise=2.41300E-10 fall=2.28100E-10 stop=5.06300E-09
-STEP point=1 t=1.13438E-10 ok=0 tcq=-1 qend=0.011 stop=5.30545E-09
-STEP point=1 t=9.34380E-11 ok=1 tcq=2.55000E-10 qend=1.79 stop=5.28545E-09
-RESULT point=1 status=3 pass=1.13438E-10 fail=9.34380E-11 widen=0 halve=0
+STEP point=1 t=1.08000E-10 ok=0 tcq=-1 qend=0.011 stop=5.30545E-09
+STEP point=1 t=9.20000E-11 ok=1 tcq=2.55000E-10 qend=1.79 stop=5.28545E-09
+RESULT point=1 status=3 pass=1.08000E-10 fail=9.20000E-11 widen=0 halve=0
 REF clock=2 rise=2.41200E-10 fall=2.28200E-10 stop=5.06400E-09
-STEP point=2 t=1.20000E-10 ok=1 tcq=2.50000E-10 qend=1.79 stop=5.31201E-09
-STEP point=2 t=1.00000E-10 ok=0 tcq=-1 qend=0.012 stop=5.29201E-09
+STEP point=2 t=1.18000E-10 ok=1 tcq=2.50000E-10 qend=1.79 stop=5.31201E-09
+STEP point=2 t=1.02000E-10 ok=0 tcq=-1 qend=0.012 stop=5.29201E-09
 STEP point=2 t=1.10000E-10 ok=1 tcq=2.58000E-10 qend=1.79 stop=5.30201E-09
-STEP point=2 t=1.05000E-10 ok=1 tcq=2.61000E-10 qend=1.79 stop=5.29701E-09
-STEP point=2 t=1.07500E-10 ok=0 tcq=2.70000E-10 qend=1.79 stop=5.29951E-09
-STEP point=2 t=1.06250E-10 ok=0 tcq=2.71000E-10 qend=1.79 stop=5.29826E-09
-STEP point=2 t=1.06875E-10 ok=1 tcq=2.64000E-10 qend=1.79 stop=5.29889E-09
-STEP point=2 t=1.06562E-10 ok=0 tcq=2.66000E-10 qend=1.79 stop=5.29857E-09
-RESULT point=2 status=1 pass=1.06875E-10 fail=1.06562E-10 widen=0 halve=6
+STEP point=2 t=1.06000E-10 ok=1 tcq=2.61000E-10 qend=1.79 stop=5.29701E-09
+STEP point=2 t=1.08000E-10 ok=0 tcq=2.70000E-10 qend=1.79 stop=5.29951E-09
+STEP point=2 t=1.09000E-10 ok=1 tcq=2.64000E-10 qend=1.79 stop=5.29889E-09
+STEP point=2 t=1.08500E-10 ok=0 tcq=2.66000E-10 qend=1.79 stop=5.29857E-09
+RESULT point=2 status=1 pass=1.09000E-10 fail=1.08500E-10 widen=0 halve=5
 OCFLOP_DONE
 """
 
@@ -285,7 +283,7 @@ def search_result(text):
 
 
 def plan_of(count, direction=None):
-    """Single DR-QR points, each at a CLK slew of its own, with the given ±10 ps bracket."""
+    """Single DR-QR points, each at a CLK slew of its own, with the given ±8 ps bracket."""
     points = [arcs.SearchPoint(0.01 * (index + 1), 0.01, 100.0) for index in range(count)]
     return arcs.search_plan([arcs.SearchTable("DR-QR", points, direction)])
 
@@ -296,7 +294,7 @@ def test_parse_search_values_and_reasons():
         ("given", 0, "rise"), ("given", 1, "rise"), ("given", 2, "rise")]
     values, reasons, references = arcs.parse_search(search_result(SEARCH_LOG), plan)
 
-    assert values[0] == pytest.approx(103.438)
+    assert values[0] == pytest.approx(103.5)
     assert reasons[0] == ""
     assert values[1] is None
     assert "outcomes out of order" in reasons[1]
@@ -313,14 +311,14 @@ def test_parse_search_uses_the_pass_side():
     assert "on the low pass side" in reasons[0]
 
 
-@pytest.mark.parametrize("kind", ["first", "line", "one", "plane"])
+@pytest.mark.parametrize("kind", ["first", "one", "plane"])
 def test_parse_search_takes_the_half_width_from_the_plan(kind):
-    # the log is a ±10 ps search; read as any other bracket it must fail
+    # the log is a ±8 ps search; read as any other bracket it must fail
     plan = [dataclasses.replace(planned, kind=kind) for planned in plan_of(1)]
     values, reasons, _ = arcs.parse_search(search_result(SEARCH_LOG), plan)
     assert values == [None]
     assert f"not the prediction ± {arcs.HALF_WIDTHS_PS[kind]:g} ps" in reasons[0]
-    assert arcs.parse_search(search_result(SEARCH_LOG), plan_of(1))[0] == [pytest.approx(103.438)]
+    assert arcs.parse_search(search_result(SEARCH_LOG), plan_of(1))[0] == [pytest.approx(103.5)]
 
 
 def test_parse_search_point_without_steps_refused():
@@ -333,20 +331,20 @@ def test_parse_search_point_without_steps_refused():
 
 def test_parse_search_missing_result_raises():
     text = SEARCH_LOG.replace(
-        "RESULT point=2 status=1 pass=1.06875E-10 fail=1.06562E-10 widen=0 halve=6\n", "")
+        "RESULT point=2 status=1 pass=1.09000E-10 fail=1.08500E-10 widen=0 halve=5\n", "")
     with pytest.raises(spice.SpiceError, match="search 2 has no RESULT line"):
         arcs.parse_search(search_result(text), plan_of(3))
 
 
 def test_parse_search_missing_reference_of_the_clock_raises():
     text = SEARCH_LOG.replace("REF clock=2 rise=2.41200E-10 fall=2.28200E-10 stop=5.06400E-09\n", "")
-    assert arcs.parse_search(search_result(text), plan_of(2))[0][0] == pytest.approx(103.438)
+    assert arcs.parse_search(search_result(text), plan_of(2))[0][0] == pytest.approx(103.5)
     with pytest.raises(spice.SpiceError, match="search 2 has no reference run 2"):
         arcs.parse_search(search_result(text), plan_of(3))
 
 
 @pytest.mark.parametrize("old, new, said", [
-    ("STEP point=0 t=9.00000E-11 ok=0 ", "STEP point=0 t=9.00000E-11 ", "STEP line without ok"),
+    ("STEP point=0 t=9.20000E-11 ok=0 ", "STEP point=0 t=9.20000E-11 ", "STEP line without ok"),
     (" qend=0.012 stop=5.28201E-09", " qend=0.012", "STEP line without stop"),
     ("REF clock=1 rise=2.41300E-10 ", "REF clock=1 ", "REF line without rise"),
 ])
@@ -360,3 +358,42 @@ def test_parse_search_line_without_a_field_raises(old, new, said):
 def test_parse_search_garbled_reference_raises():
     with pytest.raises(spice.SpiceError, match="unparsed value in REF line"):
         search_result(SEARCH_LOG.replace("fall=2.28000E-10", "fall=$&s_ref_fall_0"))
+
+
+# brackets on the resolution's lattice
+
+def test_snap_moves_a_prediction_onto_the_lattice():
+    assert bisect.snap(103.24) == 103.0 and bisect.snap(103.26) == 103.5
+    assert bisect.snap(-41.74) == -41.5 and bisect.snap(-41.76) == -42.0
+
+
+@pytest.mark.parametrize("pass_side", ["high", "low"])
+@pytest.mark.parametrize("kind", sorted(arcs.HALF_WIDTHS_PS))
+def test_snapped_searches_end_on_the_same_bracket_whatever_the_prediction(pass_side, kind):
+    # every half width is a power of two times the resolution, so from any snapped prediction
+    # the search ends on the lattice cell that holds the boundary, widened or not
+    half_width = arcs.HALF_WIDTHS_PS[kind]
+    for boundary in (103.21, -57.93, 250.02):
+        ends = set()
+        for prediction in (boundary - 37.3, boundary - 3.1, boundary + 0.2, boundary + 6.9, boundary + 61.0):
+            search = bisect.bisect(step_at(boundary, pass_side), bisect.snap(prediction), pass_side, half_width)
+            assert search.status == 1
+            ends.add((round(search.pass_end, 9), round(search.fail_end, 9)))
+        assert len(ends) == 1
+        (pass_end, fail_end), = ends
+        assert abs(pass_end - fail_end) == RESOLUTION_PS
+        assert pass_end / RESOLUTION_PS == round(pass_end / RESOLUTION_PS)
+
+
+def test_prediction_off_the_lattice_ends_elsewhere():
+    # the same search from an unsnapped prediction lands on another bracket
+    boundary = 103.21
+    snapped = bisect.bisect(step_at(boundary, "high"), bisect.snap(100.3), "high")
+    loose = bisect.bisect(step_at(boundary, "high"), 100.3, "high")
+    assert snapped.pass_end == 103.5 and loose.pass_end != snapped.pass_end
+
+
+def test_deck_brackets_start_from_the_snapped_prediction():
+    points = [arcs.SearchPoint(0.01, 0.01, 100.3)]
+    plan = arcs.search_plan([arcs.SearchTable("DR-QR", points)])
+    assert arcs._centre(plan[0], plan, [arcs.SearchTable("DR-QR", points)], {}) == "1.005000e-10"

@@ -220,10 +220,14 @@ STORE_RAMP_NS = 0.02
 TIMING_PARAMS = ("t1", "clock_ramp", "fall", "pre", "data_ramp", "t2")
 
 
+# room the bench sweep leaves for its data edge beyond the prediction, the reach of a 10 ps
+# bracket after every widening, as the first search decks had it
+SWEEP_REACH_PS = 10.0 * 2 ** (bisect.MAX_WIDEN + 1)
+
+
 def _reach(prediction_ps):
-    """How far the bench sweep's data edge can come before the clock: a search's reach from a
-    prediction after every widening of a 10 ps bracket."""
-    return abs(prediction_ps) / 1000.0 + bisect.HALF_WIDTH_PS * 2 ** (bisect.MAX_WIDEN + 1) / 1000.0
+    """How far the bench sweep's data edge can come before the clock."""
+    return (abs(prediction_ps) + SWEEP_REACH_PS) / 1000.0
 
 
 def _reached(case, vdd):
@@ -439,7 +443,7 @@ def _extrapolate(kind, position, value):
 
 def _centre(planned, plan, tables, partners):
     if planned.kind in ("given", "first"):
-        return f"{planned.point.prediction * 1e-12:.6e}"
+        return f"{bisect.snap(planned.point.prediction, planned.resolution) * 1e-12:.6e}"
     kind = planned.kind.removeprefix("partner_")
     if not planned.kind.startswith("partner_"):
         return _extrapolate(kind, planned.position, lambda r, c: _value_name(planned, (r, c)))

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 RESOLUTION_PS = 0.5
-HALF_WIDTH_PS = 10.0
+HALF_WIDTH_PS = 8.0
 MAX_WIDEN = 6
 
 # Brackets of a power of two times the resolution end exactly on it, where rounding in the
@@ -58,6 +58,13 @@ def halving_limit(width, resolution=RESOLUTION_PS):
     if width <= resolution:
         return 0
     return math.ceil(math.log2(width / resolution) - SLACK) + 1
+
+
+def snap(prediction, resolution=RESOLUTION_PS):
+    """A prediction moved onto the resolution's lattice. With half widths of a power of two
+    times the resolution, every step and both ends of the last bracket then lie on that lattice,
+    so the search ends on the same bracket whatever the prediction was."""
+    return round(prediction / resolution) * resolution
 
 
 def bisect(evaluate, prediction, pass_side="high", half_width=HALF_WIDTH_PS,
