@@ -23,8 +23,9 @@ def _search(result):
 
 
 def test_boundary_beyond_the_widening_reach_fails_by_count(kit, corner, tmp_path):
-    # DR-QR passes from about 120 ps on. From a prediction of 3000 ps the sixth widening
-    # reaches down to 470 ps, where D still comes early enough, so the seventh is one too many.
+    # DR-QR passes from about 120 ps on. From a prediction of 3000 ps the sixth widening of a
+    # ±8 ps bracket reaches down to 3000 - 8 - (32 + 64 + ... + 1024) = 976 ps, where D still
+    # comes early enough, so the seventh is one too many.
     point, load = _bench_point(kit, 3000.0)
     deck, plan = arcs.search_deck(kit, CELL, corner, [arcs.SearchTable("DR-QR", [point])], load)
     assert plan[0].half_width == bisect.HALF_WIDTH_PS
@@ -36,7 +37,7 @@ def test_boundary_beyond_the_widening_reach_fails_by_count(kit, corner, tmp_path
     steps, final = _search(result)
     assert (final["status"], final["widen"], final["halve"]) == (2, bisect.MAX_WIDEN + 1, 0)
     assert all(step.ok for step in steps)
-    assert min(step.t for step in steps) == pytest.approx(470.0, abs=0.01)
+    assert min(step.t for step in steps) == pytest.approx(976.0, abs=0.01)
 
 
 def test_pass_side_low_finds_the_same_boundary(kit, corner, tmp_path):
