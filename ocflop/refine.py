@@ -79,8 +79,7 @@ class TableRefinement:
         this = self.rounds[-1]
         votes_1, votes_2 = [], []
         for row in self.misses:
-            this.axes[row["key"]] = axes = split_axes(self.index_1, self.index_2, self.values, row, bound,
-                                                      max_points)
+            this.axes[row["key"]] = axes = split_axes(self.index_1, self.index_2, self.values, row, max_points)
             if 1 in axes:
                 votes_1.append(row)
             if 2 in axes:
@@ -136,18 +135,18 @@ def centre_rows(index_1, index_2, values):
     return rows
 
 
-def split_axes(index_1, index_2, values, row, bound=BOUND_PS, max_points=MAX_POINTS):
-    """Which intervals of a missing cell to split. Splitting one axis alone leaves the centre
-    at the mean of that axis's two edge midpoints, so the simulated edge midpoints tell how far
-    it would still miss. One axis is enough when it brings the centre within the bound, and an
-    axis that holds max_points already takes no more."""
+def split_axes(index_1, index_2, values, row, max_points=MAX_POINTS):
+    """The interval of a missing cell to split: the axis whose split alone leaves the centre
+    closer to interpolation. That split leaves the centre at the mean of the axis's two edge
+    midpoints, which are simulated. An axis that holds max_points already takes no more, and the
+    next round judges the smaller cells again, so a cell that bends both ways gets its second
+    axis then."""
     edges = [values[key] for key in edge_midpoints(index_1, index_2, row["cell"])]
     left = {1: (edges[0] + edges[1]) / 2 - row["simulated"], 2: (edges[2] + edges[3]) / 2 - row["simulated"]}
     open_axes = [axis for axis, index in ((1, index_1), (2, index_2)) if len(index) < max_points]
-    if len(open_axes) < 2:
-        return tuple(open_axes)
-    best = min(left, key=lambda axis: (abs(left[axis]), axis))
-    return (best,) if abs(left[best]) <= bound else (1, 2)
+    if not open_axes:
+        return ()
+    return (min(open_axes, key=lambda axis: (abs(left[axis]), axis)),)
 
 
 def worst_row(rows):
@@ -249,8 +248,9 @@ def report_lines(cell, tables, grids, made_by, bound=BOUND_PS, max_points=MAX_PO
     lines = [f"# Constraint grids of {cell}", "", f"Made by {made_by}.", "",
              f"Each round bisects the centre of every new cell of a table and compares it with what STA "
              f"reads there, bilinear interpolation of the cell's corners. Where a centre lies more than "
-             f"{bound:g} ps off, both intervals of its cell gain their midpoints, up to {max_points} points "
-             f"an axis, and the next round checks the new cells. The kit's own points come from the same "
+             f"{bound:g} ps off, the four midpoints of the cell's edges are bisected too, and the interval "
+             f"whose split alone brings the centre nearer to interpolation gains its midpoint, up to "
+             f"{max_points} points an axis. The next round checks the new cells. The kit's own points come from the same "
              f"deck as in `ocflop char`, every other entry from a search bracketed by interpolation. Times "
              f"are in ps and slews in ns. The difference is the interpolated value less the simulated one.",
              ""]

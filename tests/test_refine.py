@@ -99,13 +99,15 @@ def test_second_axis_alone_when_it_bends():
     assert table.index_1 == [0.0, 1.0] and table.rounds[0].added_2 == [0.5, 1.5]
 
 
-def test_both_axes_when_one_is_not_enough():
+def test_a_cell_that_bends_both_ways_gets_its_second_axis_next_round():
     def bend(x, y):
-        return 40.0 * x * x + 40.0 * y * y
+        return 40.0 * x * x + 30.0 * y * y
 
     table = _table(bend, [0.0, 1.0], [0.0, 1.0])
     _run(table, bend)
-    assert table.rounds[0].axes[(0.5, 0.5)] == (1, 2)
+    # the first axis bends more, so its split alone leaves the centre nearer; the second follows
+    assert table.rounds[0].axes[(0.5, 0.5)] == (1,)
+    assert table.rounds[1].added_2 == [0.5]
     assert table.done and table.left_out is None
     assert abs(table.worst()["difference"]) <= refine.BOUND_PS
 
@@ -186,4 +188,15 @@ def test_split_axes_with_both_axes_full():
     values = {key: 0.0 for key in refine.edge_midpoints([0.0, 1.0], [0.0, 1.0], (0, 0))}
     row = dict(cell=(0, 0), simulated=-5.0)
     assert refine.split_axes([0.0, 1.0], [0.0, 1.0], values, row, max_points=2) == ()
-    assert refine.split_axes([0.0, 1.0], [0.0, 1.0], values, row, max_points=3) == (1, 2)
+    assert refine.split_axes([0.0, 1.0], [0.0, 1.0], values, row, max_points=3) == (1,)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_split_axes_picks_the_smaller_residual_in_either_order(order):
+    # edge midpoints along axis 1 leave the centre 1 ps off, along axis 2 3 ps off, or swapped
+    index = [0.0, 1.0]
+    keys = refine.edge_midpoints(index, index, (0, 0))
+    residuals = [1.0, 3.0][::order]
+    values = dict(zip(keys, [residuals[0]] * 2 + [residuals[1]] * 2))
+    row = dict(cell=(0, 0), simulated=0.0)
+    assert refine.split_axes(index, index, values, row) == ((1,) if order == 1 else (2,))
