@@ -150,11 +150,12 @@ MOVE_KEY = ["cell", "pin", "related_pin", "timing_type", "quantity", "index_1", 
 
 
 def moves(fresh, committed):
-    """Constraint entries of fresh against committed, in ps, one row an entry."""
+    """Constraint entries that both runs hold, fresh against committed, in ps, one row an entry.
+    A refined grid adds entries, but every committed one must be there."""
     both = fresh.merge(committed, on=MOVE_KEY, suffixes=("", "_committed"))
     both = both[both["quantity"].str.endswith("_constraint")].copy()
-    if len(both) != (fresh["quantity"].str.endswith("_constraint")).sum():
-        raise BenchError("the fresh constraint entries and the committed ones differ in their grid")
+    if len(both) != (committed["quantity"].str.endswith("_constraint")).sum():
+        raise BenchError("the fresh constraint entries lack some of the committed ones")
     both["move"] = (both["value"] - both["value_committed"]) * 1000.0
     return both
 

@@ -84,8 +84,16 @@ def test_largest_move_of_a_table_keeps_its_sign_in_both_orders(fresh, at, move):
 def test_moves_refuse_grids_that_differ():
     committed = _constraints([(0.01, -0.0200), (0.5, -0.0800)])
     fresh = _constraints([(0.01, -0.0200), (1.5, -0.0800)])
-    with pytest.raises(searchbench.BenchError, match="differ in their grid"):
+    with pytest.raises(searchbench.BenchError, match="lack some of the committed ones"):
         searchbench.moves(fresh, committed)
+
+
+def test_moves_of_a_refined_grid_are_those_both_hold():
+    committed = _constraints([(0.01, -0.0200), (0.5, -0.0800)])
+    fresh = _constraints([(0.01, -0.0201), (0.255, -0.0500), (0.5, -0.0805)])
+    both = searchbench.moves(fresh, committed)
+    assert sorted(both["index_2"]) == [0.01, 0.5]
+    assert sorted(both["move"].round(6)) == [-0.5, -0.1]
 
 
 def test_shift_bounds_against_a_hand_calculation():
