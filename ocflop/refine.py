@@ -1,5 +1,6 @@
 """Constraint grids refined at the nominal corner until every cell centre meets interpolation."""
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -13,6 +14,8 @@ from ocflop.measure import arcs
 # a cell centre may lie this far from bilinear interpolation of its corners
 BOUND_PS = 2.0
 MAX_POINTS = 9
+# an axis that is full may give up an added point this many times a table
+MAX_MOVES = 4
 
 
 class RefineError(ValueError):
@@ -27,6 +30,7 @@ class Round:
     axes: dict = field(default_factory=dict)
     added_1: list = field(default_factory=list)
     added_2: list = field(default_factory=list)
+    moved: tuple | None = None
 
 
 @dataclass
@@ -43,7 +47,15 @@ class TableRefinement:
     left_out: str | None = None
     done: bool = False
     misses: list = field(default_factory=list)
+    fixed: tuple = None
+    moves: int = 0
+    move: dict | None = None
     _known: tuple = None
+
+    def __post_init__(self):
+        # the kit's own points never move
+        if self.fixed is None:
+            self.fixed = (list(self.index_1), list(self.index_2))
 
     def keys(self):
         return [(a, b) for a in self.index_1 for b in self.index_2]
@@ -51,7 +63,11 @@ class TableRefinement:
     def wanted(self):
         """Points this step still needs, each with its interpolation on the last grid known in
         full: new grid entries and centres, or the edge midpoints of the cells that missed."""
-        if self.misses:
+        if self.move:
+            needed = [key for point in self.move["candidates"] for key in merged_centres(
+                self.index_1, self.index_2, self.move["axis"], point)]
+            known_1, known_2 = self.index_1, self.index_2
+        elif self.misses:
             needed = [key for row in self.misses for key in edge_midpoints(self.index_1, self.index_2, row["cell"])]
             known_1, known_2 = self.index_1, self.index_2
         else:
@@ -66,6 +82,9 @@ class TableRefinement:
         """Store a step's results. After the centres, judge them; after the edge midpoints, grow
         the grid along the axes that bend."""
         self.values.update(found)
+        if self.move:
+            self._move(bound)
+            return
         if self.misses:
             self._grow(bound, max_points)
             return
@@ -88,6 +107,8 @@ class TableRefinement:
         this.added_2 = split_points(self.index_2, [row["cell"][1] for row in votes_2], votes_2, max_points)
         self.misses = []
         if not this.added_1 and not this.added_2:
+            if self.moves < MAX_MOVES and self._plan_move(this, bound, max_points):
+                return
             worst = worst_row(this.rows)
             self.left_out = (f"worst cell centre {worst['difference']:+.1f} ps with {len(self.index_1)} x "
                              f"{len(self.index_2)} points, the most an axis may hold is {max_points}")
@@ -96,6 +117,53 @@ class TableRefinement:
         self._known = (list(self.index_1), list(self.index_2))
         self.index_1 = sorted(self.index_1 + this.added_1)
         self.index_2 = sorted(self.index_2 + this.added_2)
+
+    def _plan_move(self, this, bound, max_points):
+        """Both axes are full. The worst missing cell wants its best axis split, so the added
+        points of that axis that could make room are judged: each one's two cells merge, and the
+        centres of the merged cells are bisected."""
+        worst = worst_row([row for row in this.rows if abs(row["difference"]) > bound])
+        axis = this.axes[worst["key"]][0] if this.axes.get(worst["key"]) else \
+            split_axes(self.index_1, self.index_2, self.values, worst, max_points=math.inf)[0]
+        index = self.index_1 if axis == 1 else self.index_2
+        interval = worst["cell"][axis - 1]
+        ends = (index[interval], index[interval + 1])
+        candidates = [point for point in index[1:-1] if point not in self.fixed[axis - 1] and point not in ends]
+        if not candidates:
+            return False
+        self.move = dict(axis=axis, split=midpoint(*ends), candidates=candidates, max_points=max_points)
+        return True
+
+    def _move(self, bound):
+        """Take out the candidate whose merged cells lie nearest to interpolation, if they are all
+        within the bound, and put the wanted point in its place."""
+        this, move = self.rounds[-1], self.move
+        self.move = None
+        axis = move["axis"]
+        best = None
+        for point in move["candidates"]:
+            reduced = [value for value in (self.index_1 if axis == 1 else self.index_2) if value != point]
+            index_1, index_2 = (reduced, self.index_2) if axis == 1 else (self.index_1, reduced)
+            grid = np.array([[self.values[(a, b)] for b in index_2] for a in index_1])
+            worst = max(abs(float(interpolate(index_1, index_2, grid, *key)) - self.values[key])
+                        for key in merged_centres(self.index_1, self.index_2, axis, point))
+            if worst <= bound and (best is None or worst < best[1]):
+                best = (point, worst, index_1, index_2)
+        if best is None:
+            worst = worst_row(this.rows)
+            self.left_out = (f"worst cell centre {worst['difference']:+.1f} ps with {len(self.index_1)} x "
+                             f"{len(self.index_2)} points, the most an axis may hold is {move['max_points']}, "
+                             f"and no added point could make room")
+            self.done = True
+            return
+        point, worst, index_1, index_2 = best
+        this.moved = (axis, point, move["split"], worst)
+        self.moves += 1
+        self._known = (list(index_1), list(index_2))
+        if axis == 1:
+            self.index_1 = sorted(index_1 + [move["split"]])
+        else:
+            self.index_2 = sorted(index_2 + [move["split"]])
 
     def worst(self):
         return worst_row(self.rounds[-1].rows)
@@ -121,6 +189,15 @@ def edge_midpoints(index_1, index_2, cell):
     i, j = cell
     middle_1, middle_2 = midpoint(index_1[i], index_1[i + 1]), midpoint(index_2[j], index_2[j + 1])
     return [(middle_1, index_2[j]), (middle_1, index_2[j + 1]), (index_1[i], middle_2), (index_1[i + 1], middle_2)]
+
+
+def merged_centres(index_1, index_2, axis, point):
+    """Centres of the cells that form when point leaves the given axis."""
+    index, other = (index_1, index_2) if axis == 1 else (index_2, index_1)
+    position = index.index(point)
+    middle = (index[position - 1] + index[position + 1]) / 2
+    across = [(low + high) / 2 for low, high in zip(other, other[1:])]
+    return [(middle, value) if axis == 1 else (value, middle) for value in across]
 
 
 def centre_rows(index_1, index_2, values):
@@ -250,7 +327,9 @@ def report_lines(cell, tables, grids, made_by, bound=BOUND_PS, max_points=MAX_PO
              f"reads there, bilinear interpolation of the cell's corners. Where a centre lies more than "
              f"{bound:g} ps off, the four midpoints of the cell's edges are bisected too, and the interval "
              f"whose split alone brings the centre nearer to interpolation gains its midpoint, up to "
-             f"{max_points} points an axis. The next round checks the new cells. The kit's own points come from the same "
+             f"{max_points} points an axis. The next round checks the new cells. When both axes are full, "
+             f"an added point whose two cells merge within {bound:g} ps makes room for the wanted one, "
+             f"at most {MAX_MOVES} times a table. The kit's own points come from the same "
              f"deck as in `ocflop char`, every other entry from a search bracketed by interpolation. Times "
              f"are in ps and slews in ns. The difference is the interpolated value less the simulated one.",
              ""]
@@ -271,6 +350,10 @@ def report_lines(cell, tables, grids, made_by, bound=BOUND_PS, max_points=MAX_PO
             if this.added_1 or this.added_2:
                 lines += ["", f"Added: {name_1} {_values(this.added_1) or 'none'}; "
                               f"{name_2} {_values(this.added_2) or 'none'}."]
+            if this.moved:
+                axis, point, split, worst = this.moved
+                lines += ["", f"Both axes are full. Moved: {table.variables[axis - 1]} {format_index(point)} "
+                              f"to {format_index(split)}, where its two cells merge within {worst:.1f} ps."]
             lines.append("")
         if table.left_out:
             lines += [f"Left out of the Liberty: {table.left_out}.", ""]

@@ -200,3 +200,48 @@ def test_split_axes_picks_the_smaller_residual_in_either_order(order):
     values = dict(zip(keys, [residuals[0]] * 2 + [residuals[1]] * 2))
     row = dict(cell=(0, 0), simulated=0.0)
     assert refine.split_axes(index, index, values, row) == ((1,) if order == 1 else (2,))
+
+
+# both axes full
+
+def _hinge(x, y):
+    # bends only below x = 1, straight beyond it, and straight along y
+    return 40.0 * max(0.0, 1.0 - x) ** 2 + 5.0 * x + 3.0 * y
+
+
+def test_full_axis_moves_an_added_point_that_is_not_needed():
+    table = _table(_hinge, [0.0, 2.0, 4.0], [0.0, 1.0])
+    # an earlier round added 3 where the table is straight, so the first axis is full
+    table.index_1 = [0.0, 2.0, 3.0, 4.0]
+    table.values.update({(3.0, 0.0): _hinge(3.0, 0.0), (3.0, 1.0): _hinge(3.0, 1.0)})
+    asked = _run(table, _hinge, max_points=4)
+    moved = [this.moved for this in table.rounds if this.moved]
+    assert moved[0][:3] == (1, 3.0, 1.0)
+    assert 3.0 not in table.index_1 and table.index_1[:2] == [0.0, 1.0]
+    # the merged cell's centre was bisected before the move
+    assert (3.0, 0.5) in [key for _, key, _ in asked]
+    assert table.moves >= 1 and len(table.index_1) <= 4
+
+
+def test_kit_points_never_move_and_a_table_without_a_free_point_is_left_out():
+    table = _table(_hinge, [0.0, 2.0, 3.0, 4.0], [0.0, 1.0])
+    _run(table, _hinge, max_points=4)
+    assert table.left_out and "no added point could make room" not in table.left_out
+    assert table.index_1 == [0.0, 2.0, 3.0, 4.0] and table.moves == 0
+
+
+def test_no_move_when_every_merged_cell_would_miss():
+    def bent(x, y):
+        return 40.0 * x * x + 3.0 * y
+
+    table = _table(bent, [0.0, 2.0, 4.0], [0.0, 1.0])
+    table.index_1 = [0.0, 2.0, 3.0, 4.0]
+    table.values.update({(3.0, 0.0): bent(3.0, 0.0), (3.0, 1.0): bent(3.0, 1.0)})
+    _run(table, bent, max_points=4)
+    assert table.left_out.endswith("no added point could make room")
+    assert "the most an axis may hold is 4" in table.left_out
+
+
+def test_merged_centres_on_either_axis():
+    assert refine.merged_centres([0.0, 1.0, 3.0], [0.0, 2.0, 4.0], 1, 1.0) == [(1.5, 1.0), (1.5, 3.0)]
+    assert refine.merged_centres([0.0, 2.0, 4.0], [0.0, 1.0, 3.0], 2, 1.0) == [(1.0, 1.5), (3.0, 1.5)]
