@@ -151,10 +151,14 @@ MOVE_KEY = ["cell", "pin", "related_pin", "timing_type", "quantity", "index_1", 
 
 def moves(fresh, committed):
     """Constraint entries that both runs hold, fresh against committed, in ps, one row an entry.
-    A refined grid adds entries, but every committed one must be there."""
-    both = fresh.merge(committed, on=MOVE_KEY, suffixes=("", "_committed"))
+    A refined grid adds entries and may leave a table out, but every committed entry of a table
+    that the fresh run has must be there."""
+    tables = ["cell", "pin", "related_pin", "timing_type", "quantity"]
+    constraints = committed[committed["quantity"].str.endswith("_constraint")]
+    kept = constraints.merge(fresh[tables].drop_duplicates(), on=tables)
+    both = fresh.merge(kept, on=MOVE_KEY, suffixes=("", "_committed"))
     both = both[both["quantity"].str.endswith("_constraint")].copy()
-    if len(both) != (committed["quantity"].str.endswith("_constraint")).sum():
+    if len(both) != len(kept):
         raise BenchError("the fresh constraint entries lack some of the committed ones")
     both["move"] = (both["value"] - both["value_committed"]) * 1000.0
     return both

@@ -126,3 +126,10 @@ def test_a_commit_unpacks_with_its_own_search_code(tmp_path):
     old = (tree / "ocflop" / "decks" / "search_point.ctl").read_text()
     assert "alterparam $axis = $reference" in old
     assert not (tree / "ocflop" / "searchbench.py").exists()
+
+
+def test_moves_leave_out_a_table_that_the_fresh_run_left_out():
+    committed = pd.concat([_constraints([(0.01, -0.0200), (0.5, -0.0800)]),
+                           _constraints([(0.01, -0.0300), (0.5, -0.0900)], "fall_constraint")])
+    both = searchbench.moves(_constraints([(0.01, -0.0201), (0.5, -0.0805)]), committed)
+    assert set(both["quantity"]) == {"rise_constraint"} and len(both) == 2
