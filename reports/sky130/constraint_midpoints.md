@@ -1,8 +1,8 @@
 # Constraint grids of sky130_fd_sc_hd__dfrtp_4
 
-Made by `ocflop --build build/refine2-sky130 midpoints --kit sky130 --jobs 3 --report reports/sky130/constraint_midpoints.md --write-kit` at commit 250a4e4 on 2026-12-21.
+Made by `ocflop --build build/refine2-sky130 midpoints --kit sky130 --jobs 3 --report reports/sky130/constraint_midpoints.md --write-kit` at commit da576fc on 2026-12-21.
 
-Each round bisects the centre of every new cell of a table and compares it with what STA reads there, bilinear interpolation of the cell's corners. Where a centre lies more than 2 ps off, the four midpoints of the cell's edges are bisected too, and the interval whose split alone brings the centre nearer to interpolation gains its midpoint, up to 9 points an axis. The next round checks the new cells. The kit's own points come from the same deck as in `ocflop char`, every other entry from a search bracketed by interpolation. Times are in ps and slews in ns. The difference is the interpolated value less the simulated one.
+Each round bisects the centre of every new cell of a table and compares it with what STA reads there, bilinear interpolation of the cell's corners. Where a centre lies more than 2 ps off, the four midpoints of the cell's edges are bisected too, and the interval whose split alone brings the centre nearer to interpolation gains its midpoint, up to 9 points an axis. The next round checks the new cells. When both axes are full, an added point whose two cells merge within 2 ps makes room for the wanted one, at most 4 times a table. The kit's own points come from the same deck as in `ocflop char`, every other entry from a search bracketed by interpolation. Times are in ps and slews in ns. The difference is the interpolated value less the simulated one.
 
 ## DR-QR: setup_rising rise_constraint
 
@@ -338,7 +338,7 @@ Worst cell centre +2.1 ps at related_pin_transition 0.07125, constrained_pin_tra
 |---|---|---|---|---|
 | 0.07125 | 0.040625 | 103.1 | 101.0 | +2.1 |
 
-Left out of the Liberty: worst cell centre +2.1 ps with 9 x 9 points, the most an axis may hold is 9.
+Left out of the Liberty: worst cell centre +2.1 ps with 9 x 9 points, the most an axis may hold is 9, and no added point could make room.
 
 ## DF-QR: hold_rising fall_constraint
 
