@@ -339,8 +339,6 @@ def constraint_tables(header, frame, pins):
         found[(cell, case)] = Table(cell, case, entry["timing_type"], entry["quantity"],
                                     _variables(variables, f"{name} template {template}"),
                                     index_1, index_2, values * 1000.0)
-    if not found:
-        raise OffgridError("the Liberty has no setup or hold table")
     return found
 
 
@@ -488,5 +486,10 @@ def run_gate(kit_name, lib_path, report_path, build="build", jobs=None):
     check_variables(kit, liberty, pins)
 
     points = plan_points(report, liberty)
+    if not points:
+        # every table of the report is left out of the Liberty and stands on the pending list
+        left = ", ".join(f"{cell} {case}" for cell, case in report)
+        return [f"No constraint table to judge: the report leaves out every table ({left}), and the "
+                f"Liberty has none."], None, True
     verdicts, worst, passed = judge(points, simulate(kit, points, build, jobs))
     return format_lines(verdicts, worst, passed), worst, passed

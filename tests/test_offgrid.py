@@ -282,10 +282,38 @@ def test_liberty_of_the_other_kit_fails_the_gate(tmp_path):
         offgrid.run_gate("sky130", LIB, FOUR_TABLES, build=tmp_path, jobs=2)
 
 
-def test_liberty_without_constraint_tables(tmp_path):
+def _all_left_out():
+    text = ["# Constraint grids of sg13g2_dfrbp_1", ""]
+    for case, spec in offgrid.arcs.CASES.items():
+        text += [f"## {case}: {spec['timing_type']} {spec['quantity']}", "",
+                 "Left out of the Liberty: worst cell centre +3.2 ps with 9 x 9 points.", ""]
+    return "\n".join(text)
+
+
+def test_liberty_without_constraint_tables_needs_a_report_that_leaves_them_out(tmp_path):
     header, frame = read_library(LIB)
-    with pytest.raises(OffgridError, match="no setup or hold table"):
-        offgrid.constraint_tables(header, frame[frame["timing_type"] == "rising_edge"], {CELL: ("D", "CLK")})
+    none = offgrid.constraint_tables(header, frame[frame["timing_type"] == "rising_edge"], {CELL: ("D", "CLK")})
+    assert none == {}
+    with pytest.raises(OffgridError, match="stale, the Liberty has no such table"):
+        _plan(FOUR_TABLES.read_text(), none)
+    assert _plan(_all_left_out(), none) == []
+
+
+def test_gate_with_every_table_left_out_has_nothing_to_judge(tmp_path):
+    kit = load_kit("ihp-sg13g2")
+    _, frame = read_library(LIB)
+    lib = write_library(tmp_path / "no_constraints.lib", kit, kit.nominal_corner, kit.vdd, kit.temp, [CELL],
+                        frame[~frame["timing_type"].isin(["setup_rising", "hold_rising"])], "no D tables")
+    report = tmp_path / "report.md"
+    report.write_text(_all_left_out())
+    lines, worst, passed = offgrid.run_gate("ihp-sg13g2", lib, report, build=tmp_path / "build", jobs=2)
+    assert passed and worst is None
+    assert lines == [f"No constraint table to judge: the report leaves out every table "
+                     f"({', '.join(CELL + ' ' + case for case in offgrid.arcs.CASES)}), and the Liberty has none."]
+    assert not (tmp_path / "build").exists()
+    # one table written back into the Liberty fails the gate as stale
+    with pytest.raises(OffgridError, match="has the table"):
+        offgrid.run_gate("ihp-sg13g2", LIB, report, build=tmp_path / "build", jobs=2)
 
 
 def test_constraint_table_on_another_pin():
