@@ -63,7 +63,9 @@ def cmd_char(args):
     frames, missing, counts = [], [], []
     for cell in cells:
         # the coarse bench sweep gives the first bracket of each constraint table
-        bench = char.run_bench(kit, cell, args.build, args.jobs, searches=False, fine=False)
+        bench = dict(estimates={}, transients=0)
+        if char.constraint_grids(kit, cell):
+            bench = char.run_bench(kit, cell, args.build, args.jobs, searches=False, fine=False)
         outcome = char.characterise_flop(kit, cell, args.build, args.jobs, bench["estimates"],
                                          selections[cell] if selections else None)
         frames.append(outcome.frame)
