@@ -277,8 +277,9 @@ def entry_decks(kit, cell, grids, entries, size=ENTRIES_A_DECK):
         for start in range(0, len(mine), size):
             positions = mine[start:start + size]
             points = [by_case[case_name].point(*entries[position][1:]) for position in positions]
+            # each deck its own name, so its run log is kept beside the others
             deck, plan = arcs.search_deck(kit, cell, corner, [arcs.SearchTable(case_name, points)], load,
-                                          given=True, name=f"search_{cell}_{case_name}_added")
+                                          given=True, name=f"search_{cell}_{case_name}_added_{len(decks)}")
             decks.append((positions, deck, plan))
     return decks
 

@@ -425,3 +425,13 @@ def test_capacitance_line_missing_or_garbled_refused():
         arcs.parse_capacitance(_result(CAP_LOG.replace("fall=1.32000E-15", "fall 1.32000E-15")), ["CLK", "D"], 1.2)
     with pytest.raises(spice.SpiceError, match="expected 0 to 1"):
         arcs.parse_capacitance(_result(CAP_LOG.replace("pin=1", "pin=0")), ["CLK", "D"], 1.2)
+
+
+def test_decks_of_added_points_have_names_of_their_own():
+    kit = load_kit("ihp-sg13g2")
+    grids = char.constraint_grids(kit, "sg13g2_dfrbp_1", frozen=False)
+    entries = [(case, (0.0186 * (n + 1), 0.51636), 100.0) for case in ("DR-QR", "DF-QR") for n in range(12)]
+    decks = char.entry_decks(kit, "sg13g2_dfrbp_1", grids, entries, size=10)
+    assert [len(positions) for positions, _, _ in decks] == [10, 2, 10, 2]
+    assert len({deck.name for _, deck, _ in decks}) == 4
+    assert sorted(p for positions, _, _ in decks for p in positions) == list(range(24))
