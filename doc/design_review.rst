@@ -30,7 +30,7 @@ and what covers it in this repository. Where the part is not built yet, the row 
        RESULT line whose status, widenings, halvings or bracket differ from it.
        ``tests/test_search_spice.py`` runs the search deck of ``sg13g2_dfrbp_1`` in ngspice
        twice. A DR-QR search predicted at 3000 ps, whose boundary near 120 ps lies below the
-       sixth widening's reach (470 ps), fails by count. The DR-QF hold searched on tDC, with the
+       sixth widening's reach (976 ps), fails by count. The DR-QF hold searched on tDC, with the
        pass side low, lands within 0.5 ps of the same search on its own axis with the pass side
        high (42.2 and −42.2 ps). The hold-type pass arrives with removal (pending row
        ``ocflop:arcs:RESET_B/removal_rising``).
@@ -60,7 +60,11 @@ and what covers it in this repository. Where the part is not built yet, the row 
      - high
      - One frozen structure per kit, decided at the nominal corner and committed in the kit file.
        Tables are keyed by index values, and a differing index set is an error.
-     - not built yet (pending row ``ocflop:surrogate:frozen_structure``)
+     - The constraint grids are the first part, at the end of each kit file, written by ``ocflop
+       midpoints --write-kit``. ``tests/test_kit.py`` reads them, refuses a garbled or repeated
+       entry and a grid that drops a kit point, and holds the committed data to them. The delay,
+       slew and power grids, ``when`` sets and side states are not frozen yet (pending row
+       ``ocflop:surrogate:frozen_structure``).
    * - R5
      - The cost of a corner was 2.5 to 4 times the budget.
      - A ±20 ps warm start needs about 15.5 transients for each of the 327 sky130 constraint
@@ -155,11 +159,9 @@ and in its pending row.
        bilinear interpolation of the committed nominal tables, was off by up to 12.2 ps on
        sky130 ``dfrtp_4`` and 16.9 ps on IHP ``dfrbp_1``, on the optimistic side too
        (``reports/sky130/constraint_midpoints.md``, ``reports/ihp/constraint_midpoints.md``).
-       Still open and listed; the fix changes the frozen structure.
+       Fixed by the refined grids of R12 below.
      - Before freezing, the midpoints of constraint intervals are simulated at the nominal
-       corner and a point is added where interpolation is off by more than 2 ps; off-grid
-       constraint points join the held-out proof. Pending row
-       ``ocflop:arcs:constraints_between_slews``.
+       corner and a point is added where interpolation is off by more than 2 ps (R12).
    * - 5
      - No held-out corner lies above nominal VDD, so half of the service region is unproven.
      - Holds for the plan. Folded in: the locked limits of both kits now hold
@@ -180,8 +182,10 @@ and in its pending row.
 Third review
 ------------
 
-The third reading (issue 7) found that the data budget did not close at the first runs' cost of
-a constraint point, and that the CI sample could not hold the IHP flop once the grids grow.
+The third reading (issues 7 and 8) found that the constraint grids must be refined to 2 ps, that
+the data budget did not close at the first runs' cost of a constraint point, and that the CI
+sample could not hold the IHP flop once the grids grow. R15 to R17 are rules for parts that are
+not built yet.
 
 .. list-table:: Third review
    :header-rows: 1
@@ -191,6 +195,21 @@ a constraint point, and that the CI sample could not hold the IHP flop once the 
      - Case
      - What we ran, and the status
      - Rule, and what covers it
+   * - R12
+     - The refinement threshold for constraint tables (5 % or 2 ps) was looser than the
+       specification's 4 ps for setup and hold.
+     - Holds. At IHP ``dfrbp_1`` DR-QR, constrained slew 1.8852 ns and CLK slew 0.26748 ns,
+       interpolation gave 436.3 ps and a bisection 423.2 ps, under a 21.2 ps threshold. Fixed:
+       ``ocflop midpoints`` grows every D table of both flops until each cell centre lies within
+       2 ps of interpolation, up to 9 points an axis, and writes the grids into the kit files
+       (``reports/sky130/constraint_midpoints.md``, ``reports/ihp/constraint_midpoints.md``).
+       Three sky130 tables meet it with 6 to 8 points an axis. The sky130 D-falling setup table
+       and all four IHP tables still miss by 2.1 to 3.3 ps at 9 x 9 points, so they are left out
+       of the written Liberty and stand on ``signoff/pending`` with their worst differences.
+     - The refinement report with every round; ``tests/test_refine.py``; the CI off-grid gate
+       (``ocflop offgrid`` in ``.ci/run``, ``tests/test_offgrid.py``), which bisects the worst
+       centre and a point in the last interval of every table afresh and fails past 2 ps. The
+       held-out proof at 4 ps is not built yet (pending row ``ocflop:proof:heldout``).
    * - R13
      - A constraint point took 10 to 11 transients, so 900 sky130 and 320 IHP points a corner
        would not fit the sessions.
@@ -205,7 +224,35 @@ a constraint point, and that the CI sample could not hold the IHP flop once the 
      - Whole cells in CI would not fit once the grids grow, and dropping ``dfrbp_1`` would empty
        the IHP constraint gate.
      - Fixed. CI simulates the entries of ``tests/cases/ci_points.toml`` and takes every other
-       entry from the committed data. Today the list holds every entry of both flops, because
-       the tables hold only the kits' own index points.
+       entry from the committed data. The list holds every delay, slew and capacitance entry of
+       both flops and every constraint entry on the kits' own index points. The points that the
+       refinement added come from the committed data, and the off-grid gate searches its own
+       points afresh.
      - ``tests/test_points.py`` holds the list to its rule and to ``.ci/run``; ``ocflop
        data-check`` holds every fresh row to its committed row.
+   * - R15
+     - Signed targets broke the comparison without a baseline, and a baseline that scales
+       energy by the delay ratio.
+     - Holds for the plan. ``a21oi_2`` B1 at 1.5 ns into 0.5 fF gives −35.9 ps (second review,
+       case 1), so a logarithm of the target fails. Not built yet.
+     - The comparison fits measured ps or fJ, energies get a per-entry ``a·VDD² + b`` fitted on
+       signed values, and nothing takes the logarithm of a value that can be negative. Pending
+       rows ``ocflop:surrogate:nonpositive_targets`` and ``ocflop:surrogate:comparison``.
+   * - R16
+     - A 10 % leakage bound cannot be measured at the cold corners with ngspice's default
+       ``gmin`` and ``abstol``.
+     - Holds for the plan. The kit gives sky130 ``a21oi_2`` about 1 pA at 25 °C and 0.34 pA at
+       −40 °C, under the 1 pA default ``abstol``. Not built yet.
+     - Leakage decks set ``gmin`` and ``abstol`` to 1e-15, a second run at a tenfold lower
+       ``gmin`` moves each state by less than 2 %, and a non-positive average is an error.
+       Pending row ``ocflop:power:leakage_states``.
+   * - R17
+     - The physics baseline cannot carry temperature, and sky130 setup misses at the cold,
+       sagging corner.
+     - Holds for the plan, from the study the review quotes (178.0 ps measured against 184.9 ps
+       predicted at ``eclipse_brownout``). We have run none of it here. Not built yet.
+     - Setup that is positive at every training corner gets its own alpha-power fit, selection
+       scores only folds whose left-out corner lies inside the hull of the rest, and the
+       comparison of the three models stays in the report. Pending rows
+       ``ocflop:surrogate:baseline``, ``ocflop:surrogate:residual`` and
+       ``ocflop:proof:heldout``.

@@ -13,11 +13,11 @@ the few values that do not are these.
 
 | in the written Liberty | where it comes from |
 |---|---|
-| index values of every table | the kit's own table of the same arc |
+| index values of every table | the kit's own table of the same arc, and in setup and hold tables the points that the kit file's frozen structure adds (see Constraint grids) |
 | `area` | the cell's `SIZE` in the kit's LEF, width times height |
 | `max_transition` of an input pin | the largest slew index of the library's timing tables |
 | `max_capacitance` of an output pin | the largest load index of the pin's delay tables, the least of them where the tables differ |
-| the header (units, thresholds, `default_max_transition` and the other defaults, templates) | the kit's Liberty header, written back with the corner's `nom_voltage`, `nom_temperature`, operating conditions and voltage map |
+| the header (units, thresholds, `default_max_transition` and the other defaults, templates) | the kit's Liberty header, written back with the corner's `nom_voltage`, `nom_temperature`, operating conditions and voltage map, and a template named for its size for every refined table |
 | pins, directions, `function`, `ff` and `pg_pin` groups | the kit's Liberty cell group |
 
 The work lands in three releases.
@@ -71,12 +71,12 @@ accepts it while the work is incomplete.
 | `signoff` | runs both signoff configurations |
 | `clean` | removes `build/` |
 
-The `ocflop` command itself has `char`, `bench`, `midpoints`, `data-check` and `bench-search`.
-`midpoints` bisects at the centre of every cell of a committed constraint table and compares with
-bilinear interpolation, which is how `reports/<kit>/constraint_midpoints.md` were made.
-`char --points LIST --committed DATA` simulates only the entries of a list and takes every other
-entry from committed data, which is how CI builds. `bench-search` measures the constraint
-searches against an earlier commit (see Performance).
+The `ocflop` command itself has `char`, `bench`, `midpoints`, `offgrid`, `data-check` and
+`bench-search`. `midpoints --write-kit` refines the constraint grids and writes them into the kit
+file, and `offgrid` checks a built Liberty's constraint tables between their grid points (see
+Constraint grids). `char --points LIST --committed DATA` simulates only the entries of a list and
+takes every other entry from committed data, which is how CI builds. `bench-search` measures the
+constraint searches against an earlier commit (see Performance).
 
 `JOBS` sets the number of parallel ngspice processes (default 2), and `SKY130_CELLS` and
 `IHP_CELLS` the cells that `char` covers. For example, `make char JOBS=4` characterises on four
@@ -109,12 +109,20 @@ prediction plus and minus a half width that follows what the prediction rests on
 | one neighbour | 16 ps, or 4 ps through the window or offset |
 | two in a row | 8 ps |
 | plane through three | 2 ps |
-| handed in for a single point (bench search, midpoints) | 10 ps |
+| handed in for a single point (bench search, refined points, off-grid gate) | 8 ps |
 
 Each half width is a power of two times the resolution, so a bracket that straddles needs
 exactly log2(2h / 0.5 ps) halvings. The widths were chosen by replaying the search rules on the
 tables committed at `6373c8e`. They set the cost, not the result, because every bracket that
 misses widens by doubling, at most six times, as before.
+
+A prediction that comes from outside the deck (the bench sweep, or an interpolation handed in)
+is rounded to a multiple of 0.5 ps. Every half width is 0.5 ps times a power of two, and later
+predictions in a deck are sums and differences of finished entries, so every step of every
+search lies on the same 0.5 ps lattice. A search then ends on the lattice cell that holds the
+boundary, whatever it was predicted from, and two runs that bracket the same point differently
+give the same value. `tests/test_bisect.py` shows this for every half width and both pass sides.
+The refinement, `char` and the off-grid gate rely on it (see Constraint grids).
 
 Every transient has the same shape. The flop is reset, stores its first value on a fast clock
 edge at 0.5 ns, and D takes its level for the test at 1.24 ns. The test edge comes 1 ns later, or
@@ -133,6 +141,66 @@ to 0.38 ps lower for every nanosecond of extra rest, between a rest of 1 ns and 
 5.8 ns.
 The decks before this design rested between 1.6 and 6 ns, depending on the prediction and on
 D's ramp. The rest is now 1 ns at every entry and corner.
+
+## Constraint grids
+
+The kits' setup and hold tables have 3 or 4 slews an axis, and bilinear interpolation between
+them missed a fresh bisection by up to 12.2 ps (sky130) and 16.9 ps (IHP), mostly at small
+slews. The specification bounds setup and hold at 4 ps, and a slow corner stretches the same
+shape by about 1.3, so every D table is refined at the nominal corner until each cell centre
+lies within 2 ps of interpolation.
+
+`ocflop midpoints --kit KIT --write-kit` does this for the kit's flops in rounds. A round
+bisects the centre of every new cell and compares it with the interpolation of the cell's four
+corners, as STA reads it. For a centre more than 2 ps off, the four midpoints of the cell's edges
+are bisected as well. Splitting one axis alone would leave the centre at the mean of that axis's
+two edge midpoints, so the axis whose mean lies nearer gets its midpoint (to the kit's five
+significant digits), across the whole table. The next round judges the new cells, so a cell that
+bends both ways gets its second axis then. An axis holds at most 9 points, and one that is full
+hands the split to the other. A table that still misses with both axes full is left out of the
+written Liberty and stands on `signoff/pending` by name with its worst difference.
+`reports/<kit>/constraint_midpoints.md` keeps every round, and every cell centre of the final
+grids.
+
+The grids are the first part of each kit's frozen structure. `--write-kit` writes them at the
+end of the kit file, below a line that marks the generated part, as `[[structure.constraint]]`
+entries keyed by the variable names, with the command and commit that made them. `ocflop char`
+searches the kit's own points in one deck as before, and then the added points in decks of ten,
+each bracketed by bilinear interpolation of the kit's points. A refined table gets a template
+named for its size in the kit's own style (`vio_9_9_1` on sky130, `CONSTRAINT_7x7` on IHP),
+which the writer adds to the header after the kit's last table template. `tests/test_kit.py`
+holds the committed data to the frozen grids.
+
+The grids of `reports/sky130/constraint_midpoints.md` and `reports/ihp/constraint_midpoints.md`
+(both run at `da576fc`) are below, as points of the CLK slew by points of the D slew,
+with the worst cell centre of the last round.
+
+| kit | table | kit points | refined points | rounds | worst centre (ps) | in the Liberty |
+|---|---|---|---|---|---|---|
+| sky130 | setup, D rising | 3 x 3 | 8 x 7 | 5 | −2.000 | yes |
+| sky130 | hold, D rising | 3 x 3 | 8 x 7 | 5 | +1.625 | yes |
+| sky130 | setup, D falling | 3 x 3 | 9 x 9 | 5 | +2.125 | no |
+| sky130 | hold, D falling | 3 x 3 | 7 x 6 | 4 | +2.000 | yes |
+| IHP | setup, D rising | 4 x 4 | 9 x 9 | 4 | −2.125 | no |
+| IHP | hold, D rising | 4 x 4 | 9 x 9 | 4 | +3.250 | no |
+| IHP | setup, D falling | 4 x 4 | 9 x 9 | 5 | −2.625 | no |
+| IHP | hold, D falling | 4 x 4 | 9 x 9 | 4 | +2.750 | no |
+
+Note that the rule leaves the IHP flop without any D setup or hold table for now. Its tables bend
+in both axes almost everywhere below 0.9 ns, and midpoint splits of the kit's three intervals
+reach 9 points before every centre meets 2 ps. The misses stand on `signoff/pending`. Placing
+points where the search shows the bend, rather than at midpoints, is the next thing to try.
+
+Because every search ends on the 0.5 ps lattice (see Constraint searches), the refinement,
+`char` and the off-grid gate find the same value at the same point, so the differences in the
+report are the ones that the written Liberty has.
+
+The off-grid gate (`ocflop offgrid --kit KIT --lib LIB --report REPORT`) runs in CI on the built
+Liberty of each kit. For every constraint table it bisects two points afresh, the worst cell
+centre of the committed report and the point two thirds along the last interval of both axes,
+and fails when bilinear interpolation of the Liberty lies more than 2 ps from either. It also
+fails when the report does not match the Liberty's grids or values, and when either file is
+missing or garbled.
 
 ## Performance
 
@@ -181,6 +249,20 @@ of `6373c8e` there, tcQ rises only 0.115 ps per ps near the limit, so the bounda
 ten times as far as `tccq` does (1.1 / 0.115), and the shared reference run gives `tccq` of the
 falling edge 0.085 ps above that deck's own reference (160.244 against 160.159 ps).
 
+### A whole nominal corner on the refined grids
+
+`ocflop bench-search --kit sky130 --against 4c18313 --jobs 2` ran `ocflop char` of `dfrtp_4` on
+the kit's grids (`4c18313`) and on the refined ones (`4623987`), one after the other under
+`taskset -c 6,7` while signoff ran on other cores (`reports/sky130/corner_cost.md`). The refined
+corner searches 154 constraint points in 15 decks against 36 in one, at the same cost a point
+(8.41 transients and 1.00 times the CPU), and the whole corner takes 1.75 times the CPU. The
+added decks load the sky130 models once for every ten points.
+
+The IHP corner as written holds no D table, so `ocflop char` of `dfrbp_1` runs 8 decks and 52
+transients, none of them a constraint search. Its refinement (`reports/ihp/constraint_midpoints.md`)
+ran 953 searches in 7480 transients to reach the 9 x 9 grids, and sky130's ran 593 searches in
+4545 transients, counted from the step logs of those runs.
+
 ## Repository
 
 Generated files that we commit are kept apart from the code.
@@ -202,15 +284,16 @@ CI simulates the entries listed in `tests/cases/ci_points.toml` afresh and takes
 entry from the committed data. The list names, by the kit's own index values, every CLK->Q delay
 and slew entry and every pin capacitance of each characterised flop, and every constraint entry
 on the kit's own index points; `tests/test_points.py` holds it to that rule. Rows that CI does
-not build again are trusted from the commit that made them. At present the tables hold only the
-kits' index points, so the list covers every committed row of `dfrtp_4` and `dfrbp_1` and none
-is trusted. Note that a listed entry runs in the same deck as in a whole build only when the
-list holds all of that deck's entries (a CLK slew with all its loads, the whole constraint grid
-of the flop). Otherwise its deck and deck hash differ from the committed row's, and
+not build again are trusted from the commit that made them. These are the setup and hold
+entries on the points that the refinement added, which `char` searches in decks of their own
+after the kit's points. Note that a listed entry runs in the same deck as in a whole build only
+when the list holds all of that deck's entries (a CLK slew with all its loads, every kit point of
+the flop's four D tables). Otherwise its deck and deck hash differ from the committed row's, and
 `ocflop data-check` reports the row.
 
-CI (`.ci/run`) builds the listed entries at the nominal corners, maps the test design with the
-built Liberty, runs both signoff configurations whole and prints the pending list. It must finish
+CI (`.ci/run`) builds the listed entries at the nominal corners, runs the off-grid gate on both
+built Liberty files, maps the test design with them, runs both signoff configurations whole and
+prints the pending list. It must finish
 within 60 minutes on 2 cores. A fresh clone of commit `359fbd6`, run under `taskset -c 0,1`
 with a bare environment (`env -i`, an empty HOME and only PATH kept), passed in 1615 s. That was
 7 minutes of tests, 4.4 for the listed sky130 entries and 10.4 for the IHP ones, and the two
