@@ -66,3 +66,16 @@ def test_pass_side_low_finds_the_same_boundary(kit, corner, tmp_path):
     with pytest.raises(bisect.SearchError):
         bisect.check(bisect.Search(steps, 1, final["pass"] * 1e12, final["fail"] * 1e12,
                                    int(final["widen"]), int(final["halve"]), "high"))
+
+
+def test_two_predictions_end_on_the_same_lattice_value(kit, tmp_path):
+    # the same IHP setup entry searched in a deck of added points and in a deck of its own,
+    # from predictions 7.3 ps apart, ends on the same 0.5 ps bracket
+    from ocflop import char, refine
+
+    key = (1.263, 0.51636)
+    first = refine.search_entries(kit, CELL, [("DR-QR", key, 150.0)], tmp_path / "a", 2)
+    second = char.fine_searches(kit, CELL, [("DR-QR", key, 157.3)], tmp_path / "b", 2,
+                                resolution_ps=bisect.RESOLUTION_PS)
+    assert first == second
+    assert first[0] / bisect.RESOLUTION_PS == round(first[0] / bisect.RESOLUTION_PS)
