@@ -167,7 +167,7 @@ end of the kit file, below a line that marks the generated part, as `[[structure
 entries keyed by the variable names, with the command and commit that made them. `ocflop char`
 searches the kit's own points in one deck as before, and then the added points in decks of ten,
 each bracketed by bilinear interpolation of the kit's points. A refined table gets a template
-named for its size in the kit's own style (`vio_9_9_1` on sky130, `CONSTRAINT_7x7` on IHP),
+named for its size in the kit's own style (`vio_8_7_1` on sky130, after the kit's `vio_3_3_1`),
 which the writer adds to the header after the kit's last table template. `tests/test_kit.py`
 holds the committed data to the frozen grids.
 
