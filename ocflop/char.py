@@ -2,7 +2,6 @@
 
 import math
 import subprocess
-import sys
 from dataclasses import dataclass, field
 from datetime import date
 
@@ -307,6 +306,14 @@ class ConstraintGrid:
             raise KitError(f"{cell} {title}: the frozen grid lacks the kit's points {sorted(lost)}")
         return grid
 
+    @property
+    def timing_type(self):
+        return arcs.CASES[self.case_name]["timing_type"]
+
+    @property
+    def quantity(self):
+        return arcs.CASES[self.case_name]["quantity"]
+
     def keys(self):
         return [(a, b) for a in self.shape.index_1 for b in self.shape.index_2]
 
@@ -344,10 +351,8 @@ def constraint_grids(kit, cell, frozen=True):
         case = arcs.CASES[name]
         arc = _arc(cs, case["timing_type"], roles.data, roles.clock)
         grid = ConstraintGrid.of(kit, cell, arc, case["quantity"], name, frozen)
-        if grid.left_out:
-            print(f"{cell}: {grid.title} is left out: {grid.left_out}", file=sys.stderr)
-            continue
-        grids.append(grid)
+        if not grid.left_out:
+            grids.append(grid)
     return grids
 
 
@@ -390,13 +395,8 @@ def case_of(timing_type, quantity):
 
 def entry_point(kit, cell, case_name, key, prediction):
     """The search point of one entry of a D table, from its index values in template order."""
-    cs = kit.cell(cell)
-    roles = arcs.flop_roles(cs)
-    case = arcs.CASES[case_name]
-    table = _arc(cs, case["timing_type"], roles.data, roles.clock).tables[case["quantity"]]
-    slews = dict(zip(kit.header.templates[table.template].variables, key))
-    return arcs.SearchPoint(slews["related_pin_transition"], slews["constrained_pin_transition"],
-                            prediction, key)
+    grid = next(grid for grid in constraint_grids(kit, cell, frozen=False) if grid.case_name == case_name)
+    return grid.point(key, prediction)
 
 
 def fine_searches(kit, cell, entries, build="build", jobs_count=None, resolution_ps=0.1, gaps=None):

@@ -62,6 +62,11 @@ def cmd_char(args):
     started = time.time()
     frames, missing, counts = [], [], []
     for cell in cells:
+        for frozen in kit.frozen:
+            if frozen.cell == cell and frozen.left_out:
+                print(f"{cell}: {frozen.pin} {frozen.timing_type} {frozen.quantity} is left out: "
+                      f"{frozen.left_out}", file=sys.stderr)
+
         # the coarse bench sweep gives the first bracket of each constraint table
         bench = dict(estimates={}, transients=0)
         if char.constraint_grids(kit, cell):
@@ -137,8 +142,7 @@ def cmd_midpoints(args):
         grids, tables = refine.refine_flop(kit, cell, args.build, args.jobs)
         lines += refine.report_lines(cell, tables, grids, line)
         for table, grid in zip(tables, grids):
-            timing_type, quantity = grid.title.split(" ")[1:]
-            frozen.append(table.frozen(cell, roles.data, roles.clock, timing_type, quantity))
+            frozen.append(table.frozen(cell, roles.data, roles.clock, grid.timing_type, grid.quantity))
             worst = table.worst()["difference"]
             summary.append(f"{table.case_name} {len(table.index_1)}x{len(table.index_2)} "
                            f"{'left out' if table.left_out else 'worst'} {worst:+.1f} ps")

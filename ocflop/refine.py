@@ -335,7 +335,7 @@ def report_lines(cell, tables, grids, made_by, bound=BOUND_PS, max_points=MAX_PO
              ""]
     for table, grid in zip(tables, grids):
         name_1, name_2 = table.variables
-        lines += [f"## {table.case_name}: {grid.title.split(' ', 1)[1]}", ""]
+        lines += [f"## {table.case_name}: {grid.timing_type} {grid.quantity}", ""]
         for number, this in enumerate(table.rounds, 1):
             misses = [row for row in this.rows if abs(row["difference"]) > bound]
             worst = worst_row(this.rows)
