@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from ocflop.kit import KIT_DIR, KNOWN_KITS, KitError, LibertyHeader, load_kit
+from ocflop.kit import KIT_DIR, KNOWN_KITS, KitError, load_kit
+from ocflop.views import LibertyHeader
 
 CASES = Path(__file__).parent / "cases"
 DFRTP = "sky130_fd_sc_hd__dfrtp_4"

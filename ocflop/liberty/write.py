@@ -5,7 +5,7 @@ import os
 import re
 
 from ocflop import files, tables
-from ocflop.kit import _group_end
+from ocflop.views import _group_end
 from ocflop.tables import LOAD_VARIABLES, PIN_QUANTITIES, SLEW_VARIABLES, TABLE_QUANTITIES, TableError
 
 # Device models are qualified from -40 to 125 C
