@@ -797,3 +797,43 @@ def test_refined_tables_get_a_template_named_for_their_size(tmp_path, short):
     assert code == 0, output
     assert_clean(output)
 
+
+
+@pytest.mark.parametrize("short", ["sky130", "ihp"])
+def test_opensta_reads_refined_tables_by_their_variable_names(tmp_path, short):
+    # OpenSTA looks up each slew on the axis that the template names for it, so a template
+    # whose variables are written in the other order gives the other entry
+    frame, kit, name = refined(short)
+    path = write(tmp_path, short, frame=frame, kit=kit)
+    library, _ = parsed_cell(path, short)
+    template = library.get_group("lu_table_template", name)
+    assert [str(template.get(f"variable_{n}")).strip('"') for n in (1, 2)] == STYLE[short]["constraint_variables"]
+
+    cell = STYLE[short]["cell"]
+    (tmp_path / "top.v").write_text(
+        "module top(clk, d, rn, q);\ninput clk, d, rn;\noutput q;\n"
+        f"{cell} u1 (.CLK(clk), .D(d), .RESET_B(rn), .Q(q));\nendmodule\n"
+    )
+    # off the grid on both axes, each point in the last interval of one axis
+    points = [(1.2, 0.3), (0.3, 1.2)]
+    lines = [f"read_liberty {path.name}", "read_verilog top.v", "link_design top",
+             "create_clock -name clk -period 10 [get_ports clk]", "set_input_delay 1 -clock clk [get_ports d]"]
+    for related, constrained in points:
+        lines += [f"set_clock_transition {related} [get_clocks clk]",
+                  f"set_input_transition {constrained} [get_ports d]",
+                  "report_dcalc -max -from u1/CLK -to u1/D -digits 7",
+                  "report_dcalc -min -from u1/CLK -to u1/D -digits 7"]
+    script = tmp_path / "checks.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    code, output = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], tmp_path)
+    assert code == 0, output
+    assert_clean(output)
+
+    # each report gives the D rising check, then D falling
+    reported = [float(v) for v in re.findall(r"Table value = (\S+)", output)]
+    expected = []
+    for related, constrained in points:
+        for timing_type in ("setup_rising", "hold_rising"):
+            expected += [constraint_value(timing_type, quantity, related, constrained)
+                         for quantity in ("rise_constraint", "fall_constraint")]
+    assert reported == pytest.approx(expected, abs=1e-6), output
