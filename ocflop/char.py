@@ -209,14 +209,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
             found[name] = {planned.point.key: (value, result.deck_hash) for planned, value, _ in mine}
 
     # constraints on the added points, bracketed by interpolation of the kit's points
-    entries = []
-    for name, case, grid, added in search_tables:
-        if not added or name not in found:
-            continue
-        if len(found[name]) != len(grid.kit_keys()):
-            raise KitError(f"{cell} {grid.title}: an added point needs every kit point of its table "
-                           f"in the same run")
-        entries += [(name, key, grid.predict(found[name], key)) for key in added]
+    entries = added_entries(cell, search_tables, found)
     added_decks = entry_decks(kit, cell, grids, entries)
     added_results = jobs.run_decks([deck for _, deck, _ in added_decks], build, jobs_count,
                                    label=f"{cell} added points", keep_errors=True) if added_decks else []
@@ -238,10 +231,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
             found[name].update({planned.point.key: (value, result.deck_hash)
                                 for planned, value in zip(added_plan, values)})
 
-    for name, case, grid, _ in search_tables:
-        for key, (value, deck_hash) in sorted(found.get(name, {}).items()):
-            rows.append(_row(corner.name, cell, roles.data, roles.clock, case["timing_type"], "",
-                             case["quantity"], grid.shape.template, key[0], key[1], value / 1000.0, deck_hash))
+    rows += constraint_rows(corner.name, cell, roles, search_tables, found, wanted)
 
     # capacitance
     cap_result = results[-1]
@@ -256,6 +246,38 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
                 rows.append(_row(corner.name, cell, pin, "", "", "", quantity, "",
                                  math.nan, math.nan, value, cap_result.deck_hash))
     return Outcome(pd.DataFrame(rows), missing, counts)
+
+
+def added_entries(cell, search_tables, found):
+    """(case name, key, prediction ps) of every added point of the tables whose kit points were all
+    found, each predicted by interpolation of those."""
+    entries = []
+    for name, case, grid, added in search_tables:
+        if not added or name not in found:
+            continue
+        if len(found[name]) != len(grid.kit_keys()):
+            raise KitError(f"{cell} {grid.title}: an added point needs every kit point of its table "
+                           f"in the same run")
+        entries += [(name, key, grid.predict(found[name], key)) for key in added]
+    return entries
+
+
+def constraint_rows(corner_name, cell, roles, search_tables, found, wanted=None):
+    """Rows of the D tables from the values found (ps and deck hash by key, in template order).
+    A table must hold every entry of its frozen grid that the selection asks for."""
+    rows = []
+    for name, case, grid, _ in search_tables:
+        if name not in found:
+            continue
+        expected = {key for key in grid.keys() if wanted is None or grid.slews(key) in wanted}
+        if set(found[name]) != expected:
+            lacking, foreign = sorted(expected - set(found[name])), sorted(set(found[name]) - expected)
+            raise KitError(f"{cell} {grid.title}: entries found do not fill the grid, "
+                           f"lacking {lacking}, not on it {foreign}")
+        for key, (value, deck_hash) in sorted(found[name].items()):
+            rows.append(_row(corner_name, cell, roles.data, roles.clock, case["timing_type"], "",
+                             case["quantity"], grid.shape.template, key[0], key[1], value / 1000.0, deck_hash))
+    return rows
 
 
 # searches a deck off the kit's points, so they spread over the cores

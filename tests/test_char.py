@@ -1,0 +1,111 @@
+import hashlib
+
+import pandas as pd
+import pytest
+
+from ocflop import char, tables
+from ocflop.kit import KitError
+from ocflop.measure import arcs
+from ocflop.views import TableShape
+
+ROLES = arcs.Roles("CLK", "D", "Q", None, "RESET_B", 0, None, None)
+KIT_HASH = hashlib.sha256(b"kit points").hexdigest()
+ADDED_HASH = hashlib.sha256(b"added points").hexdigest()
+
+# IHP order: the constrained pin first; the kit's axes differ, and the frozen grid adds a point to each
+VARIABLES = ["constrained_pin_transition", "related_pin_transition"]
+KIT_DATA = [0.01, 0.5, 1.5]
+KIT_CLOCK = [0.02, 0.3, 1.2, 2.0]
+ADDED_DATA, ADDED_CLOCK = 0.255, 0.7
+
+
+def setup_ps(related, constrained):
+    # bilinear, so interpolation of the kit's points is exact, and no two corners are equal
+    return 100.0 - 40.0 * related + 250.0 * constrained + 30.0 * related * constrained
+
+
+def _grid():
+    kit_shape = TableShape("CONSTRAINT_3x4", KIT_DATA, KIT_CLOCK)
+    shape = TableShape("CONSTRAINT_4x5", sorted(KIT_DATA + [ADDED_DATA]), sorted(KIT_CLOCK + [ADDED_CLOCK]))
+    return char.ConstraintGrid("DR-QR", "D setup_rising rise_constraint", VARIABLES, kit_shape, shape)
+
+
+def _value(grid, key):
+    return setup_ps(*grid.slews(key))
+
+
+def _search_tables(grid, wanted=None):
+    added = [key for key in grid.added_keys() if wanted is None or grid.slews(key) in wanted]
+    return [("DR-QR", arcs.CASES["DR-QR"], grid, added)]
+
+
+def _kit_found(grid):
+    return {"DR-QR": {key: (_value(grid, key), KIT_HASH) for key in grid.kit_keys()}}
+
+
+def _filled():
+    grid = _grid()
+    found = _kit_found(grid)
+    entries = char.added_entries("nokit_dff", _search_tables(grid), found)
+    found["DR-QR"].update({key: (_value(grid, key), ADDED_HASH) for _, key, _ in entries})
+    return grid, found, entries
+
+
+def test_every_added_point_is_searched_with_its_interpolated_prediction():
+    grid, _, entries = _filled()
+    assert [key for _, key, _ in entries] == grid.added_keys()
+    assert len(entries) == 4 * 5 - 3 * 4
+    # by hand at D 0.255, CLK 0.02: halfway between D 0.01 and 0.5 on the first CLK line
+    prediction = dict((key, value) for _, key, value in entries)[(0.255, 0.02)]
+    assert prediction == pytest.approx((setup_ps(0.02, 0.01) + setup_ps(0.02, 0.5)) / 2, abs=1e-9)
+    for _, key, value in entries:
+        assert value == pytest.approx(_value(grid, key), abs=1e-9)
+
+
+def test_added_points_wait_for_every_kit_point_of_their_table():
+    grid = _grid()
+    found = _kit_found(grid)
+    found["DR-QR"].pop((0.5, 1.2))
+    with pytest.raises(KitError, match="needs every kit point"):
+        char.added_entries("nokit_dff", _search_tables(grid), found)
+
+
+def test_rows_name_each_slew_by_its_variable():
+    grid, found, _ = _filled()
+    frame = tables.validate(pd.DataFrame(
+        char.constraint_rows("typ", "nokit_dff", ROLES, _search_tables(grid), found)))
+    assert len(frame) == 4 * 5
+    assert set(frame["template"]) == {"CONSTRAINT_4x5"}
+    assert sorted(set(frame["index_1"])) == grid.shape.index_1
+    assert sorted(set(frame["index_2"])) == grid.shape.index_2
+    for row in frame.itertuples():
+        by_name = dict(zip(VARIABLES, (row.index_1, row.index_2)))
+        expected = setup_ps(by_name["related_pin_transition"], by_name["constrained_pin_transition"])
+        assert row.value * 1000.0 == pytest.approx(expected, abs=1e-9)
+        assert (row.pin, row.related_pin, row.timing_type, row.quantity) == (
+            "D", "CLK", "setup_rising", "rise_constraint")
+    added = frame[(frame["index_1"] == ADDED_DATA) | (frame["index_2"] == ADDED_CLOCK)]
+    assert set(added["deck_hash"]) == {ADDED_HASH} and len(added) == 8
+
+
+def test_rows_of_a_table_that_lacks_an_entry_refused():
+    grid, found, _ = _filled()
+    found["DR-QR"].pop((ADDED_DATA, 0.02))
+    with pytest.raises(KitError, match=r"lacking \[\(0.255, 0.02\)\]"):
+        char.constraint_rows("typ", "nokit_dff", ROLES, _search_tables(grid), found)
+
+
+def test_rows_of_an_entry_off_the_grid_refused():
+    grid, found, _ = _filled()
+    found["DR-QR"][(0.3, 0.5)] = (1.0, KIT_HASH)
+    with pytest.raises(KitError, match=r"not on it \[\(0.3, 0.5\)\]"):
+        char.constraint_rows("typ", "nokit_dff", ROLES, _search_tables(grid), found)
+
+
+def test_rows_of_a_selection_hold_only_its_entries():
+    grid = _grid()
+    wanted = {(0.02, 0.01), (2.0, 1.5)}
+    found = {"DR-QR": {key: (_value(grid, key), KIT_HASH) for key in grid.kit_keys()
+                       if grid.slews(key) in wanted}}
+    rows = char.constraint_rows("typ", "nokit_dff", ROLES, _search_tables(grid, wanted), found, wanted)
+    assert sorted((row["index_1"], row["index_2"]) for row in rows) == [(0.01, 0.02), (1.5, 2.0)]
