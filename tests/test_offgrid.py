@@ -191,6 +191,17 @@ def test_report_made_against_other_liberty_values(liberty):
     assert len(_plan(text, liberty)) == 8
 
 
+def test_report_made_against_lower_liberty_values(liberty):
+    # the same row moved down: just past the match, then just within it
+    text = _edit(FOUR_TABLES.read_text(), "| 1.8852 | 1.8852 | 291.2 | 292.8 | -1.6 |",
+                 "| 1.8852 | 1.8852 | 290.6 | 292.8 | -2.2 |")
+    with pytest.raises(OffgridError, match=r"stale, interpolated 290.6 ps at \(1.8852, 1.8852\)"):
+        _plan(text, liberty)
+    text = _edit(FOUR_TABLES.read_text(), "| 1.8852 | 1.8852 | 291.2 | 292.8 | -1.6 |",
+                 "| 1.8852 | 1.8852 | 290.7 | 292.8 | -2.1 |")
+    assert len(_plan(text, liberty)) == 8
+
+
 def test_variables_in_the_other_order(liberty):
     table = liberty[(CELL, "DR-QR")]
     swapped = dict(liberty)
