@@ -333,6 +333,16 @@ def test_constraint_table_on_another_pin():
         offgrid.constraint_tables(header, frame.replace({"pin": {"D": "SCD"}}), {CELL: ("D", "CLK")})
 
 
+def test_constraint_table_under_a_when_refused():
+    # the gate's searches hold no side pin, so a conditional D table cannot be judged by them
+    header, frame = read_library(LIB)
+    setup = (frame["timing_type"] == "setup_rising") & (frame["quantity"] == "rise_constraint")
+    conditional = frame.copy()
+    conditional.loc[setup, "when"] = "!SCE"
+    with pytest.raises(OffgridError, match=r'when "!SCE" rise_constraint: only the unconditional D from CLK'):
+        offgrid.constraint_tables(header, conditional, {CELL: ("D", "CLK")})
+
+
 # ngspice
 
 
