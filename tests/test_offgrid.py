@@ -78,6 +78,24 @@ def test_one_failing_point_fails_the_gate_and_is_named():
                          "1.7333): failed, 1 off by more than 2 ps.")
 
 
+@pytest.mark.parametrize("simulated, kind, difference", [
+    ([99.0, 52.5], "last interval", -2.5),
+    ([97.5, 49.0], "worst centre", +2.5),
+    ([101.0, 47.0], "last interval", +3.0),
+    ([96.0, 51.0], "worst centre", +4.0),
+])
+def test_summary_names_the_worst_point_in_either_order(simulated, kind, difference):
+    table = _small_table()
+    points = [Point(table, "worst centre", (0.75, 0.5), 100.0),
+              Point(table, "last interval", (1.1667, 1.7333), 50.0)]
+    verdicts, worst, _ = offgrid.judge(points, simulated)
+    assert (worst.point.kind, worst.difference) == (kind, pytest.approx(difference))
+    where = "related_pin_transition 0.75, constrained_pin_transition 0.5" if kind == "worst centre" else \
+        "related_pin_transition 1.1667, constrained_pin_transition 1.7333"
+    summary = offgrid.format_lines(verdicts, worst, False)[-1]
+    assert f"worst difference {difference:+.2f} ps" in summary and f"at the {kind} ({where})" in summary
+
+
 def test_points_and_simulated_values_must_pair_up():
     point = Point(_small_table(), "worst centre", (0.75, 0.5), 100.0)
     with pytest.raises(OffgridError, match="1 simulated values for 2 points"):
@@ -202,6 +220,19 @@ def test_report_made_against_lower_liberty_values(liberty):
     assert len(_plan(text, liberty)) == 8
 
 
+def test_liberty_that_orders_its_variables_otherwise_than_the_kit(liberty):
+    # the searches take their slews from the kit's template, so the Liberty must order them alike
+    kit = load_kit("ihp-sg13g2")
+    pins = {CELL: ("D", "CLK")}
+    offgrid.check_variables(kit, liberty, pins)
+    table = liberty[(CELL, "DF-QR")]
+    swapped = dict(liberty)
+    swapped[(CELL, "DF-QR")] = Table(CELL, "DF-QR", table.timing_type, table.quantity, table.variables[::-1],
+                                     table.index_2, table.index_1, table.values.T)
+    with pytest.raises(OffgridError, match="DF-QR hold_rising fall_constraint: the Liberty orders its variables"):
+        offgrid.check_variables(kit, swapped, pins)
+
+
 def test_variables_in_the_other_order(liberty):
     table = liberty[(CELL, "DR-QR")]
     swapped = dict(liberty)
@@ -230,6 +261,12 @@ def test_variables_in_the_other_order(liberty):
     ("### Final grid, 4 x 4", "### Final grid, 4 by 4", "expected '### Final grid, N x M'"),
     ("Worst cell centre +13.1 ps", "Worst cell centre +10.9 ps", r"the table's worst centre is \+13.1 ps"),
     ("related_pin_transition 0.26748.", "related_pin_transition 0.88968.", "the table's worst centre"),
+    ("Worst cell centre +13.1 ps at constrained_pin_transition 1.8852, related_pin_transition 0.26748.",
+     "Worst cell centre +10.9 ps at constrained_pin_transition 0.88968, related_pin_transition 0.26748.",
+     r"the table's worst centre is \+13.1 ps"),
+    ("Worst cell centre +13.1 ps at constrained_pin_transition 1.8852, related_pin_transition 0.26748.",
+     "Worst cell centre -10.9 ps at constrained_pin_transition 0.26748, related_pin_transition 1.8852.",
+     r"the table's worst centre is \+13.1 ps"),
     ("Worst cell centre +13.1 ps at constrained_pin_transition 1.8852, related_pin_transition 0.26748.\n",
      "", "exactly one 'Worst cell centre' line"),
     ("# Constraint grids of", "# Constraint midpoints of", "expected '# Constraint grids of CELL'"),
