@@ -245,3 +245,29 @@ def test_no_move_when_every_merged_cell_would_miss():
 def test_merged_centres_on_either_axis():
     assert refine.merged_centres([0.0, 1.0, 3.0], [0.0, 2.0, 4.0], 1, 1.0) == [(1.5, 1.0), (1.5, 3.0)]
     assert refine.merged_centres([0.0, 2.0, 4.0], [0.0, 1.0, 3.0], 2, 1.0) == [(1.0, 1.5), (3.0, 1.5)]
+
+
+def _peaked(x, y):
+    # convex below x = 1, then straight pieces through 0, 10, 0 and -8 at x = 1, 2, 3 and 4
+    if x <= 1.0:
+        return 40.0 * (1.0 - x) ** 2 + 3.0 * y
+    pieces = [(1.0, 0.0), (2.0, 10.0), (3.0, 0.0), (4.0, -8.0)]
+    for (x0, g0), (x1, g1) in zip(pieces, pieces[1:]):
+        if x <= x1:
+            return g0 + (g1 - g0) * (x - x0) / (x1 - x0) + 3.0 * y
+    raise ValueError(x)
+
+
+def test_move_judges_merged_cells_on_both_sides_of_interpolation():
+    # Without 2 the merged cell lies 10 ps below its simulated value, without 3 it lies 1 ps above,
+    # so only 3 may make room for the split that the bend below x = 1 wants.
+    grid_2 = [0.0, 0.25, 0.5, 0.75, 1.0]
+    table = _table(_peaked, [0.0, 4.0], grid_2)
+    table.index_1 = [0.0, 1.0, 2.0, 3.0, 4.0]
+    table.values = {key: _peaked(*key) for key in table.keys()}
+    _run(table, _peaked, max_points=5)
+    axis, point, split, worst = table.rounds[0].moved
+    assert (axis, point, split) == (1, 3.0, 0.5)
+    assert worst == pytest.approx(1.0)
+    assert 2.0 in table.rounds[1].index_1 and 3.0 not in table.rounds[1].index_1
+
