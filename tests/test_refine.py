@@ -271,3 +271,18 @@ def test_move_judges_merged_cells_on_both_sides_of_interpolation():
     assert worst == pytest.approx(1.0)
     assert 2.0 in table.rounds[1].index_1 and 3.0 not in table.rounds[1].index_1
 
+
+def test_moves_stop_at_the_most_a_table_may_make():
+    # a root below x = 1 keeps bending towards 0 however fine the grid, and beyond it the table is
+    # straight, so every round moves one of the added points from 4 on until the count runs out
+    def root(x, y):
+        return (100.0 * math.sqrt(x) if x < 1.0 else 100.0 + 50.0 * (x - 1.0)) + 3.0 * y
+
+    grid_2 = [k / 7 for k in range(8)]
+    table = _table(root, [0.0, 10.0], grid_2)
+    table.index_1 = [0.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0]
+    table.values = {key: root(*key) for key in table.keys()}
+    _run(table, root, max_points=8)
+    assert table.moves == refine.MAX_MOVES
+    assert len([this for this in table.rounds if this.moved]) == refine.MAX_MOVES
+    assert table.left_out and "the most an axis may hold is 8" in table.left_out
