@@ -1,4 +1,5 @@
 import math
+import types
 
 import pytest
 
@@ -286,3 +287,41 @@ def test_moves_stop_at_the_most_a_table_may_make():
     assert table.moves == refine.MAX_MOVES
     assert len([this for this in table.rounds if this.moved]) == refine.MAX_MOVES
     assert table.left_out and "the most an axis may hold is 8" in table.left_out
+
+
+# what the refinement hands on: the frozen grid and the report
+
+IHP_VARIABLES = ["constrained_pin_transition", "related_pin_transition"]
+DFRBP = "sg13g2_dfrbp_1"
+
+
+def _refined_ihp_setup():
+    # IHP puts the constrained pin first; only that axis bends, so the two axes end unequal
+    def bend(x, y):
+        return 40.0 * x * x + 3.0 * y
+
+    table = refine.TableRefinement("DR-QR", "D setup_rising rise_constraint", IHP_VARIABLES, list(KIT_GRID),
+                                   list(KIT_GRID))
+    table.values = {key: bend(*key) for key in table.keys()}
+    _run(table, bend)
+    assert table.done and table.left_out is None and len(table.rounds) > 1
+    assert len(table.index_1) > len(table.index_2) == len(KIT_GRID)
+    return table
+
+
+def test_frozen_grid_keeps_each_axis_under_its_variable(tmp_path):
+    from ocflop import char
+    from ocflop.kit import KIT_DIR, load_kit, structure_text, write_structure
+
+    table = _refined_ihp_setup()
+    frozen = table.frozen(DFRBP, "D", "CLK", "setup_rising", "rise_constraint")
+    assert frozen.axes == {"constrained_pin_transition": table.index_1, "related_pin_transition": table.index_2}
+
+    # written into a kit file, char reads back the grid that the refinement judged
+    path = tmp_path / "ihp-sg13g2.toml"
+    path.write_text((KIT_DIR / "ihp-sg13g2.toml").read_text())
+    write_structure(path, structure_text("a test", [frozen]))
+    grid = next(grid for grid in char.constraint_grids(load_kit(path), DFRBP) if grid.case_name == "DR-QR")
+    assert (grid.shape.index_1, grid.shape.index_2) == (table.index_1, table.index_2)
+    assert grid.shape.template == f"CONSTRAINT_{len(table.index_1)}x{len(table.index_2)}"
+
