@@ -325,3 +325,24 @@ def test_frozen_grid_keeps_each_axis_under_its_variable(tmp_path):
     assert (grid.shape.index_1, grid.shape.index_2) == (table.index_1, table.index_2)
     assert grid.shape.template == f"CONSTRAINT_{len(table.index_1)}x{len(table.index_2)}"
 
+
+def test_report_gives_the_last_round_as_its_final_grid():
+    # the off-grid gate reads the report against the Liberty, which holds the last round's grid
+    import numpy as np
+
+    from ocflop import offgrid
+
+    table = _refined_ihp_setup()
+    grids = [types.SimpleNamespace(timing_type="setup_rising", quantity="rise_constraint")]
+    text = "\n".join(refine.report_lines(DFRBP, [table], grids, "a test"))
+    section = offgrid.parse_report(text)[(DFRBP, "DR-QR")]
+    assert section.size == (len(table.index_1), len(table.index_2))
+    assert {offgrid._printed(centre.key) for centre in section.centres} == \
+        {offgrid._printed(row["key"]) for row in table.rounds[-1].rows}
+
+    values = np.array([[table.values[(a, b)] for b in table.index_2] for a in table.index_1])
+    liberty = offgrid.Table(DFRBP, "DR-QR", "setup_rising", "rise_constraint", tuple(IHP_VARIABLES),
+                            np.array(table.index_1), np.array(table.index_2), values)
+    points = offgrid.plan_points({(DFRBP, "DR-QR"): section}, {(DFRBP, "DR-QR"): liberty})
+    assert [point.kind for point in points] == ["worst centre", "last interval"]
+    assert offgrid._printed(points[0].key) == offgrid._printed(table.worst()["key"])
