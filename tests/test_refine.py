@@ -326,6 +326,13 @@ def test_frozen_grid_keeps_each_axis_under_its_variable(tmp_path):
     assert grid.shape.template == f"CONSTRAINT_{len(table.index_1)}x{len(table.index_2)}"
 
 
+def test_frozen_worst_is_that_of_the_last_round():
+    table = _refined_ihp_setup()
+    first, last = (refine.worst_row(this.rows)["difference"] for this in (table.rounds[0], table.rounds[-1]))
+    assert abs(first) > refine.BOUND_PS >= abs(last)
+    assert table.frozen(DFRBP, "D", "CLK", "setup_rising", "rise_constraint").worst_ps == round(last, 3)
+
+
 def test_report_gives_the_last_round_as_its_final_grid():
     # the off-grid gate reads the report against the Liberty, which holds the last round's grid
     import numpy as np
