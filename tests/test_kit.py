@@ -300,6 +300,7 @@ def test_frozen_structure_is_rewritten_in_place(tmp_path):
     (lambda text: text.replace("made_by =", "made_at ="), "needs made_by"),
     (lambda text: text.replace("related_pin_transition =", "related_slew ="), "unknown key related_slew"),
     (lambda text: text.replace("0.26748, 0.51636", "0.51636, 0.26748"), "must rise"),
+    (lambda text: text.replace("0.26748, 0.51636", "0.26748, 0.26748"), "must rise"),
     (lambda text: text.replace('timing_type = "setup_rising"\n', ""), "has no timing_type"),
     (lambda text: text + text[text.index("[[structure.constraint]]"):], "given twice"),
     (lambda text: text.replace("0.26748, 0.51636", "0.26748, oops"), "does not parse"),
