@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -111,3 +112,23 @@ def test_merge_keeps_fresh_rows_and_fills_the_rest_from_the_committed_data():
     assert list(setup["deck_hash"]) == ["b" * 64, "a" * 64]
     # the capacitance row has no index values and is fresh, so it is not taken twice
     assert (merged["quantity"] == "capacitance").sum() == 1
+
+
+@pytest.mark.parametrize("name", KITS.values())
+def test_rule_takes_each_slew_from_the_axis_its_template_names(name, monkeypatch):
+    # both kits' D tables hold the same slews on both axes, so a setup table with unequal axes
+    # stands in to tell them apart
+    kit = load_kit(name)
+    cell = cli.FLOPS[kit.short][0]
+    structure = kit.cell(cell)
+    setup = next(arc for arc in structure.timing if arc.timing_type == "setup_rising" and arc.pin == "D")
+    shape = setup.tables["rise_constraint"]
+    unequal = dataclasses.replace(shape, index_1=[0.011, 0.22], index_2=[0.033, 0.44, 1.55])
+    changed = dataclasses.replace(setup, tables={**setup.tables, "rise_constraint": unequal})
+    timing = [changed if arc is setup else arc for arc in structure.timing]
+    monkeypatch.setattr(kit, "cell", lambda _: dataclasses.replace(structure, timing=timing))
+
+    rule = points.kit_rule(kit, cell)
+    by_name = dict(zip(kit.header.templates[shape.template].variables, ([0.011, 0.22], [0.033, 0.44, 1.55])))
+    assert rule.related_pin_transition == by_name["related_pin_transition"]
+    assert rule.constrained_pin_transition == by_name["constrained_pin_transition"]
