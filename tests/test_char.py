@@ -55,7 +55,8 @@ def test_every_added_point_is_searched_with_its_interpolated_prediction():
     grid, _, entries = _filled()
     assert [key for _, key, _ in entries] == grid.added_keys()
     assert len(entries) == 4 * 5 - 3 * 4
-    # by hand at D 0.255, CLK 0.02: halfway between D 0.01 and 0.5 on the first CLK line
+    # D 0.255 lies halfway between the kit's D 0.01 and 0.5, so on the first CLK line the prediction
+    # is the mean of those two entries
     prediction = dict((key, value) for _, key, value in entries)[(0.255, 0.02)]
     assert prediction == pytest.approx((setup_ps(0.02, 0.01) + setup_ps(0.02, 0.5)) / 2, abs=1e-9)
     for _, key, value in entries:
