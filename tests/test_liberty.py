@@ -722,27 +722,34 @@ def test_bad_tables_refused(index_1, values):
         interpolate(index_1, INDEX_2, values, 0.2, 2.0)
 
 
-def test_interpolation_matches_opensta(tmp_path):
-    frame = flop_frame("sky130")
-    path = write(tmp_path, "sky130", frame=frame)
+def opensta_table_values(tmp_path, short, path, commands):
+    """The table values that OpenSTA's report_dcalc commands print for one instance u1 of the
+    flop, clocked at 10 ns, with the written library."""
     (tmp_path / "top.v").write_text(
         "module top(clk, d, rn, q);\ninput clk, d, rn;\noutput q;\n"
-        f"{STYLE['sky130']['cell']} u1 (.CLK(clk), .D(d), .RESET_B(rn), .Q(q));\nendmodule\n"
+        f"{STYLE[short]['cell']} u1 (.CLK(clk), .D(d), .RESET_B(rn), .Q(q));\nendmodule\n"
     )
-    points = [(0.1, 0.03), (0.035, 0.0012), (1.2, 0.3), (2.0, 0.7), (0.005, 0.0002), (0.06, 0.005)]
     lines = [f"read_liberty {path.name}", "read_verilog top.v", "link_design top",
-             "create_clock -name clk -period 10 [get_ports clk]"]
-    for slew, load in points:
-        lines += [f"set_clock_transition {slew} [get_clocks clk]", f"set_load {load} [get_ports q]",
-                  "report_dcalc -from u1/CLK -to u1/Q -digits 7"]
+             "create_clock -name clk -period 10 [get_ports clk]", *commands]
     script = tmp_path / "dcalc.tcl"
     script.write_text("\n".join(lines) + "\n")
     code, output = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], tmp_path)
     assert code == 0, output
     assert_clean(output)
+    return [float(v) for v in re.findall(r"Table value = (\S+)", output)], output
+
+
+def test_interpolation_matches_opensta(tmp_path):
+    frame = flop_frame("sky130")
+    path = write(tmp_path, "sky130", frame=frame)
+    points = [(0.1, 0.03), (0.035, 0.0012), (1.2, 0.3), (2.0, 0.7), (0.005, 0.0002), (0.06, 0.005)]
+    commands = []
+    for slew, load in points:
+        commands += [f"set_clock_transition {slew} [get_clocks clk]", f"set_load {load} [get_ports q]",
+                     "report_dcalc -from u1/CLK -to u1/Q -digits 7"]
 
     # report_dcalc gives rise delay, rise slew, fall delay, fall slew for each point
-    reported = [float(v) for v in re.findall(r"Table value = (\S+)", output)]
+    reported, output = opensta_table_values(tmp_path, "sky130", path, commands)
     assert len(reported) == 4 * len(points), output
     order = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
     for number, (slew, load) in enumerate(points):
@@ -809,28 +816,17 @@ def test_opensta_reads_refined_tables_by_their_variable_names(tmp_path, short):
     template = library.get_group("lu_table_template", name)
     assert [str(template.get(f"variable_{n}")).strip('"') for n in (1, 2)] == STYLE[short]["constraint_variables"]
 
-    cell = STYLE[short]["cell"]
-    (tmp_path / "top.v").write_text(
-        "module top(clk, d, rn, q);\ninput clk, d, rn;\noutput q;\n"
-        f"{cell} u1 (.CLK(clk), .D(d), .RESET_B(rn), .Q(q));\nendmodule\n"
-    )
     # off the grid on both axes, each point in the last interval of one axis
     points = [(1.2, 0.3), (0.3, 1.2)]
-    lines = [f"read_liberty {path.name}", "read_verilog top.v", "link_design top",
-             "create_clock -name clk -period 10 [get_ports clk]", "set_input_delay 1 -clock clk [get_ports d]"]
+    commands = ["set_input_delay 1 -clock clk [get_ports d]"]
     for related, constrained in points:
-        lines += [f"set_clock_transition {related} [get_clocks clk]",
-                  f"set_input_transition {constrained} [get_ports d]",
-                  "report_dcalc -max -from u1/CLK -to u1/D -digits 7",
-                  "report_dcalc -min -from u1/CLK -to u1/D -digits 7"]
-    script = tmp_path / "checks.tcl"
-    script.write_text("\n".join(lines) + "\n")
-    code, output = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], tmp_path)
-    assert code == 0, output
-    assert_clean(output)
+        commands += [f"set_clock_transition {related} [get_clocks clk]",
+                     f"set_input_transition {constrained} [get_ports d]",
+                     "report_dcalc -max -from u1/CLK -to u1/D -digits 7",
+                     "report_dcalc -min -from u1/CLK -to u1/D -digits 7"]
 
     # each report gives the D rising check, then D falling
-    reported = [float(v) for v in re.findall(r"Table value = (\S+)", output)]
+    reported, output = opensta_table_values(tmp_path, short, path, commands)
     expected = []
     for related, constrained in points:
         for timing_type in ("setup_rising", "hold_rising"):

@@ -198,26 +198,24 @@ def test_liberty_grid_refined_after_the_report(liberty):
         _plan(FOUR_TABLES.read_text(), refined)
 
 
-def test_report_made_against_other_liberty_values(liberty):
-    # the Liberty gives 291.2 ps there; the two searches may differ by the resolution
-    text = _edit(FOUR_TABLES.read_text(), "| 1.8852 | 1.8852 | 291.2 | 292.8 | -1.6 |",
-                 "| 1.8852 | 1.8852 | 291.8 | 292.8 | -1.0 |")
-    with pytest.raises(OffgridError, match=r"stale, interpolated 291.8 ps at \(1.8852, 1.8852\)"):
-        _plan(text, liberty)
-    text = _edit(FOUR_TABLES.read_text(), "| 1.8852 | 1.8852 | 291.2 | 292.8 | -1.6 |",
-                 "| 1.8852 | 1.8852 | 291.7 | 292.8 | -1.1 |")
-    assert len(_plan(text, liberty)) == 8
+COMMITTED_ROW = "| 1.8852 | 1.8852 | 291.2 | 292.8 | -1.6 |"
 
 
-def test_report_made_against_lower_liberty_values(liberty):
-    # the same row moved down: just past the match, then just within it
-    text = _edit(FOUR_TABLES.read_text(), "| 1.8852 | 1.8852 | 291.2 | 292.8 | -1.6 |",
-                 "| 1.8852 | 1.8852 | 290.6 | 292.8 | -2.2 |")
-    with pytest.raises(OffgridError, match=r"stale, interpolated 290.6 ps at \(1.8852, 1.8852\)"):
-        _plan(text, liberty)
-    text = _edit(FOUR_TABLES.read_text(), "| 1.8852 | 1.8852 | 291.2 | 292.8 | -1.6 |",
-                 "| 1.8852 | 1.8852 | 290.7 | 292.8 | -2.1 |")
-    assert len(_plan(text, liberty)) == 8
+@pytest.mark.parametrize("row, stale", [
+    ("| 1.8852 | 1.8852 | 291.8 | 292.8 | -1.0 |", True),
+    ("| 1.8852 | 1.8852 | 291.7 | 292.8 | -1.1 |", False),
+    ("| 1.8852 | 1.8852 | 290.6 | 292.8 | -2.2 |", True),
+    ("| 1.8852 | 1.8852 | 290.7 | 292.8 | -2.1 |", False),
+])
+def test_report_made_against_other_liberty_values(liberty, row, stale):
+    # the Liberty gives 291.2 ps there; the two searches may differ by the resolution either way
+    text = _edit(FOUR_TABLES.read_text(), COMMITTED_ROW, row)
+    if stale:
+        interpolated = row.split("|")[3].strip()
+        with pytest.raises(OffgridError, match=rf"stale, interpolated {interpolated} ps at \(1.8852, 1.8852\)"):
+            _plan(text, liberty)
+    else:
+        assert len(_plan(text, liberty)) == 8
 
 
 def test_liberty_that_orders_its_variables_otherwise_than_the_kit(liberty):
