@@ -64,8 +64,8 @@ and what covers it in this repository. Where the part is not built yet, the row 
        midpoints --write-kit``. ``tests/test_kit.py`` reads them, refuses a garbled or repeated
        entry, an axis that repeats a value and a grid that drops a kit point, and holds the
        committed data to them. ``tests/test_refine.py`` writes a refined grid with unequal axes
-       into a kit file and reads back the same axes through ``char``, and ``tests/test_char.py``
-       refuses D table rows that do not fill their frozen grid. The delay,
+       into a kit file and reads back the same axes through ``char``, and ``ocflop char`` holds
+       every table it writes to the frozen index sets (``tests/test_char.py``). The delay,
        slew and power grids, ``when`` sets and side states are not frozen yet (pending row
        ``ocflop:surrogate:frozen_structure``).
    * - R5

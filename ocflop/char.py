@@ -231,7 +231,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
             found[name].update({planned.point.key: (value, result.deck_hash)
                                 for planned, value in zip(added_plan, values)})
 
-    rows += constraint_rows(corner.name, cell, roles, search_tables, found, wanted)
+    rows += constraint_rows(corner.name, cell, roles, search_tables, found)
 
     # capacitance
     cap_result = results[-1]
@@ -262,22 +262,19 @@ def added_entries(cell, search_tables, found):
     return entries
 
 
-def constraint_rows(corner_name, cell, roles, search_tables, found, wanted=None):
-    """Rows of the D tables from the values found (ps and deck hash by key, in template order).
-    A table must hold every entry of its frozen grid that the selection asks for."""
+def constraint_rows(corner_name, cell, roles, search_tables, found):
+    """Rows of the D tables from the values found (ps and deck hash by key, in template order)."""
     rows = []
     for name, case, grid, _ in search_tables:
-        if name not in found:
-            continue
-        expected = {key for key in grid.keys() if wanted is None or grid.slews(key) in wanted}
-        if set(found[name]) != expected:
-            lacking, foreign = sorted(expected - set(found[name])), sorted(set(found[name]) - expected)
-            raise KitError(f"{cell} {grid.title}: entries found do not fill the grid, "
-                           f"lacking {lacking}, not on it {foreign}")
-        for key, (value, deck_hash) in sorted(found[name].items()):
+        for key, (value, deck_hash) in sorted(found.get(name, {}).items()):
             rows.append(_row(corner_name, cell, roles.data, roles.clock, case["timing_type"], "",
                              case["quantity"], grid.shape.template, key[0], key[1], value / 1000.0, deck_hash))
     return rows
+
+
+def frozen_structure(kit, corner_name, cells):
+    """Index sets of every table of the cells, on the frozen structure's grids."""
+    return tables.structure_of(corner_name, [kit.cell(cell) for cell in cells], kit.table_shape)
 
 
 # searches a deck off the kit's points, so they spread over the cores

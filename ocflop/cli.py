@@ -91,7 +91,7 @@ def cmd_char(args):
     if not cells:
         print("no cell was characterised in full; nothing written", file=sys.stderr)
         return 1
-    tables.validate(frame)
+    tables.validate(frame, char.frozen_structure(kit, corner.name, cells))
     data.parent.mkdir(parents=True, exist_ok=True)
     tables.write_csv(frame, data, line)
     lib.parent.mkdir(parents=True, exist_ok=True)

@@ -100,12 +100,15 @@ def order_indices(variables, by_variable):
     return index_1, index_2
 
 
-def structure_of(corner, cells):
-    """Expected index sets {table key: (index_1, index_2)} from cell structures."""
+def structure_of(corner, cells, shape_of=None):
+    """Expected index sets {table key: (index_1, index_2)} from cell structures; shape_of(cell name,
+    arc, quantity) gives a table's grid where it is not the cell's own (the frozen structure)."""
     structure = {}
     for cell in cells:
         for arc in cell.timing:
             for quantity, shape in arc.tables.items():
+                if shape_of is not None:
+                    shape = shape_of(cell.name, arc, quantity)
                 key = (
                     corner,
                     cell.name,

@@ -1,10 +1,11 @@
 import hashlib
+from pathlib import Path
 
 import pandas as pd
 import pytest
 
-from ocflop import char, tables
-from ocflop.kit import KitError
+from ocflop import char, cli, tables
+from ocflop.kit import KitError, load_kit
 from ocflop.measure import arcs
 from ocflop.views import TableShape
 
@@ -89,18 +90,42 @@ def test_rows_name_each_slew_by_its_variable():
     assert set(added["deck_hash"]) == {ADDED_HASH} and len(added) == 8
 
 
-def test_rows_of_a_table_that_lacks_an_entry_refused():
-    grid, found, _ = _filled()
-    found["DR-QR"].pop((ADDED_DATA, 0.02))
-    with pytest.raises(KitError, match=r"lacking \[\(0.255, 0.02\)\]"):
-        char.constraint_rows("typ", "nokit_dff", ROLES, _search_tables(grid), found)
+ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_rows_of_an_entry_off_the_grid_refused():
-    grid, found, _ = _filled()
-    found["DR-QR"][(0.3, 0.5)] = (1.0, KIT_HASH)
-    with pytest.raises(KitError, match=r"not on it \[\(0.3, 0.5\)\]"):
-        char.constraint_rows("typ", "nokit_dff", ROLES, _search_tables(grid), found)
+@pytest.fixture(scope="module")
+def sky130_written():
+    kit = load_kit("sky130")
+    frame = tables.read_csv(ROOT / "data" / "sky130" / "tt_025C_1v80.csv.gz")
+    return frame, char.frozen_structure(kit, kit.nominal_corner, cli.FLOPS[kit.short])
+
+
+def _refined_setup(frame):
+    return (frame["timing_type"] == "setup_rising") & (frame["quantity"] == "rise_constraint")
+
+
+def test_written_frame_on_the_frozen_grids_passes(sky130_written):
+    frame, structure = sky130_written
+    assert len(set(frame.loc[_refined_setup(frame), "index_1"])) > 3
+    tables.validate(frame, structure)
+
+
+def test_written_frame_without_an_added_slew_refused(sky130_written):
+    # a whole CLK slew that the refinement added is gone, so every remaining grid is still full
+    frame, structure = sky130_written
+    setup = _refined_setup(frame)
+    added = sorted(set(frame.loc[setup, "index_1"]) - {0.01, 0.5, 1.5})[0]
+    with pytest.raises(tables.TableError, match="index set differs from the frozen structure"):
+        tables.validate(frame[~(setup & (frame["index_1"] == added))], structure)
+
+
+def test_written_frame_without_one_added_entry_refused(sky130_written):
+    frame, structure = sky130_written
+    setup = _refined_setup(frame)
+    added = sorted(set(frame.loc[setup, "index_1"]) - {0.01, 0.5, 1.5})[0]
+    one = frame[setup & (frame["index_1"] == added)].index[0]
+    with pytest.raises(tables.TableError, match="missing entry"):
+        tables.validate(frame.drop(index=one), structure)
 
 
 def test_rows_of_a_selection_hold_only_its_entries():
@@ -108,5 +133,5 @@ def test_rows_of_a_selection_hold_only_its_entries():
     wanted = {(0.02, 0.01), (2.0, 1.5)}
     found = {"DR-QR": {key: (_value(grid, key), KIT_HASH) for key in grid.kit_keys()
                        if grid.slews(key) in wanted}}
-    rows = char.constraint_rows("typ", "nokit_dff", ROLES, _search_tables(grid, wanted), found, wanted)
+    rows = char.constraint_rows("typ", "nokit_dff", ROLES, _search_tables(grid, wanted), found)
     assert sorted((row["index_1"], row["index_2"]) for row in rows) == [(0.01, 0.02), (1.5, 2.0)]

@@ -169,8 +169,8 @@ searches the kit's own points in one deck as before, and then the added points i
 each bracketed by bilinear interpolation of the kit's points. A refined table gets a template
 named for its size in the kit's own style (`vio_8_7_1` on sky130, after the kit's `vio_3_3_1`),
 which the writer adds to the header after the kit's last table template. `tests/test_kit.py`
-holds the committed data to the frozen grids, and `char` refuses a D table whose entries do not
-fill its grid. In `tests/test_liberty.py`, OpenSTA reports the setup and hold checks of such a
+holds the committed data to the frozen grids, and `char` holds every table it writes to the index
+set of the frozen structure, so a table with a missing entry or a missing slew is refused. In `tests/test_liberty.py`, OpenSTA reports the setup and hold checks of such a
 table between its points, which only match when each slew is read on the axis its template
 names.
 
