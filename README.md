@@ -297,9 +297,9 @@ the flop's four D tables). Otherwise its deck and deck hash differ from the comm
 CI (`.ci/run`) builds the listed entries at the nominal corners, runs the off-grid gate on both
 built Liberty files, maps the test design with them, runs both signoff configurations whole and
 prints the pending list. It must finish
-within 60 minutes on 2 cores. A fresh clone of commit `6080b34`, run under `taskset -c 0,1`
-with a bare environment (`env -i`, an empty HOME and only PATH kept), passed in 1433 s. That
-was 7.8 minutes of tests, 4.3 for the listed sky130 entries and 2.9 for the IHP ones, the
+within 60 minutes on 2 cores. A fresh clone of commit `74b1cab`, run under `taskset -c 0,1`
+with a bare environment (`env -i`, an empty HOME and only PATH kept), passed in 1468 s. That
+was 8.3 minutes of tests, 3.8 for the listed sky130 entries and 2.8 for the IHP ones, the
 off-grid gate, and the two signoff runs with their planted faults (9 of 9 on sky130, 8 of 8 on
-IHP). An earlier clone of `de82e3a` had passed in 1271 s. The IHP build has no search deck while its D tables are left out.
+IHP). Earlier clones of `de82e3a` and `6080b34` had passed in 1271 s and 1433 s. The IHP build has no search deck while its D tables are left out.
 `.ci/run` takes `PDK_ROOT` from `/opt/pdk` when the caller sets none.
