@@ -143,9 +143,10 @@ def cmd_midpoints(args):
         lines += refine.report_lines(cell, tables, grids, line)
         for table, grid in zip(tables, grids):
             frozen.append(table.frozen(cell, roles.data, roles.clock, grid.timing_type, grid.quantity))
-            worst = table.worst()["difference"]
-            summary.append(f"{table.case_name} {len(table.index_1)}x{len(table.index_2)} "
-                           f"{'left out' if table.left_out else 'worst'} {worst:+.1f} ps")
+            centre, edge = table.worst_centre()["difference"], table.worst_edge()["difference"]
+            summary.append(f"{table.case_name} {len(table.index_1)}x{len(table.index_2)}"
+                           f"{' left out,' if table.left_out else ''} centre {centre:+.1f} ps, "
+                           f"edge {edge:+.1f} ps")
     out = Path(args.report)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
@@ -294,7 +295,8 @@ def main(argv=None):
     bench_parser.set_defaults(func=cmd_bench)
 
     midpoints_parser = sub.add_parser(
-        "midpoints", help="refine the constraint grids until every cell centre meets interpolation")
+        "midpoints", help="refine the constraint grids until every cell centre and grid-line midpoint "
+                          "meets interpolation")
     midpoints_parser.add_argument("--kit", required=True)
     midpoints_parser.add_argument("--cells", nargs="*")
     midpoints_parser.add_argument("--jobs", type=int, default=None)

@@ -329,6 +329,8 @@ def load_kit(name: str | os.PathLike, root: str | os.PathLike | None = None) -> 
 
 STRUCTURE_MARK = "# Frozen structure"
 STRUCTURE_KEYS = ("cell", "pin", "related_pin", "timing_type", "quantity")
+# what the refinement found at its last round, kept beside the grid for the reader
+FIGURE_KEYS = ("worst_centre_ps", "worst_edge_ps", "left_out")
 
 
 @dataclass(frozen=True)
@@ -339,8 +341,9 @@ class FrozenTable:
     timing_type: str
     quantity: str
     axes: dict[str, list[float]]
-    worst_ps: float | None = None
+    worst_centre_ps: float | None = None
     left_out: str | None = None
+    worst_edge_ps: float | None = None
 
     @property
     def key(self):
@@ -364,7 +367,7 @@ def _frozen_tables(section, path) -> tuple[str | None, list[FrozenTable]]:
             raise KitError(f"{where} has no {', '.join(missing)}")
         axes = {}
         for variable, values in entry.items():
-            if variable in STRUCTURE_KEYS or variable in ("worst_ps", "left_out"):
+            if variable in STRUCTURE_KEYS or variable in FIGURE_KEYS:
                 continue
             if variable not in ("related_pin_transition", "constrained_pin_transition"):
                 raise KitError(f"{where}: unknown key {variable}")
@@ -375,7 +378,7 @@ def _frozen_tables(section, path) -> tuple[str | None, list[FrozenTable]]:
         if len(axes) != 2:
             raise KitError(f"{where} needs related_pin_transition and constrained_pin_transition")
         table = FrozenTable(*(entry[key] for key in STRUCTURE_KEYS), axes,
-                            entry.get("worst_ps"), entry.get("left_out"))
+                            entry.get("worst_centre_ps"), entry.get("left_out"), entry.get("worst_edge_ps"))
         if any(table.key == other.key for other in found):
             raise KitError(f"{where} is given twice")
         found.append(table)
@@ -392,8 +395,9 @@ def structure_text(made_by: str, tables: list[FrozenTable]) -> str:
         lines += [f"{key} = {_toml_string(getattr(table, key))}" for key in STRUCTURE_KEYS]
         for variable, values in table.axes.items():
             lines.append(f"{variable} = [{', '.join(repr(float(value)) for value in values)}]")
-        if table.worst_ps is not None:
-            lines.append(f"worst_ps = {round(float(table.worst_ps), 3)!r}")
+        for name in ("worst_centre_ps", "worst_edge_ps"):
+            if getattr(table, name) is not None:
+                lines.append(f"{name} = {round(float(getattr(table, name)), 3)!r}")
         if table.left_out:
             lines.append(f"left_out = {_toml_string(table.left_out)}")
     return "\n".join(lines) + "\n"

@@ -12,6 +12,7 @@ from ocflop.kit import load_kit
 from ocflop.liberty.interp import interpolate
 from ocflop.liberty.read import LibertyReadError, read_library
 from ocflop.measure import arcs, bisect
+from ocflop.refine import midpoint
 
 LIMIT_PS = 2.0
 LAST_INTERVAL_FRACTION = 2.0 / 3.0
@@ -28,10 +29,13 @@ CONSTRAINT_TYPES = {timing_type for timing_type, _ in CONSTRAINTS}
 SLEW_VARIABLES = {"related_pin_transition", "constrained_pin_transition"}
 VALUE_COLUMNS = ["interpolated", "simulated", "difference"]
 
+CENTRE = "centre"
+MIDPOINT = re.compile(r"midpoint of (\w+)")
+
 CELL_HEADING = re.compile(r"# Constraint grids of (\S+)")
 SECTION_HEADING = re.compile(r"## (\S+): (\w+) (\w+)")
 FINAL_HEADING = re.compile(r"### Final grid, (\d+) x (\d+)")
-WORST_LINE = re.compile(r"Worst cell centre (\S+) ps at (\w+) (\S+), (\w+) (\S+)\.")
+WORST_LINE = re.compile(r"Worst (cell centre|midpoint of \w+) (\S+) ps at (\w+) (\S+), (\w+) (\S+)\.")
 SEPARATOR = re.compile(r":?-{3,}:?")
 LEFT_OUT = "Left out of the Liberty:"
 
@@ -41,7 +45,10 @@ class OffgridError(ValueError):
 
 
 @dataclass(frozen=True)
-class Centre:
+class Judged:
+    """A judged point of the report: a cell centre, or the midpoint of an interval of one slew
+    on a grid line of the other."""
+    kind: str
     key: tuple
     interpolated: float
     simulated: float
@@ -55,8 +62,15 @@ class Section:
     where: str
     variables: tuple = ()
     size: tuple | None = None
-    centres: list = field(default_factory=list)
+    points: list = field(default_factory=list)
     left_out: str | None = None
+
+    @property
+    def centres(self):
+        return [point for point in self.points if point.kind == CENTRE]
+
+    def midpoints(self, variable):
+        return [point for point in self.points if point.kind == f"midpoint of {variable}"]
 
 
 @dataclass
@@ -81,6 +95,13 @@ class Table:
         return [((low_1 + high_1) / 2, (low_2 + high_2) / 2)
                 for low_1, high_1 in zip(self.index_1, self.index_1[1:])
                 for low_2, high_2 in zip(self.index_2, self.index_2[1:])]
+
+    def midpoints(self, axis):
+        """The midpoint of every interval of one axis on every grid line of the other, as the
+        refinement places an added index value."""
+        index, other = (self.index_1, self.index_2) if axis == 1 else (self.index_2, self.index_1)
+        middles = [midpoint(float(low), float(high)) for low, high in zip(index, index[1:])]
+        return [(middle, float(line)) if axis == 1 else (float(line), middle) for middle in middles for line in other]
 
 
 @dataclass(frozen=True)
@@ -126,6 +147,15 @@ def _variables(names, where):
     return tuple(names)
 
 
+def _kind(text, variables, where):
+    """A point column's text, checked against the table's two slews."""
+    match = MIDPOINT.fullmatch(text)
+    if text != CENTRE and not (match and match.group(1) in variables):
+        raise OffgridError(f"{where}: point {text!r} is neither {CENTRE!r} nor 'midpoint of' one of "
+                           f"{list(variables)}")
+    return text
+
+
 def _final_grid(section, table_lines, worst_lines):
     if len(table_lines) < 3:
         raise OffgridError(f"{section.where}: the Final grid table has no rows")
@@ -133,49 +163,61 @@ def _final_grid(section, table_lines, worst_lines):
     # header and separator
     number, line = table_lines[0]
     header = _cells(line, number)
-    if len(header) != 5 or header[2:] != VALUE_COLUMNS:
-        raise OffgridError(f"{number}: table header must be two slew variables and "
+    if len(header) != 6 or header[0] != "point" or header[3:] != VALUE_COLUMNS:
+        raise OffgridError(f"{number}: table header must be point, two slew variables and "
                            f"{', '.join(VALUE_COLUMNS)}, not {header}")
-    section.variables = _variables(header[:2], number)
+    section.variables = _variables(header[1:3], number)
     number, line = table_lines[1]
     separator = _cells(line, number)
-    if len(separator) != 5 or not all(SEPARATOR.fullmatch(cell) for cell in separator):
-        raise OffgridError(f"{number}: expected the separator row of five columns")
+    if len(separator) != 6 or not all(SEPARATOR.fullmatch(cell) for cell in separator):
+        raise OffgridError(f"{number}: expected the separator row of six columns")
 
     # rows
     for number, line in table_lines[2:]:
         row = _cells(line, number)
-        if len(row) != 5:
-            raise OffgridError(f"{number}: {len(row)} columns, expected 5")
-        first, second, interpolated, simulated, difference = (_number(text, number) for text in row)
+        if len(row) != 6:
+            raise OffgridError(f"{number}: {len(row)} columns, expected 6")
+        kind = _kind(row[0], section.variables, number)
+        first, second, interpolated, simulated, difference = (_number(text, number) for text in row[1:])
         if abs(difference - (interpolated - simulated)) > ROW_ROUNDING_PS + 1e-9:
             raise OffgridError(f"{number}: difference {difference} is not interpolated - simulated")
-        section.centres.append(Centre((first, second), interpolated, simulated, difference))
+        section.points.append(Judged(kind, (first, second), interpolated, simulated, difference))
 
-    keys = [centre.key for centre in section.centres]
+    keys = [point.key for point in section.points]
     if len(set(keys)) != len(keys):
-        raise OffgridError(f"{section.where}: a cell centre appears twice")
+        raise OffgridError(f"{section.where}: a point appears twice")
     rows_1, rows_2 = section.size
-    if rows_1 < 2 or rows_2 < 2 or len(keys) != (rows_1 - 1) * (rows_2 - 1):
-        raise OffgridError(f"{section.where}: {len(keys)} rows for a Final grid of {rows_1} x {rows_2}")
+    counts = {CENTRE: (rows_1 - 1) * (rows_2 - 1), f"midpoint of {section.variables[0]}": (rows_1 - 1) * rows_2,
+              f"midpoint of {section.variables[1]}": rows_1 * (rows_2 - 1)}
+    found = {kind: sum(point.kind == kind for point in section.points) for kind in counts}
+    if rows_1 < 2 or rows_2 < 2 or found != counts:
+        raise OffgridError(f"{section.where}: {', '.join(f'{n} {kind}' for kind, n in found.items())} rows "
+                           f"for a Final grid of {rows_1} x {rows_2}")
 
-    # the stated worst centre must be one of the table's worst
-    if len(worst_lines) != 1:
-        raise OffgridError(f"{section.where}: the Final grid needs exactly one 'Worst cell centre' line")
-    number, line = worst_lines[0]
-    match = WORST_LINE.fullmatch(line)
-    if not match:
-        raise OffgridError(f"{number}: cannot read {line!r}")
-    stated = _number(match.group(1), number)
-    by_name = {match.group(2): match.group(3), match.group(4): match.group(5)}
-    if set(by_name) != set(section.variables):
-        raise OffgridError(f"{number}: the worst centre must name {list(section.variables)}")
-    key = tuple(_number(by_name[name], number) for name in section.variables)
-    worst = worst_centre(section.centres)
-    named = next((centre for centre in section.centres if centre.key == key), None)
-    if named is None or abs(named.difference - stated) > 0.05 + 1e-9 \
-            or abs(named.difference) != abs(worst.difference):
-        raise OffgridError(f"{number}: the table's worst centre is {worst.difference:+.1f} ps at {worst.key}")
+    # each stated worst must be one of the worst of its kind
+    stated = {}
+    for number, line in worst_lines:
+        match = WORST_LINE.fullmatch(line)
+        if not match:
+            raise OffgridError(f"{number}: cannot read {line!r}")
+        kind = CENTRE if match.group(1) == "cell centre" else _kind(match.group(1), section.variables, number)
+        if kind in stated:
+            raise OffgridError(f"{number}: a second worst {kind}")
+        by_name = {match.group(3): match.group(4), match.group(5): match.group(6)}
+        if set(by_name) != set(section.variables):
+            raise OffgridError(f"{number}: the worst point must name {list(section.variables)}")
+        stated[kind] = (number, _number(match.group(2), number),
+                        tuple(_number(by_name[name], number) for name in section.variables))
+    if set(stated) != set(counts):
+        raise OffgridError(f"{section.where}: the Final grid needs one 'Worst' line for the cell centres "
+                           f"and one for the midpoints of each slew")
+    for kind, (number, value, key) in stated.items():
+        chosen = [point for point in section.points if point.kind == kind]
+        worst = worst_point(chosen)
+        named = next((point for point in chosen if point.key == key), None)
+        if named is None or abs(named.difference - value) > 0.05 + 1e-9 \
+                or abs(named.difference) != abs(worst.difference):
+            raise OffgridError(f"{number}: the table's worst {kind} is {worst.difference:+.1f} ps at {worst.key}")
 
 
 def parse_report(text, source="report"):
@@ -251,9 +293,9 @@ def parse_report(text, source="report"):
                 if table_ended:
                     raise OffgridError(f"{where}: a second table in the Final grid")
                 table_lines.append((where, line))
-            elif line.startswith("Worst cell centre"):
+            elif line.startswith("Worst "):
                 if not table_lines:
-                    raise OffgridError(f"{where}: the worst centre comes before the table")
+                    raise OffgridError(f"{where}: a worst point comes before the table")
                 worst_lines.append((where, line))
                 table_ended = True
             elif line:
@@ -283,11 +325,11 @@ def read_report(path):
     return parse_report(text, path)
 
 
-def worst_centre(centres):
-    """The centre furthest from its simulated value, sign kept; the first one on a tie."""
-    if not centres:
-        raise OffgridError("no cell centres")
-    return max(centres, key=lambda centre: abs(centre.difference))
+def worst_point(points):
+    """The point furthest from its simulated value, sign kept; the first one on a tie."""
+    if not points:
+        raise OffgridError("no judged points")
+    return max(points, key=lambda point: abs(point.difference))
 
 
 # ----------------------------------------------------------------------------------
@@ -347,7 +389,7 @@ def constraint_tables(header, frame, pins):
 
 
 def _printed(key):
-    """A centre as the report prints it, to seven significant digits."""
+    """A point as the report prints it, to seven significant digits."""
     return tuple(float(f"{value:.7g}") for value in key)
 
 
@@ -358,8 +400,9 @@ def last_interval_point(index_1, index_2):
 
 
 def plan_points(report, liberty):
-    """The worst report centre and the last-interval point of every Liberty table, after checking
-    that the report belongs to this Liberty."""
+    """For every Liberty table, the report's worst centre, its worst midpoint on a grid line of
+    each axis and the last-interval point, after checking that the report belongs to this
+    Liberty."""
     for (cell, case), section in report.items():
         if section.left_out is not None and (cell, case) in liberty:
             raise OffgridError(f"{section.where}: marked '{LEFT_OUT}' but the Liberty has the table")
@@ -380,18 +423,21 @@ def plan_points(report, liberty):
             raise OffgridError(f"{section.where}: stale, columns {list(section.variables)} but the "
                                f"Liberty template has {list(table.variables)}")
         size = (len(table.index_1), len(table.index_2))
-        if section.size != size or {_printed(centre.key) for centre in section.centres} != \
-                {_printed(key) for key in table.centres()}:
+        expected = {CENTRE: table.centres()}
+        expected.update({f"midpoint of {name}": table.midpoints(axis) for axis, name in enumerate(table.variables, 1)})
+        if section.size != size or any({_printed(point.key) for point in section.points if point.kind == kind}
+                                       != {_printed(found) for found in keys} for kind, keys in expected.items()):
             raise OffgridError(f"{section.where}: stale, its Final grid {section.size[0]} x {section.size[1]} "
-                               f"is not the centres of the Liberty's {size[0]} x {size[1]} grid")
-        for centre in section.centres:
-            if abs(centre.interpolated - table.at(centre.key)) > REPORT_MATCH_PS:
-                raise OffgridError(f"{section.where}: stale, interpolated {centre.interpolated} ps at "
-                                   f"{centre.key}, the Liberty gives {table.at(centre.key):.3f} ps")
+                               f"is not the centres and midpoints of the Liberty's {size[0]} x {size[1]} grid")
+        for point in section.points:
+            if abs(point.interpolated - table.at(point.key)) > REPORT_MATCH_PS:
+                raise OffgridError(f"{section.where}: stale, interpolated {point.interpolated} ps at "
+                                   f"{point.key}, the Liberty gives {table.at(point.key):.3f} ps")
 
-        worst = worst_centre(section.centres)
+        for kind in expected:
+            worst = worst_point([point for point in section.points if point.kind == kind])
+            points.append(Point(table, f"worst {kind}", worst.key, table.at(worst.key)))
         last = last_interval_point(table.index_1, table.index_2)
-        points.append(Point(table, "worst centre", worst.key, table.at(worst.key)))
         points.append(Point(table, "last interval", last, table.at(last)))
     return points
 
