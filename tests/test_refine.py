@@ -39,10 +39,14 @@ def test_bilinear_table_is_done_after_one_round():
     asked = _run(table, _bilinear)
     assert table.done and table.left_out is None
     assert len(table.rounds) == 1 and table.index_1 == [0.1, 0.5, 1.3]
-    centres = sorted((round(key[0], 9), round(key[1], 9)) for _, key, _ in asked)
-    assert centres == [(0.3, 0.21), (0.3, 0.7), (0.9, 0.21), (0.9, 0.7)]
+    points = sorted((round(key[0], 9), round(key[1], 9)) for _, key, _ in asked)
+    centres = [(0.3, 0.21), (0.3, 0.7), (0.9, 0.21), (0.9, 0.7)]
+    # the midpoints of both intervals of each axis on the three grid lines of the other
+    along_1 = [(x, y) for x in (0.3, 0.9) for y in (0.02, 0.4, 1.0)]
+    along_2 = [(x, y) for y in (0.21, 0.7) for x in (0.1, 0.5, 1.3)]
+    assert points == sorted(centres + along_1 + along_2)
     # the last cell of both axes: 100 + 180 + 35 + 50.4
-    last = next(row for row in table.rounds[0].rows if row["cell"] == (1, 1))
+    last = next(row for row in table.rounds[0].rows if row.get("cell") == (1, 1))
     assert last["interpolated"] == pytest.approx(365.4)
     for _, key, prediction in asked:
         assert prediction == pytest.approx(_bilinear(*key))
@@ -53,30 +57,37 @@ def test_centres_follow_the_axes_of_the_template():
     def bend(x, y):
         return 40.0 * x * x + 3.0 * y
 
-    table = _table(bend, [0.0, 1.0, 2.0], [0.0, 1.0])
-    rows = refine.centre_rows(table.index_1, table.index_2, {**table.values,
-                                                             (0.5, 0.5): bend(0.5, 0.5), (1.5, 0.5): bend(1.5, 0.5)})
-    # interpolation of 40 x^2 over a unit interval lies 10 ps high at its centre
-    assert [round(row["difference"], 9) for row in rows] == [10.0, 10.0]
-    swapped = {(b, a): value for (a, b), value in table.values.items()}
-    swapped.update({(0.5, 0.5): bend(0.5, 0.5), (0.5, 1.5): bend(1.5, 0.5)})
-    rows = refine.centre_rows([0.0, 1.0], [0.0, 1.0, 2.0], swapped)
-    assert [round(row["difference"], 9) for row in rows] == [10.0, 10.0]
+    index_1, index_2 = [0.0, 1.0, 2.0], [0.0, 1.0]
+    values = {key: bend(*key) for key in [(a, b) for a in index_1 for b in index_2]}
+    values.update({row["key"]: bend(*row["key"]) for row in refine.judged_points(index_1, index_2)})
+    rows = refine.judge_rows(index_1, index_2, values)
+    # interpolation of 40 x^2 over a unit interval lies 10 ps high at its centre and on both of its
+    # grid lines, and exactly on the lines across it
+    assert [(row["axis"], round(row["difference"], 9)) for row in rows] == \
+        [(0, 10.0), (0, 10.0), (1, 10.0), (1, 10.0), (1, 10.0), (1, 10.0), (2, 0.0), (2, 0.0), (2, 0.0)]
+    swapped = {(b, a): value for (a, b), value in values.items()}
+    rows = refine.judge_rows(index_2, index_1, swapped)
+    assert [(row["axis"], round(row["difference"], 9)) for row in rows] == \
+        [(0, 10.0), (0, 10.0), (1, 0.0), (1, 0.0), (1, 0.0), (2, 10.0), (2, 10.0), (2, 10.0), (2, 10.0)]
 
 
 # the bound and the split
 
+@pytest.mark.parametrize("where", [(0.5, 0.5), (0.5, 0.0), (1.0, 0.5)])
 @pytest.mark.parametrize("difference, misses", [(2.01, True), (-2.01, True), (1.99, False), (-1.99, False),
                                                 (2.0, False)])
-def test_bound_on_both_sides(difference, misses):
-    # a centre that lies `difference` below interpolation on the first cell
+def test_bound_on_both_sides(where, difference, misses):
+    # one judged point, the centre or a midpoint on a grid line of either axis, lies `difference`
+    # below interpolation of a flat cell
     def shaped(x, y):
         return 0.0
 
     table = _table(shaped, [0.0, 1.0], [0.0, 1.0])
-    table.take({(0.5, 0.5): -difference})
-    assert bool(table.misses) == misses
+    found = {row["key"]: 0.0 for row in refine.judged_points(table.index_1, table.index_2)}
+    found[where] = -difference
+    table.take(found)
     assert table.done != misses
+    assert len(table.index_1) * len(table.index_2) == (6 if misses else 4)
 
 
 def test_one_axis_when_it_is_enough():
@@ -85,10 +96,13 @@ def test_one_axis_when_it_is_enough():
 
     table = _table(bend, [0.0, 1.0, 2.0], [0.0, 1.0])
     _run(table, bend)
-    # only the first axis bends, so the second keeps its two points
+    # only the first axis bends, so the second keeps its two points; the midpoints of the first
+    # axis's intervals miss and name it, and the centres between them wait for their split
     assert table.index_2 == [0.0, 1.0]
     assert table.rounds[0].added_1 == [0.5, 1.5] and table.rounds[0].added_2 == []
-    assert set(table.rounds[0].axes.values()) == {(1,)}
+    first = table.rounds[0]
+    assert {key: axes for key, axes in first.axes.items()} == {
+        (0.5, 0.0): (1,), (0.5, 1.0): (1,), (1.5, 0.0): (1,), (1.5, 1.0): (1,), (0.5, 0.5): (), (1.5, 0.5): ()}
 
 
 def test_second_axis_alone_when_it_bends():
@@ -100,31 +114,31 @@ def test_second_axis_alone_when_it_bends():
     assert table.index_1 == [0.0, 1.0] and table.rounds[0].added_2 == [0.5, 1.5]
 
 
-def test_a_cell_that_bends_both_ways_gets_its_second_axis_next_round():
+def test_a_cell_whose_edges_miss_on_both_axes_splits_both_at_once():
     def bend(x, y):
         return 40.0 * x * x + 30.0 * y * y
 
     table = _table(bend, [0.0, 1.0], [0.0, 1.0])
     _run(table, bend)
-    # the first axis bends more, so its split alone leaves the centre nearer; the second follows
-    assert table.rounds[0].axes[(0.5, 0.5)] == (1,)
-    assert table.rounds[1].added_2 == [0.5]
+    assert (table.rounds[0].added_1, table.rounds[0].added_2) == ([0.5], [0.5])
     assert table.done and table.left_out is None
     assert abs(table.worst()["difference"]) <= refine.BOUND_PS
 
 
 def test_grows_to_the_bound_within_nine_points():
     def curved(x, y):
-        return 300.0 * math.sqrt(x + 0.05) + 20.0 * x * y + 10.0 * y * y
+        return 200.0 * math.sqrt(x + 0.05) + 20.0 * x * y + 10.0 * y * y
 
     table = _table(curved)
     _run(table, curved)
     assert table.done and table.left_out is None
     assert len(table.index_1) <= 9 and len(table.index_2) <= 9
     assert abs(table.worst()["difference"]) <= refine.BOUND_PS
-    # every centre of the final grid was simulated, and the grid holds the kit's points
+    # every centre and midpoint of the final grid was simulated, and the grid holds the kit's points
     final = table.rounds[-1]
-    assert final.index_1 == table.index_1 and len(final.rows) == (len(table.index_1) - 1) * (len(table.index_2) - 1)
+    rows_1, rows_2 = len(table.index_1), len(table.index_2)
+    assert final.index_1 == table.index_1
+    assert len(final.rows) == (rows_1 - 1) * (rows_2 - 1) + (rows_1 - 1) * rows_2 + rows_1 * (rows_2 - 1)
     assert set(KIT_GRID) <= set(table.index_1)
 
 
@@ -138,7 +152,8 @@ def test_table_that_cannot_meet_the_bound_is_left_out():
     assert "the most an axis may hold is 6" in table.left_out
     assert len(table.index_1) <= 6
     frozen = table.frozen("nokit_dff", "D", "CLK", "setup_rising", "rise_constraint")
-    assert frozen.left_out == table.left_out and abs(frozen.worst_ps) > refine.BOUND_PS
+    assert frozen.left_out == table.left_out
+    assert max(abs(frozen.worst_centre_ps), abs(frozen.worst_edge_ps)) > refine.BOUND_PS
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -159,13 +174,14 @@ def test_worst_centre_keeps_its_sign(differences, worst, order):
 
 
 def test_worst_of_nothing_refused():
-    with pytest.raises(refine.RefineError, match="no cell centres"):
+    with pytest.raises(refine.RefineError, match="no judged points"):
         refine.worst_row([])
 
 
 def test_simulator_that_loses_an_entry_fails():
     table = _table(_bilinear, [0.1, 0.5, 1.3], [0.02, 0.4, 1.0])
-    with pytest.raises(refine.RefineError, match="4 entries simulated, 3 values"):
+    # 4 centres and 12 midpoints on the grid lines
+    with pytest.raises(refine.RefineError, match="16 entries simulated, 15 values"):
         refine.refine([table], lambda entries: [0.0] * (len(entries) - 1))
 
 
@@ -174,33 +190,110 @@ def test_added_points_keep_five_digits():
     assert refine.midpoint(0.26748, 0.51636) == 0.39192
 
 
-def test_full_axis_hands_the_split_to_the_other():
-    # the first axis bends most, but it is full, so the second one is split
+def test_full_axis_hands_a_centre_to_the_other():
+    # a bowl: every edge midpoint passes (1.875 and 1.75 ps) and the centre misses (3.625 ps); the
+    # first axis's edges lie further off, but it is full, so the second one is split
+    def bowl(x, y):
+        return 30.0 * x * x + 28.0 * y * y + 5.0 * x + 2.0 * y
+
+    table = _table(bowl, [0.0, 0.5, 1.0], [0.0, 0.5])
+    _run(table, bowl, max_points=3)
+    first = table.rounds[0]
+    assert first.axes == {(0.25, 0.25): (2,), (0.75, 0.25): (2,)}
+    assert table.index_1 == [0.0, 0.5, 1.0] and table.index_2 == [0.0, 0.25, 0.5]
+
+
+def test_edge_on_a_full_axis_is_not_handed_to_the_other():
+    # splitting across a grid line leaves interpolation on it as it was, so a midpoint that misses on
+    # a full axis waits for a move; with no added point to move, the table is left out
     def bend(x, y):
-        return 40.0 * x * x + 12.0 * y * y
+        return 40.0 * x * x + 3.0 * y
 
     table = _table(bend, [0.0, 1.0, 2.0], [0.0, 1.0])
     _run(table, bend, max_points=3)
-    assert table.rounds[0].axes[(0.5, 0.5)] == (2,)
-    assert table.index_1 == [0.0, 1.0, 2.0] and table.index_2[:2] == [0.0, 0.5]
+    assert table.index_2 == [0.0, 1.0] and table.rounds[0].added_2 == []
+    assert table.left_out.startswith("worst cell centre +10.0 ps and worst edge midpoint +10.0 ps "
+                                     "(related_pin_transition) with 3 x 2 points")
 
 
-def test_split_axes_with_both_axes_full():
-    values = {key: 0.0 for key in refine.edge_midpoints([0.0, 1.0], [0.0, 1.0], (0, 0))}
-    row = dict(cell=(0, 0), simulated=-5.0)
-    assert refine.split_axes([0.0, 1.0], [0.0, 1.0], values, row, max_points=2) == ()
-    assert refine.split_axes([0.0, 1.0], [0.0, 1.0], values, row, max_points=3) == (1,)
+def _edges(differences_1, differences_2):
+    """Edge rows of the single cell of [0, 1] x [0, 1], axis 1's two then axis 2's two."""
+    index = [0.0, 1.0]
+    rows = [dict(row, difference=difference) for row, difference in
+            zip(refine.line_midpoints(index, index), differences_1 + differences_2)]
+    return refine.edge_rows(rows)
+
+
+CENTRE_ROW = dict(axis=refine.CENTRE, cell=(0, 0), key=(0.5, 0.5), difference=3.0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_split_axes_picks_the_smaller_residual_in_either_order(order):
-    # edge midpoints along axis 1 leave the centre 1 ps off, along axis 2 3 ps off, or swapped
-    index = [0.0, 1.0]
-    keys = refine.edge_midpoints(index, index, (0, 0))
-    residuals = [1.0, 3.0][::order]
-    values = dict(zip(keys, [residuals[0]] * 2 + [residuals[1]] * 2))
-    row = dict(cell=(0, 0), simulated=0.0)
-    assert refine.split_axes(index, index, values, row) == ((1,) if order == 1 else (2,))
+def test_centre_goes_to_the_axis_whose_edges_lie_further_off_in_either_order(order):
+    # on average 1.5 ps along one axis and 1.0 ps along the other, signs mixed
+    further, nearer = [1.9, -1.1], [1.0, 1.0]
+    edges = _edges(*([further, nearer][::order]))
+    expected = 1 if order == 1 else 2
+    assert refine.wanted_axis(CENTRE_ROW, edges) == expected
+    assert refine.split_axes(CENTRE_ROW, edges, 2.0, [1, 2]) == (expected,)
+    assert refine.split_axes(CENTRE_ROW, edges, 2.0, [3 - expected]) == (3 - expected,)
+    assert refine.split_axes(CENTRE_ROW, edges, 2.0, []) == ()
+
+
+@pytest.mark.parametrize("axis", [1, 2])
+def test_centre_with_an_edge_that_misses_waits_for_that_edge(axis):
+    differences = [[0.5, 0.5], [0.5, 0.5]]
+    differences[axis - 1][1] = -2.01
+    edges = _edges(*differences)
+    assert refine.split_axes(CENTRE_ROW, edges, 2.0, [1, 2]) == ()
+    edge = edges[(axis, 0, 1)]
+    assert refine.split_axes(edge, edges, 2.0, [1, 2]) == (axis,)
+    assert refine.split_axes(edge, edges, 2.0, [3 - axis]) == ()
+
+
+# saddles and bowls: where interpolation misses between the points
+
+SADDLE_1 = [0.1, 0.6, 1.1]
+SADDLE_2 = [0.05, 0.45, 0.85, 1.25]
+
+
+def _saddle(x, y):
+    # a x^2 - b y^2 with a h^2 / 4 = b k^2 / 4 = 3 ps on intervals of 0.5 and 0.4 ns, and linear
+    # and x y terms that interpolation meets exactly, so that no two grid entries are equal
+    return 48.0 * x * x - 75.0 * y * y + 20.0 * x + 10.0 * y + 15.0 * x * y + 100.0
+
+
+def test_saddle_whose_centres_pass_is_refined_at_its_edges():
+    table = _table(_saddle, SADDLE_1, SADDLE_2)
+    assert len(set(table.values.values())) == len(table.values)
+    _run(table, _saddle)
+    first = table.rounds[0]
+    centres, edges = refine.centre_rows(first.rows), refine.edge_list(first.rows)
+    # judged at its centres alone, the first grid would stand: each lies within 1e-9 ps
+    assert all(abs(row["difference"]) < 1e-9 for row in centres)
+    # on the grid lines, interpolation lies 3 ps above along the first axis and 3 ps below along
+    # the second
+    assert {round(row["difference"], 9) for row in refine.edge_list(first.rows, 1)} == {3.0}
+    assert {round(row["difference"], 9) for row in refine.edge_list(first.rows, 2)} == {-3.0}
+    assert len(edges) == 2 * 4 + 3 * 3
+    assert (first.added_1, first.added_2) == ([0.35, 0.85], [0.25, 0.65, 1.05])
+    assert table.done and table.left_out is None and len(table.rounds) == 2
+    assert abs(table.worst()["difference"]) <= 0.75 + 1e-9
+
+
+def test_bowl_whose_edges_pass_is_refined_at_its_centre():
+    # the mirror case: a x^2 + b y^2 with edges of 1.5 and 1.2 ps that pass and centres of 2.7 ps
+    def bowl(x, y):
+        return 24.0 * x * x + 30.0 * y * y + 20.0 * x + 10.0 * y + 15.0 * x * y + 100.0
+
+    table = _table(bowl, SADDLE_1, SADDLE_2)
+    _run(table, bowl)
+    first = table.rounds[0]
+    assert all(abs(row["difference"]) <= refine.BOUND_PS for row in refine.edge_list(first.rows))
+    assert {round(row["difference"], 9) for row in refine.centre_rows(first.rows)} == {2.7}
+    # every centre goes to the first axis, whose edges lie 1.5 ps off against 1.2
+    assert set(first.axes.values()) == {(1,)}
+    assert (first.added_1, first.added_2) == ([0.35, 0.85], [])
+    assert table.done and table.left_out is None
 
 
 # both axes full
@@ -243,9 +336,12 @@ def test_no_move_when_every_merged_cell_would_miss():
     assert "the most an axis may hold is 4" in table.left_out
 
 
-def test_merged_centres_on_either_axis():
-    assert refine.merged_centres([0.0, 1.0, 3.0], [0.0, 2.0, 4.0], 1, 1.0) == [(1.5, 1.0), (1.5, 3.0)]
-    assert refine.merged_centres([0.0, 2.0, 4.0], [0.0, 1.0, 3.0], 2, 1.0) == [(1.0, 1.5), (3.0, 1.5)]
+def test_merged_points_on_either_axis():
+    # the merged cells' centres, then the merged interval's midpoint on every line across it
+    assert refine.merged_points([0.0, 1.0, 3.0], [0.0, 2.0, 4.0], 1, 1.0) == [
+        (1.5, 1.0), (1.5, 3.0), (1.5, 0.0), (1.5, 2.0), (1.5, 4.0)]
+    assert refine.merged_points([0.0, 2.0, 4.0], [0.0, 1.0, 3.0], 2, 1.0) == [
+        (1.0, 1.5), (3.0, 1.5), (0.0, 1.5), (2.0, 1.5), (4.0, 1.5)]
 
 
 def _peaked(x, y):
@@ -296,9 +392,10 @@ DFRBP = "sg13g2_dfrbp_1"
 
 
 def _refined_ihp_setup():
-    # IHP puts the constrained pin first; only that axis bends, so the two axes end unequal
+    # IHP puts the constrained pin first; only that axis bends past the bound, so the two axes end
+    # unequal. Each axis bends most on one grid line, so each has a single worst midpoint.
     def bend(x, y):
-        return 40.0 * x * x + 3.0 * y
+        return 40.0 * x * x * (1.0 + 0.1 * y) + 3.0 * y + 0.1 * (1.0 + x) * y * y
 
     table = refine.TableRefinement("DR-QR", "D setup_rising rise_constraint", IHP_VARIABLES, list(KIT_GRID),
                                    list(KIT_GRID))
@@ -328,9 +425,11 @@ def test_frozen_grid_keeps_each_axis_under_its_variable(tmp_path):
 
 def test_frozen_worst_is_that_of_the_last_round():
     table = _refined_ihp_setup()
-    first, last = (refine.worst_row(this.rows)["difference"] for this in (table.rounds[0], table.rounds[-1]))
-    assert abs(first) > refine.BOUND_PS >= abs(last)
-    assert table.frozen(DFRBP, "D", "CLK", "setup_rising", "rise_constraint").worst_ps == round(last, 3)
+    frozen = table.frozen(DFRBP, "D", "CLK", "setup_rising", "rise_constraint")
+    for pick, figure in ((refine.centre_rows, frozen.worst_centre_ps), (refine.edge_list, frozen.worst_edge_ps)):
+        first, last = (refine.worst_row(pick(this.rows))["difference"] for this in (table.rounds[0], table.rounds[-1]))
+        assert first != last and abs(last) <= refine.BOUND_PS
+        assert figure == round(last, 3)
 
 
 def test_report_gives_the_last_round_as_its_final_grid():
@@ -344,12 +443,19 @@ def test_report_gives_the_last_round_as_its_final_grid():
     text = "\n".join(refine.report_lines(DFRBP, [table], grids, "a test"))
     section = offgrid.parse_report(text)[(DFRBP, "DR-QR")]
     assert section.size == (len(table.index_1), len(table.index_2))
-    assert {offgrid._printed(centre.key) for centre in section.centres} == \
+    assert {offgrid._printed(point.key) for point in section.points} == \
         {offgrid._printed(row["key"]) for row in table.rounds[-1].rows}
 
     values = np.array([[table.values[(a, b)] for b in table.index_2] for a in table.index_1])
     liberty = offgrid.Table(DFRBP, "DR-QR", "setup_rising", "rise_constraint", tuple(IHP_VARIABLES),
                             np.array(table.index_1), np.array(table.index_2), values)
     points = offgrid.plan_points({(DFRBP, "DR-QR"): section}, {(DFRBP, "DR-QR"): liberty})
-    assert [point.kind for point in points] == ["worst centre", "last interval"]
-    assert offgrid._printed(points[0].key) == offgrid._printed(table.worst()["key"])
+    assert [point.kind for point in points] == ["worst centre", "worst midpoint of constrained_pin_transition",
+                                                "worst midpoint of related_pin_transition", "last interval"]
+    # the gate takes the first of the points that the report prints alike, so each is one that lies
+    # as far off as the refinement's worst of its kind, to the report's 0.1 ps
+    rows = {offgrid._printed(row["key"]): row for row in table.rounds[-1].rows}
+    for point, worst in zip(points[:3], (table.worst_centre(), table.worst_edge(1), table.worst_edge(2))):
+        row = rows[offgrid._printed(point.key)]
+        assert row["axis"] == worst["axis"]
+        assert f"{row['difference']:+.1f}" == f"{worst['difference']:+.1f}"
