@@ -186,24 +186,36 @@ def cmd_bench_search(args):
 
     # one run after the other on the same machine, each from an empty cache
     costs = []
+    command = "midpoints" if args.refine else "char"
     for label, tree, folder in runs:
-        print(f"bench-search: {label}, `ocflop char --kit {args.kit} --cells {cell} --jobs {args.jobs}`",
+        print(f"bench-search: {label}, `ocflop {command} --kit {args.kit} --cells {cell} --jobs {args.jobs}`",
               file=sys.stderr)
-        process, log = searchbench.start(tree, folder, args.kit, cell, args.jobs)
-        if process.wait() != 0:
-            print(f"ocflop: char at {label} failed, see {folder / 'char.out'}", file=sys.stderr)
+        process, log = searchbench.start(tree, folder, args.kit, cell, args.jobs, refine=args.refine)
+        code = process.wait()
+        # midpoints ends with 1 when it leaves a table out, but only after writing its report
+        finished = code == 0 or (args.refine and code == 1 and (folder / "midpoints.md").is_file())
+        if not finished:
+            print(f"ocflop: {command} at {label} failed, see {folder / 'char.out'}", file=sys.stderr)
             return 1
         costs.append(searchbench.measure(label, folder, log))
 
     lines = searchbench.table(costs)
-    if args.against:
+    if args.against and not args.refine:
         lines += [""] + _move_report(kit, cell, runs, args)
-    summary = f"{cell} at {kit.nominal_corner}: {costs[-1].transients_a_point:.2f} transients and " \
-              f"{costs[-1].cpu_a_point:.2f} CPU s a constraint point"
+    if args.refine:
+        summary = f"{cell} refined at {kit.nominal_corner}: {costs[-1].points} searches, " \
+                  f"{costs[-1].transients} transients, {costs[-1].search_cpu:.0f} CPU s"
+    else:
+        summary = f"{cell} at {kit.nominal_corner}: {costs[-1].transients_a_point:.2f} transients and " \
+                  f"{costs[-1].cpu_a_point:.2f} CPU s a constraint point"
     if len(costs) == 2:
         old, new = costs
-        summary += f", {new.transients_a_point / old.transients_a_point:.2f} and " \
-                   f"{new.cpu_a_point / old.cpu_a_point:.2f} times {old.label}"
+        if args.refine:
+            summary += f", {new.points / old.points:.2f}, {new.transients / old.transients:.2f} and " \
+                       f"{new.search_cpu / old.search_cpu:.2f} times {old.label}"
+        else:
+            summary += f", {new.transients_a_point / old.transients_a_point:.2f} and " \
+                       f"{new.cpu_a_point / old.cpu_a_point:.2f} times {old.label}"
     print("\n".join(lines))
     if args.report:
         Path(args.report).write_text("\n".join([f"Made by {line}.", ""] + lines) + "\n")
@@ -320,6 +332,8 @@ def main(argv=None):
     search_bench_parser.add_argument("--jobs", type=int, default=2)
     search_bench_parser.add_argument("--folder", default="build/bench-search")
     search_bench_parser.add_argument("--report", help="markdown file for the table")
+    search_bench_parser.add_argument("--refine", action="store_true",
+                                     help="run `ocflop midpoints` of the flop in place of `ocflop char`")
     search_bench_parser.set_defaults(func=cmd_bench_search)
 
     check_parser = sub.add_parser("data-check", help="committed data rows against a fresh build")

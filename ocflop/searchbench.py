@@ -78,8 +78,9 @@ def _wrapper(folder):
     return bin_dir, log
 
 
-def start(tree, folder, kit, cell, jobs):
-    """Start `ocflop char` of one tree with an empty cache; returns the process and its log."""
+def start(tree, folder, kit, cell, jobs, refine=False):
+    """Start `ocflop char` of one tree with an empty cache, or with refine its `ocflop midpoints`
+    into a report in the folder; returns the process and its log."""
     folder = Path(folder).resolve()
     build = folder / "build"
     if build.exists():
@@ -93,8 +94,11 @@ def start(tree, folder, kit, cell, jobs):
             target.symlink_to(extracted)
     env = dict(os.environ, PATH=f"{bin_dir}{os.pathsep}{os.environ.get('PATH', '')}",
                PYTHONPATH=str(tree), OMP_NUM_THREADS="1")
-    command = [sys.executable, "-m", "ocflop.cli", "--build", str(build), "char", "--kit", kit,
-               "--cells", cell, "--jobs", str(jobs)]
+    command = [sys.executable, "-m", "ocflop.cli", "--build", str(build), "midpoints" if refine else "char",
+               "--kit", kit, "--cells", cell, "--jobs", str(jobs)]
+    if refine:
+        (folder / "midpoints.md").unlink(missing_ok=True)
+        command += ["--report", str(folder / "midpoints.md")]
     # the run's progress bars go on to our stderr, its summary to a file
     output = open(folder / "char.out", "w")
     process = subprocess.Popen(command, cwd=tree, env=env, stdout=output)
@@ -136,11 +140,11 @@ def measure(label, folder, log):
 
 
 def table(costs):
-    lines = ["| tree | constraint points | search decks | transients a point | CPU s a point | "
-             "bench sweep transients | whole char CPU s |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| tree | constraint points | search decks | search transients | transients a point | "
+             "CPU s a point | bench sweep transients | whole run CPU s |",
+             "|---|---|---|---|---|---|---|---|"]
     for cost in costs:
-        lines.append(f"| {cost.label} | {cost.points} | {cost.search_decks} | "
+        lines.append(f"| {cost.label} | {cost.points} | {cost.search_decks} | {cost.transients} | "
                      f"{cost.transients_a_point:.2f} | {cost.cpu_a_point:.2f} | "
                      f"{cost.seed_transients} | {cost.total_cpu:.0f} |")
     return lines

@@ -38,7 +38,29 @@ def test_cost_counts_search_transients_and_cpu_a_point(tmp_path):
     assert cost.cpu_a_point == 4.5
     assert (cost.seed_transients, cost.seed_cpu) == (3, 2.0)
     assert cost.total_cpu == pytest.approx(12.5)
-    assert "| this | 2 | 1 | 2.00 | 4.50 | 3 | 12 |" in searchbench.table([cost])
+    assert "| this | 2 | 1 | 4 | 2.00 | 4.50 | 3 | 12 |" in searchbench.table([cost])
+
+
+@pytest.mark.parametrize("refine, command", [(False, "char"), (True, "midpoints")])
+def test_start_runs_char_or_the_refinement_into_the_folder(tmp_path, monkeypatch, refine, command):
+    started = []
+
+    class Process:
+        def __init__(self, arguments, **options):
+            started.append((arguments, options))
+
+    monkeypatch.setattr(searchbench.subprocess, "Popen", Process)
+    folder = tmp_path / "bench"
+    (folder).mkdir()
+    (folder / "midpoints.md").write_text("an earlier report")
+    searchbench.start(tmp_path / "tree", folder, "sky130", "sky130_fd_sc_hd__dfrtp_4", 3, refine=refine)
+    [(arguments, options)] = started
+    assert arguments[3:] == ["--build", str(folder / "build"), command, "--kit", "sky130", "--cells",
+                             "sky130_fd_sc_hd__dfrtp_4", "--jobs", "3"] + (
+        ["--report", str(folder / "midpoints.md")] if refine else [])
+    # a report left by an earlier run cannot pass for this one's
+    assert (folder / "midpoints.md").exists() is not refine
+    assert options["cwd"] == tmp_path / "tree"
 
 
 def test_cost_of_a_run_without_a_search_fails(tmp_path):
