@@ -7,14 +7,18 @@ from ocflop import offgrid
 from ocflop.kit import load_kit
 from ocflop.liberty.read import read_library
 from ocflop.liberty.write import write_library
-from ocflop.offgrid import Centre, OffgridError, Point, Table
+from ocflop import refine
+from ocflop.offgrid import Judged, OffgridError, Point, Table
 
 REPORTS = Path(__file__).parent / "cases" / "offgrid"
 FOUR_TABLES = REPORTS / "ihp_four_tables.md"
 SETUP_RISE = REPORTS / "ihp_setup_rise.md"
 LIB = REPORTS / "ihp_4x4.lib"
 CELL = "sg13g2_dfrbp_1"
-WORST_ROW = "| 1.8852 | 0.26748 | 436.3 | 423.2 | +13.1 |"
+WORST_ROW = "| centre | 1.8852 | 0.26748 | 436.3 | 423.0 | +13.3 |"
+WORST_MIDPOINT = "| midpoint of related_pin_transition | 2.5074 | 0.26748 | 504.9 | 484.0 | +20.9 |"
+KINDS = ("worst centre", "worst midpoint of constrained_pin_transition", "worst midpoint of related_pin_transition",
+         "last interval")
 
 
 @pytest.fixture(scope="module")
@@ -96,6 +100,23 @@ def test_summary_names_the_worst_point_in_either_order(simulated, kind, differen
     assert f"worst difference {difference:+.2f} ps" in summary and f"at the {kind} ({where})" in summary
 
 
+EDGE_KINDS = ["worst midpoint of related_pin_transition", "worst midpoint of constrained_pin_transition"]
+
+
+@pytest.mark.parametrize("kind", EDGE_KINDS)
+@pytest.mark.parametrize("difference, passed", [(2.01, False), (-2.01, False), (1.99, True), (-1.99, True)])
+def test_limit_at_a_midpoint_of_either_axis(kind, difference, passed):
+    # a worst midpoint just past the limit fails the gate whatever the other points give
+    table = _small_table()
+    points = [Point(table, "worst centre", (0.75, 0.5), 100.0),
+              Point(table, kind, (0.255, 1.2) if "related" in kind else (0.5, 0.75), 60.0),
+              Point(table, "last interval", (1.1667, 1.7333), 50.0)]
+    verdicts, worst, all_passed = offgrid.judge(points, [99.5, 60.0 - difference, 50.5])
+    assert [verdict.passed for verdict in verdicts] == [True, passed, True]
+    assert all_passed is passed
+    assert worst.point.kind == kind and worst.difference == pytest.approx(difference)
+
+
 def test_points_and_simulated_values_must_pair_up():
     point = Point(_small_table(), "worst centre", (0.75, 0.5), 100.0)
     with pytest.raises(OffgridError, match="1 simulated values for 2 points"):
@@ -107,18 +128,54 @@ def test_points_and_simulated_values_must_pair_up():
 # point choice
 
 
-def _centres(differences):
-    return [Centre((0.1 * (n + 1), 0.2), 100.0, 100.0 - d, d) for n, d in enumerate(differences)]
+def _points(differences, kind="centre"):
+    return [Judged(kind, (0.1 * (n + 1), 0.2), 100.0, 100.0 - d, d) for n, d in enumerate(differences)]
 
 
+@pytest.mark.parametrize("kind", ["centre", "midpoint of related_pin_transition"])
 @pytest.mark.parametrize("differences, expected", [
     ([5.0, 1.0, -0.5], 5.0),
     ([-0.5, 1.0, 5.0], 5.0),
     ([3.0, -4.0, 1.0], -4.0),
     ([1.0, 3.0, -4.0], -4.0),
 ])
-def test_worst_centre_keeps_its_sign(differences, expected):
-    assert offgrid.worst_centre(_centres(differences)).difference == expected
+def test_worst_point_keeps_its_sign(kind, differences, expected):
+    assert offgrid.worst_point(_points(differences, kind)).difference == expected
+
+
+VARIABLES = ("related_pin_transition", "constrained_pin_transition")
+
+
+def _synthetic(function, index_1, index_2):
+    """A refined table of function, its report and the Liberty table of its grid."""
+    table = refine.TableRefinement("DR-QR", "D setup_rising rise_constraint", list(VARIABLES), index_1, index_2)
+    table.values = {key: function(*key) for key in table.keys()}
+    refine.refine([table], lambda entries: [function(*key) for _, key, _ in entries], max_points=len(index_1))
+    grid = [type("Grid", (), dict(timing_type="setup_rising", quantity="rise_constraint"))()]
+    text = "\n".join(refine.report_lines("nokit_dff", [table], grid, "a test"))
+    values = np.array([[table.values[(a, b)] for b in table.index_2] for a in table.index_1])
+    liberty = Table("nokit_dff", "DR-QR", "setup_rising", "rise_constraint", VARIABLES,
+                    np.array(table.index_1), np.array(table.index_2), values)
+    return text, {("nokit_dff", "DR-QR"): liberty}
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_gate_takes_the_worst_midpoint_of_each_axis_in_either_order(mirrored):
+    # x^2 bends 1.0 and 0.25 ps on the 0.2 and 0.1 ns intervals of the first axis, y^2 0.36 and
+    # 0.09 ps on the 0.12 and 0.06 ns ones of the second; mirrored, the wide interval comes last
+    index_1, index_2 = ([0.0, 0.1, 0.3], [0.0, 0.06, 0.18]) if mirrored else ([0.0, 0.2, 0.3], [0.0, 0.12, 0.18])
+
+    def bowl(x, y):
+        return 100.0 * x * x + 100.0 * y * y + 30.0 * x + 20.0 * y + 7.0 * x * y
+
+    text, liberty = _synthetic(bowl, index_1, index_2)
+    points = _plan(text, liberty)
+    assert [point.kind for point in points] == ["worst centre", *EDGE_KINDS, "last interval"]
+    centre, along_1, along_2, _ = points
+    # the worst of each kind, on whichever grid line the report lists first
+    assert along_1.key[0] == pytest.approx(0.2 if mirrored else 0.1)
+    assert along_2.key[1] == pytest.approx(0.12 if mirrored else 0.06)
+    assert centre.key == pytest.approx((0.2, 0.12) if mirrored else (0.1, 0.06))
 
 
 def test_last_interval_point_on_unequal_axes():
@@ -128,14 +185,21 @@ def test_last_interval_point_on_unequal_axes():
 
 def test_points_of_the_committed_liberty(liberty):
     points = _plan(FOUR_TABLES.read_text(), liberty)
-    kinds = ("worst centre", "last interval")
     assert [(point.table.case, point.kind) for point in points] == [
-        (case, kind) for case in ("DR-QR", "DR-QF", "DF-QF", "DF-QR") for kind in kinds]
-    assert all(point.key == (1.8852, 0.26748) for point in points[::2])
+        (case, kind) for case in ("DR-QR", "DR-QF", "DF-QF", "DF-QR") for kind in KINDS]
+    assert all(point.key == (1.8852, 0.26748) for point in points[::4])
+    # the worst midpoint of each axis, as the report's Worst lines name them
+    assert [point.key for point in points if "midpoint" in point.kind] == [
+        (0.26748, 1.263), (2.5074, 0.26748), (0.26748, 0.0186), (1.263, 0.26748),
+        (0.26748, 0.0186), (2.5074, 0.26748), (0.26748, 0.0186), (2.5074, 0.26748)]
 
     # IHP puts the constrained pin first: DR-QR rows 1.263 and 2.5074, columns 1.263 and 2.5074
-    worst, last = points[:2]
+    worst, along_constrained, along_related, last = points[:4]
     assert worst.interpolated == pytest.approx((420.159 + 315.159 + 564.659 + 445.159) / 4)
+    # a midpoint on a grid line lies halfway between the two entries of its interval on that line:
+    # constrained 0.0186 and 0.51636 at related 1.263, related 0.0186 and 0.51636 at constrained 2.5074
+    assert along_constrained.interpolated == pytest.approx((5.6586 + 146.159) / 2)
+    assert along_related.interpolated == pytest.approx((564.659 + 445.159) / 2)
     assert last.key == pytest.approx((1.263 + 2 / 3 * 1.2444, 1.263 + 2 / 3 * 1.2444))
     assert last.interpolated == pytest.approx(
         (257.659 + 2 * 378.659 + 2 * 206.659 + 4 * 321.659) / 9)
@@ -144,8 +208,7 @@ def test_points_of_the_committed_liberty(liberty):
 def test_left_out_tables_give_no_points(liberty):
     one_table = {key: table for key, table in liberty.items() if key[1] == "DR-QR"}
     points = _plan(SETUP_RISE.read_text(), one_table)
-    assert [(point.table.case, point.kind) for point in points] == [
-        ("DR-QR", "worst centre"), ("DR-QR", "last interval")]
+    assert [(point.table.case, point.kind) for point in points] == [("DR-QR", kind) for kind in KINDS]
 
 
 # report against Liberty
@@ -193,29 +256,34 @@ def test_liberty_grid_refined_after_the_report(liberty):
     refined = dict(liberty)
     refined[(CELL, "DR-QR")] = Table(CELL, "DR-QR", table.timing_type, table.quantity, table.variables,
                                      index_1, table.index_2, values)
-    with pytest.raises(OffgridError, match="stale, its Final grid 4 x 4 is not the centres of the "
-                                           "Liberty's 5 x 4 grid"):
+    with pytest.raises(OffgridError, match="stale, its Final grid 4 x 4 is not the centres and midpoints of "
+                                           "the Liberty's 5 x 4 grid"):
         _plan(FOUR_TABLES.read_text(), refined)
 
 
-COMMITTED_ROW = "| 1.8852 | 1.8852 | 291.2 | 292.8 | -1.6 |"
+COMMITTED_ROW = "| centre | 1.8852 | 1.8852 | 291.2 | 293.0 | -1.8 |"
+MIDPOINT_ROW = "| midpoint of related_pin_transition | 2.5074 | 1.8852 | 350.2 | 345.5 | +4.7 |"
 
 
-@pytest.mark.parametrize("row, stale", [
-    ("| 1.8852 | 1.8852 | 291.8 | 292.8 | -1.0 |", True),
-    ("| 1.8852 | 1.8852 | 291.7 | 292.8 | -1.1 |", False),
-    ("| 1.8852 | 1.8852 | 290.6 | 292.8 | -2.2 |", True),
-    ("| 1.8852 | 1.8852 | 290.7 | 292.8 | -2.1 |", False),
+@pytest.mark.parametrize("committed, row, stale", [
+    (COMMITTED_ROW, "| centre | 1.8852 | 1.8852 | 291.8 | 293.0 | -1.2 |", True),
+    (COMMITTED_ROW, "| centre | 1.8852 | 1.8852 | 291.7 | 293.0 | -1.3 |", False),
+    (COMMITTED_ROW, "| centre | 1.8852 | 1.8852 | 290.6 | 293.0 | -2.4 |", True),
+    (COMMITTED_ROW, "| centre | 1.8852 | 1.8852 | 290.7 | 293.0 | -2.3 |", False),
+    (MIDPOINT_ROW, "| midpoint of related_pin_transition | 2.5074 | 1.8852 | 350.8 | 345.5 | +5.3 |", True),
+    (MIDPOINT_ROW, "| midpoint of related_pin_transition | 2.5074 | 1.8852 | 349.6 | 345.5 | +4.1 |", True),
+    (MIDPOINT_ROW, "| midpoint of related_pin_transition | 2.5074 | 1.8852 | 349.7 | 345.5 | +4.2 |", False),
 ])
-def test_report_made_against_other_liberty_values(liberty, row, stale):
-    # the Liberty gives 291.2 ps there; the two searches may differ by the resolution either way
-    text = _edit(FOUR_TABLES.read_text(), COMMITTED_ROW, row)
+def test_report_made_against_other_liberty_values(liberty, committed, row, stale):
+    # the Liberty gives 291.2 ps at the centre and 350.2 ps at the midpoint; the two searches may
+    # differ by the resolution either way
+    text = _edit(FOUR_TABLES.read_text(), committed, row)
     if stale:
-        interpolated = row.split("|")[3].strip()
-        with pytest.raises(OffgridError, match=rf"stale, interpolated {interpolated} ps at \(1.8852, 1.8852\)"):
+        _, _, first, second, interpolated, _, _, _ = (cell.strip() for cell in row.split("|"))
+        with pytest.raises(OffgridError, match=rf"stale, interpolated {interpolated} ps at \({first}, {second}\)"):
             _plan(text, liberty)
     else:
-        assert len(_plan(text, liberty)) == 8
+        assert len(_plan(text, liberty)) == 16
 
 
 def test_liberty_that_orders_its_variables_otherwise_than_the_kit(liberty):
@@ -243,30 +311,48 @@ def test_variables_in_the_other_order(liberty):
 # garbled reports
 
 
+WORST_LINE = "Worst cell centre +13.3 ps at constrained_pin_transition 1.8852, related_pin_transition 0.26748."
+WORST_MIDPOINT_LINE = ("Worst midpoint of related_pin_transition +20.9 ps at constrained_pin_transition 2.5074, "
+                       "related_pin_transition 0.26748.")
+
+
 @pytest.mark.parametrize("old, new, message", [
-    (WORST_ROW, "| 1.8852 | 0.26748 | 436.3 | n/a | +13.1 |", "'n/a' is not a number"),
-    (WORST_ROW, "| 1.8852 | 0.26748 | 436.3 | nan | +13.1 |", "'nan' is not a finite number"),
-    (WORST_ROW, "| 1.8852 | 0.26748 | 436.3 | 423.2 |", "4 columns, expected 5"),
-    (WORST_ROW, "| 1.8852 | 0.26748 | 436.3 | 423.2 | +13.1 | 0 |", "6 columns, expected 5"),
-    (WORST_ROW, "| 1.8852 | 0.26748 | 436.3 | 423.2 | -13.1 |", "is not interpolated - simulated"),
-    (WORST_ROW, "1.8852 | 0.26748 | 436.3 | 423.2 | +13.1 |", "unexpected line in the Final grid"),
+    (WORST_ROW, "| centre | 1.8852 | 0.26748 | 436.3 | n/a | +13.3 |", "'n/a' is not a number"),
+    (WORST_ROW, "| centre | 1.8852 | 0.26748 | 436.3 | nan | +13.3 |", "'nan' is not a finite number"),
+    (WORST_ROW, "| centre | 1.8852 | 0.26748 | 436.3 | 423.0 |", "5 columns, expected 6"),
+    (WORST_ROW, "| centre | 1.8852 | 0.26748 | 436.3 | 423.0 | +13.3 | 0 |", "7 columns, expected 6"),
+    (WORST_ROW, "| centre | 1.8852 | 0.26748 | 436.3 | 423.0 | -13.3 |", "is not interpolated - simulated"),
+    (WORST_ROW, "| corner | 1.8852 | 0.26748 | 436.3 | 423.0 | +13.3 |", "point 'corner' is neither"),
+    (WORST_MIDPOINT, WORST_MIDPOINT.replace("related_pin_transition", "related_pin_slew"),
+     "point 'midpoint of related_pin_slew' is neither"),
+    (WORST_MIDPOINT, WORST_MIDPOINT.replace("midpoint of related_pin_transition", "centre"),
+     "10 centre, 12 midpoint of constrained_pin_transition, 11 midpoint of related_pin_transition rows"),
+    (WORST_ROW, "centre | 1.8852 | 0.26748 | 436.3 | 423.0 | +13.3 |", "unexpected line in the Final grid"),
     (WORST_ROW, WORST_ROW + "\nRerun at commit 3107c2a.", "unexpected line in the Final grid"),
-    (WORST_ROW, WORST_ROW + "\n\n| 0.1 | 0.1 | 1.0 | 1.0 | +0.0 |", "a second table"),
+    (WORST_ROW, WORST_ROW + "\n\n| centre | 0.1 | 0.1 | 1.0 | 1.0 | +0.0 |", "a second table"),
     ("| interpolated | simulated | difference |", "| interpolated | measured | difference |", "table header"),
-    ("| constrained_pin_transition |", "| constrained_pin_slew |", "the first two columns must be"),
-    ("|---|---|---|---|---|", "|---|---|---|---|", "separator row"),
-    ("### Final grid, 4 x 4", "### Final grid, 5 x 5", "9 rows for a Final grid of 5 x 5"),
+    ("| point | constrained_pin_transition |", "| constrained_pin_transition |", "table header"),
+    ("| point | constrained_pin_transition |", "| point | constrained_pin_slew |", "the first two columns must be"),
+    ("|---|---|---|---|---|---|", "|---|---|---|---|---|", "separator row"),
+    ("### Final grid, 4 x 4", "### Final grid, 5 x 5", "rows for a Final grid of 5 x 5"),
     ("### Final grid, 4 x 4", "### Final grid, 4 by 4", "expected '### Final grid, N x M'"),
-    ("Worst cell centre +13.1 ps", "Worst cell centre +10.9 ps", r"the table's worst centre is \+13.1 ps"),
+    ("Worst cell centre +13.3 ps", "Worst cell centre +10.8 ps", r"the table's worst centre is \+13.3 ps"),
     ("related_pin_transition 0.26748.", "related_pin_transition 0.88968.", "the table's worst centre"),
-    ("Worst cell centre +13.1 ps at constrained_pin_transition 1.8852, related_pin_transition 0.26748.",
-     "Worst cell centre +10.9 ps at constrained_pin_transition 0.88968, related_pin_transition 0.26748.",
-     r"the table's worst centre is \+13.1 ps"),
-    ("Worst cell centre +13.1 ps at constrained_pin_transition 1.8852, related_pin_transition 0.26748.",
-     "Worst cell centre -10.9 ps at constrained_pin_transition 0.26748, related_pin_transition 1.8852.",
-     r"the table's worst centre is \+13.1 ps"),
-    ("Worst cell centre +13.1 ps at constrained_pin_transition 1.8852, related_pin_transition 0.26748.\n",
-     "", "exactly one 'Worst cell centre' line"),
+    (WORST_LINE, "Worst cell centre +10.8 ps at constrained_pin_transition 0.88968, related_pin_transition 0.26748.",
+     r"the table's worst centre is \+13.3 ps"),
+    (WORST_LINE, "Worst cell centre -11.0 ps at constrained_pin_transition 0.26748, related_pin_transition 1.8852.",
+     r"the table's worst centre is \+13.3 ps"),
+    # the second worst midpoint of the related slew, +19.7 ps, named in place of the worst
+    (WORST_MIDPOINT_LINE, "Worst midpoint of related_pin_transition +19.7 ps at constrained_pin_transition "
+                          "1.263, related_pin_transition 0.26748.",
+     r"the table's worst midpoint of related_pin_transition is \+20.9 ps"),
+    # the worst midpoint of the other slew named as this slew's
+    (WORST_MIDPOINT_LINE, "Worst midpoint of related_pin_transition -13.6 ps at constrained_pin_transition "
+                          "0.26748, related_pin_transition 1.263.",
+     r"the table's worst midpoint of related_pin_transition is \+20.9 ps"),
+    (WORST_LINE + "\n", "", "needs one 'Worst' line for the cell centres and one for the midpoints"),
+    (WORST_MIDPOINT_LINE + "\n", "", "needs one 'Worst' line for the cell centres and one for the midpoints"),
+    (WORST_LINE, WORST_LINE + "\n" + WORST_LINE, "a second worst centre"),
     ("# Constraint grids of", "# Constraint midpoints of", "expected '# Constraint grids of CELL'"),
     ("## DR-QR: setup_rising rise_constraint", "## DR-QF: setup_rising rise_constraint",
      "DR-QF is not a search case of setup_rising rise_constraint"),
@@ -282,8 +368,8 @@ def test_garbled_report(old, new, message):
 
 
 def test_section_with_neither_grid_nor_left_out_line():
-    text = SETUP_RISE.read_text().replace("Left out of the Liberty: the 4 x 4 grid is +16.6 ps off",
-                                          "The 4 x 4 grid is +16.6 ps off")
+    text = SETUP_RISE.read_text().replace("Left out of the Liberty: the 4 x 4 grid is +15.8 ps off",
+                                          "The 4 x 4 grid is +15.8 ps off")
     with pytest.raises(OffgridError, match="DR-QF: has neither a Final grid nor"):
         offgrid.parse_report(text)
 
@@ -298,7 +384,7 @@ def test_rounds_and_free_text_are_read_past():
                  "### Round 1, 3 x 3\n\nThe first round.\n\n| a | b |\n|---|---|\n| x | y |\n\n"
                  "### Final grid, 4 x 4")
     report = offgrid.parse_report(text)
-    assert len(report[(CELL, "DR-QR")].centres) == 9
+    assert len(report[(CELL, "DR-QR")].centres) == 9 and len(report[(CELL, "DR-QR")].points) == 33
     assert report[(CELL, "DR-QR")].size == (4, 4)
 
 
@@ -383,8 +469,8 @@ def test_constraint_table_under_a_when_refused():
 
 @pytest.mark.spice
 def test_gate_on_the_ihp_setup_rise_table(tmp_path):
-    # The fixture's simulated values are those of an older run; the fresh search at the worst centre
-    # must land within 1 ps of it. The table is 13 ps off there, so the gate fails.
+    # The fresh searches at the worst centre and the worst midpoints must land within 1 ps of the
+    # fixture's. The table is 13 to 21 ps off there, so the gate fails.
     kit = load_kit("ihp-sg13g2")
     header, frame = read_library(LIB)
     others = frame["timing_type"].isin(["setup_rising", "hold_rising"]) \
@@ -395,14 +481,17 @@ def test_gate_on_the_ihp_setup_rise_table(tmp_path):
     lines, worst, passed = offgrid.run_gate("ihp-sg13g2", lib, SETUP_RISE, build=tmp_path / "build", jobs=2)
     print("\n".join(lines))
 
-    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:4]]
-    assert [row[2] for row in rows] == ["worst centre", "last interval"]
-    assert rows[0][3] == "constrained_pin_transition 1.8852, related_pin_transition 0.26748"
-    assert float(rows[0][5]) == pytest.approx(423.2, abs=1.0)
-    assert rows[0][7] == "fail"
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:6]]
+    assert [row[2] for row in rows] == list(KINDS)
+    assert [row[3] for row in rows[:3]] == ["constrained_pin_transition 1.8852, related_pin_transition 0.26748",
+                                            "constrained_pin_transition 0.26748, related_pin_transition 1.263",
+                                            "constrained_pin_transition 2.5074, related_pin_transition 0.26748"]
+    # the fresh searches land where the fixture's did
+    assert [float(row[5]) for row in rows[:3]] == pytest.approx([423.0, 89.5, 484.0], abs=1.0)
+    assert [row[7] for row in rows[:3]] == ["fail"] * 3
     assert not passed
-    assert abs(worst.difference) > offgrid.LIMIT_PS
-    assert lines[-1].startswith("2 points, worst difference")
+    assert worst.point.kind == "worst midpoint of related_pin_transition"
+    assert lines[-1].startswith("4 points, worst difference +20.9")
 
 
 def test_centres_match_as_the_report_prints_them():
