@@ -147,20 +147,27 @@ D's ramp. The rest is now 1 ns at every entry and corner.
 The kits' setup and hold tables have 3 or 4 slews an axis, and bilinear interpolation between
 them missed a fresh bisection by up to 12.2 ps (sky130) and 16.9 ps (IHP), mostly at small
 slews. The specification bounds setup and hold at 4 ps, and a slow corner stretches the same
-shape by about 1.3, so every D table is refined at the nominal corner until each cell centre
-lies within 2 ps of interpolation.
+shape by about 1.3, so every D table is refined at the nominal corner until interpolation lies
+within 2 ps of a fresh bisection everywhere between its points.
+
+Near a bilinear cell a smooth table behaves like a·x² + b·y² + c·x·y. Interpolation is exact for
+the c·x·y part, so its error is a·x(h−x) + b·y(k−y). Where a and b share a sign, the worst point
+is the cell centre. Where they differ, as in the sky130 hold tables, the centre's two terms cancel
+and the worst point is the midpoint of an edge, on a grid line. So a round judges both.
 
 `ocflop midpoints --kit KIT --write-kit` does this for the kit's flops in rounds. A round
-bisects the centre of every new cell and compares it with the interpolation of the cell's four
-corners, as STA reads it. For a centre more than 2 ps off, the four midpoints of the cell's edges
-are bisected as well. Splitting one axis alone would leave the centre at the mean of that axis's
-two edge midpoints, so the axis whose mean lies nearer gets its midpoint (to the kit's five
-significant digits), across the whole table. The next round judges the new cells, so a cell that
-bends both ways gets its second axis then. An axis holds at most 9 points, and one that is full
-hands the split to the other. A table that still misses with both axes full is left out of the
-written Liberty and stands on `signoff/pending` by name with its worst difference.
-`reports/<kit>/constraint_midpoints.md` keeps every round, and every cell centre of the final
-grids.
+bisects every cell centre and the midpoint of every interval on every grid line of both axes,
+and compares each with interpolation of the grid, as STA reads it. An edge midpoint more than
+2 ps off splits its own interval at that midpoint (to the kit's five significant digits), across
+the whole table. A centre more than 2 ps off whose four edge midpoints pass splits the axis
+whose two edge midpoints lie further off on average, or the other axis when that one is full. A
+centre with an edge that misses waits for that edge's split. The next round judges the new grid.
+An axis holds at most 9 points. When no axis can take a wanted point, an added point whose two
+intervals merge within 2 ps, at the merged centres and midpoints, makes room for it, at most 4
+times a table. A table that still misses is left out of the written Liberty and stands on
+`signoff/pending` by name with its worst centre and worst edge midpoint.
+`reports/<kit>/constraint_midpoints.md` keeps every round, and every centre and edge midpoint of
+the final grids.
 
 The grids are the first part of each kit's frozen structure. `--write-kit` writes them at the
 end of the kit file, below a line that marks the generated part, as `[[structure.constraint]]`
@@ -199,11 +206,11 @@ Because every search ends on the 0.5 ps lattice (see Constraint searches), the r
 report are the ones that the written Liberty has.
 
 The off-grid gate (`ocflop offgrid --kit KIT --lib LIB --report REPORT`) runs in CI on the built
-Liberty of each kit. For every constraint table it bisects two points afresh, the worst cell
-centre of the committed report and the point two thirds along the last interval of both axes,
-and fails when bilinear interpolation of the Liberty lies more than 2 ps from either. It also
-fails when the report does not match the Liberty's grids or values, and when either file is
-missing or garbled.
+Liberty of each kit. For every constraint table it bisects four points afresh: from the
+committed report, the worst cell centre and the worst edge midpoint of each axis, and the point
+two thirds along the last interval of both axes. It fails when bilinear interpolation of the
+Liberty lies more than 2 ps from any of them, and it takes no waiver. It also fails when the
+report does not match the Liberty's grids or values, and when either file is missing or garbled.
 
 ## Performance
 
