@@ -100,30 +100,31 @@ def sky130_written():
     return frame, char.frozen_structure(kit, kit.nominal_corner, cli.FLOPS[kit.short])
 
 
-def _refined_setup(frame):
-    return (frame["timing_type"] == "setup_rising") & (frame["quantity"] == "rise_constraint")
+def _refined_hold(frame):
+    # hold, D rising: a table that the committed refinement keeps in the Liberty
+    return (frame["timing_type"] == "hold_rising") & (frame["quantity"] == "rise_constraint")
 
 
 def test_written_frame_on_the_frozen_grids_passes(sky130_written):
     frame, structure = sky130_written
-    assert len(set(frame.loc[_refined_setup(frame), "index_1"])) > 3
+    assert len(set(frame.loc[_refined_hold(frame), "index_1"])) > 3
     tables.validate(frame, structure)
 
 
 def test_written_frame_without_an_added_slew_refused(sky130_written):
     # a whole CLK slew that the refinement added is gone, so every remaining grid is still full
     frame, structure = sky130_written
-    setup = _refined_setup(frame)
-    added = sorted(set(frame.loc[setup, "index_1"]) - {0.01, 0.5, 1.5})[0]
+    hold = _refined_hold(frame)
+    added = sorted(set(frame.loc[hold, "index_1"]) - {0.01, 0.5, 1.5})[0]
     with pytest.raises(tables.TableError, match="index set differs from the frozen structure"):
-        tables.validate(frame[~(setup & (frame["index_1"] == added))], structure)
+        tables.validate(frame[~(hold & (frame["index_1"] == added))], structure)
 
 
 def test_written_frame_without_one_added_entry_refused(sky130_written):
     frame, structure = sky130_written
-    setup = _refined_setup(frame)
-    added = sorted(set(frame.loc[setup, "index_1"]) - {0.01, 0.5, 1.5})[0]
-    one = frame[setup & (frame["index_1"] == added)].index[0]
+    hold = _refined_hold(frame)
+    added = sorted(set(frame.loc[hold, "index_1"]) - {0.01, 0.5, 1.5})[0]
+    one = frame[hold & (frame["index_1"] == added)].index[0]
     with pytest.raises(tables.TableError, match="missing entry"):
         tables.validate(frame.drop(index=one), structure)
 
