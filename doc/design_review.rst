@@ -259,3 +259,41 @@ not built yet.
        comparison of the three models stays in the report. Pending rows
        ``ocflop:surrogate:baseline``, ``ocflop:surrogate:residual`` and
        ``ocflop:proof:heldout``.
+
+Fourth review
+-------------
+
+The fourth reading (issue 17) found with a testbench written apart from the project's code that
+the sky130 D tables miss between their points where neither the refinement nor the off-grid gate
+looked. R19 to R23 belong to the next issues and are not built here.
+
+.. list-table:: Fourth review
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Case
+     - What we ran, and the status
+     - Rule, and what covers it
+   * - R18
+     - Judging only cell centres misses saddles, which bend opposite ways along the two axes.
+     - At ``f342348`` the refinement had every centre of the three sky130 tables in the Liberty
+       within 2 ps, but the review's testbench found 36 of 131 midpoints of D intervals on CLK
+       grid lines beyond it (hold, D falling, −3.10 ps at CLK 0.01 and D 1.25 ns). We did not
+       run that testbench; its figures are the review's. Fixed. ``ocflop midpoints`` now
+       bisects every centre and the midpoint of every interval on every grid line of both axes,
+       an edge midpoint that misses splits its own interval, and a centre that misses while its
+       edges pass splits the axis whose edges lie further off. Run again at ``d06b882``
+       (``reports/sky130/constraint_midpoints.md``): hold, D rising, 8 x 9 (worst centre +1.25,
+       worst edge midpoint −2.0 ps) and hold, D falling, 8 x 8 (−1.375 and −2.0 ps) meet the bound.
+       Setup, D rising (edge midpoint +2.25 ps) and setup, D falling (centre +2.125 ps) miss at
+       9 x 9 and are left out and listed on ``signoff/pending``, as are the four IHP tables until
+       the next issue places points from line scans.
+     - ``tests/test_refine.py``: a saddle a·x² − b·y² on unequal axes whose centres all pass and
+       whose edge midpoints miss by 3 ps is refined, and so is the mirror bowl whose edges pass
+       and whose centres miss; the axis a centre or an edge midpoint asks for, in either order.
+       ``tests/test_offgrid.py``: the gate bisects the worst centre, the worst edge midpoint of
+       each axis and the last-interval point, a midpoint just past 2 ps on either axis fails, and
+       the worst midpoint of each axis is picked in either order. The CI gate (``ocflop offgrid``
+       in ``.ci/run``). Planted faults ``refine_centres_only``,
+       ``centre_split_on_the_nearer_axis`` and ``offgrid_midpoints_left_unjudged``.
