@@ -64,6 +64,8 @@ class Section:
     size: tuple | None = None
     points: list = field(default_factory=list)
     left_out: str | None = None
+    # the point that each Worst line names, by kind
+    worst: dict = field(default_factory=dict)
 
     @property
     def centres(self):
@@ -218,6 +220,7 @@ def _final_grid(section, table_lines, worst_lines):
         if named is None or abs(named.difference - value) > 0.05 + 1e-9 \
                 or abs(named.difference) != abs(worst.difference):
             raise OffgridError(f"{number}: the table's worst {kind} is {worst.difference:+.1f} ps at {worst.key}")
+        section.worst[kind] = named
 
 
 def parse_report(text, source="report"):
@@ -434,8 +437,9 @@ def plan_points(report, liberty):
                 raise OffgridError(f"{section.where}: stale, interpolated {point.interpolated} ps at "
                                    f"{point.key}, the Liberty gives {table.at(point.key):.3f} ps")
 
+        # where several points print alike, the one the Worst line names
         for kind in expected:
-            worst = worst_point([point for point in section.points if point.kind == kind])
+            worst = section.worst[kind]
             points.append(Point(table, f"worst {kind}", worst.key, table.at(worst.key)))
         last = last_interval_point(table.index_1, table.index_2)
         points.append(Point(table, "last interval", last, table.at(last)))

@@ -172,7 +172,7 @@ def test_gate_takes_the_worst_midpoint_of_each_axis_in_either_order(mirrored):
     points = _plan(text, liberty)
     assert [point.kind for point in points] == ["worst centre", *EDGE_KINDS, "last interval"]
     centre, along_1, along_2, _ = points
-    # the worst of each kind, on whichever grid line the report lists first
+    # the worst of each kind, on the grid line that the report's Worst line names
     assert along_1.key[0] == pytest.approx(0.2 if mirrored else 0.1)
     assert along_2.key[1] == pytest.approx(0.12 if mirrored else 0.06)
     assert centre.key == pytest.approx((0.2, 0.12) if mirrored else (0.1, 0.06))
@@ -203,6 +203,16 @@ def test_points_of_the_committed_liberty(liberty):
     assert last.key == pytest.approx((1.263 + 2 / 3 * 1.2444, 1.263 + 2 / 3 * 1.2444))
     assert last.interpolated == pytest.approx(
         (257.659 + 2 * 378.659 + 2 * 206.659 + 4 * 321.659) / 9)
+
+
+@pytest.mark.parametrize("named", [(1.8852, 0.26748), (0.88968, 0.26748)])
+def test_gate_bisects_the_worst_point_that_the_report_names(liberty, named):
+    # a second centre printed as far off as the worst, before it in the table; either may be named
+    text = _edit(FOUR_TABLES.read_text(), "| centre | 0.88968 | 0.26748 | 302.8 | 292.0 | +10.8 |",
+                 "| centre | 0.88968 | 0.26748 | 302.8 | 289.5 | +13.3 |")
+    text = _edit(text, "Worst cell centre +13.3 ps at constrained_pin_transition 1.8852,",
+                 f"Worst cell centre +13.3 ps at constrained_pin_transition {named[0]},")
+    assert _plan(text, liberty)[0].key == named
 
 
 def test_left_out_tables_give_no_points(liberty):
