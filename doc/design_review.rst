@@ -203,16 +203,17 @@ not built yet.
        specification's 4 ps for setup and hold.
      - Holds. At IHP ``dfrbp_1`` DR-QR, constrained slew 1.8852 ns and CLK slew 0.26748 ns,
        interpolation gave 436.3 ps and a bisection 423.2 ps, under a 21.2 ps threshold. Fixed:
-       ``ocflop midpoints`` grows every D table of both flops until each cell centre lies within
-       2 ps of interpolation, up to 9 points an axis, and writes the grids into the kit files
+       ``ocflop midpoints`` grows every D table of both flops until interpolation lies within
+       2 ps, up to 9 points an axis, and writes the grids into the kit files
        (``reports/sky130/constraint_midpoints.md``, ``reports/ihp/constraint_midpoints.md``).
-       Three sky130 tables meet it with 6 to 8 points an axis. The sky130 D-falling setup table
-       and all four IHP tables still miss by 2.1 to 3.3 ps at 9 x 9 points, so they are left out
-       of the written Liberty and stand on ``signoff/pending`` with their worst differences.
+       At ``da576fc`` it judged cell centres only, and three sky130 tables met it with 6 to 8
+       points an axis. Since R18 it judges every edge midpoint on the grid lines as well; the
+       grids of that rule and the tables it leaves out are under R18.
      - The refinement report with every round; ``tests/test_refine.py``; the CI off-grid gate
        (``ocflop offgrid`` in ``.ci/run``, ``tests/test_offgrid.py``), which bisects the worst
-       centre and a point in the last interval of every table afresh and fails past 2 ps. The
-       held-out proof at 4 ps is not built yet (pending row ``ocflop:proof:heldout``).
+       centre, the worst edge midpoint of each axis and a point in the last interval of every
+       table afresh and fails past 2 ps. The held-out proof at 4 ps is not built yet (pending row
+       ``ocflop:proof:heldout``).
    * - R13
      - A constraint point took 10 to 11 transients, so 900 sky130 and 320 IHP points a corner
        would not fit the sessions.
