@@ -182,24 +182,29 @@ table between its points, which only match when each slew is read on the axis it
 names.
 
 The grids of `reports/sky130/constraint_midpoints.md` and `reports/ihp/constraint_midpoints.md`
-(both run at `da576fc`) are below, as points of the CLK slew by points of the D slew,
-with the worst cell centre of the last round.
+(both run at `d06b882`) are below, as points of the CLK slew by points of the D slew for sky130
+and of the D slew by the CLK slew for IHP (each kit's own order), with the worst cell centre and
+the worst edge midpoint of the last round.
 
-| kit | table | kit points | refined points | rounds | worst centre (ps) | in the Liberty |
-|---|---|---|---|---|---|---|
-| sky130 | setup, D rising | 3 x 3 | 8 x 7 | 5 | −2.000 | yes |
-| sky130 | hold, D rising | 3 x 3 | 8 x 7 | 5 | +1.625 | yes |
-| sky130 | setup, D falling | 3 x 3 | 9 x 9 | 5 | +2.125 | no |
-| sky130 | hold, D falling | 3 x 3 | 7 x 6 | 4 | +2.000 | yes |
-| IHP | setup, D rising | 4 x 4 | 9 x 9 | 4 | −2.125 | no |
-| IHP | hold, D rising | 4 x 4 | 9 x 9 | 4 | +3.250 | no |
-| IHP | setup, D falling | 4 x 4 | 9 x 9 | 5 | −2.625 | no |
-| IHP | hold, D falling | 4 x 4 | 9 x 9 | 4 | +2.750 | no |
+| kit | table | kit points | refined points | rounds | worst centre (ps) | worst edge midpoint (ps) | in the Liberty |
+|---|---|---|---|---|---|---|---|
+| sky130 | setup, D rising | 3 x 3 | 9 x 9 | 4 | −1.875 | +2.25 | no |
+| sky130 | hold, D rising | 3 x 3 | 8 x 9 | 4 | +1.25 | −2.0 | yes |
+| sky130 | setup, D falling | 3 x 3 | 9 x 9 | 5 | +2.125 | −2.0 | no |
+| sky130 | hold, D falling | 3 x 3 | 8 x 8 | 3 | −1.375 | −2.0 | yes |
+| IHP | setup, D rising | 4 x 4 | 9 x 9 | 4 | −2.125 | −2.75 | no |
+| IHP | hold, D rising | 4 x 4 | 9 x 9 | 4 | +3.75 | +2.5 | no |
+| IHP | setup, D falling | 4 x 4 | 9 x 9 | 3 | +2.625 | +3.5 | no |
+| IHP | hold, D falling | 4 x 4 | 9 x 9 | 3 | +3.125 | +3.0 | no |
 
-Note that the rule leaves the IHP flop without any D setup or hold table for now. Its tables bend
-in both axes almost everywhere below 0.9 ns, and midpoint splits of the kit's three intervals
-reach 9 points before every centre meets 2 ps. The misses stand on `signoff/pending`. Placing
-points where the search shows the bend, rather than at midpoints, is the next thing to try.
+Judged on the grid lines as well, the sky130 setup tables now miss. Setup, D rising, met every
+centre at 8 x 7 under the old rule; at 9 x 9 two midpoints of the CLK interval 0.1325 to
+0.255 ns, on the D lines 0.75 and 1 ns, still lie past 2 ps (the worst 2.25 ps), and no added
+point can move to make room. The IHP flop
+still has no D setup or hold table: its tables bend in both axes almost everywhere below 0.9 ns,
+and midpoint splits reach 9 points an axis with 1 to 10 centres and 7 to 30 edge midpoints
+still past 2 ps. The misses stand on `signoff/pending`. The next step places points where line
+scans show the bend, rather than at midpoints, with up to 13 an axis.
 
 Because every search ends on the 0.5 ps lattice (see Constraint searches), the refinement,
 `char` and the off-grid gate find the same value at the same point, so the differences in the
@@ -261,12 +266,14 @@ falling edge 0.085 ps above that deck's own reference (160.244 against 160.159 p
 
 ### A whole nominal corner on the refined grids
 
-`ocflop bench-search --kit sky130 --against 4c18313 --jobs 2` ran `ocflop char` of `dfrtp_4` on
-the kit's grids (`4c18313`) and on the refined ones (`4623987`), one after the other under
-`taskset -c 6,7` while signoff ran on other cores (`reports/sky130/corner_cost.md`). The refined
-corner searches 154 constraint points in 15 decks against 36 in one, at the same cost a point
-(8.41 transients and 1.00 times the CPU), and the whole corner takes 1.75 times the CPU. The
-added decks load the sky130 models once for every ten points.
+`ocflop bench-search --kit sky130 --against f342348 --jobs 2` ran `ocflop char` of `dfrtp_4` on
+the grids of `f342348`, judged at cell centres only, and on the grids judged at every centre
+and edge midpoint (`89fb526`), one after the other while other runs used the other cores
+(`reports/sky130/corner_cost.md`). The corner now searches 136 constraint points in 14 decks
+against 154 in 15, at 0.98 times the transients and 1.00 times the CPU a point, and the whole
+corner takes 0.94 times the CPU (827 against 878 s). It is cheaper because the two setup tables
+that now miss are left out, while the two hold tables grew from 8 x 7 and 7 x 6 points to 8 x 9
+and 8 x 8. Every entry that both runs hold came out the same, to the data's six digits.
 
 The IHP corner as written holds no D table, so `ocflop char` of `dfrbp_1` runs 8 decks and 52
 transients, none of them a constraint search. Its refinement (`reports/ihp/constraint_midpoints.md`)
