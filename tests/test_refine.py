@@ -369,6 +369,28 @@ def test_move_judges_merged_cells_on_both_sides_of_interpolation():
     assert 2.0 in table.rounds[1].index_1 and 3.0 not in table.rounds[1].index_1
 
 
+@pytest.mark.parametrize("pieces, moved, worst", [((0.0, 11.5, 20.0, 29.5), 3.0, 0.5),
+                                                  ((0.0, 10.5, 20.0, 31.5), 2.0, 0.5)])
+def test_move_takes_the_point_whose_merge_lies_nearest_in_either_order(pieces, moved, worst):
+    # Both added points could leave, one merging 0.5 ps from interpolation and the other 1.0 or
+    # 1.5 ps; the nearer one goes, whichever of the two it is.
+    def bent(x, y):
+        if x <= 1.0:
+            return 40.0 * (1.0 - x) ** 2 + 3.0 * y
+        for x0, (g0, g1) in zip((1.0, 2.0, 3.0), zip(pieces, pieces[1:])):
+            if x <= x0 + 1.0:
+                return g0 + (g1 - g0) * (x - x0) + 3.0 * y
+        raise ValueError(x)
+
+    table = _table(bent, [0.0, 4.0], [0.0, 0.25, 0.5, 0.75, 1.0])
+    table.index_1 = [0.0, 1.0, 2.0, 3.0, 4.0]
+    table.values = {key: bent(*key) for key in table.keys()}
+    _run(table, bent, max_points=5)
+    axis, point, split, found = table.rounds[0].moved
+    assert (axis, point, split) == (1, moved, 0.5)
+    assert found == pytest.approx(worst)
+
+
 def test_moves_stop_at_the_most_a_table_may_make():
     # a root below x = 1 keeps bending towards 0 however fine the grid, and beyond it the table is
     # straight, so every round moves one of the added points from 4 on until the count runs out
