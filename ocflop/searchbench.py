@@ -2,7 +2,6 @@
 
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -14,18 +13,24 @@ from pathlib import Path
 from ocflop.kit import REPO_ROOT
 from ocflop.measure import arcs
 
-# ngspice goes through this wrapper, which appends the deck name and the CPU seconds of its
-# own ngspice child to a log; the Liberty and data of the two runs stay where they are written
+# ngspice goes through this wrapper, which passes its output on and appends to a log, for every
+# run, the deck name, the CPU seconds of its own ngspice child and how many keyword lines the run
+# printed. The count is taken from the run's own output because a refinement names the decks of
+# every step alike, so a run log on disk may have been written over by a later step.
+KEYWORDS = ("STEP", "REF", "RESULT", "POINT")
 WRAPPER = """#!{python}
-import json, os, resource, subprocess, sys
-run = subprocess.run([{ngspice!r}] + sys.argv[1:])
+import json, re, resource, subprocess, sys
+run = subprocess.run([{ngspice!r}] + sys.argv[1:], stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+sys.stdout.buffer.write(run.stdout)
+sys.stdout.flush()
 used = resource.getrusage(resource.RUSAGE_CHILDREN)
+found = re.findall(rb"^(STEP|REF|RESULT|POINT)\\s", run.stdout, re.MULTILINE)
+record = dict(deck=sys.argv[-1], cpu=used.ru_utime + used.ru_stime)
+record.update((key, found.count(key.encode())) for key in {keywords!r})
 with open({log!r}, "a") as handle:
-    handle.write(json.dumps(dict(deck=sys.argv[-1], cpu=used.ru_utime + used.ru_stime)) + "\\n")
+    handle.write(json.dumps(record) + "\\n")
 sys.exit(run.returncode)
 """
-
-KEYWORD = re.compile(r"^(STEP|REF|RESULT|POINT)\s", re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -73,7 +78,7 @@ def _wrapper(folder):
     log = folder / "ngspice-cpu.jsonl"
     log.unlink(missing_ok=True)
     script = bin_dir / "ngspice"
-    script.write_text(WRAPPER.format(python=sys.executable, ngspice=ngspice, log=str(log)))
+    script.write_text(WRAPPER.format(python=sys.executable, ngspice=ngspice, log=str(log), keywords=KEYWORDS))
     script.chmod(0o755)
     return bin_dir, log
 
@@ -106,37 +111,35 @@ def start(tree, folder, kit, cell, jobs, refine=False):
 
 
 def measure(label, folder, log):
-    """Constraint points, their transients and CPU from the run logs and the wrapper's log."""
+    """Constraint points, their transients and CPU from the wrapper's log, one record a run."""
     if not log.exists():
         raise BenchError(f"{label}: no ngspice run was recorded in {log}")
-    records = [json.loads(line) for line in log.read_text().splitlines() if line.strip()]
-    cpu = {}
-    for record in records:
-        name = Path(record["deck"]).stem
+    points = transients = seed = 0
+    search_cpu = seed_cpu = total_cpu = 0.0
+    search_decks = 0
+    for number, line in enumerate(log.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            record = json.loads(line)
+            name, cpu = Path(record["deck"]).stem, float(record["cpu"])
+            counts = {key: int(record[key]) for key in KEYWORDS} if name != "--version" else {}
+        except (ValueError, KeyError, TypeError) as error:
+            raise BenchError(f"{label}: {log}:{number} is not a run record with its counts ({error})") from None
         if name == "--version":
             continue
-        cpu[name] = cpu.get(name, 0.0) + record["cpu"]
-
-    logs = {path.stem: path.read_text() for path in (folder / "build" / "runs").glob("w*/*.log")}
-    missing = sorted(set(cpu) - set(logs))
-    if missing:
-        raise BenchError(f"{label}: no run log of {', '.join(missing)}")
-    points = transients = seed = 0
-    search_cpu = seed_cpu = 0.0
-    search_decks = 0
-    for name, text in logs.items():
-        keys = KEYWORD.findall(text)
+        total_cpu += cpu
         if name.startswith("search_"):
             search_decks += 1
-            points += keys.count("RESULT")
-            transients += keys.count("STEP") + keys.count("REF")
-            search_cpu += cpu[name]
+            points += counts["RESULT"]
+            transients += counts["STEP"] + counts["REF"]
+            search_cpu += cpu
         elif name.startswith("sweep_"):
-            seed += keys.count("POINT")
-            seed_cpu += cpu[name]
+            seed += counts["POINT"]
+            seed_cpu += cpu
     if not points:
         raise BenchError(f"{label}: the run has no constraint search")
-    return Cost(label, points, transients, search_decks, search_cpu, seed, seed_cpu, sum(cpu.values()))
+    return Cost(label, points, transients, search_decks, search_cpu, seed, seed_cpu, total_cpu)
 
 
 def table(costs):

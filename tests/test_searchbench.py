@@ -1,5 +1,6 @@
 import json
 import math
+import subprocess
 
 import pandas as pd
 import pytest
@@ -9,17 +10,6 @@ from ocflop.kit import load_kit
 from ocflop.measure import arcs
 
 
-def _run_folder(tmp_path, decks, records):
-    """A finished char run as the benchmark finds it: run logs and the wrapper's CPU log."""
-    for name, text in decks.items():
-        path = tmp_path / "build" / "runs" / "w01" / f"{name}.log"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-    log = tmp_path / "ngspice-cpu.jsonl"
-    log.write_text("".join(json.dumps(record) + "\n" for record in records))
-    return log
-
-
 SEARCH = ("REF clock=0 rise=1e-10 fall=1e-10 stop=1e-9\n"
           "STEP point=0 t=1 ok=1 tcq=1 qend=1 stop=1\nSTEP point=0 t=1 ok=0 tcq=1 qend=1 stop=1\n"
           "RESULT point=0 status=1\n"
@@ -27,10 +17,54 @@ SEARCH = ("REF clock=0 rise=1e-10 fall=1e-10 stop=1e-9\n"
 SWEEP = "POINT point=0 axis=0 tcq=1\nPOINT point=1 axis=0 tcq=1\nPOINT point=2 axis=0 tcq=1\n"
 
 
+def _wrapped(tmp_path, monkeypatch):
+    """The benchmark's ngspice wrapper around a stand-in that prints the text of the deck it is given
+    and spends no CPU; returns a function that runs one deck through it, and the wrapper's log."""
+    fake = tmp_path / "fake_ngspice"
+    fake.write_text("#!/bin/sh\ncat \"$2\"\necho 'an ngspice note' >&2\n")
+    fake.chmod(0o755)
+    monkeypatch.setattr(searchbench.shutil, "which", lambda name: str(fake))
+    bin_dir, log = searchbench._wrapper(tmp_path / "bench")
+    decks = tmp_path / "decks"
+    decks.mkdir(exist_ok=True)
+
+    def run(name, text):
+        (decks / name).write_text(text)
+        done = subprocess.run([str(bin_dir / "ngspice"), "-b", name], cwd=decks, capture_output=True, text=True)
+        assert done.returncode == 0
+        return done.stdout
+
+    return run, log
+
+
+def test_wrapper_passes_the_output_on_and_counts_every_run(tmp_path, monkeypatch):
+    run, log = _wrapped(tmp_path, monkeypatch)
+    assert run("search_x_added_0.sp", SEARCH) == SEARCH + "an ngspice note\n"
+    # a refinement runs a deck of the same name at every step: each run counts
+    run("search_x_added_0.sp", SEARCH)
+    run("sweep_x_DR-QR.sp", SWEEP)
+    run("delay_x.sp", "POINT a=1\n")
+    cost = searchbench.measure("this", tmp_path / "bench", log)
+    # four points, two references and six steps
+    assert (cost.points, cost.transients, cost.search_decks) == (4, 8, 2)
+    assert cost.transients_a_point == 2.0
+    assert cost.seed_transients == 3
+
+
+def _records(tmp_path, records):
+    log = tmp_path / "ngspice-cpu.jsonl"
+    log.write_text("".join(json.dumps(record) + "\n" for record in records))
+    return log
+
+
+def _record(deck, cpu, step=0, ref=0, result=0, point=0):
+    return dict(deck=deck, cpu=cpu, STEP=step, REF=ref, RESULT=result, POINT=point)
+
+
 def test_cost_counts_search_transients_and_cpu_a_point(tmp_path):
-    log = _run_folder(tmp_path, {"search_x_4_tables": SEARCH, "sweep_x_DR-QR": SWEEP, "delay_x": "POINT a=1\n"},
-                      [dict(deck="search_x_4_tables.sp", cpu=9.0), dict(deck="sweep_x_DR-QR.sp", cpu=2.0),
-                       dict(deck="delay_x.sp", cpu=1.5), dict(deck="--version", cpu=0.01)])
+    log = _records(tmp_path, [_record("search_x_4_tables.sp", 9.0, step=3, ref=1, result=2),
+                              _record("sweep_x_DR-QR.sp", 2.0, point=3), _record("delay_x.sp", 1.5, point=1),
+                              dict(deck="--version", cpu=0.01)])
     cost = searchbench.measure("this", tmp_path, log)
     # two points, one reference and three steps
     assert (cost.points, cost.transients, cost.search_decks) == (2, 4, 1)
@@ -41,38 +75,21 @@ def test_cost_counts_search_transients_and_cpu_a_point(tmp_path):
     assert "| this | 2 | 1 | 4 | 2.00 | 4.50 | 3 | 12 |" in searchbench.table([cost])
 
 
-@pytest.mark.parametrize("refine, command", [(False, "char"), (True, "midpoints")])
-def test_start_runs_char_or_the_refinement_into_the_folder(tmp_path, monkeypatch, refine, command):
-    started = []
-
-    class Process:
-        def __init__(self, arguments, **options):
-            started.append((arguments, options))
-
-    monkeypatch.setattr(searchbench.subprocess, "Popen", Process)
-    folder = tmp_path / "bench"
-    (folder).mkdir()
-    (folder / "midpoints.md").write_text("an earlier report")
-    searchbench.start(tmp_path / "tree", folder, "sky130", "sky130_fd_sc_hd__dfrtp_4", 3, refine=refine)
-    [(arguments, options)] = started
-    assert arguments[3:] == ["--build", str(folder / "build"), command, "--kit", "sky130", "--cells",
-                             "sky130_fd_sc_hd__dfrtp_4", "--jobs", "3"] + (
-        ["--report", str(folder / "midpoints.md")] if refine else [])
-    # a report left by an earlier run cannot pass for this one's
-    assert (folder / "midpoints.md").exists() is not refine
-    assert options["cwd"] == tmp_path / "tree"
-
-
 def test_cost_of_a_run_without_a_search_fails(tmp_path):
-    log = _run_folder(tmp_path, {"sweep_x_DR-QR": SWEEP}, [dict(deck="sweep_x_DR-QR.sp", cpu=2.0)])
+    log = _records(tmp_path, [_record("sweep_x_DR-QR.sp", 2.0, point=3)])
     with pytest.raises(searchbench.BenchError, match="no constraint search"):
         searchbench.measure("this", tmp_path, log)
 
 
-def test_cost_of_a_deck_without_its_log_fails(tmp_path):
-    log = _run_folder(tmp_path, {"search_x_4_tables": SEARCH},
-                      [dict(deck="search_x_4_tables.sp", cpu=9.0), dict(deck="delay_y.sp", cpu=1.0)])
-    with pytest.raises(searchbench.BenchError, match="no run log of delay_y"):
+@pytest.mark.parametrize("line", [
+    '{"deck": "search_x_4_tables.sp", "cpu": 9.0}',
+    '{"deck": "search_x_4_tables.sp", "cpu": 9.0, "STEP": 3, "REF": 1, "RESULT": "two", "POINT": 0}',
+    '{"deck": "search_x_4_tables.sp", "cpu": 9.0, "STEP": 3, "REF": 1, "RESU',
+])
+def test_cost_of_a_run_record_without_its_counts_fails(tmp_path, line):
+    log = tmp_path / "ngspice-cpu.jsonl"
+    log.write_text(json.dumps(_record("search_y.sp", 1.0, result=1)) + "\n" + line + "\n")
+    with pytest.raises(searchbench.BenchError, match=":2 is not a run record with its counts"):
         searchbench.measure("this", tmp_path, log)
 
 
@@ -116,6 +133,28 @@ def test_moves_of_a_refined_grid_are_those_both_hold():
     both = searchbench.moves(fresh, committed)
     assert sorted(both["index_2"]) == [0.01, 0.5]
     assert sorted(both["move"].round(6)) == [-0.5, -0.1]
+
+
+@pytest.mark.parametrize("refine, command", [(False, "char"), (True, "midpoints")])
+def test_start_runs_char_or_the_refinement_into_the_folder(tmp_path, monkeypatch, refine, command):
+    started = []
+
+    class Process:
+        def __init__(self, arguments, **options):
+            started.append((arguments, options))
+
+    monkeypatch.setattr(searchbench.subprocess, "Popen", Process)
+    folder = tmp_path / "bench"
+    (folder).mkdir()
+    (folder / "midpoints.md").write_text("an earlier report")
+    searchbench.start(tmp_path / "tree", folder, "sky130", "sky130_fd_sc_hd__dfrtp_4", 3, refine=refine)
+    [(arguments, options)] = started
+    assert arguments[3:] == ["--build", str(folder / "build"), command, "--kit", "sky130", "--cells",
+                             "sky130_fd_sc_hd__dfrtp_4", "--jobs", "3"] + (
+        ["--report", str(folder / "midpoints.md")] if refine else [])
+    # a report left by an earlier run cannot pass for this one's
+    assert (folder / "midpoints.md").exists() is not refine
+    assert options["cwd"] == tmp_path / "tree"
 
 
 def test_shift_bounds_against_a_hand_calculation():
