@@ -276,9 +276,27 @@ that now miss are left out, while the two hold tables grew from 8 x 7 and 7 x 6 
 and 8 x 8. Every entry that both runs hold came out the same, to the data's six digits.
 
 The IHP corner as written holds no D table, so `ocflop char` of `dfrbp_1` runs 8 decks and 52
-transients, none of them a constraint search. Its refinement (`reports/ihp/constraint_midpoints.md`)
-ran 953 searches in 7480 transients to reach the 9 x 9 grids, and sky130's ran 593 searches in
-4545 transients, counted from the step logs of those runs.
+transients, none of them a constraint search.
+
+### The refinement, judged at every centre and edge midpoint
+
+`ocflop bench-search --kit sky130 --against 02356bb --refine --jobs 4` ran `ocflop midpoints` of
+`dfrtp_4` with the rule that judged centres only (`02356bb`) and with the rule that judges every
+centre and edge midpoint (`67e60c8`), one after the other under `taskset -c 2-7`, while CI ran on
+cores 0 and 1 for the first half of the pair (`reports/sky130/refine_cost.md`). Both start from
+the kit's 3 x 3 grids and an empty cache.
+
+| rule | searches | search decks | transients | CPU s of the searches |
+|---|---|---|---|---|
+| centres only (`02356bb`) | 593 | 72 | 4545 | 2555 |
+| centres and edge midpoints (`67e60c8`) | 1128 | 118 | 8690 | 4440 |
+
+The new judging takes 1.90 times the searches, 1.91 times the transients and 1.74 times the CPU
+of the searches. A round judges about 2.5 times as many points as it has cells, but a point
+judged once is not searched again, and the grids stop at 9 points an axis, so the whole
+refinement costs less than that. The benchmark counts the keyword lines of each ngspice run's
+own output, because a refinement names the decks of every step alike and its run logs on disk
+are written over from step to step. The IHP refinement was not benchmarked this way.
 
 ## Repository
 
@@ -311,9 +329,11 @@ the flop's four D tables). Otherwise its deck and deck hash differ from the comm
 CI (`.ci/run`) builds the listed entries at the nominal corners, runs the off-grid gate on both
 built Liberty files, maps the test design with them, runs both signoff configurations whole and
 prints the pending list. It must finish
-within 60 minutes on 2 cores. A fresh clone of commit `74b1cab`, run under `taskset -c 0,1`
-with a bare environment (`env -i`, an empty HOME and only PATH kept), passed in 1468 s. That
-was 8.3 minutes of tests, 3.8 for the listed sky130 entries and 2.8 for the IHP ones, the
-off-grid gate, and the two signoff runs with their planted faults (9 of 9 on sky130, 8 of 8 on
-IHP). Earlier clones of `de82e3a` and `6080b34` had passed in 1271 s and 1433 s. The IHP build has no search deck while its D tables are left out.
+within 60 minutes on 2 cores. A fresh clone of commit `67e60c8`, run under `taskset -c 0,1`
+with a bare environment (`env -i`, an empty HOME and only PATH kept), passed in 1514 s while a
+benchmark ran on the other six cores. That was 8.4 minutes of tests (633 passed), 3.6 minutes
+for the listed sky130 entries and 2.9 for the IHP ones, the off-grid gate (8 sky130 points,
+worst −2.00 ps; no IHP table to judge), and the two signoff runs with their planted faults (12
+of 12 on sky130, 8 of 8 on IHP). An earlier clone of `74b1cab` had passed in 1468 s. The IHP
+build has no search deck while its D tables are left out.
 `.ci/run` takes `PDK_ROOT` from `/opt/pdk` when the caller sets none.
