@@ -292,9 +292,9 @@ the kit's 3 x 3 grids and an empty cache.
 | centres and edge midpoints (`67e60c8`) | 1128 | 118 | 8690 | 4440 |
 
 The new judging takes 1.90 times the searches, 1.91 times the transients and 1.74 times the CPU
-of the searches. A round judges about 2.5 times as many points as it has cells, but a point
-judged once is not searched again, and the grids stop at 9 points an axis, so the whole
-refinement costs less than that. The benchmark counts the keyword lines of each ngspice run's
+of the searches. A round of a 9 x 9 grid now judges 208 points, where the old rule judged its 64
+centres and the edge midpoints of the cells that missed; in both, a point judged once is not
+searched again. The benchmark counts the keyword lines of each ngspice run's
 own output, because a refinement names the decks of every step alike and its run logs on disk
 are written over from step to step. The IHP refinement was not benchmarked this way.
 
