@@ -281,9 +281,10 @@ def frozen_structure(kit, corner_name, cells):
 ENTRIES_A_DECK = 10
 
 
-def entry_decks(kit, cell, grids, entries, size=ENTRIES_A_DECK):
+def entry_decks(kit, cell, grids, entries, size=ENTRIES_A_DECK, tag="added"):
     """Decks of (case name, key, prediction ps) entries, a few of one table each, every search
-    bracketing its own prediction; returns (entry positions, deck, plan) a deck."""
+    bracketing its own prediction; returns (entry positions, deck, plan) a deck. A caller that
+    makes decks more than once in a build gives each call its own tag."""
     by_case = {grid.case_name: grid for grid in grids}
     unknown = sorted({entry[0] for entry in entries} - set(by_case))
     if unknown:
@@ -297,7 +298,7 @@ def entry_decks(kit, cell, grids, entries, size=ENTRIES_A_DECK):
             points = [by_case[case_name].point(*entries[position][1:]) for position in positions]
             # each deck its own name, so its run log is kept beside the others
             deck, plan = arcs.search_deck(kit, cell, corner, [arcs.SearchTable(case_name, points)], load,
-                                          given=True, name=f"search_{cell}_{case_name}_added_{len(decks)}")
+                                          given=True, name=f"search_{cell}_{case_name}_{tag}_{len(decks)}")
             decks.append((positions, deck, plan))
     return decks
 

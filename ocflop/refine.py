@@ -335,11 +335,11 @@ def refine(tables, simulate, bound=BOUND_PS, max_points=MAX_POINTS, progress=Non
 
 # ngspice
 
-def search_entries(kit, cell, entries, build="build", jobs_count=None, label="searches"):
+def search_entries(kit, cell, entries, build="build", jobs_count=None, label="searches", tag="added"):
     """Values in ps of (case name, key, prediction ps) entries of one flop's D tables."""
     from ocflop import char
 
-    decks = char.entry_decks(kit, cell, char.constraint_grids(kit, cell, frozen=False), entries)
+    decks = char.entry_decks(kit, cell, char.constraint_grids(kit, cell, frozen=False), entries, tag=tag)
     results = jobs.run_decks([deck for _, deck, _ in decks], build, jobs_count, label=label)
     values = [None] * len(entries)
     for (positions, _, plan), result in zip(decks, results):
@@ -375,8 +375,13 @@ def refine_flop(kit, cell, build="build", jobs_count=None, bound=BOUND_PS, max_p
                         if planned.case_name == grid.case_name}
         tables.append(table)
 
+    steps = []
+
     def simulate(entries):
-        return search_entries(kit, cell, entries, build, jobs_count, label=f"{cell} round")
+        # the decks of every step are named for it, so no step's run logs are written over
+        steps.append(len(entries))
+        return search_entries(kit, cell, entries, build, jobs_count, label=f"{cell} round",
+                              tag=f"step{len(steps)}")
 
     def progress(number, tables):
         sizes = ", ".join(f"{table.case_name} {len(table.index_1)}x{len(table.index_2)}"

@@ -435,3 +435,7 @@ def test_decks_of_added_points_have_names_of_their_own():
     assert [len(positions) for positions, _, _ in decks] == [10, 2, 10, 2]
     assert len({deck.name for _, deck, _ in decks}) == 4
     assert sorted(p for positions, _, _ in decks for p in positions) == list(range(24))
+    # char's decks keep their names; the refinement tags the decks of every step apart
+    assert decks[0][1].name == "search_sg13g2_dfrbp_1_DR-QR_added_0"
+    again = char.entry_decks(kit, "sg13g2_dfrbp_1", grids, entries, size=10, tag="step2")
+    assert not {deck.name for _, deck, _ in decks} & {deck.name for _, deck, _ in again}

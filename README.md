@@ -295,8 +295,9 @@ The new judging takes 1.90 times the searches, 1.91 times the transients and 1.7
 of the searches. A round of a 9 x 9 grid now judges 208 points, where the old rule judged its 64
 centres and the edge midpoints of the cells that missed; in both, a point judged once is not
 searched again. The benchmark counts the keyword lines of each ngspice run's
-own output, because a refinement names the decks of every step alike and its run logs on disk
-are written over from step to step. The IHP refinement was not benchmarked this way.
+own output, because the refinement of `02356bb` named the decks of every step alike, so its run
+logs on disk were written over from step to step. The refinement now tags the decks of each step
+apart (`step1`, `step2`, ...), and `char` keeps its deck names and hashes. The IHP refinement was not benchmarked this way.
 
 ## Repository
 
