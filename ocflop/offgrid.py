@@ -12,7 +12,7 @@ from ocflop.kit import load_kit
 from ocflop.liberty.interp import interpolate
 from ocflop.liberty.read import LibertyReadError, read_library
 from ocflop.measure import arcs, bisect
-from ocflop.refine import midpoint
+from ocflop.refine import judged_points, point_name
 
 LIMIT_PS = 2.0
 LAST_INTERVAL_FRACTION = 2.0 / 3.0
@@ -71,9 +71,6 @@ class Section:
     def centres(self):
         return [point for point in self.points if point.kind == CENTRE]
 
-    def midpoints(self, variable):
-        return [point for point in self.points if point.kind == f"midpoint of {variable}"]
-
 
 @dataclass
 class Table:
@@ -93,17 +90,13 @@ class Table:
     def at(self, key):
         return float(interpolate(self.index_1, self.index_2, self.values, *key))
 
-    def centres(self):
-        return [((low_1 + high_1) / 2, (low_2 + high_2) / 2)
-                for low_1, high_1 in zip(self.index_1, self.index_1[1:])
-                for low_2, high_2 in zip(self.index_2, self.index_2[1:])]
-
-    def midpoints(self, axis):
-        """The midpoint of every interval of one axis on every grid line of the other, as the
-        refinement places an added index value."""
-        index, other = (self.index_1, self.index_2) if axis == 1 else (self.index_2, self.index_1)
-        middles = [midpoint(float(low), float(high)) for low, high in zip(index, index[1:])]
-        return [(middle, float(line)) if axis == 1 else (float(line), middle) for middle in middles for line in other]
+    def judged(self):
+        """The points the refinement judges on this grid, keyed by their kind as the report
+        names it: the cell centres and the midpoints on the grid lines of each axis."""
+        found = {}
+        for row in judged_points([float(x) for x in self.index_1], [float(x) for x in self.index_2]):
+            found.setdefault(point_name(self, row), []).append(row["key"])
+        return found
 
 
 @dataclass(frozen=True)
@@ -426,8 +419,7 @@ def plan_points(report, liberty):
             raise OffgridError(f"{section.where}: stale, columns {list(section.variables)} but the "
                                f"Liberty template has {list(table.variables)}")
         size = (len(table.index_1), len(table.index_2))
-        expected = {CENTRE: table.centres()}
-        expected.update({f"midpoint of {name}": table.midpoints(axis) for axis, name in enumerate(table.variables, 1)})
+        expected = table.judged()
         if section.size != size or any({_printed(point.key) for point in section.points if point.kind == kind}
                                        != {_printed(found) for found in keys} for kind, keys in expected.items()):
             raise OffgridError(f"{section.where}: stale, its Final grid {section.size[0]} x {section.size[1]} "

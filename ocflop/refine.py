@@ -1,7 +1,7 @@
 """Constraint grids refined at the nominal corner until every cell centre and every midpoint on
 a grid line meets interpolation."""
 
-import math
+import itertools
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -375,13 +375,12 @@ def refine_flop(kit, cell, build="build", jobs_count=None, bound=BOUND_PS, max_p
                         if planned.case_name == grid.case_name}
         tables.append(table)
 
-    steps = []
+    steps = itertools.count(1)
 
     def simulate(entries):
         # the decks of every step are named for it, so no step's run logs are written over
-        steps.append(len(entries))
         return search_entries(kit, cell, entries, build, jobs_count, label=f"{cell} round",
-                              tag=f"step{len(steps)}")
+                              tag=f"step{next(steps)}")
 
     def progress(number, tables):
         sizes = ", ".join(f"{table.case_name} {len(table.index_1)}x{len(table.index_2)}"

@@ -15,8 +15,9 @@ from ocflop.measure import arcs
 
 # ngspice goes through this wrapper, which passes its output on and appends to a log, for every
 # run, the deck name, the CPU seconds of its own ngspice child and how many keyword lines the run
-# printed. The count is taken from the run's own output because a refinement names the decks of
-# every step alike, so a run log on disk may have been written over by a later step.
+# printed. The count is taken from the run's own output because an older tree measured side by
+# side may name decks alike (the refinement of 02356bb did at every step), so a run log on disk
+# may have been written over.
 KEYWORDS = ("STEP", "REF", "RESULT", "POINT")
 WRAPPER = """#!{python}
 import json, re, resource, subprocess, sys
@@ -24,7 +25,7 @@ run = subprocess.run([{ngspice!r}] + sys.argv[1:], stdout=subprocess.PIPE, stder
 sys.stdout.buffer.write(run.stdout)
 sys.stdout.flush()
 used = resource.getrusage(resource.RUSAGE_CHILDREN)
-found = re.findall(rb"^(STEP|REF|RESULT|POINT)\\s", run.stdout, re.MULTILINE)
+found = re.findall(rb"^(" + "|".join({keywords!r}).encode() + rb")\\s", run.stdout, re.MULTILINE)
 record = dict(deck=sys.argv[-1], cpu=used.ru_utime + used.ru_stime)
 record.update((key, found.count(key.encode())) for key in {keywords!r})
 with open({log!r}, "a") as handle:

@@ -12,8 +12,6 @@ import argparse
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
 from ocflop import offgrid, refine
 from ocflop.kit import load_kit
 
@@ -64,11 +62,10 @@ def _write(path, made, sections, order, kept):
     lines = [f"# Constraint grids of {CELL}", "", made, ""]
     for case in order:
         table, rows = sections[case]
-        named = _Named([*table.variables])
         lines += [f"## {case}: {table.timing_type} {table.quantity}", ""]
         if case in kept:
             lines += [f"### Final grid, {len(table.index_1)} x {len(table.index_2)}", "",
-                      *refine._table(named, rows), "", *refine._worst_lines(named, rows), ""]
+                      *refine._table(table, rows), "", *refine._worst_lines(table, rows), ""]
         else:
             centre = refine.worst_row(refine.centre_rows(rows))
             edge = refine.worst_row(refine.edge_list(rows))
@@ -77,11 +74,6 @@ def _write(path, made, sections, order, kept):
                       f"line.", ""]
     path.write_text("\n".join(lines))
     print(f"wrote {path}")
-
-
-class _Named:
-    def __init__(self, variables):
-        self.variables = variables
 
 
 if __name__ == "__main__":
