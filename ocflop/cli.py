@@ -191,10 +191,7 @@ def cmd_bench_search(args):
         print(f"bench-search: {label}, `ocflop {command} --kit {args.kit} --cells {cell} --jobs {args.jobs}`",
               file=sys.stderr)
         process, log = searchbench.start(tree, folder, args.kit, cell, args.jobs, refine=args.refine)
-        code = process.wait()
-        # midpoints ends with 1 when it leaves a table out, but only after writing its report
-        finished = code == 0 or (args.refine and code == 1 and (folder / "midpoints.md").is_file())
-        if not finished:
+        if not searchbench.finished(process.wait(), folder, args.refine):
             print(f"ocflop: {command} at {label} failed, see {folder / 'char.out'}", file=sys.stderr)
             return 1
         costs.append(searchbench.measure(label, folder, log))

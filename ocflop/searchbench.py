@@ -111,6 +111,12 @@ def start(tree, folder, kit, cell, jobs, refine=False):
     return process, log
 
 
+def finished(code, folder, refine=False):
+    """Whether a run of start() ended as it should. `ocflop midpoints` ends with 1 when it leaves
+    a table out, but only after writing its report; any other end is a failure."""
+    return code == 0 or (refine and code == 1 and (Path(folder) / "midpoints.md").is_file())
+
+
 def measure(label, folder, log):
     """Constraint points, their transients and CPU from the wrapper's log, one record a run."""
     if not log.exists():

@@ -157,6 +157,17 @@ def test_start_runs_char_or_the_refinement_into_the_folder(tmp_path, monkeypatch
     assert options["cwd"] == tmp_path / "tree"
 
 
+@pytest.mark.parametrize("code, report, refine, done", [
+    (0, False, False, True), (1, False, False, False), (1, True, False, False),
+    (0, True, True, True), (1, True, True, True), (1, False, True, False), (2, True, True, False),
+])
+def test_a_run_is_finished_only_as_its_command_ends(tmp_path, code, report, refine, done):
+    # a refinement that left a table out ends with 1 beside its report; char never does
+    if report:
+        (tmp_path / "midpoints.md").write_text("a report")
+    assert searchbench.finished(code, tmp_path, refine) is done
+
+
 def test_shift_bounds_against_a_hand_calculation():
     # committed pass end 10.0 at 0.5 ps: boundary in (9.5, 10.0]; fine pass end 10.3 at 0.1 ps:
     # boundary in (10.2, 10.3]; the shift lies in (0.2, 0.8)
