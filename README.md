@@ -330,11 +330,11 @@ the flop's four D tables). Otherwise its deck and deck hash differ from the comm
 CI (`.ci/run`) builds the listed entries at the nominal corners, runs the off-grid gate on both
 built Liberty files, maps the test design with them, runs both signoff configurations whole and
 prints the pending list. It must finish
-within 60 minutes on 2 cores. A fresh clone of commit `098d28c`, run under `taskset -c 0,1`
-with a bare environment (`env -i`, an empty HOME and only PATH kept), passed in 1314 s. That
-was 5.8 minutes of tests (633 passed), 3.6 minutes for the listed sky130 entries and 2.7 for the
-IHP ones, the off-grid gate (8 sky130 points, worst −2.00 ps; no IHP table to judge), and the two
-signoff runs with their planted faults (12 of 12 on sky130, 8 of 8 on IHP). A clone of `67e60c8`
-had passed in 1514 s while a benchmark ran on the other six cores, and one of `74b1cab` in
-1468 s. The IHP build has no search deck while its D tables are left out.
+within 60 minutes on 2 cores. A fresh clone of commit `54968ca`, run under `taskset -c 0,1`
+with a bare environment (`env -i`, an empty HOME and only PATH kept), passed in 1507 s. That
+was 8.5 minutes of tests (640 passed), 3.6 minutes for the listed sky130 entries and 3.0
+for the IHP ones, the off-grid gate (8 sky130 points, worst −2.00 ps; no IHP table to judge),
+and the two signoff runs with their planted faults (12 of 12 on sky130, 8 of 8 on IHP). Clones
+of `098d28c` and `67e60c8` had passed in 1314 s and 1514 s, so the machine's load moves this
+figure by a few minutes. The IHP build has no search deck while its D tables are left out.
 `.ci/run` takes `PDK_ROOT` from `/opt/pdk` when the caller sets none.
