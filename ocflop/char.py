@@ -10,7 +10,10 @@ import pandas as pd
 
 from ocflop import jobs, spice, tables
 from ocflop.kit import KitError
-from ocflop.measure import arcs, flopbench
+from ocflop.measure import arcs, delays, flopbench
+# aliased because run_bench has a searches keyword and a sweeps dict
+from ocflop.measure import searches as search_decks
+from ocflop.measure import sweeps as sweep_decks
 
 SWEEP_COARSE_PS = 20.0
 SWEEP_FINE_PS = 1.0
@@ -86,10 +89,10 @@ def run_bench(kit, cell, build="build", jobs_count=None, searches=True, fine=Tru
     clock_slew, data_slew, load = bench_slews(kit, cs, roles)
     names = list(cases or arcs.CASES)
 
-    coarse = [arcs.sweep_deck(kit, cell, corner, name, sweep_axes(arcs.CASES[name]),
-                              clock_slew, data_slew, load) for name in names]
+    coarse = [sweep_decks.sweep_deck(kit, cell, corner, name, sweep_axes(arcs.CASES[name]),
+                                     clock_slew, data_slew, load) for name in names]
     coarse_results = jobs.run_decks(coarse, build, jobs_count, label="bench sweep")
-    sweeps = {name: arcs.parse_sweep(result) for name, result in zip(names, coarse_results)}
+    sweeps = {name: sweep_decks.parse_sweep(result) for name, result in zip(names, coarse_results)}
     estimates = {name: flopbench.pushout(*sweeps[name]) for name in names}
 
     if not fine:
@@ -97,11 +100,11 @@ def run_bench(kit, cell, build="build", jobs_count=None, searches=True, fine=Tru
         return dict(corner=corner, estimates=estimates, transients=transients)
 
     # fine window around the coarse pushout point, merged with the coarse sweep
-    fine_decks = [arcs.sweep_deck(kit, cell, corner, name, sweep_axes(arcs.CASES[name], estimates[name]),
-                            clock_slew, data_slew, load) for name in names]
+    fine_decks = [sweep_decks.sweep_deck(kit, cell, corner, name, sweep_axes(arcs.CASES[name], estimates[name]),
+                                         clock_slew, data_slew, load) for name in names]
     fine_results = jobs.run_decks(fine_decks, build, jobs_count, label="bench fine")
     for name, result in zip(names, fine_results):
-        axis, tcq = arcs.parse_sweep(result)
+        axis, tcq = sweep_decks.parse_sweep(result)
         merged = dict(zip(*sweeps[name]))
         merged.update(zip(axis, tcq))
         keys = sorted(merged)
@@ -110,12 +113,12 @@ def run_bench(kit, cell, build="build", jobs_count=None, searches=True, fine=Tru
 
     searched = {name: None for name in names}
     if searches:
-        built = [arcs.search_deck(kit, cell, corner, [arcs.SearchTable(
-                     name, [arcs.SearchPoint(clock_slew, data_slew, estimates[name])])], load)
+        built = [search_decks.search_deck(kit, cell, corner, [search_decks.SearchTable(
+                     name, [search_decks.SearchPoint(clock_slew, data_slew, estimates[name])])], load)
                  for name in names]
         results = jobs.run_decks([deck for deck, _ in built], build, jobs_count, label="bench search")
         for name, result, (_, plan) in zip(names, results, built):
-            values, reasons, _ = arcs.parse_search(result, plan)
+            values, reasons, _ = search_decks.parse_search(result, plan)
             if values[0] is None:
                 raise spice.SpiceError(f"bench search {name} failed: {reasons[0]}")
             searched[name] = values[0]
@@ -156,7 +159,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
     clock_slews, loads = shape.index_1, shape.index_2
     if selection is not None:
         clock_slews, loads = selection.clock_slews, selection.loads
-    delay_decks = [arcs.delay_deck(kit, cell, corner, [slew], loads, data_slew) for slew in clock_slews]
+    delay_decks = [delays.delay_deck(kit, cell, corner, [slew], loads, data_slew) for slew in clock_slews]
 
     # constraint tables: the kit's own points in one deck, the points the structure adds after it
     grids = constraint_grids(kit, cell)
@@ -167,7 +170,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
         search_decks = [search_deck]
 
     cap_slew = min(shape.index_1, key=lambda slew: abs(slew - 0.1))
-    cap_deck, cap_pins = arcs.capacitance_deck(kit, cell, corner, cap_slew)
+    cap_deck, cap_pins = delays.capacitance_deck(kit, cell, corner, cap_slew)
 
     # the search deck is by far the longest, so it starts first
     decks = search_decks + delay_decks + [cap_deck]
@@ -183,7 +186,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
         derate = kit.header.slew_derate_from_library
         for result in delay_results:
             counts["transients"] += len(result.records("POINT"))
-            for entry in arcs.parse_delay(result, derate, len(loads)):
+            for entry in delays.parse_delay(result, derate, len(loads)):
                 for quantity in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     rows.append(_row(corner.name, cell, roles.q, roles.clock, "rising_edge",
                                      clock_arc.timing_sense, quantity, clock_arc.tables[quantity].template,
@@ -198,7 +201,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
             missing.append(Missing(cell, grid.title, str(result)))
     elif result is not None:
         counts["transients"] += len(result.records("STEP")) + len(result.records("REF"))
-        values, reasons, _ = arcs.parse_search(result, plan)
+        values, reasons, _ = search_decks.parse_search(result, plan)
         for table_index, (name, case, grid, _) in enumerate(search_tables):
             mine = [(planned, value, reason) for planned, value, reason in zip(plan, values, reasons)
                     if planned.table == table_index]
@@ -222,7 +225,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
             found.pop(name, None)
             continue
         counts["transients"] += len(result.records("STEP")) + len(result.records("REF"))
-        values, reasons, _ = arcs.parse_search(result, added_plan)
+        values, reasons, _ = search_decks.parse_search(result, added_plan)
         bad = [(planned.point.key, reason) for planned, reason in zip(added_plan, reasons) if reason]
         if bad:
             missing.append(Missing(cell, title, "; ".join(f"{key}: {reason}" for key, reason in bad)))
@@ -239,7 +242,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
         missing.append(Missing(cell, "pin capacitance", str(cap_result)))
     else:
         counts["transients"] += len(cap_pins)
-        for pin, values in arcs.parse_capacitance(cap_result, cap_pins, corner.vdd).items():
+        for pin, values in delays.parse_capacitance(cap_result, cap_pins, corner.vdd).items():
             if selection is not None and pin not in selection.capacitance:
                 continue
             for quantity, value in values.items():
@@ -291,14 +294,15 @@ def entry_decks(kit, cell, grids, entries, size=ENTRIES_A_DECK, tag="added"):
         raise KitError(f"{cell} has no D table {unknown} to search")
     corner, load = nominal(kit), first_load(kit, cell)
     decks = []
-    for case_name in arcs.TABLE_ORDER:
+    for case_name in search_decks.TABLE_ORDER:
         mine = [position for position, entry in enumerate(entries) if entry[0] == case_name]
         for start in range(0, len(mine), size):
             positions = mine[start:start + size]
             points = [by_case[case_name].point(*entries[position][1:]) for position in positions]
             # each deck its own name, so its run log is kept beside the others
-            deck, plan = arcs.search_deck(kit, cell, corner, [arcs.SearchTable(case_name, points)], load,
-                                          given=True, name=f"search_{cell}_{case_name}_{tag}_{len(decks)}")
+            deck, plan = search_decks.search_deck(kit, cell, corner, [search_decks.SearchTable(case_name, points)],
+                                                  load, given=True,
+                                                  name=f"search_{cell}_{case_name}_{tag}_{len(decks)}")
             decks.append((positions, deck, plan))
     return decks
 
@@ -350,7 +354,7 @@ class ConstraintGrid:
         return named["related_pin_transition"], named["constrained_pin_transition"]
 
     def point(self, key, prediction):
-        return arcs.SearchPoint(*self.slews(key), prediction, key)
+        return search_decks.SearchPoint(*self.slews(key), prediction, key)
 
     def predict(self, values, key):
         """Bilinear interpolation of the kit's points (values in ps by key) at key."""
@@ -367,7 +371,7 @@ def constraint_grids(kit, cell, frozen=True):
     cs = kit.cell(cell)
     roles = arcs.flop_roles(cs)
     grids = []
-    for name in arcs.TABLE_ORDER:
+    for name in search_decks.TABLE_ORDER:
         case = arcs.CASES[name]
         arc = _arc(cs, case["timing_type"], roles.data, roles.clock)
         grid = ConstraintGrid.of(kit, cell, arc, case["quantity"], name, frozen)
@@ -391,9 +395,10 @@ def kit_points_deck(kit, cell, grids, predictions=None, wanted=None):
                   for key in grid.kit_keys() if wanted is None or grid.slews(key) in wanted]
         added = [key for key in grid.added_keys() if wanted is None or grid.slews(key) in wanted]
         search_tables.append((grid.case_name, arcs.CASES[grid.case_name], grid, added, points))
-    deck, plan = arcs.search_deck(kit, cell, nominal(kit),
-                                  [arcs.SearchTable(name, points) for name, _, _, _, points in search_tables],
-                                  first_load(kit, cell), partners=arcs.PARTNERS)
+    deck, plan = search_decks.search_deck(kit, cell, nominal(kit),
+                                          [search_decks.SearchTable(name, points)
+                                           for name, _, _, _, points in search_tables],
+                                          first_load(kit, cell), partners=search_decks.PARTNERS)
     return deck, plan, [item[:4] for item in search_tables]
 
 
@@ -428,15 +433,15 @@ def fine_searches(kit, cell, entries, build="build", jobs_count=None, resolution
     roles = arcs.flop_roles(cs)
     load = _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"].index_2[0]
     built = []
-    gaps = gaps or [arcs.GAP_NS] * len(entries)
+    gaps = gaps or [search_decks.GAP_NS] * len(entries)
     for (case_name, key, prediction), gap in zip(entries, gaps):
         point = entry_point(kit, cell, case_name, key, prediction)
-        built.append(arcs.search_deck(kit, cell, corner, [arcs.SearchTable(case_name, [point])], load,
-                                      resolution_ps=resolution_ps, gap_ns=gap))
+        built.append(search_decks.search_deck(kit, cell, corner, [search_decks.SearchTable(case_name, [point])],
+                                              load, resolution_ps=resolution_ps, gap_ns=gap))
     results = jobs.run_decks([deck for deck, _ in built], build, jobs_count, label="fine searches")
     found = []
     for (case_name, key, _), result, (_, plan) in zip(entries, results, built):
-        values, reasons, _ = arcs.parse_search(result, plan)
+        values, reasons, _ = search_decks.parse_search(result, plan)
         if values[0] is None:
             raise spice.SpiceError(f"fine search {case_name} at {key}: {reasons[0]}")
         found.append(values[0])

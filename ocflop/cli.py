@@ -12,7 +12,7 @@ import pandas as pd
 
 from ocflop import char, spice
 from ocflop.kit import KitError, load_kit
-from ocflop.measure import arcs, bisect, flopbench
+from ocflop.measure import bisect, flopbench, searches
 from ocflop.points import PointsError
 from ocflop.offgrid import OffgridError
 from ocflop.refine import RefineError
@@ -246,9 +246,9 @@ def _move_report(kit, cell, runs, args):
     rests = [searchbench.earlier_rest_ns(kit, cell, name, key, row.value_committed * 1000.0)
              for (name, key, _), row in zip(entries, far.itertuples())]
     fine = char.fine_searches(kit, cell, entries + entries, str(this_folder / "build"), args.jobs, FINE_PS,
-                              [arcs.GAP_NS] * len(entries) + rests)
+                              [searches.GAP_NS] * len(entries) + rests)
     lines += ["", f"Entries that moved by {resolution} ps or more, bisected again to {FINE_PS} ps with "
-              f"this tree's rest of {arcs.GAP_NS:g} ns before the test and with the rest that the "
+              f"this tree's rest of {searches.GAP_NS:g} ns before the test and with the rest that the "
               f"decks of {old_label} gave them. Each shift column bounds how far the boundary of "
               f"that run lies from the committed search's.", "",
               "| table | index_1, index_2 | committed | this tree | fine | shift between | earlier rest | "

@@ -11,7 +11,7 @@ from ocflop import char, tables
 from ocflop.kit import load_kit
 from ocflop.liberty.interp import interpolate
 from ocflop.liberty.read import LibertyReadError, read_library
-from ocflop.measure import arcs, bisect
+from ocflop.measure import arcs, bisect, searches
 from ocflop.refine import judged_points, point_name
 
 LIMIT_PS = 2.0
@@ -405,7 +405,7 @@ def plan_points(report, liberty):
         if section.left_out is None and (cell, case) not in liberty:
             raise OffgridError(f"{section.where}: stale, the Liberty has no such table")
 
-    order = {case: position for position, case in enumerate(arcs.TABLE_ORDER)}
+    order = {case: position for position, case in enumerate(searches.TABLE_ORDER)}
     cells = list(dict.fromkeys(cell for cell, _ in liberty))
     points = []
     for key in sorted(liberty, key=lambda key: (cells.index(key[0]), order[key[1]])):

@@ -10,7 +10,7 @@ from ocflop import jobs, spice
 from ocflop.kit import FrozenTable
 from ocflop.liberty.interp import interpolate
 from ocflop.liberty.write import format_index, format_value
-from ocflop.measure import arcs
+from ocflop.measure import searches
 
 # a judged point may lie this far from bilinear interpolation of the grid
 BOUND_PS = 2.0
@@ -343,7 +343,7 @@ def search_entries(kit, cell, entries, build="build", jobs_count=None, label="se
     results = jobs.run_decks([deck for _, deck, _ in decks], build, jobs_count, label=label)
     values = [None] * len(entries)
     for (positions, _, plan), result in zip(decks, results):
-        found, reasons, _ = arcs.parse_search(result, plan)
+        found, reasons, _ = searches.parse_search(result, plan)
         for position, value, reason in zip(positions, found, reasons):
             if value is None:
                 case_name, key, _ = entries[position]
@@ -361,7 +361,7 @@ def refine_flop(kit, cell, build="build", jobs_count=None, bound=BOUND_PS, max_p
     bench = char.run_bench(kit, cell, build, jobs_count, searches=False, fine=False)
     deck, plan, _ = char.kit_points_deck(kit, cell, grids, bench["estimates"])
     result = jobs.run_decks([deck], build, jobs_count, label=f"{cell} kit points")[0]
-    found, reasons, _ = arcs.parse_search(result, plan)
+    found, reasons, _ = searches.parse_search(result, plan)
     bad = [f"{planned.case_name} at {planned.point.key}: {reason}" for planned, reason in zip(plan, reasons)
            if reason]
     if bad:

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ocflop.kit import REPO_ROOT
-from ocflop.measure import arcs
+from ocflop.measure import arcs, searches, sweeps
 
 # ngspice goes through this wrapper, which passes its output on and appends to a log, for every
 # run, the deck name, the CPU seconds of its own ngspice child and how many keyword lines the run
@@ -202,7 +202,7 @@ def earlier_rest_ns(kit, cell, case_name, key, value_ps):
     from ocflop import char
 
     case = arcs.CASES[case_name]
-    _, data_ramp, lead = arcs.ramps(kit, case, char.entry_point(kit, cell, case_name, key, value_ps))
+    _, data_ramp, lead = searches.ramps(kit, case, char.entry_point(kit, cell, case_name, key, value_ps))
     sign = -1 if case["axis"] == "setup" else 1
     lead = max(0.0, lead - sign * value_ps / 1000.0)
-    return 0.3 + arcs._reach(value_ps) + data_ramp - lead
+    return 0.3 + sweeps._reach(value_ps) + data_ramp - lead

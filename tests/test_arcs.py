@@ -6,7 +6,7 @@ import pytest
 
 from ocflop import char, spice
 from ocflop.kit import load_kit
-from ocflop.measure import arcs
+from ocflop.measure import arcs, bisect, delays, searches, sweeps
 
 
 @pytest.fixture(scope="module")
@@ -64,13 +64,13 @@ def test_stimulus_levels_follow_the_bench_cases():
 
 def _deck(ihp, tables, partners=None):
     corner = arcs.Corner(ihp.nominal_corner, ihp.vdd, ihp.temp)
-    return arcs.search_deck(ihp, "sg13g2_dfrbp_1", corner, tables, 0.001, partners=partners)
+    return searches.search_deck(ihp, "sg13g2_dfrbp_1", corner, tables, 0.001, partners=partners)
 
 
 def _grid_table(case_name, slews, prediction=100.0):
     # keys in the IHP template order, constrained pin first
-    return arcs.SearchTable(case_name, [arcs.SearchPoint(clock, data, prediction, (data, clock))
-                                        for data in slews for clock in slews])
+    return searches.SearchTable(case_name, [searches.SearchPoint(clock, data, prediction, (data, clock))
+                                            for data in slews for clock in slews])
 
 
 def _brackets(text):
@@ -94,11 +94,11 @@ def test_search_deck_keeps_every_point_and_the_counts(ihp):
         "2 * (const.s_v0_1_0) - (const.s_v0_0_0)", "const.s_v0_1_1 + const.s_v0_2_0 - const.s_v0_1_0",
         "const.s_v0_1_2 + const.s_v0_2_1 - const.s_v0_1_1"]
     assert [half for _, half in _brackets(text)] == pytest.approx(
-        [arcs.HALF_WIDTHS_PS[planned.kind] for planned in plan])
-    assert f"if const.s_widen > {arcs.bisect.MAX_WIDEN}" in text
+        [searches.HALF_WIDTHS_PS[planned.kind] for planned in plan])
+    assert f"if const.s_widen > {bisect.MAX_WIDEN}" in text
     # the deck stops and counts halvings with the same slack as bisect.py
-    assert f"ln(2) - {arcs.bisect.SLACK:g}) + 1" in text
-    assert f"<= {arcs.bisect.RESOLUTION_PS * (1 + arcs.bisect.SLACK) * 1e-12:.9e}" in text
+    assert f"ln(2) - {bisect.SLACK:g}) + 1" in text
+    assert f"<= {bisect.RESOLUTION_PS * (1 + bisect.SLACK) * 1e-12:.9e}" in text
     # the netlist is included by name, so the deck text does not depend on the checkout
     assert ".include sg13g2_stdcell.spice" in text
     # sources are changed with alter, so no transient parses the netlist and models again
@@ -118,7 +118,7 @@ def _reference_blocks(text):
 
 def test_reference_run_settles_d_long_before_both_test_edges(ihp):
     # slowest CLK edge of the IHP tables; the reference uses its own fast D edges
-    slow, fast = (_deck(ihp, [arcs.SearchTable("DR-QR", [arcs.SearchPoint(2.5074, data, 100.0)])])[0]
+    slow, fast = (_deck(ihp, [searches.SearchTable("DR-QR", [searches.SearchPoint(2.5074, data, 100.0)])])[0]
                   for data in (2.5074, 0.0186))
     (block,) = _reference_blocks(slow.text)
     assert _reference_blocks(fast.text) == [block]
@@ -135,7 +135,7 @@ def test_reference_run_settles_d_long_before_both_test_edges(ihp):
 
     # D rises at pre and falls between the test edges, settled each time 0.4 ns ahead of the
     # next edge, several times the flop's setup. D falls only once the first edge has captured.
-    assert ns["t2"] - (arcs.PRE_NS + arcs.STORE_RAMP_NS) >= 0.4
+    assert ns["t2"] - (searches.PRE_NS + arcs.STORE_RAMP_NS) >= 0.4
     assert data_fall - (ns["t2"] + ns["clock_ramp"]) >= 0.4
     assert ns["t4"] - (data_fall + ns["data_ramp"]) >= 0.4
     assert data_fall + ns["data_ramp"] < ns["t3"] < ns["t4"]
@@ -146,7 +146,7 @@ def test_reference_run_settles_d_long_before_both_test_edges(ihp):
                         r'else\n  echo "OCFLOP_ABORT reference run 0 did not capture 1 and then 0"', block)
     assert [(name, sign) for name, _, sign, _ in guards] == [("qpre", "<"), ("qmid", ">"), ("qlast", "<")]
     assert [float(at) * 1e9 for _, at, _, _ in guards] == pytest.approx(
-        [ns["t2"], ns["t3"], stop - arcs.END_MARGIN_NS])
+        [ns["t2"], ns["t3"], stop - searches.END_MARGIN_NS])
     assert [float(level) / ihp.vdd for *_, level in guards] == pytest.approx([0.1, 0.9, 0.1])
     for name in ("c1", "q1", "c2", "q2"):
         assert f"reference run 0 has no {name} crossing" in block
@@ -167,8 +167,8 @@ def test_one_reference_per_clock_slew_in_order_of_first_use(ihp):
     assert [planned.edge for planned in plan[:2]] == ["rise", "fall"]
 
     # first use, not slew order
-    points = [arcs.SearchPoint(clock, 0.0186, 100.0) for clock in (1.263, 0.0186, 1.263)]
-    deck, plan = _deck(ihp, [arcs.SearchTable("DR-QR", points)])
+    points = [searches.SearchPoint(clock, 0.0186, 100.0) for clock in (1.263, 0.0186, 1.263)]
+    deck, plan = _deck(ihp, [searches.SearchTable("DR-QR", points)])
     assert [block.splitlines()[0] for block in _reference_blocks(deck.text)] == [
         "0, CLK slew 1.263 ns", "1, CLK slew 0.0186 ns"]
     assert [planned.clock for planned in plan] == [0, 1, 0]
@@ -183,11 +183,11 @@ LEADER_KINDS = {(0, 0): "first", (0, 1): "one", (0, 2): "line",
 
 def test_plan_of_four_tables_runs_entry_by_entry_with_partners():
     slews = (0.0186, 0.51636, 1.263)
-    tables = [_grid_table(name, slews) for name in arcs.TABLE_ORDER]
-    plan = arcs.search_plan(tables, arcs.PARTNERS)
+    tables = [_grid_table(name, slews) for name in searches.TABLE_ORDER]
+    plan = searches.search_plan(tables, searches.PARTNERS)
 
     assert [planned.index for planned in plan] == list(range(36))
-    assert [planned.case_name for planned in plan] == list(arcs.TABLE_ORDER) * 9
+    assert [planned.case_name for planned in plan] == list(searches.TABLE_ORDER) * 9
     assert [planned.table for planned in plan] == [0, 1, 2, 3] * 9
     assert [planned.position for planned in plan[::4]] == list(LEADER_KINDS)
     for position, kind in LEADER_KINDS.items():
@@ -200,24 +200,24 @@ def test_plan_of_four_tables_runs_entry_by_entry_with_partners():
         assert planned.point.key == (slews[row], slews[column])
 
     # a table is predicted only through a partner searched before it
-    alone = arcs.search_plan(tables)
+    alone = searches.search_plan(tables)
     assert [planned.kind for planned in alone] == [kind for kind in LEADER_KINDS.values() for _ in range(4)]
-    turned = arcs.search_plan([tables[1], tables[0]], arcs.PARTNERS)
+    turned = searches.search_plan([tables[1], tables[0]], searches.PARTNERS)
     assert [planned.kind for planned in turned[2:4]] == ["one", "one"]
 
 
 def test_plan_refuses_tables_on_different_grids():
     first = _grid_table("DR-QR", (0.0186, 0.51636))
     other = _grid_table("DR-QF", (0.0186, 0.51636))
-    other.points[3] = arcs.SearchPoint(0.51636, 0.5164, 100.0, (0.5164, 0.51636))
+    other.points[3] = searches.SearchPoint(0.51636, 0.5164, 100.0, (0.5164, 0.51636))
     with pytest.raises(ValueError, match="table DR-QF does not hold the grid of DR-QR"):
-        arcs.search_plan([first, other], arcs.PARTNERS)
+        searches.search_plan([first, other], searches.PARTNERS)
     doubled = _grid_table("DR-QF", (0.0186, 0.51636))
     doubled.points[3] = doubled.points[2]
     with pytest.raises(ValueError, match="does not hold the grid"):
-        arcs.search_plan([first, doubled])
+        searches.search_plan([first, doubled])
     with pytest.raises(ValueError, match="3 points do not fill a 2 x 2 grid"):
-        arcs.search_plan([arcs.SearchTable("DR-QR", first.points[:3])])
+        searches.search_plan([searches.SearchTable("DR-QR", first.points[:3])])
 
 
 def test_plan_extrapolates_only_from_finished_entries(ihp):
@@ -236,8 +236,8 @@ def test_plan_extrapolates_only_from_finished_entries(ihp):
 
 
 def test_centres_of_a_plane_entry_and_its_partners(ihp):
-    tables = [_grid_table(name, (0.0186, 0.51636)) for name in arcs.TABLE_ORDER]
-    deck, plan = _deck(ihp, tables, arcs.PARTNERS)
+    tables = [_grid_table(name, (0.0186, 0.51636)) for name in searches.TABLE_ORDER]
+    deck, plan = _deck(ihp, tables, searches.PARTNERS)
     centres = {(planned.case_name, planned.position): centre
                for planned, (centre, _) in zip(plan, _brackets(deck.text))}
 
@@ -282,7 +282,7 @@ def test_sweep_reads_only_the_mark_as_not_captured():
     result = _result("POINT point=0 axis=-2.00000E-11 tcq=-1\n"
                      "POINT point=1 axis=0.00000E+00 tcq=2.61000E-10\n"
                      "POINT point=2 axis=2.00000E-11 tcq=2.43000E-10")
-    axis, tcq = arcs.parse_sweep(result)
+    axis, tcq = sweeps.parse_sweep(result)
     assert axis == pytest.approx([-20.0, 0.0, 20.0])
     assert math.isnan(tcq[0])
     assert tcq[1:] == pytest.approx([261.0, 243.0])
@@ -292,12 +292,12 @@ def test_sweep_reads_only_the_mark_as_not_captured():
 def test_sweep_refuses_any_other_non_positive_tcq(tcq):
     result = _result(f"POINT point=0 axis=1.00000E-10 tcq=2.43000E-10\nPOINT point=1 axis=1.20000E-10 tcq={tcq}")
     with pytest.raises(spice.SpiceError, match="sweep point 1 has tcq .* neither positive nor the not-captured mark"):
-        arcs.parse_sweep(result)
+        sweeps.parse_sweep(result)
 
 
 def test_sweep_refuses_a_line_without_tcq():
     with pytest.raises(spice.SpiceError, match="POINT line without tcq"):
-        arcs.parse_sweep(_result("POINT point=0 axis=1.00000E-10"))
+        sweeps.parse_sweep(_result("POINT point=0 axis=1.00000E-10"))
 
 
 def _search_log(search, point=0):
@@ -310,11 +310,11 @@ def _search_log(search, point=0):
     return "\n".join(lines)
 
 
-CONVERGED = arcs.bisect.bisect(lambda t: t >= 103.2, 100.0)
+CONVERGED = bisect.bisect(lambda t: t >= 103.2, 100.0)
 
 
 def _single_plan(case_name):
-    return arcs.search_plan([arcs.SearchTable(case_name, [arcs.SearchPoint(0.0186, 0.0186, 100.0)])])
+    return searches.search_plan([searches.SearchTable(case_name, [searches.SearchPoint(0.0186, 0.0186, 100.0)])])
 
 
 @pytest.mark.parametrize("case_name", ["DR-QR", "DR-QF"])
@@ -323,7 +323,7 @@ def _single_plan(case_name):
 def test_reference_of_the_own_q_edge_only_voids_a_search(case_name, rise, fall):
     log = f"REF clock=0 rise={rise} fall={fall} stop=5.062000e-09\n{_search_log(CONVERGED)}"
     plan = _single_plan(case_name)
-    values, reasons, tccq = arcs.parse_search(_result(log), plan)
+    values, reasons, tccq = searches.parse_search(_result(log), plan)
 
     own = float(rise if plan[0].edge == "rise" else fall) * 1e12
     assert tccq == pytest.approx([own])
@@ -338,7 +338,7 @@ def test_reference_of_the_own_q_edge_only_voids_a_search(case_name, rise, fall):
 def test_search_with_a_non_positive_step_tcq_fails():
     log = f"REF clock=0 rise=2.41250E-10 fall=2.28000E-10 stop=5.062000e-09\n{_search_log(CONVERGED)}"
     log = log.replace("tcq=2.5e-10", "tcq=-2.00000E-12", 1)
-    values, reasons, _ = arcs.parse_search(_result(log), _single_plan("DR-QR"))
+    values, reasons, _ = searches.parse_search(_result(log), _single_plan("DR-QR"))
     assert values == [None]
     assert "step at 108.000 ps has tcQ -2.000 ps" in reasons[0]
 
@@ -351,7 +351,7 @@ def test_search_with_a_non_positive_step_tcq_fails():
 ])
 def test_search_with_a_missing_or_garbled_reference_raises(reference, said):
     with pytest.raises(spice.SpiceError, match=said):
-        arcs.parse_search(_result(f"{reference}\n{_search_log(CONVERGED)}"), _single_plan("DR-QR"))
+        searches.parse_search(_result(f"{reference}\n{_search_log(CONVERGED)}"), _single_plan("DR-QR"))
 
 
 # delay and capacitance lines as the decks echo them
@@ -363,7 +363,7 @@ DELAY_LOG = ("POINT point=0 slew=0.0186 load=0.001 d_rise=1.81000E-10 d_fall=1.6
 
 
 def test_delay_rows_in_ns():
-    rows = arcs.parse_delay(_result(DELAY_LOG), 0.5, 2)
+    rows = delays.parse_delay(_result(DELAY_LOG), 0.5, 2)
     assert [row["cell_rise"] for row in rows] == pytest.approx([0.181, 0.95])
     assert rows[0]["cell_fall"] == pytest.approx(0.16)
     # the Liberty slew is the measured one over the derate
@@ -375,25 +375,25 @@ def test_delay_rows_in_ns():
 def test_non_positive_clock_to_q_delay_or_slew_refused(name):
     log = DELAY_LOG.replace(f" {name}=", f" {name}=-", 1)
     with pytest.raises(spice.SpiceError, match=f"non-positive {name} at point 0"):
-        arcs.parse_delay(_result(log), 1.0, 2)
+        delays.parse_delay(_result(log), 1.0, 2)
 
 
 def test_gate_delay_may_be_negative_but_not_its_slew():
     log = DELAY_LOG.replace("d_rise=1.81000E-10", "d_rise=-3.59000E-11")
-    rows = arcs.parse_delay(_result(log), 1.0, 2, sequential=False)
+    rows = delays.parse_delay(_result(log), 1.0, 2, sequential=False)
     assert rows[0]["cell_rise"] == pytest.approx(-0.0359)
     with pytest.raises(spice.SpiceError, match="non-positive s_fall at point 1"):
-        arcs.parse_delay(_result(log.replace("s_fall=9.00000E-10", "s_fall=0")), 1.0, 2, sequential=False)
+        delays.parse_delay(_result(log.replace("s_fall=9.00000E-10", "s_fall=0")), 1.0, 2, sequential=False)
 
 
 def test_delay_line_missing_or_garbled_refused():
     first, second = DELAY_LOG.splitlines()
     with pytest.raises(spice.SpiceError, match=r"points \[0\], expected 0 to 1, missing \[1\]"):
-        arcs.parse_delay(_result(first), 1.0, 2)
+        delays.parse_delay(_result(first), 1.0, 2)
     with pytest.raises(spice.SpiceError, match="POINT line without d_fall"):
-        arcs.parse_delay(_result(first + "\n" + second.replace(" d_fall=8.00000E-10", "")), 1.0, 2)
+        delays.parse_delay(_result(first + "\n" + second.replace(" d_fall=8.00000E-10", "")), 1.0, 2)
     with pytest.raises(spice.SpiceError, match="unparsed value"):
-        arcs.parse_delay(_result(first + "\n" + second.replace("d_fall=8.00000E-10", "d_fall=8.0E-10x")), 1.0, 2)
+        delays.parse_delay(_result(first + "\n" + second.replace("d_fall=8.00000E-10", "d_fall=8.0E-10x")), 1.0, 2)
 
 
 # charges of 3.6 fC into and out of a pin at 1.2 V are 3 fF
@@ -401,7 +401,7 @@ CAP_LOG = "VALUE pin=0 rise=-3.60000E-15 fall=3.60000E-15\nVALUE pin=1 rise=-1.2
 
 
 def test_capacitance_is_charge_over_swing():
-    values = arcs.parse_capacitance(_result(CAP_LOG), ["CLK", "D"], 1.2)
+    values = delays.parse_capacitance(_result(CAP_LOG), ["CLK", "D"], 1.2)
     assert values["CLK"]["rise_capacitance"] == pytest.approx(0.003)
     assert values["D"]["rise_capacitance"] == pytest.approx(0.001)
     assert values["D"]["fall_capacitance"] == pytest.approx(0.0011)
@@ -412,19 +412,19 @@ def test_capacitance_is_charge_over_swing():
                                     ("fall=1.32000E-15", "fall=0")])
 def test_non_positive_capacitance_refused(change):
     with pytest.raises(spice.SpiceError, match="non-positive capacitance on D"):
-        arcs.parse_capacitance(_result(CAP_LOG.replace(*change)), ["CLK", "D"], 1.2)
+        delays.parse_capacitance(_result(CAP_LOG.replace(*change)), ["CLK", "D"], 1.2)
 
 
 def test_capacitance_line_missing_or_garbled_refused():
     first = CAP_LOG.splitlines()[0]
     with pytest.raises(spice.SpiceError, match=r"missing \[1\]"):
-        arcs.parse_capacitance(_result(first), ["CLK", "D"], 1.2)
+        delays.parse_capacitance(_result(first), ["CLK", "D"], 1.2)
     with pytest.raises(spice.SpiceError, match="VALUE line without fall"):
-        arcs.parse_capacitance(_result(CAP_LOG.replace(" fall=1.32000E-15", "")), ["CLK", "D"], 1.2)
+        delays.parse_capacitance(_result(CAP_LOG.replace(" fall=1.32000E-15", "")), ["CLK", "D"], 1.2)
     with pytest.raises(spice.SpiceError, match="garbled VALUE line"):
-        arcs.parse_capacitance(_result(CAP_LOG.replace("fall=1.32000E-15", "fall 1.32000E-15")), ["CLK", "D"], 1.2)
+        delays.parse_capacitance(_result(CAP_LOG.replace("fall=1.32000E-15", "fall 1.32000E-15")), ["CLK", "D"], 1.2)
     with pytest.raises(spice.SpiceError, match="expected 0 to 1"):
-        arcs.parse_capacitance(_result(CAP_LOG.replace("pin=1", "pin=0")), ["CLK", "D"], 1.2)
+        delays.parse_capacitance(_result(CAP_LOG.replace("pin=1", "pin=0")), ["CLK", "D"], 1.2)
 
 
 def test_decks_of_added_points_have_names_of_their_own():

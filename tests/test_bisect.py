@@ -4,7 +4,7 @@ import math
 import pytest
 
 from ocflop import spice
-from ocflop.measure import arcs, bisect
+from ocflop.measure import bisect, searches
 from ocflop.measure.bisect import HALF_WIDTH_PS, MAX_WIDEN, RESOLUTION_PS, Search, SearchError, Step
 
 
@@ -284,15 +284,15 @@ def search_result(text):
 
 def plan_of(count, direction=None):
     """Single DR-QR points, each at a CLK slew of its own, with the given ±8 ps bracket."""
-    points = [arcs.SearchPoint(0.01 * (index + 1), 0.01, 100.0) for index in range(count)]
-    return arcs.search_plan([arcs.SearchTable("DR-QR", points, direction)])
+    points = [searches.SearchPoint(0.01 * (index + 1), 0.01, 100.0) for index in range(count)]
+    return searches.search_plan([searches.SearchTable("DR-QR", points, direction)])
 
 
 def test_parse_search_values_and_reasons():
     plan = plan_of(3)
     assert [(planned.kind, planned.clock, planned.edge) for planned in plan] == [
         ("given", 0, "rise"), ("given", 1, "rise"), ("given", 2, "rise")]
-    values, reasons, references = arcs.parse_search(search_result(SEARCH_LOG), plan)
+    values, reasons, references = searches.parse_search(search_result(SEARCH_LOG), plan)
 
     assert values[0] == pytest.approx(103.5)
     assert reasons[0] == ""
@@ -306,7 +306,7 @@ def test_parse_search_values_and_reasons():
 def test_parse_search_uses_the_pass_side():
     plan = plan_of(1, direction="after")
     assert plan[0].pass_side == "low"
-    values, reasons, _ = arcs.parse_search(search_result(SEARCH_LOG), plan)
+    values, reasons, _ = searches.parse_search(search_result(SEARCH_LOG), plan)
     assert values == [None]
     assert "on the low pass side" in reasons[0]
 
@@ -315,16 +315,16 @@ def test_parse_search_uses_the_pass_side():
 def test_parse_search_takes_the_half_width_from_the_plan(kind):
     # the log is a ±8 ps search; read as any other bracket it must fail
     plan = [dataclasses.replace(planned, kind=kind) for planned in plan_of(1)]
-    values, reasons, _ = arcs.parse_search(search_result(SEARCH_LOG), plan)
+    values, reasons, _ = searches.parse_search(search_result(SEARCH_LOG), plan)
     assert values == [None]
-    assert f"not the prediction ± {arcs.HALF_WIDTHS_PS[kind]:g} ps" in reasons[0]
-    assert arcs.parse_search(search_result(SEARCH_LOG), plan_of(1))[0] == [pytest.approx(103.5)]
+    assert f"not the prediction ± {searches.HALF_WIDTHS_PS[kind]:g} ps" in reasons[0]
+    assert searches.parse_search(search_result(SEARCH_LOG), plan_of(1))[0] == [pytest.approx(103.5)]
 
 
 def test_parse_search_point_without_steps_refused():
     text = ("REF clock=0 rise=2.41250E-10 fall=2.28000E-10 stop=5.06200E-09\n"
             "RESULT point=0 status=1 pass=1.03438E-10 fail=1.03125E-10 widen=0 halve=6\nOCFLOP_DONE\n")
-    values, reasons, _ = arcs.parse_search(search_result(text), plan_of(1))
+    values, reasons, _ = searches.parse_search(search_result(text), plan_of(1))
     assert values == [None]
     assert reasons == ["empty step log"]
 
@@ -333,14 +333,14 @@ def test_parse_search_missing_result_raises():
     text = SEARCH_LOG.replace(
         "RESULT point=2 status=1 pass=1.09000E-10 fail=1.08500E-10 widen=0 halve=5\n", "")
     with pytest.raises(spice.SpiceError, match="search 2 has no RESULT line"):
-        arcs.parse_search(search_result(text), plan_of(3))
+        searches.parse_search(search_result(text), plan_of(3))
 
 
 def test_parse_search_missing_reference_of_the_clock_raises():
     text = SEARCH_LOG.replace("REF clock=2 rise=2.41200E-10 fall=2.28200E-10 stop=5.06400E-09\n", "")
-    assert arcs.parse_search(search_result(text), plan_of(2))[0][0] == pytest.approx(103.5)
+    assert searches.parse_search(search_result(text), plan_of(2))[0][0] == pytest.approx(103.5)
     with pytest.raises(spice.SpiceError, match="search 2 has no reference run 2"):
-        arcs.parse_search(search_result(text), plan_of(3))
+        searches.parse_search(search_result(text), plan_of(3))
 
 
 @pytest.mark.parametrize("old, new, said", [
@@ -352,7 +352,7 @@ def test_parse_search_line_without_a_field_raises(old, new, said):
     text = SEARCH_LOG.replace(old, new, 1)
     assert text != SEARCH_LOG
     with pytest.raises(spice.SpiceError, match=said):
-        arcs.parse_search(search_result(text), plan_of(3))
+        searches.parse_search(search_result(text), plan_of(3))
 
 
 def test_parse_search_garbled_reference_raises():
@@ -368,11 +368,11 @@ def test_snap_moves_a_prediction_onto_the_lattice():
 
 
 @pytest.mark.parametrize("pass_side", ["high", "low"])
-@pytest.mark.parametrize("kind", sorted(arcs.HALF_WIDTHS_PS))
+@pytest.mark.parametrize("kind", sorted(searches.HALF_WIDTHS_PS))
 def test_snapped_searches_end_on_the_same_bracket_whatever_the_prediction(pass_side, kind):
     # every half width is a power of two times the resolution, so from any snapped prediction
     # the search ends on the lattice cell that holds the boundary, widened or not
-    half_width = arcs.HALF_WIDTHS_PS[kind]
+    half_width = searches.HALF_WIDTHS_PS[kind]
     for boundary in (103.21, -57.93, 250.02):
         ends = set()
         for prediction in (boundary - 37.3, boundary - 3.1, boundary + 0.2, boundary + 6.9, boundary + 61.0):
@@ -394,6 +394,6 @@ def test_prediction_off_the_lattice_ends_elsewhere():
 
 
 def test_deck_brackets_start_from_the_snapped_prediction():
-    points = [arcs.SearchPoint(0.01, 0.01, 100.3)]
-    plan = arcs.search_plan([arcs.SearchTable("DR-QR", points)])
-    assert arcs._centre(plan[0], plan, [arcs.SearchTable("DR-QR", points)], {}) == "1.005000e-10"
+    points = [searches.SearchPoint(0.01, 0.01, 100.3)]
+    plan = searches.search_plan([searches.SearchTable("DR-QR", points)])
+    assert searches._centre(plan[0], plan, [searches.SearchTable("DR-QR", points)], {}) == "1.005000e-10"

@@ -3,7 +3,7 @@ from test_flop_spice import CELL, corner, kit  # noqa: F401  (module fixtures of
 from test_search_spice import _bench_point
 
 from ocflop import jobs
-from ocflop.measure import arcs
+from ocflop.measure import searches
 
 pytestmark = pytest.mark.spice
 
@@ -16,8 +16,9 @@ FULL_NS = 3.0
     ("DR-QR", 120.0, False), ("DR-QF", -40.0, False), ("DF-QR", -234.0, True)])
 def test_early_end_gives_the_outcome_of_a_full_transient(kit, corner, tmp_path, case, prediction, slowest):
     point, load = _bench_point(kit, prediction, slowest)
-    built = [arcs.search_deck(kit, CELL, corner, [arcs.SearchTable(case, [point])], load, settle_ns=settle)
-             for settle in (arcs.SETTLE_NS, FULL_NS)]
+    built = [searches.search_deck(kit, CELL, corner, [searches.SearchTable(case, [point])], load,
+                                  settle_ns=settle)
+             for settle in (searches.SETTLE_NS, FULL_NS)]
     early, full = jobs.run_decks([deck for deck, _ in built], tmp_path, jobs=2, cache=False, label=case)
 
     # the same outcomes give the same steps, so the two logs must agree step by step
@@ -25,7 +26,7 @@ def test_early_end_gives_the_outcome_of_a_full_transient(kit, corner, tmp_path, 
     assert [step["t"] for step in early_steps] == [step["t"] for step in full_steps]
     assert [step["ok"] for step in early_steps] == [step["ok"] for step in full_steps]
     for short, long in zip(early_steps, full_steps):
-        assert long["stop"] - short["stop"] == pytest.approx((FULL_NS - arcs.SETTLE_NS) * 1e-9, abs=1e-14)
+        assert long["stop"] - short["stop"] == pytest.approx((FULL_NS - searches.SETTLE_NS) * 1e-9, abs=1e-14)
         assert short["tcq"] == pytest.approx(long["tcq"], abs=1e-14)
 
     # a converged search holds steps on both sides of the boundary, at most 0.5 ps apart

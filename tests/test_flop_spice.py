@@ -8,7 +8,8 @@ import pytest
 
 from ocflop import char, spice
 from ocflop.kit import load_kit
-from ocflop.measure import arcs, bisect, flopbench
+from ocflop.measure import arcs, bisect, flopbench, searches
+from ocflop.measure import sweeps as sweep_decks
 
 pytestmark = pytest.mark.spice
 
@@ -38,9 +39,9 @@ def test_four_case_sweep(kit, corner, tmp_path):
             "DR-QF": np.arange(-200.0, 601.0, 25.0), "DF-QR": np.arange(-200.0, 601.0, 25.0)}
     sweeps = {}
     for name, axis in axes.items():
-        deck = arcs.sweep_deck(kit, CELL, corner, name, list(axis), slew, slew, load)
+        deck = sweep_decks.sweep_deck(kit, CELL, corner, name, list(axis), slew, slew, load)
         result = spice.run(deck, tmp_path / name)
-        sweeps[name] = tuple(np.array(values) for values in arcs.parse_sweep(result))
+        sweeps[name] = tuple(np.array(values) for values in sweep_decks.parse_sweep(result))
     figures = flopbench.figures(sweeps)
 
     for name in ("DR-QR", "DF-QF"):
@@ -155,10 +156,10 @@ def _direct(kit, cell, tmp_path, case, clock_slew, data_slew, load, axis_ps):
 def test_search_result_holds_in_a_direct_transient(kit, corner, tmp_path, case):
     slew, load = _slews(kit)
     prediction = 120.0 if case == "DR-QR" else -40.0
-    point = arcs.SearchPoint(slew, slew, prediction)
-    deck, plan = arcs.search_deck(kit, CELL, corner, [arcs.SearchTable(case, [point])], load)
+    point = searches.SearchPoint(slew, slew, prediction)
+    deck, plan = searches.search_deck(kit, CELL, corner, [searches.SearchTable(case, [point])], load)
     result = spice.run(deck, tmp_path / "search")
-    values, reasons, references = arcs.parse_search(result, plan)
+    values, reasons, references = searches.parse_search(result, plan)
     assert values[0] is not None, reasons[0]
     value = values[0]
 

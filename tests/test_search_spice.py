@@ -2,7 +2,7 @@ import pytest
 from test_flop_spice import CELL, corner, kit  # noqa: F401  (module fixtures of the IHP flop)
 
 from ocflop import jobs, spice
-from ocflop.measure import arcs, bisect
+from ocflop.measure import bisect, searches
 
 pytestmark = pytest.mark.spice
 
@@ -13,7 +13,7 @@ def _bench_point(kit, prediction, slowest=False):
     setup = next(arc for arc in cs.timing if arc.timing_type == "setup_rising")
     delay = next(arc for arc in cs.timing if arc.timing_type == "rising_edge" and arc.pin == "Q")
     slew = setup.tables["rise_constraint"].index_1[-1 if slowest else 0]
-    return arcs.SearchPoint(slew, slew, prediction), delay.tables["cell_rise"].index_2[0]
+    return searches.SearchPoint(slew, slew, prediction), delay.tables["cell_rise"].index_2[0]
 
 
 def _search(result):
@@ -27,10 +27,10 @@ def test_boundary_beyond_the_widening_reach_fails_by_count(kit, corner, tmp_path
     # ±8 ps bracket reaches down to 3000 - 8 - (32 + 64 + ... + 1024) = 976 ps, where D still
     # comes early enough, so the seventh is one too many.
     point, load = _bench_point(kit, 3000.0)
-    deck, plan = arcs.search_deck(kit, CELL, corner, [arcs.SearchTable("DR-QR", [point])], load)
+    deck, plan = searches.search_deck(kit, CELL, corner, [searches.SearchTable("DR-QR", [point])], load)
     assert plan[0].half_width == bisect.HALF_WIDTH_PS
     result = spice.run(deck, tmp_path)
-    values, reasons, _ = arcs.parse_search(result, plan)
+    values, reasons, _ = searches.parse_search(result, plan)
 
     assert values == [None]
     assert reasons == ["no straddle after the widening limit"]
@@ -47,15 +47,15 @@ def test_pass_side_low_finds_the_same_boundary(kit, corner, tmp_path):
     after, load = _bench_point(kit, -40.0)
     before, _ = _bench_point(kit, 40.0)
     (high_deck, high_plan), (low_deck, low_plan) = (
-        arcs.search_deck(kit, CELL, corner, [arcs.SearchTable("DR-QF", [point], direction)], load)
+        searches.search_deck(kit, CELL, corner, [searches.SearchTable("DR-QF", [point], direction)], load)
         for point, direction in ((after, None), (before, "before")))
     assert "let const.s_fe = const.s_fe - (-1) * const.s_width" in low_deck.text
     high, low = jobs.run_decks([high_deck, low_deck], tmp_path, jobs=2, cache=False, label="pass sides")
 
     assert [high_plan[0].pass_side, low_plan[0].pass_side] == ["high", "low"]
-    hold, reasons, _ = arcs.parse_search(high, high_plan)
+    hold, reasons, _ = searches.parse_search(high, high_plan)
     assert hold[0] is not None, reasons[0]
-    tdc, reasons, _ = arcs.parse_search(low, low_plan)
+    tdc, reasons, _ = searches.parse_search(low, low_plan)
     assert tdc[0] is not None, reasons[0]
     assert abs(hold[0] + tdc[0]) <= bisect.RESOLUTION_PS + 0.01
 

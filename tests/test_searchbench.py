@@ -7,7 +7,7 @@ import pytest
 
 from ocflop import searchbench, tables
 from ocflop.kit import load_kit
-from ocflop.measure import arcs
+from ocflop.measure import searches
 
 
 SEARCH = ("REF clock=0 rise=1e-10 fall=1e-10 stop=1e-9\n"
@@ -185,7 +185,7 @@ def test_earlier_rest_against_a_hand_calculation():
     expected = 0.3 + 0.2343 + 1.28 + ramp - 0.2343
     rest = searchbench.earlier_rest_ns(ihp, "sg13g2_dfrbp_1", "DF-QR", (2.5074, 2.5074), -234.3)
     assert rest == pytest.approx(expected, abs=1e-6)
-    assert arcs.GAP_NS < rest
+    assert searches.GAP_NS < rest
 
 
 def test_an_unknown_commit_is_refused(tmp_path):

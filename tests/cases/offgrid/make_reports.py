@@ -29,7 +29,7 @@ def main():
     kit = load_kit("ihp-sg13g2")
     header, frame = offgrid.read_liberty(LIB)
     tables = offgrid.constraint_tables(header, frame, {CELL: ("D", "CLK")})
-    order = [case for case in offgrid.arcs.TABLE_ORDER if (CELL, case) in tables]
+    order = [case for case in offgrid.searches.TABLE_ORDER if (CELL, case) in tables]
 
     # one batch of searches for the four tables
     entries = []
