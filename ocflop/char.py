@@ -284,9 +284,9 @@ def frozen_structure(kit, corner_name, cells):
 ENTRIES_A_DECK = 10
 
 
-def entry_decks(kit, cell, grids, entries, size=ENTRIES_A_DECK, tag="added"):
+def entry_decks(kit, cell, grids, entries, size=ENTRIES_A_DECK, tag="added", bracket="given"):
     """Decks of (case name, key, prediction ps) entries, a few of one table each, every search
-    bracketing its own prediction; returns (entry positions, deck, plan) a deck. A caller that
+    bracketing its own prediction with the half width of the bracket kind; returns (entry positions, deck, plan) a deck. A caller that
     makes decks more than once in a build gives each call its own tag."""
     by_case = {grid.case_name: grid for grid in grids}
     unknown = sorted({entry[0] for entry in entries} - set(by_case))
@@ -301,7 +301,7 @@ def entry_decks(kit, cell, grids, entries, size=ENTRIES_A_DECK, tag="added"):
             points = [by_case[case_name].point(*entries[position][1:]) for position in positions]
             # each deck its own name, so its run log is kept beside the others
             deck, plan = search_decks.search_deck(kit, cell, corner, [search_decks.SearchTable(case_name, points)],
-                                                  load, given=True,
+                                                  load, given=True, bracket=bracket,
                                                   name=f"search_{cell}_{case_name}_{tag}_{len(decks)}")
             decks.append((positions, deck, plan))
     return decks

@@ -139,8 +139,8 @@ def cmd_midpoints(args):
     for cell in cells:
         cs = kit.cell(cell)
         roles = char.arcs.flop_roles(cs)
-        grids, tables = refine.refine_flop(kit, cell, args.build, args.jobs)
-        lines += refine.report_lines(cell, tables, grids, line)
+        grids, tables, costs = refine.refine_flop(kit, cell, args.build, args.jobs)
+        lines += refine.report_lines(cell, tables, grids, line, costs=costs)
         for table, grid in zip(tables, grids):
             frozen.append(table.frozen(cell, roles.data, roles.clock, grid.timing_type, grid.quantity))
             centre, edge = table.worst_centre()["difference"], table.worst_edge()["difference"]

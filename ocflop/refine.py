@@ -1,12 +1,12 @@
-"""Constraint grids refined at the nominal corner until every cell centre and every midpoint on
-a grid line meets interpolation."""
+"""Constraint grids placed from line scans at the nominal corner and judged by bisection at every
+cell centre and every midpoint on a grid line."""
 
 import itertools
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from ocflop import jobs, spice
+from ocflop import jobs, placement, spice
 from ocflop.kit import FrozenTable
 from ocflop.liberty.interp import interpolate
 from ocflop.liberty.write import format_index, format_value
@@ -14,9 +14,7 @@ from ocflop.measure import searches
 
 # a judged point may lie this far from bilinear interpolation of the grid
 BOUND_PS = 2.0
-MAX_POINTS = 9
-# an axis that is full may give up an added point this many times a table
-MAX_MOVES = 4
+MAX_POINTS = placement.MAX_POINTS
 # the axis of a cell centre's row; an edge midpoint's row gives the axis whose interval it halves
 CENTRE = 0
 
@@ -33,13 +31,14 @@ class Round:
     axes: dict = field(default_factory=dict)
     added_1: list = field(default_factory=list)
     added_2: list = field(default_factory=list)
-    moved: tuple | None = None
+    moves: list = field(default_factory=list)
 
 
 @dataclass
 class TableRefinement:
-    """One constraint table while its grid grows. values holds every simulated point in ps,
-    keyed by index values: grid entries, cell centres and midpoints on grid lines."""
+    """One constraint table while its grid is judged and mended. values holds every simulated
+    point in ps, keyed by index values: grid entries, cell centres and midpoints on grid lines.
+    scans, when given, place the moved and added points and predict every search."""
     case_name: str
     title: str
     variables: list
@@ -50,116 +49,99 @@ class TableRefinement:
     left_out: str | None = None
     done: bool = False
     fixed: tuple = None
-    moves: int = 0
-    move: dict | None = None
-    _known: tuple = None
+    scans: list = field(default_factory=list)
+    placed: object = None
+    predict: object = None
+    moved: tuple = None
 
     def __post_init__(self):
         # the kit's own points never move
         if self.fixed is None:
             self.fixed = (list(self.index_1), list(self.index_2))
+        if self.moved is None:
+            self.moved = ([], [])
+        self._kit = (list(self.fixed[0]), list(self.fixed[1]))
 
     def keys(self):
         return [(a, b) for a in self.index_1 for b in self.index_2]
 
     def wanted(self):
-        """Points this step still needs, each with its interpolation on the last grid known in
-        full: new grid entries, every cell centre and every midpoint on a grid line, or the
-        points that judge a move."""
-        if self.move:
-            needed = [key for point in self.move["candidates"] for key in merged_points(
-                self.index_1, self.index_2, self.move["axis"], point)]
-            known_1, known_2 = self.index_1, self.index_2
-        else:
-            needed = self.keys() + [row["key"] for row in judged_points(self.index_1, self.index_2)]
-            known_1, known_2 = self._known or (self.index_1, self.index_2)
-        grid = np.array([[self.values[(a, b)] for b in known_2] for a in known_1])
+        """Points this round still needs, each with a prediction: new grid entries, every cell
+        centre and every midpoint on a grid line."""
+        needed = self.keys() + [row["key"] for row in judged_points(self.index_1, self.index_2)]
         needed = list(dict.fromkeys(key for key in needed if key not in self.values))
-        return [(self.case_name, key, float(interpolate(known_1, known_2, grid, *key))) for key in needed]
+        if self.predict is None:
+            index_1, index_2 = self._kit
+            grid = np.array([[self.values[(a, b)] for b in index_2] for a in index_1])
+            return [(self.case_name, key, float(interpolate(index_1, index_2, grid, *key))) for key in needed]
+        return [(self.case_name, key, self.predict(key)) for key in needed]
 
     def take(self, found, bound=BOUND_PS, max_points=MAX_POINTS):
-        """Store a step's results, judge the grid and grow it where a point misses."""
+        """Store a round's results, judge the grid and mend it where a point misses."""
         self.values.update(found)
-        if self.move:
-            self._move(bound)
-            return
         rows = judge_rows(self.index_1, self.index_2, self.values)
         self.rounds.append(Round(list(self.index_1), list(self.index_2), rows))
         if any(abs(row["difference"]) > bound for row in rows):
-            self._grow(bound, max_points)
+            self._mend(bound, max_points)
         else:
             self.done = True
 
-    def _grow(self, bound, max_points):
-        """An edge midpoint that misses splits its own interval. A centre that misses while its
-        four edge midpoints pass splits the axis whose edges lie further off, or the other axis
-        when that one is full."""
+    def _mend(self, bound, max_points):
+        """Worst miss first: a neighbouring point of its interval moves to a scanned slew inside
+        it, or when none can, the interval gains the scanned slew where the scans lie furthest
+        from interpolation (its midpoint when no scanned slew lies inside)."""
         this = self.rounds[-1]
         edges = edge_rows(this.rows)
-        open_axes = [axis for axis, index in ((1, self.index_1), (2, self.index_2)) if len(index) < max_points]
-        votes = {1: ([], []), 2: ([], [])}
-        for row in this.rows:
-            if abs(row["difference"]) <= bound:
-                continue
-            this.axes[row["key"]] = axes = split_axes(row, edges, bound, open_axes)
-            for axis in axes:
-                votes[axis][0].append(interval_of(row, axis))
-                votes[axis][1].append(row)
-        this.added_1 = split_points(self.index_1, *votes[1], max_points)
-        this.added_2 = split_points(self.index_2, *votes[2], max_points)
-        if not this.added_1 and not this.added_2:
-            if self.moves < MAX_MOVES and self._plan_move(this, bound, edges, max_points):
-                return
-            self.left_out = f"{self.summary(this)}, the most an axis may hold is {max_points}"
+        grid = {1: list(self.index_1), 2: list(self.index_2)}
+        index = {1: list(self.index_1), 2: list(self.index_2)}
+        touched = {1: set(), 2: set()}
+        scans = placement.by_axis(self.scans) if self.scans else None
+        misses = sorted((row for row in this.rows if abs(row["difference"]) > bound),
+                        key=lambda row: -abs(row["difference"]))
+        for row in misses:
+            this.axes[row["key"]] = ()
+            for axis in miss_axes(row, edges, bound):
+                interval = interval_of(row, axis)
+                if interval in touched[axis]:
+                    this.axes[row["key"]] = (axis,)
+                    break
+                if scans and self._move(this, axis, interval, grid[axis], index[axis], touched[axis], scans[axis], bound):
+                    this.axes[row["key"]] = (axis,)
+                    break
+                if len(index[axis]) < max_points:
+                    low, high = grid[axis][interval], grid[axis][interval + 1]
+                    slew = placement.largest_error_slew(scans[axis], low, high) if scans else None
+                    slew = midpoint(low, high) if slew is None else slew
+                    index[axis].append(slew)
+                    (this.added_1 if axis == 1 else this.added_2).append(slew)
+                    touched[axis].add(interval)
+                    this.axes[row["key"]] = (axis,)
+                    break
+        this.added_1.sort()
+        this.added_2.sort()
+        if not this.added_1 and not this.added_2 and not this.moves:
+            self.left_out = (f"{self.summary(this)}, no point could move and the most an axis may hold "
+                             f"is {max_points}")
             self.done = True
             return
-        self._known = (list(self.index_1), list(self.index_2))
-        self.index_1 = sorted(self.index_1 + this.added_1)
-        self.index_2 = sorted(self.index_2 + this.added_2)
+        self.index_1, self.index_2 = sorted(index[1]), sorted(index[2])
 
-    def _plan_move(self, this, bound, edges, max_points):
-        """No axis can take the wanted points. The worst missing point wants its axis split, so
-        the added points of that axis that could make room are judged: each one's two intervals
-        merge, and the merged cells' centres and the merged intervals' midpoints are bisected."""
-        worst = worst_row([row for row in this.rows if abs(row["difference"]) > bound])
-        axis = wanted_axis(worst, edges)
-        index = self.index_1 if axis == 1 else self.index_2
-        interval = interval_of(worst, axis)
-        ends = (index[interval], index[interval + 1])
-        candidates = [point for point in index[1:-1] if point not in self.fixed[axis - 1] and point not in ends]
-        if not candidates:
+    def _move(self, this, axis, interval, grid, index, touched, scans, bound):
+        """Move a neighbouring point of a missing interval if the scans allow it. A point moves at
+        most once, and the kit's points never do."""
+        frozen = list(self.fixed[axis - 1]) + self.moved[axis - 1]
+        move = placement.move_target(scans, grid, interval, frozen, placement.BOUND_PS)
+        if move is None:
             return False
-        self.move = dict(axis=axis, split=midpoint(*ends), candidates=candidates, max_points=max_points)
+        point, slew, error = move
+        position = grid.index(point)
+        if {position - 1, position} & touched:
+            return False
+        touched |= {position - 1, position}
+        index[index.index(point)] = slew
+        self.moved[axis - 1].append(slew)
+        this.moves.append((axis, point, slew, error))
         return True
-
-    def _move(self, bound):
-        """Take out the candidate whose merged points lie nearest to interpolation, if they are all
-        within the bound, and put the wanted point in its place."""
-        this, move = self.rounds[-1], self.move
-        self.move = None
-        axis = move["axis"]
-        best = None
-        for point in move["candidates"]:
-            reduced = [value for value in (self.index_1 if axis == 1 else self.index_2) if value != point]
-            index_1, index_2 = (reduced, self.index_2) if axis == 1 else (self.index_1, reduced)
-            grid = np.array([[self.values[(a, b)] for b in index_2] for a in index_1])
-            worst = max(abs(float(interpolate(index_1, index_2, grid, *key)) - self.values[key])
-                        for key in merged_points(self.index_1, self.index_2, axis, point))
-            if worst <= bound and (best is None or worst < best[1]):
-                best = (point, worst, index_1, index_2)
-        if best is None:
-            self.left_out = (f"{self.summary(this)}, the most an axis may hold is {move['max_points']}, "
-                             f"and no added point could make room")
-            self.done = True
-            return
-        point, worst, index_1, index_2 = best
-        this.moved = (axis, point, move["split"], worst)
-        self.moves += 1
-        self._known = (list(index_1), list(index_2))
-        if axis == 1:
-            self.index_1 = sorted(index_1 + [move["split"]])
-        else:
-            self.index_2 = sorted(index_2 + [move["split"]])
 
     def summary(self, this):
         """The worst centre and the worst edge midpoint of a round, for the left-out reason."""
@@ -197,8 +179,7 @@ def cell_centres(index_1, index_2):
 
 
 def line_midpoints(index_1, index_2):
-    """The midpoint of every interval of axis 1 on every grid line of axis 2, then those of axis 2.
-    Each is the point that splitting its interval adds, so a split reuses the line's values."""
+    """The midpoint of every interval of axis 1 on every grid line of axis 2, then those of axis 2."""
     rows = []
     for i in range(len(index_1) - 1):
         middle = midpoint(index_1[i], index_1[i + 1])
@@ -257,40 +238,25 @@ def edge_offsets(cell, edges):
 
 
 def wanted_axis(row, edges):
-    """The axis a missing point asks to split, whatever room it has: an edge midpoint's own axis,
-    or for a centre the axis whose edges lie further off, the first on a tie."""
+    """The axis a missing point asks to mend first: an edge midpoint's own axis, or for a centre
+    the axis whose edges lie further off, the first on a tie."""
     if row["axis"] != CENTRE:
         return row["axis"]
     offsets = edge_offsets(row["cell"], edges)
     return min((1, 2), key=lambda axis: (-offsets[axis], axis))
 
 
-def split_axes(row, edges, bound, open_axes):
-    """The axis whose interval a missing point splits this round. Near a bilinear cell the error
-    is a*x(h-x) + b*y(k-y): a centre carries both terms, each edge midpoint one. So an edge that
-    misses needs its own axis, and a full axis there can only be helped by a move. A centre with an
-    edge that misses waits for that edge's split. A centre whose edges pass splits the axis whose
-    edges lie further off, or the other one when that is full."""
+def miss_axes(row, edges, bound):
+    """The axes whose interval a missing point may mend, in the order tried. Near a bilinear cell
+    the error is a*x(h-x) + b*y(k-y): a centre carries both terms, each edge midpoint one. So an
+    edge that misses needs its own axis. A centre with an edge that misses waits for that edge. A
+    centre whose edges pass tries the axis whose edges lie further off, then the other."""
     if row["axis"] != CENTRE:
-        return (row["axis"],) if row["axis"] in open_axes else ()
+        return (row["axis"],)
     if any(abs(edge["difference"]) > bound for pair in cell_edges(row["cell"], edges).values() for edge in pair):
         return ()
     first = wanted_axis(row, edges)
-    for axis in (first, 3 - first):
-        if axis in open_axes:
-            return (axis,)
-    return ()
-
-
-def merged_points(index_1, index_2, axis, point):
-    """What judges a move: the centres of the cells that form when point leaves the given axis,
-    and the midpoints of the merged interval on every grid line of the other axis."""
-    index, other = (index_1, index_2) if axis == 1 else (index_2, index_1)
-    position = index.index(point)
-    low, high = index[position - 1], index[position + 1]
-    across = [(a + b) / 2 for a, b in zip(other, other[1:])] + list(other)
-    middles = [(low + high) / 2] * (len(other) - 1) + [midpoint(low, high)] * len(other)
-    return [(middle, value) if axis == 1 else (value, middle) for middle, value in zip(middles, across)]
+    return (first, 3 - first)
 
 
 def worst_row(rows):
@@ -300,20 +266,10 @@ def worst_row(rows):
     return max(rows, key=lambda row: abs(row["difference"]))
 
 
-def split_points(index, intervals, misses, max_points=MAX_POINTS):
-    """Midpoints of the intervals that hold a missing point, the worst intervals first while
-    the axis has room."""
-    room = max_points - len(index)
-    worst = {}
-    for interval, row in zip(intervals, misses):
-        worst[interval] = max(worst.get(interval, 0.0), abs(row["difference"]))
-    chosen = sorted(worst, key=lambda interval: (-worst[interval], interval))[:max(room, 0)]
-    return sorted(midpoint(index[i], index[i + 1]) for i in chosen)
-
-
 def refine(tables, simulate, bound=BOUND_PS, max_points=MAX_POINTS, progress=None):
-    """Grow every table's grid round by round. simulate takes (case name, key, prediction ps)
-    entries and returns their values in ps; each step of every table goes in one call."""
+    """Judge and mend every table's grid round by round. simulate takes (case name, key,
+    prediction ps) entries and returns their values in ps; each round of every table goes in one
+    call."""
     number = 0
     while not all(table.done for table in tables):
         number += 1
@@ -322,7 +278,7 @@ def refine(tables, simulate, bound=BOUND_PS, max_points=MAX_POINTS, progress=Non
         entries = [entry for batch in batches for entry in batch]
         values = simulate(entries)
         if len(values) != len(entries):
-            raise RefineError(f"step {number}: {len(entries)} entries simulated, {len(values)} values came back")
+            raise RefineError(f"round {number}: {len(entries)} entries simulated, {len(values)} values came back")
         start = 0
         for table, batch in zip(active, batches):
             found = {key: value for (_, key, _), value in zip(batch, values[start:start + len(batch)])}
@@ -335,11 +291,19 @@ def refine(tables, simulate, bound=BOUND_PS, max_points=MAX_POINTS, progress=Non
 
 # ngspice
 
-def search_entries(kit, cell, entries, build="build", jobs_count=None, label="searches", tag="added"):
-    """Values in ps of (case name, key, prediction ps) entries of one flop's D tables."""
+def transients(results):
+    """Transients a set of search runs took: every bisection step and every reference run."""
+    return sum(key in ("STEP", "REF") for result in results for key, _ in result.lines)
+
+
+def search_entries(kit, cell, entries, build="build", jobs_count=None, label="searches", tag="added",
+                   bracket="given", costs=None):
+    """Values in ps of (case name, key, prediction ps) entries of one flop's D tables. With costs,
+    the searches and transients they took are appended to it."""
     from ocflop import char
 
-    decks = char.entry_decks(kit, cell, char.constraint_grids(kit, cell, frozen=False), entries, tag=tag)
+    decks = char.entry_decks(kit, cell, char.constraint_grids(kit, cell, frozen=False), entries, tag=tag,
+                             bracket=bracket)
     results = jobs.run_decks([deck for _, deck, _ in decks], build, jobs_count, label=label)
     values = [None] * len(entries)
     for (positions, _, plan), result in zip(decks, results):
@@ -349,12 +313,67 @@ def search_entries(kit, cell, entries, build="build", jobs_count=None, label="se
                 case_name, key, _ = entries[position]
                 raise spice.SpiceError(f"{cell} {case_name} at {key}: {reason}")
             values[position] = value
+    if costs is not None:
+        costs.append((len(entries), transients(results)))
     return values
 
 
+# the D edge of each pair of tables that share a scan deck, setup first
+SCAN_PAIRS = (("DR", ("DR-QR", "DR-QF")), ("DF", ("DF-QF", "DF-QR")))
+
+
+def scan_tables(kit, cell, grids, kit_values, build="build", jobs_count=None):
+    """Scan every D table along three lines of each axis at 0.1 ps. Each deck holds one line of
+    the setup and the hold table of one D edge. Returns the scans of each table by case name, and
+    the searches and transients they took."""
+    from ocflop import char
+
+    corner, load = char.nominal(kit), char.first_load(kit, cell)
+    by_case = {grid.case_name: grid for grid in grids}
+    lines = {name: placement.scan_lines(grid.kit_shape.index_1, grid.kit_shape.index_2)
+             for name, grid in by_case.items()}
+    built = []
+    for edge, pair in SCAN_PAIRS:
+        present = [name for name in pair if name in by_case]
+        for number in range(max((len(lines[name]) for name in present), default=0)):
+            tables, keys = [], []
+            for name in present:
+                if number >= len(lines[name]):
+                    continue
+                grid = by_case[name]
+                # a point where two lines cross is scanned once, on the first
+                mine = [key for key in lines[name][number].keys()
+                        if not any(key in line.keys() for line in lines[name][:number])]
+                kit_index = (grid.kit_shape.index_1, grid.kit_shape.index_2)
+                kit_grid = np.array([[kit_values[name][(a, b)] for b in kit_index[1]] for a in kit_index[0]])
+                tables.append(searches.SearchTable(name, [
+                    grid.point(key, float(interpolate(*kit_index, kit_grid, *key))) for key in mine]))
+                keys += [(name, key) for key in mine]
+            deck, plan = searches.search_deck(kit, cell, corner, tables, load, given=True, bracket="scan",
+                                              resolution_ps=placement.SCAN_RESOLUTION_PS,
+                                              name=f"scan_{cell}_{edge}_{number}")
+            built.append((deck, plan, keys))
+    results = jobs.run_decks([deck for deck, _, _ in built], build, jobs_count, label=f"{cell} scans")
+    found = {}
+    for (_, plan, keys), result in zip(built, results):
+        values, reasons, _ = searches.parse_search(result, plan)
+        for (name, key), value, reason in zip(keys, values, reasons):
+            if value is None:
+                raise spice.SpiceError(f"{cell} {name} scan at {key}: {reason}")
+            found[(name, key)] = value
+    scans = {}
+    for name, grid in by_case.items():
+        scans[name] = [placement.checked(placement.Scan(line.axis, line.at, line.slews,
+                                                        [found[(name, key)] for key in line.keys()]),
+                                         grid.kit_shape.index_1 if line.axis == 1 else grid.kit_shape.index_2)
+                       for line in lines[name]]
+    return scans, (len(found), transients(results))
+
+
 def refine_flop(kit, cell, build="build", jobs_count=None, bound=BOUND_PS, max_points=MAX_POINTS):
-    """Refine the four D tables of one flop from the kit's grids. The kit's points come from the
-    same deck as in char, so a shared build folder runs it once."""
+    """Place and judge the four D tables of one flop from the kit's grids. The kit's points come
+    from the same deck as in char, so a shared build folder runs it once. Returns the grids, the
+    tables and the cost of each stage as (stage, searches, transients)."""
     from ocflop import char
 
     grids = char.constraint_grids(kit, cell, frozen=False)
@@ -366,51 +385,77 @@ def refine_flop(kit, cell, build="build", jobs_count=None, bound=BOUND_PS, max_p
            if reason]
     if bad:
         raise spice.SpiceError(f"{cell}: " + "; ".join(bad))
+    kit_values = {grid.case_name: {planned.point.key: value for planned, value in zip(plan, found)
+                                   if planned.case_name == grid.case_name} for grid in grids}
+    costs = [("kit points", len(plan), transients([result]))]
+
+    scans, scan_cost = scan_tables(kit, cell, grids, kit_values, build, jobs_count)
+    costs.append(("scans", *scan_cost))
 
     tables = []
     for grid in grids:
-        table = TableRefinement(grid.case_name, grid.title, grid.variables, list(grid.shape.index_1),
-                                list(grid.shape.index_2))
-        table.values = {planned.point.key: value for planned, value in zip(plan, found)
-                        if planned.case_name == grid.case_name}
+        index_1, index_2 = list(grid.kit_shape.index_1), list(grid.kit_shape.index_2)
+        placed = placement.place_within(scans[grid.case_name], index_1, index_2, placement.BOUND_PS, max_points)
+        table = TableRefinement(grid.case_name, grid.title, grid.variables, list(placed.index_1),
+                                list(placed.index_2), fixed=(index_1, index_2), scans=scans[grid.case_name],
+                                placed=placed,
+                                predict=placement.Predictor(index_1, index_2, kit_values[grid.case_name],
+                                                            scans[grid.case_name]))
+        table.values = dict(kit_values[grid.case_name])
         tables.append(table)
 
-    steps = itertools.count(1)
+    rounds = itertools.count(1)
+    round_costs = []
 
     def simulate(entries):
-        # the decks of every step are named for it, so no step's run logs are written over
-        return search_entries(kit, cell, entries, build, jobs_count, label=f"{cell} round",
-                              tag=f"step{next(steps)}")
+        # the decks of every round are named for it, so no round's run logs are written over
+        number = next(rounds)
+        values = search_entries(kit, cell, entries, build, jobs_count, label=f"{cell} round {number}",
+                                tag=f"round{number}", bracket="scanned", costs=round_costs)
+        costs.append((f"round {number}", *round_costs[-1]))
+        return values
 
     def progress(number, tables):
         sizes = ", ".join(f"{table.case_name} {len(table.index_1)}x{len(table.index_2)}"
-                          f"{'' if table.done else ' growing'}" for table in tables)
-        print(f"{cell} step {number}: {sizes}", flush=True)
+                          f"{'' if table.done else ' open'}" for table in tables)
+        print(f"{cell} round {number}: {sizes}", flush=True)
 
-    return grids, refine(tables, simulate, bound, max_points, progress)
+    return grids, refine(tables, simulate, bound, max_points, progress), costs
 
 
 # report
 
-def report_lines(cell, tables, grids, made_by, bound=BOUND_PS, max_points=MAX_POINTS):
+def report_lines(cell, tables, grids, made_by, bound=BOUND_PS, max_points=MAX_POINTS, costs=None):
     lines = [f"# Constraint grids of {cell}", "", f"Made by {made_by}.", "",
-             f"Each round bisects every cell centre of a table and the midpoint of every interval on "
-             f"every grid line, and compares each with what STA reads there, bilinear interpolation of "
-             f"the grid. A point \"midpoint of X\" halves an interval of the slew X on a grid line of the "
-             f"other slew. Where a midpoint lies more than {bound:g} ps off, its interval gains that "
-             f"midpoint. Where a centre lies more than {bound:g} ps off while its four edge midpoints "
-             f"pass, the axis whose two edge midpoints lie further off on average gains the midpoint of "
-             f"the cell's interval, or the other axis when that one holds {max_points} points, the most "
-             f"an axis may hold. The next round judges the new grid. When no axis can take a wanted "
-             f"point, an added point whose two intervals merge within {bound:g} ps at the merged "
-             f"centres and midpoints makes room for it, at most {MAX_MOVES} times a table. The kit's own "
-             f"points come from the same deck as in `ocflop char`, every other entry from a search "
-             f"bracketed by interpolation. Times are in ps and slews in ns. The difference is the "
-             f"interpolated value less the simulated one.",
+             f"Each table is first scanned at {placement.SCAN_RESOLUTION_PS:g} ps along three lines of each "
+             f"slew, at the other slew's first, middle and last kit point. Its grid is placed from the "
+             f"scans with the kit's points kept: the smallest grid, by entries, whose every cell lies "
+             f"within {placement.BOUND_PS:g} ps of the scans, where a cell's error is the error of its "
+             f"interval of one slew plus that of the other when the two have the same sign. Each round "
+             f"then bisects every cell centre and the midpoint of every interval on every grid line, and "
+             f"compares each with what STA reads there, bilinear interpolation of the grid. A point "
+             f"\"midpoint of X\" halves an interval of the slew X on a grid line of the other slew. A "
+             f"midpoint more than {bound:g} ps off mends its own interval, and a centre more than "
+             f"{bound:g} ps off whose four edge midpoints pass mends the interval of the slew whose edge "
+             f"midpoints lie further off, or of the other slew when that one cannot. An interval is "
+             f"mended by moving one of its two points to a scanned slew inside it, when the two "
+             f"intervals that point then bounds stay within {placement.BOUND_PS:g} ps of the scans and "
+             f"the point is neither a kit point nor moved before. Otherwise it gains the scanned slew "
+             f"where the scans lie furthest from interpolation, while its axis holds fewer than "
+             f"{max_points} points. The next round judges the new grid. The kit's own points come from "
+             f"the same deck as in `ocflop char`, every other entry from a search bracketed by the "
+             f"scans. Times are in ps and slews in ns. The difference is the interpolated value less "
+             f"the simulated one.",
              ""]
+    if costs:
+        lines += ["### Cost", "", "| stage | searches | transients |", "|---|---|---|"]
+        lines += [f"| {stage} | {count} | {steps} |" for stage, count, steps in costs]
+        lines += [f"| all | {sum(item[1] for item in costs)} | {sum(item[2] for item in costs)} |", ""]
     for table, grid in zip(tables, grids):
         name_1, name_2 = table.variables
         lines += [f"## {table.case_name}: {grid.timing_type} {grid.quantity}", ""]
+        if table.scans:
+            lines += _scan_lines(table) + _placement_lines(table)
         for number, this in enumerate(table.rounds, 1):
             misses = [row for row in this.rows if abs(row["difference"]) > bound]
             centres, edges = centre_rows(this.rows), edge_list(this.rows)
@@ -423,14 +468,12 @@ def report_lines(cell, tables, grids, made_by, bound=BOUND_PS, max_points=MAX_PO
                       f"{len(edges)} midpoints on grid lines lie more than {bound:g} ps from interpolation."]
             if misses:
                 lines += ["", *_table(table, misses)]
+            for axis, point, slew, error in this.moves:
+                lines += ["", f"Moved: {table.variables[axis - 1]} {format_index(point)} to {format_index(slew)}, "
+                              f"where its two intervals lie within {error:.1f} ps of the scans."]
             if this.added_1 or this.added_2:
                 lines += ["", f"Added: {name_1} {_values(this.added_1) or 'none'}; "
                               f"{name_2} {_values(this.added_2) or 'none'}."]
-            if this.moved:
-                axis, point, split, worst = this.moved
-                lines += ["", f"No axis can take the wanted point. Moved: {table.variables[axis - 1]} "
-                              f"{format_index(point)} to {format_index(split)}, where its two intervals merge "
-                              f"within {worst:.1f} ps."]
             lines.append("")
         if table.left_out:
             lines += [f"Left out of the Liberty: {table.left_out}.", ""]
@@ -438,6 +481,36 @@ def report_lines(cell, tables, grids, made_by, bound=BOUND_PS, max_points=MAX_PO
         last = table.rounds[-1]
         lines += [f"### Final grid, {len(last.index_1)} x {len(last.index_2)}", "",
                   *_table(table, last.rows), "", *_worst_lines(table, last.rows), ""]
+    return lines
+
+
+def _scan_lines(table):
+    """The scans of a table, one block of lines along each slew."""
+    lines = ["### Scans", ""]
+    for axis, name in enumerate(table.variables, 1):
+        other = table.variables[2 - axis]
+        mine = [scan for scan in table.scans if scan.axis == axis]
+        lines += [f"Along {name}, at {other} " + ", ".join(format_index(scan.at) for scan in mine) + ":", "",
+                  f"| {name} | " + " | ".join(format_index(scan.at) for scan in mine) + " |",
+                  "|---|" + "---|" * len(mine)]
+        lines += [f"| {format_index(slew)} | " + " | ".join(f"{scan.values[k]:.1f}" for scan in mine) + " |"
+                  for k, slew in enumerate(mine[0].slews)]
+        lines.append("")
+    return lines
+
+
+def _placement_lines(table):
+    placed = table.placed
+    first, second = placed.axes
+    lines = ["### Placement", ""]
+    if placed.bound > placement.BOUND_PS + 1e-9:
+        lines += [f"No grid of at most {MAX_POINTS} points a slew lies within {placement.BOUND_PS:g} ps of the "
+                  f"scans, so the smallest one within {placed.bound:g} ps is placed.", ""]
+    lines += [f"Placed {len(placed.index_1)} x {len(placed.index_2)} within {placed.bound:g} ps.", "",
+              "| slew | points | above the scans | below the scans |", "|---|---|---|---|"]
+    for name, axis in zip(table.variables, (first, second)):
+        lines.append(f"| {name} | {_values(axis.points)} | {axis.above:.2f} | {axis.below:.2f} |")
+    lines += ["", f"On the scans a cell lies at worst {placed.combined:.2f} ps off.", ""]
     return lines
 
 

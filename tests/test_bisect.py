@@ -371,18 +371,23 @@ def test_snap_moves_a_prediction_onto_the_lattice():
 @pytest.mark.parametrize("kind", sorted(searches.HALF_WIDTHS_PS))
 def test_snapped_searches_end_on_the_same_bracket_whatever_the_prediction(pass_side, kind):
     # every half width is a power of two times the resolution, so from any snapped prediction
-    # the search ends on the lattice cell that holds the boundary, widened or not
+    # the search ends on the lattice cell that holds the boundary, widened or not; line scans
+    # run at their own finer resolution
+    from ocflop import placement
+
     half_width = searches.HALF_WIDTHS_PS[kind]
+    resolution = placement.SCAN_RESOLUTION_PS if kind == "scan" else RESOLUTION_PS
     for boundary in (103.21, -57.93, 250.02):
         ends = set()
         for prediction in (boundary - 37.3, boundary - 3.1, boundary + 0.2, boundary + 6.9, boundary + 61.0):
-            search = bisect.bisect(step_at(boundary, pass_side), bisect.snap(prediction), pass_side, half_width)
+            search = bisect.bisect(step_at(boundary, pass_side), bisect.snap(prediction, resolution), pass_side,
+                                   half_width, resolution)
             assert search.status == 1
             ends.add((round(search.pass_end, 9), round(search.fail_end, 9)))
         assert len(ends) == 1
         (pass_end, fail_end), = ends
-        assert abs(pass_end - fail_end) == RESOLUTION_PS
-        assert pass_end / RESOLUTION_PS == round(pass_end / RESOLUTION_PS)
+        assert abs(pass_end - fail_end) == pytest.approx(resolution)
+        assert pass_end / resolution == pytest.approx(round(pass_end / resolution))
 
 
 def test_prediction_off_the_lattice_ends_elsewhere():

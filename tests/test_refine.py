@@ -156,14 +156,21 @@ def test_table_that_cannot_meet_the_bound_is_left_out():
     assert max(abs(frozen.worst_centre_ps), abs(frozen.worst_edge_ps)) > refine.BOUND_PS
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_split_takes_the_worst_intervals_when_the_axis_is_nearly_full(order):
-    misses = [dict(difference=3.0), dict(difference=-7.0), dict(difference=5.0)]
-    intervals = [0, 1, 2]
-    index = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
-    chosen = refine.split_points(index, intervals[::order], misses[::order], max_points=9)
-    assert chosen == [1.5]
-    assert refine.split_points(index, intervals[::order], misses[::order], max_points=8) == []
+@pytest.mark.parametrize("amplitudes, interval", [((3.0, 5.0, -7.0), 2), ((-7.0, 5.0, 3.0), 0)])
+def test_the_worst_miss_takes_the_last_room_in_either_order(amplitudes, interval):
+    # a bump of its amplitude in each of the first three intervals, straight elsewhere
+    def bumps(x, y):
+        for k, amplitude in enumerate(amplitudes):
+            if k <= x <= k + 1:
+                return amplitude * (1.0 - abs(x - k - 0.5) / 0.5) + 3.0 * y
+        return 3.0 * y
+
+    table = _table(bumps, [float(k) for k in range(8)], [0.0, 1.0])
+    _run(table, bumps, max_points=9)
+    assert table.rounds[0].added_1 == [interval + 0.5]
+    table = _table(bumps, [float(k) for k in range(8)], [0.0, 1.0])
+    _run(table, bumps, max_points=8)
+    assert table.rounds[0].added_1 == [] and table.left_out
 
 
 @pytest.mark.parametrize("differences, worst", [([3.0, -5.0, 4.9], -5.0), ([-3.0, 5.0, -4.9], 5.0)])
@@ -234,9 +241,7 @@ def test_centre_goes_to_the_axis_whose_edges_lie_further_off_in_either_order(ord
     edges = _edges(*([further, nearer][::order]))
     expected = 1 if order == 1 else 2
     assert refine.wanted_axis(CENTRE_ROW, edges) == expected
-    assert refine.split_axes(CENTRE_ROW, edges, 2.0, [1, 2]) == (expected,)
-    assert refine.split_axes(CENTRE_ROW, edges, 2.0, [3 - expected]) == (3 - expected,)
-    assert refine.split_axes(CENTRE_ROW, edges, 2.0, []) == ()
+    assert refine.miss_axes(CENTRE_ROW, edges, 2.0) == (expected, 3 - expected)
 
 
 @pytest.mark.parametrize("axis", [1, 2])
@@ -244,10 +249,9 @@ def test_centre_with_an_edge_that_misses_waits_for_that_edge(axis):
     differences = [[0.5, 0.5], [0.5, 0.5]]
     differences[axis - 1][1] = -2.01
     edges = _edges(*differences)
-    assert refine.split_axes(CENTRE_ROW, edges, 2.0, [1, 2]) == ()
+    assert refine.miss_axes(CENTRE_ROW, edges, 2.0) == ()
     edge = edges[(axis, 0, 1)]
-    assert refine.split_axes(edge, edges, 2.0, [1, 2]) == (axis,)
-    assert refine.split_axes(edge, edges, 2.0, [3 - axis]) == ()
+    assert refine.miss_axes(edge, edges, 2.0) == (axis,)
 
 
 # saddles and bowls: where interpolation misses between the points
@@ -296,115 +300,76 @@ def test_bowl_whose_edges_pass_is_refined_at_its_centre():
     assert table.done and table.left_out is None
 
 
-# both axes full
+# a miss mends its interval: a move first, then an added point
 
-def _hinge(x, y):
-    # bends only below x = 1, straight beyond it, and straight along y
-    return 40.0 * max(0.0, 1.0 - x) ** 2 + 5.0 * x + 3.0 * y
+KINK_KIT = [0.01, 1.5]
 
 
-def test_full_axis_moves_an_added_point_that_is_not_needed():
-    table = _table(_hinge, [0.0, 2.0, 4.0], [0.0, 1.0])
-    # an earlier round added 3 where the table is straight, so the first axis is full
-    table.index_1 = [0.0, 2.0, 3.0, 4.0]
-    table.values.update({(3.0, 0.0): _hinge(3.0, 0.0), (3.0, 1.0): _hinge(3.0, 1.0)})
-    asked = _run(table, _hinge, max_points=4)
-    moved = [this.moved for this in table.rounds if this.moved]
-    assert moved[0][:3] == (1, 3.0, 1.0)
-    assert 3.0 not in table.index_1 and table.index_1[:2] == [0.0, 1.0]
-    # the merged cell's centre was bisected before the move
-    assert (3.0, 0.5) in [key for _, key, _ in asked]
-    assert table.moves >= 1 and len(table.index_1) <= 4
+def _kinked(x, y):
+    # straight but for a kink at x = 0.3, where linear interpolation across it lies above
+    return 40.0 * max(0.0, x - 0.3) + 2.0 * x + 3.0 * y
 
 
-def test_kit_points_never_move_and_a_table_without_a_free_point_is_left_out():
-    table = _table(_hinge, [0.0, 2.0, 3.0, 4.0], [0.0, 1.0])
-    _run(table, _hinge, max_points=4)
-    assert table.left_out and "no added point could make room" not in table.left_out
-    assert table.index_1 == [0.0, 2.0, 3.0, 4.0] and table.moves == 0
+def _scanned(function, index_1, kit_1=KINK_KIT, kit_2=KINK_KIT, **fields):
+    """A table on the given first axis, with scans of function on the kit's lines."""
+    from ocflop import placement
+
+    scans = [placement.Scan(line.axis, line.at, line.slews, [function(*key) for key in line.keys()])
+             for line in placement.scan_lines(kit_1, kit_2)]
+    table = refine.TableRefinement("DR-QR", "D setup_rising rise_constraint", VARIABLES, list(index_1),
+                                   list(kit_2), fixed=(list(kit_1), list(kit_2)), scans=scans, **fields)
+    table.values = {key: function(*key) for key in table.keys()}
+    return table
 
 
-def test_no_move_when_every_merged_cell_would_miss():
-    def bent(x, y):
-        return 40.0 * x * x + 3.0 * y
-
-    table = _table(bent, [0.0, 2.0, 4.0], [0.0, 1.0])
-    table.index_1 = [0.0, 2.0, 3.0, 4.0]
-    table.values.update({(3.0, 0.0): bent(3.0, 0.0), (3.0, 1.0): bent(3.0, 1.0)})
-    _run(table, bent, max_points=4)
-    assert table.left_out.endswith("no added point could make room")
-    assert "the most an axis may hold is 4" in table.left_out
-
-
-def test_merged_points_on_either_axis():
-    # the merged cells' centres, then the merged interval's midpoint on every line across it
-    assert refine.merged_points([0.0, 1.0, 3.0], [0.0, 2.0, 4.0], 1, 1.0) == [
-        (1.5, 1.0), (1.5, 3.0), (1.5, 0.0), (1.5, 2.0), (1.5, 4.0)]
-    assert refine.merged_points([0.0, 2.0, 4.0], [0.0, 1.0, 3.0], 2, 1.0) == [
-        (1.0, 1.5), (3.0, 1.5), (0.0, 1.5), (2.0, 1.5), (4.0, 1.5)]
+def test_a_miss_moves_a_neighbouring_point_before_it_adds_one():
+    # 0.5 is no kit point, so it moves down past the kink to the scanned slew 0.304
+    table = _scanned(_kinked, [0.01, 0.5, 1.5])
+    _run(table, _kinked)
+    first = table.rounds[0]
+    assert [move[:3] for move in first.moves] == [(1, 0.5, 0.304)]
+    assert first.added_1 == [] and first.added_2 == []
+    assert table.done and table.left_out is None and table.index_1 == [0.01, 0.304, 1.5]
+    assert table.moved == ([0.304], [])
 
 
-def _peaked(x, y):
-    # convex below x = 1, then straight pieces through 0, 10, 0 and -8 at x = 1, 2, 3 and 4
-    if x <= 1.0:
-        return 40.0 * (1.0 - x) ** 2 + 3.0 * y
-    pieces = [(1.0, 0.0), (2.0, 10.0), (3.0, 0.0), (4.0, -8.0)]
-    for (x0, g0), (x1, g1) in zip(pieces, pieces[1:]):
-        if x <= x1:
-            return g0 + (g1 - g0) * (x - x0) / (x1 - x0) + 3.0 * y
-    raise ValueError(x)
+def test_a_kit_point_never_moves_so_the_interval_gains_its_largest_error_slew():
+    table = _scanned(_kinked, [0.01, 0.5, 1.5], kit_1=[0.01, 0.5, 1.5])
+    _run(table, _kinked)
+    first = table.rounds[0]
+    assert first.moves == []
+    # the scanned slew next above the kink lies furthest from interpolation, not the midpoint 0.255
+    assert first.added_1 == [0.304]
+    assert table.done and table.index_1 == [0.01, 0.304, 0.5, 1.5]
 
 
-def test_move_judges_merged_cells_on_both_sides_of_interpolation():
-    # Without 2 the merged cell lies 10 ps below its simulated value, without 3 it lies 1 ps above,
-    # so only 3 may make room for the split that the bend below x = 1 wants.
-    grid_2 = [0.0, 0.25, 0.5, 0.75, 1.0]
-    table = _table(_peaked, [0.0, 4.0], grid_2)
-    table.index_1 = [0.0, 1.0, 2.0, 3.0, 4.0]
-    table.values = {key: _peaked(*key) for key in table.keys()}
-    _run(table, _peaked, max_points=5)
-    axis, point, split, worst = table.rounds[0].moved
-    assert (axis, point, split) == (1, 3.0, 0.5)
-    assert worst == pytest.approx(1.0)
-    assert 2.0 in table.rounds[1].index_1 and 3.0 not in table.rounds[1].index_1
+def test_a_point_that_moved_once_never_moves_again():
+    table = _scanned(_kinked, [0.01, 0.5, 1.5], moved=([0.5], []))
+    _run(table, _kinked)
+    assert table.rounds[0].moves == [] and table.rounds[0].added_1 == [0.304]
 
 
-@pytest.mark.parametrize("pieces, moved, worst", [((0.0, 11.5, 20.0, 29.5), 3.0, 0.5),
-                                                  ((0.0, 10.5, 20.0, 31.5), 2.0, 0.5)])
-def test_move_takes_the_point_whose_merge_lies_nearest_in_either_order(pieces, moved, worst):
-    # Both added points could leave, one merging 0.5 ps from interpolation and the other 1.0 or
-    # 1.5 ps; the nearer one goes, whichever of the two it is.
-    def bent(x, y):
-        if x <= 1.0:
-            return 40.0 * (1.0 - x) ** 2 + 3.0 * y
-        for x0, (g0, g1) in zip((1.0, 2.0, 3.0), zip(pieces, pieces[1:])):
-            if x <= x0 + 1.0:
-                return g0 + (g1 - g0) * (x - x0) + 3.0 * y
-        raise ValueError(x)
-
-    table = _table(bent, [0.0, 4.0], [0.0, 0.25, 0.5, 0.75, 1.0])
-    table.index_1 = [0.0, 1.0, 2.0, 3.0, 4.0]
-    table.values = {key: bent(*key) for key in table.keys()}
-    _run(table, bent, max_points=5)
-    axis, point, split, found = table.rounds[0].moved
-    assert (axis, point, split) == (1, moved, 0.5)
-    assert found == pytest.approx(worst)
+def test_the_most_points_are_counted_after_the_moves():
+    # a full axis still moves a point, and with nothing to move the table is left out
+    table = _scanned(_kinked, [0.01, 0.5, 1.5])
+    _run(table, _kinked, max_points=3)
+    assert table.done and table.left_out is None and table.index_1 == [0.01, 0.304, 1.5]
+    table = _scanned(_kinked, [0.01, 0.5, 1.5], kit_1=[0.01, 0.5, 1.5])
+    _run(table, _kinked, max_points=3)
+    assert table.left_out.endswith("no point could move and the most an axis may hold is 3")
+    assert table.index_1 == [0.01, 0.5, 1.5]
 
 
-def test_moves_stop_at_the_most_a_table_may_make():
-    # a root below x = 1 keeps bending towards 0 however fine the grid, and beyond it the table is
-    # straight, so every round moves one of the added points from 4 on until the count runs out
-    def root(x, y):
-        return (100.0 * math.sqrt(x) if x < 1.0 else 100.0 + 50.0 * (x - 1.0)) + 3.0 * y
+def test_searches_are_predicted_from_the_scans():
+    from ocflop import placement
 
-    grid_2 = [k / 7 for k in range(8)]
-    table = _table(root, [0.0, 10.0], grid_2)
-    table.index_1 = [0.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0]
-    table.values = {key: root(*key) for key in table.keys()}
-    _run(table, root, max_points=8)
-    assert table.moves == refine.MAX_MOVES
-    assert len([this for this in table.rounds if this.moved]) == refine.MAX_MOVES
-    assert table.left_out and "the most an axis may hold is 8" in table.left_out
+    table = _scanned(_kinked, [0.01, 0.5, 1.5])
+    table.predict = placement.Predictor(KINK_KIT, KINK_KIT, table.values, table.scans)
+    for _, key, prediction in table.wanted():
+        assert prediction == pytest.approx(table.predict(key))
+    # on a scanned line the prediction is the scan itself
+    scanned = table.scans[0]
+    assert table.predict((scanned.slews[5], scanned.at)) == pytest.approx(scanned.values[5])
 
 
 # what the refinement hands on: the frozen grid and the report

@@ -29,6 +29,9 @@ def pass_side(case_name, direction=None):
 # bracket half widths in ps, by what the prediction rests on
 HALF_WIDTHS_PS = {
     "given": bisect.HALF_WIDTH_PS,
+    # a line scan at 0.1 ps from interpolation of the kit's points, and a search from the scans
+    "scan": 6.4,
+    "scanned": 2.0,
     "first": 4.0,
     "one": 16.0,
     "line": 8.0,
@@ -109,12 +112,13 @@ def _kind(done, position):
     return "one"
 
 
-def search_plan(tables, partners=None, resolution_ps=bisect.RESOLUTION_PS, given=False):
+def search_plan(tables, partners=None, resolution_ps=bisect.RESOLUTION_PS, given=False, bracket="given"):
     """Deck order of every search with its bracket kind, pass side, Q edge and clock reference.
 
     Keyed points run entry by entry over the grid, the tables in their given order at each
     entry; a table with a partner earlier in the list is predicted through it. With given,
-    or points without keys, every search brackets its own handed-in prediction."""
+    or points without keys, every search brackets its own handed-in prediction, with the half
+    width of the bracket kind named."""
     partners = partners or {}
     names = [table.case_name for table in tables]
     plan = []
@@ -133,7 +137,7 @@ def search_plan(tables, partners=None, resolution_ps=bisect.RESOLUTION_PS, given
     if given or any(not point.key for table in tables for point in table.points):
         for table_index, table in enumerate(tables):
             for point in table.points:
-                add(table_index, point, None, "given")
+                add(table_index, point, None, bracket)
         return plan
 
     firsts, seconds = _grid(tables)
@@ -176,7 +180,7 @@ def _extrapolate(kind, position, value):
 
 
 def _centre(planned, plan, tables, partners):
-    if planned.kind in ("given", "first"):
+    if planned.kind in ("given", "first", "scan", "scanned"):
         return f"{bisect.snap(planned.point.prediction, planned.resolution) * 1e-12:.6e}"
     kind = planned.kind.removeprefix("partner_")
     if not planned.kind.startswith("partner_"):
@@ -292,7 +296,7 @@ def ramps(kit, case, point):
 
 
 def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, settle_ns=SETTLE_NS,
-                resolution_ps=bisect.RESOLUTION_PS, gap_ns=GAP_NS, given=False, name=None):
+                resolution_ps=bisect.RESOLUTION_PS, gap_ns=GAP_NS, given=False, name=None, bracket="given"):
     """One deck of bisections in its .control loop; returns the deck and its plan.
 
     A table's direction, when given, makes its axis count the time D's edge comes before or
@@ -302,7 +306,7 @@ def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, s
     finer one serves to locate a boundary that moved)."""
     deck = CellDeck(kit, cell, corner)
     vdd = corner.vdd
-    plan = search_plan(tables, partners, resolution_ps, given)
+    plan = search_plan(tables, partners, resolution_ps, given, bracket)
     params, sources, loads = _search_stimulus(deck, load_pf)
     th_clock = _threshold(kit, "input", "rise")
 

@@ -1,0 +1,246 @@
+import math
+
+import numpy as np
+import pytest
+
+from ocflop import placement
+from ocflop.liberty.interp import interpolate
+from ocflop.placement import PlacementError, Scan
+
+# 25 slews 10 ps apart; on a parabola of v = c * (slew / step)^2 ps, linear interpolation over an
+# interval of w steps lies c * k * (w - k) above the k-th slew inside it
+STEP = 0.01
+SLEWS = [round(STEP * k, 6) for k in range(25)]
+
+
+def parabola(scale, slews=SLEWS, axis=1, at=0.0):
+    return Scan(axis, at, list(slews), [scale * (slew / STEP) ** 2 for slew in slews])
+
+
+def flat(axis, at=0.0, slews=SLEWS):
+    return Scan(axis, at, list(slews), [5.0 + 3.0 * slew for slew in slews])
+
+
+def steps(points):
+    return [round(point / STEP) for point in points]
+
+
+# scan slews
+
+def test_scan_slews_hold_the_kit_points_dense_below_half_a_nanosecond():
+    kit = [0.0186, 0.51636, 1.263, 2.5074]
+    slews = placement.scan_slews(kit)
+    assert len(slews) == 26
+    assert all(point in slews for point in kit)
+    assert slews == sorted(set(slews))
+    assert sum(slew <= 0.5 for slew in slews) == 16
+    assert slews[0] == 0.0186 and slews[-1] == 2.5074
+
+
+def test_scan_lines_run_at_the_first_middle_and_last_kit_slew():
+    lines = placement.scan_lines([0.01, 0.5, 1.5], [0.0186, 0.51636, 1.263, 2.5074])
+    assert [(line.axis, line.at) for line in lines] == [
+        (1, 0.0186), (1, 0.51636), (1, 2.5074), (2, 0.01), (2, 0.5), (2, 1.5)]
+    assert lines[0].keys()[1] == (lines[0].slews[1], 0.0186)
+    assert lines[3].keys()[1] == (0.01, lines[3].slews[1])
+
+
+# one axis
+
+def test_interval_error_reads_both_signs():
+    scan = parabola(1.0)
+    assert placement.interval_error([scan], 0.0, 0.04) == pytest.approx((4.0, 0.0))
+    assert placement.interval_error([parabola(-1.0)], 0.0, 0.04) == pytest.approx((0.0, 4.0))
+    # the worse line counts, whichever comes first
+    assert placement.interval_error([parabola(1.0), parabola(2.0)], 0.0, 0.04) == pytest.approx((8.0, 0.0))
+    assert placement.interval_error([parabola(2.0), parabola(1.0)], 0.0, 0.04) == pytest.approx((8.0, 0.0))
+
+
+def test_a_line_with_a_known_optimum():
+    # intervals of 2 steps lie 1 ps off and of 3 steps 2 ps, so 1.5 ps takes every other slew
+    found = placement.place_alone([parabola(1.0)], [0.0, 0.24])
+    assert steps(found.points) == list(range(0, 25, 2))
+    assert found.above == pytest.approx(1.0) and found.below == 0.0
+
+
+def test_a_fixed_point_off_the_optimum_costs_one_point():
+    found = placement.place_alone([parabola(1.0)], [0.0, 0.03, 0.24], max_points=14)
+    assert len(found.points) == 14
+    assert 3 in steps(found.points)
+    assert found.above <= 1.5
+
+
+def test_a_line_just_past_the_bound_needs_more_points():
+    # 3 steps lie 2c off: 1.49 ps passes with 9 points, 1.51 ps needs 13
+    assert len(placement.place_alone([parabola(0.745)], [0.0, 0.24]).points) == 9
+    assert len(placement.place_alone([parabola(0.755)], [0.0, 0.24]).points) == 13
+
+
+def test_an_axis_over_its_most_points_is_none():
+    assert placement.place_alone([parabola(1.0)], [0.0, 0.24], max_points=12) is None
+    assert placement.place_alone([parabola(1.0)], [0.0, 0.24], max_points=13) is not None
+
+
+# two dimensions
+
+def bowl(c_scale, d_scale):
+    """Scans of v = c_scale * (c / step)^2 + d_scale * (d / step)^2 on three lines an axis, and the
+    function itself."""
+    def value(c, d):
+        return c_scale * (c / STEP) ** 2 + d_scale * (d / STEP) ** 2
+
+    scans = []
+    for at in (SLEWS[0], SLEWS[12], SLEWS[-1]):
+        scans.append(Scan(1, at, SLEWS, [value(slew, at) for slew in SLEWS]))
+        scans.append(Scan(2, at, SLEWS, [value(at, slew) for slew in SLEWS]))
+    return scans, value
+
+
+def worst_centre(value, index_1, index_2):
+    grid = np.array([[value(a, b) for b in index_2] for a in index_1])
+    worst = 0.0
+    for a, b in zip(index_1, index_1[1:]):
+        for c, d in zip(index_2, index_2[1:]):
+            centre = ((a + b) / 2, (c + d) / 2)
+            worst = max(worst, abs(float(interpolate(index_1, index_2, grid, *centre)) - value(*centre)))
+    return worst
+
+
+def test_same_sign_bends_add_at_a_centre_so_the_placement_shares_the_bound():
+    scans, value = bowl(0.7, 0.6)
+    fixed = [SLEWS[0], SLEWS[12], SLEWS[-1]]
+    alone_1 = placement.place_alone([scan for scan in scans if scan.axis == 1], fixed)
+    alone_2 = placement.place_alone([scan for scan in scans if scan.axis == 2], fixed)
+    # each axis alone takes intervals of 3 steps, and the centres add both errors
+    assert worst_centre(value, alone_1.points, alone_2.points) > 2.0
+    assert max(placement.cell_errors(scans, alone_1.points, alone_2.points).values()) > 2.0
+
+    placed = placement.place(scans, fixed, fixed)
+    assert placed.combined <= 1.5
+    assert max(placement.cell_errors(scans, placed.index_1, placed.index_2).values()) <= 1.5
+    assert worst_centre(value, placed.index_1, placed.index_2) <= 1.5
+
+
+def test_opposite_bends_do_not_add_so_each_axis_keeps_the_whole_bound():
+    scans, value = bowl(0.7, -0.7)
+    fixed = [SLEWS[0], SLEWS[-1]]
+    placed = placement.place(scans, fixed, fixed)
+    # 3 steps lie 1.4 ps off on each axis, of opposite signs
+    assert (len(placed.index_1), len(placed.index_2)) == (9, 9)
+    assert placed.combined == pytest.approx(1.4)
+    assert worst_centre(value, placed.index_1, placed.index_2) <= 2.0
+
+
+def test_the_smaller_grid_wins_whichever_axis_bends_more():
+    for scales in ((1.0, 0.0), (0.0, 1.0)):
+        scans, _ = bowl(*scales)
+        fixed = [SLEWS[0], SLEWS[-1]]
+        placed = placement.place(scans, fixed, fixed)
+        sizes = (len(placed.index_1), len(placed.index_2))
+        assert sizes == ((13, 2) if scales[0] else (2, 13))
+
+
+def test_no_grid_within_the_most_points_is_none_and_place_within_names_the_bound_met():
+    # every axis needs intervals of 2 steps or fewer to hold 13 points, and those lie 0.9 ps off
+    scans, _ = bowl(0.9, 0.9)
+    fixed = [SLEWS[0], SLEWS[-1]]
+    assert placement.place(scans, fixed, fixed) is None
+    placed = placement.place_within(scans, fixed, fixed)
+    assert placed.bound == pytest.approx(1.8)
+    assert placed.combined == pytest.approx(1.8)
+    assert (len(placed.index_1), len(placed.index_2)) == (13, 13)
+    with pytest.raises(PlacementError, match="meets 1.7 ps"):
+        placement.place_within(scans, fixed, fixed, most=1.7)
+
+
+# scans that cannot be placed from
+
+@pytest.mark.parametrize("values, reason", [
+    ([1.0, None, 3.0, 4.0], "no value at 0.01"),
+    ([1.0, 2.0, float("nan"), 4.0], "no value at 0.02"),
+    ([1.0, 2.0, "3.0", 4.0], "no value at 0.02"),
+    ([1.0, 2.0, 3.0], "4 slews and 3 values"),
+])
+def test_a_scan_with_a_missing_or_garbled_entry_fails(values, reason):
+    scan = Scan(1, 0.0, [0.0, 0.01, 0.02, 0.03], values)
+    with pytest.raises(PlacementError, match=reason):
+        placement.checked(scan, [0.0, 0.03])
+
+
+def test_a_scan_out_of_order_or_without_a_kit_point_fails():
+    with pytest.raises(PlacementError, match="do not increase"):
+        placement.checked(Scan(1, 0.0, [0.0, 0.02, 0.01, 0.03], [1.0] * 4), [0.0, 0.03])
+    with pytest.raises(PlacementError, match="kit point 0.015"):
+        placement.checked(Scan(1, 0.0, [0.0, 0.01, 0.02, 0.03], [1.0] * 4), [0.0, 0.015, 0.03])
+    with pytest.raises(PlacementError, match="does not end"):
+        placement.checked(Scan(1, 0.0, [0.0, 0.01, 0.02, 0.03], [1.0] * 4), [0.0, 0.02])
+    assert placement.checked(Scan(1, 0.0, [0.0, 0.01, 0.02, 0.03], [1.0] * 4), [0.0, 0.03])
+
+
+def test_scans_of_one_axis_on_different_slews_fail():
+    with pytest.raises(PlacementError, match="share their slews"):
+        placement.place([parabola(1.0), parabola(1.0, SLEWS[:-1] + [0.245]), flat(2)], [0.0, 0.24], [0.0, 0.24])
+    with pytest.raises(PlacementError, match="both axes"):
+        placement.place([parabola(1.0)], [0.0, 0.24], [0.0, 0.24])
+
+
+# a miss: a move first, then an added point
+
+def kinked(first, second):
+    """A line straight but for two kinks, at 4 and at 16 steps, of the given depths."""
+    values = [0.0] * 25
+    values[4], values[16] = -first, -second
+    for k in (3, 5):
+        values[k] = -first / 2
+    for k in (15, 17):
+        values[k] = -second / 2
+    return Scan(1, 0.0, SLEWS, values)
+
+
+def test_the_largest_error_slew_is_found_in_both_orders():
+    assert placement.largest_error_slew([kinked(1.0, 2.0)], 0.0, 0.24) == pytest.approx(0.16)
+    assert placement.largest_error_slew([kinked(2.0, 1.0)], 0.0, 0.24) == pytest.approx(0.04)
+    assert placement.largest_error_slew([kinked(1.0, 2.0)], 0.08, 0.09) is None
+
+
+def test_a_move_narrows_the_missing_interval_and_never_moves_a_kit_point():
+    scan = parabola(1.0)
+    index = [0.0, 0.02, 0.06, 0.24]
+    # the interval 0.02 to 0.06 misses; 0.06 can move down, 0.02 up
+    point, slew, error = placement.move_target([scan], index, 1, frozen=[0.0, 0.24], bound=100.0)
+    assert 0.02 < slew < 0.06
+    assert error == max(*placement.interval_error([scan], *sorted([0.0, slew] if point == 0.02 else [slew, 0.24])),
+                        *placement.interval_error([scan], *sorted([slew, 0.06] if point == 0.02 else [0.02, slew])))
+    # with both ends frozen nothing moves
+    assert placement.move_target([scan], index, 1, frozen=[0.0, 0.02, 0.06, 0.24], bound=100.0) is None
+    # nor when every move stays past the bound
+    assert placement.move_target([scan], index, 1, frozen=[0.0, 0.24], bound=0.5) is None
+
+
+def test_a_move_picks_the_side_where_the_scans_lie_nearer_in_both_orders():
+    # the first kink sits left of the missing interval's low end, the second right of its high end
+    for depths, moved in (((4.0, 0.0), 0.14), ((0.0, 4.0), 0.06)):
+        scan = kinked(*depths)
+        point, _, _ = placement.move_target([scan], [0.0, 0.06, 0.14, 0.24], 1, frozen=[0.0, 0.24], bound=100.0)
+        assert point == moved
+
+
+# predictions for the judging searches
+
+def test_predictor_is_exact_off_the_grid_for_a_sum_of_bends_and_a_bilinear_term():
+    index_1, index_2 = [0.01, 0.5, 1.5], [0.02, 0.4, 1.2, 2.0]
+
+    def value(c, d):
+        return 30 * math.sqrt(c) + 12 * d ** 2 + 4 * c * d + 7 * c
+
+    kit = {(a, b): value(a, b) for a in index_1 for b in index_2}
+    scans = []
+    for line in placement.scan_lines(index_1, index_2):
+        scans.append(Scan(line.axis, line.at, line.slews, [value(*key) for key in line.keys()]))
+    predict = placement.Predictor(index_1, index_2, kit, scans)
+    slews_1, slews_2 = scans[0].slews, scans[3].slews
+    # off the grid in both axes, then in the last interval of both
+    for key in ((slews_1[3], slews_2[5]), (slews_1[-2], slews_2[-2])):
+        assert key[0] not in index_1 and key[1] not in index_2
+        assert predict(key) == pytest.approx(value(*key), abs=1e-9)
+        assert abs(predict.kit(key) - value(*key)) > 0.1
