@@ -446,3 +446,47 @@ def test_report_gives_the_last_round_as_its_final_grid():
         row = rows[offgrid._printed(point.key)]
         assert row["axis"] == worst["axis"]
         assert f"{row['difference']:+.1f}" == f"{worst['difference']:+.1f}"
+
+
+# line scans of a flop's tables
+
+def _scan_run(monkeypatch, lost=None):
+    """scan_tables of the IHP flop on runs that come back at once: every search ends at 100 ps
+    plus its slews, but for the entry lost, which has no value."""
+    from ocflop import char
+    from ocflop.kit import load_kit
+    from ocflop.measure import searches
+
+    kit = load_kit("ihp-sg13g2")
+    grids = char.constraint_grids(kit, DFRBP, frozen=False)
+    kit_values = {grid.case_name: {key: 100.0 for key in grid.kit_keys()} for grid in grids}
+    monkeypatch.setattr(refine.jobs, "run_decks",
+                        lambda decks, *args, **kwargs: [types.SimpleNamespace(lines=[("STEP", {})] * 3) for _ in decks])
+
+    def parse(result, plan):
+        values = [None if lost and (planned.case_name, planned.point.key) == lost else
+                  100.0 + sum(planned.point.key) for planned in plan]
+        return values, ["no straddle" if value is None else "" for value in values], []
+
+    monkeypatch.setattr(searches, "parse_search", parse)
+    return refine.scan_tables(kit, DFRBP, grids, kit_values)
+
+
+def test_scans_run_three_lines_an_axis_and_share_the_crossings(monkeypatch):
+    scans, (count, steps) = _scan_run(monkeypatch)
+    assert sorted(scans) == ["DF-QF", "DF-QR", "DR-QF", "DR-QR"]
+    for lines in scans.values():
+        assert [(scan.axis, scan.at) for scan in lines] == [
+            (1, 0.0186), (1, 0.51636), (1, 2.5074), (2, 0.0186), (2, 0.51636), (2, 2.5074)]
+        for scan in lines:
+            assert len(scan.slews) == 26
+            keys = [(slew, scan.at) if scan.axis == 1 else (scan.at, slew) for slew in scan.slews]
+            assert scan.values == [100.0 + sum(key) for key in keys]
+    # 6 lines of 26 slews a table, less the 9 points where two lines cross
+    assert count == 4 * (6 * 26 - 9)
+    assert steps == 3 * 12
+
+
+def test_a_scan_entry_without_a_value_fails(monkeypatch):
+    with pytest.raises(refine.spice.SpiceError, match=r"DR-QF scan at \(0.0186, 0.51636\): no straddle"):
+        _scan_run(monkeypatch, lost=("DR-QF", (0.0186, 0.51636)))
