@@ -164,21 +164,21 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
     # constraint tables: the kit's own points in one deck, the points the structure adds after it
     grids = constraint_grids(kit, cell)
     wanted = None if selection is None else set(selection.constraint_entries())
-    search_decks, plan, search_tables = [], [], []
+    kit_decks, plan, search_tables = [], [], []
     if grids:
         search_deck, plan, search_tables = kit_points_deck(kit, cell, grids, predictions, wanted)
-        search_decks = [search_deck]
+        kit_decks = [search_deck]
 
     cap_slew = min(shape.index_1, key=lambda slew: abs(slew - 0.1))
     cap_deck, cap_pins = delays.capacitance_deck(kit, cell, corner, cap_slew)
 
     # the search deck is by far the longest, so it starts first
-    decks = search_decks + delay_decks + [cap_deck]
+    decks = kit_decks + delay_decks + [cap_deck]
     results = jobs.run_decks(decks, build, jobs_count, label=cell, keep_errors=True)
     counts["decks"] = len(decks)
 
     # CLK->Q
-    delay_results = results[len(search_decks):len(search_decks) + len(delay_decks)]
+    delay_results = results[len(kit_decks):len(kit_decks) + len(delay_decks)]
     failed = [r for r in delay_results if isinstance(r, Exception)]
     if failed:
         missing.append(Missing(cell, f"{roles.clock}->{roles.q} delay and slew", str(failed[0])))
@@ -194,7 +194,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
                                      entry[quantity], result.deck_hash))
 
     # constraints on the kit's points
-    result = results[0] if search_decks else None
+    result = results[0] if kit_decks else None
     found = {}
     if isinstance(result, Exception):
         for name, case, grid, _ in search_tables:

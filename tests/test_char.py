@@ -136,3 +136,30 @@ def test_rows_of_a_selection_hold_only_its_entries():
                        if grid.slews(key) in wanted}}
     rows = char.constraint_rows("typ", "nokit_dff", ROLES, _search_tables(grid, wanted), found)
     assert sorted((row["index_1"], row["index_2"]) for row in rows) == [(0.01, 0.02), (1.5, 2.0)]
+
+
+def test_characterise_flop_writes_every_constraint_entry_of_the_frozen_grids(monkeypatch):
+    # every run comes back at once, each search at 100 ps plus its two slews, so the whole path
+    # from decks to rows runs without ngspice
+    import types
+
+    from ocflop import char as module
+    from ocflop.measure import delays, searches
+
+    kit = load_kit("ihp-sg13g2")
+    cell = "sg13g2_dfrbp_1"
+    result = types.SimpleNamespace(lines=[], deck_hash="cafe", records=lambda kind: [])
+    monkeypatch.setattr(module.jobs, "run_decks", lambda decks, *args, **kwargs: [result] * len(decks))
+    monkeypatch.setattr(searches, "parse_search", lambda result, plan: (
+        [100.0 + sum(planned.point.key) for planned in plan], [""] * len(plan), []))
+    monkeypatch.setattr(delays, "parse_delay", lambda *args, **kwargs: [])
+    monkeypatch.setattr(delays, "parse_capacitance", lambda *args, **kwargs: {})
+    predictions = {name: 100.0 for name in module.search_decks.TABLE_ORDER}
+    outcome = module.characterise_flop(kit, cell, predictions=predictions)
+    assert outcome.missing == []
+    frame = outcome.frame
+    for grid in module.constraint_grids(kit, cell):
+        rows = frame[(frame["timing_type"] == grid.timing_type) & (frame["quantity"] == grid.quantity)]
+        assert len(rows) == len(grid.keys())
+        for row in rows.itertuples():
+            assert row.value == pytest.approx((100.0 + row.index_1 + row.index_2) / 1000.0)
