@@ -229,7 +229,9 @@ def _move_report(kit, cell, runs, args):
     (old_label, old_tree, _), (_, _, this_folder) = runs
     committed = tables.read_csv(Path(old_tree) / "data" / kit.short / f"{corner}.csv.gz")
     fresh = tables.read_csv(this_folder / "build" / "data" / kit.short / f"{corner}.csv.gz")
-    both = searchbench.moves(fresh[fresh["cell"] == cell], committed[committed["cell"] == cell])
+    required = {(grid.timing_type, grid.quantity): grid.kit_keys()
+                for grid in char.constraint_grids(kit, cell, frozen=False)}
+    both = searchbench.moves(fresh[fresh["cell"] == cell], committed[committed["cell"] == cell], required)
     lines = [f"Constraint entries against the data committed at {old_label}, in ps:", "",
              "| table | largest move | at index_1, index_2 |", "|---|---|---|"]
     for timing_type, quantity, index_1, index_2, move in searchbench.largest_moves(both):

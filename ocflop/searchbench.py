@@ -163,17 +163,25 @@ def table(costs):
 MOVE_KEY = ["cell", "pin", "related_pin", "timing_type", "quantity", "index_1", "index_2"]
 
 
-def moves(fresh, committed):
+def moves(fresh, committed, required):
     """Constraint entries that both runs hold, fresh against committed, in ps, one row an entry.
-    A refined grid adds entries and may leave a table out, but every committed entry of a table
-    that the fresh run has must be there."""
+    A grid placed afresh holds other added points than the committed one, so only the entries
+    both hold are compared. required gives the index pairs of each (timing_type, quantity) that
+    both must hold, the kit's own points."""
     tables = ["cell", "pin", "related_pin", "timing_type", "quantity"]
     constraints = committed[committed["quantity"].str.endswith("_constraint")]
-    kept = constraints.merge(fresh[tables].drop_duplicates(), on=tables)
-    both = fresh.merge(kept, on=MOVE_KEY, suffixes=("", "_committed"))
+    both = fresh.merge(constraints, on=MOVE_KEY, suffixes=("", "_committed"))
     both = both[both["quantity"].str.endswith("_constraint")].copy()
-    if len(both) != len(kept):
-        raise BenchError("the fresh constraint entries lack some of the committed ones")
+    shared = constraints.merge(fresh[tables].drop_duplicates(), on=tables)
+    for (timing_type, quantity), table in shared.groupby(["timing_type", "quantity"]):
+        held = both[(both["timing_type"] == timing_type) & (both["quantity"] == quantity)]
+        pairs = set(zip(held["index_1"], held["index_2"]))
+        lost = sorted(set(required.get((timing_type, quantity), ())) - pairs)
+        if lost:
+            raise BenchError(f"{timing_type} {quantity}: the fresh and committed entries do not both hold "
+                             f"the kit points {lost}")
+    if both.empty:
+        raise BenchError("the fresh and committed runs hold no constraint entry in common")
     both["move"] = (both["value"] - both["value_committed"]) * 1000.0
     return both
 

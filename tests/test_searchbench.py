@@ -114,23 +114,29 @@ def _constraints(values, quantity="rise_constraint"):
 ])
 def test_largest_move_of_a_table_keeps_its_sign_in_both_orders(fresh, at, move):
     committed = _constraints([(0.01, -0.0200), (0.5, -0.0800)])
-    both = searchbench.moves(_constraints(fresh), committed)
+    both = searchbench.moves(_constraints(fresh), committed, KIT_POINTS)
     [(timing_type, quantity, _, index_2, found)] = searchbench.largest_moves(both)
     assert (timing_type, quantity, index_2) == ("hold_rising", "rise_constraint", at)
     assert found == pytest.approx(move)
 
 
-def test_moves_refuse_grids_that_differ():
+KIT_POINTS = {("hold_rising", "rise_constraint"): [(0.01, 0.01), (0.01, 0.5)]}
+
+
+def test_moves_refuse_grids_that_do_not_both_hold_the_kit_points():
     committed = _constraints([(0.01, -0.0200), (0.5, -0.0800)])
     fresh = _constraints([(0.01, -0.0200), (1.5, -0.0800)])
-    with pytest.raises(searchbench.BenchError, match="lack some of the committed ones"):
-        searchbench.moves(fresh, committed)
+    with pytest.raises(searchbench.BenchError, match=r"do not both hold the kit points \[\(0.01, 0.5\)\]"):
+        searchbench.moves(fresh, committed, KIT_POINTS)
+    with pytest.raises(searchbench.BenchError, match="no constraint entry in common"):
+        searchbench.moves(_constraints([(0.3, -0.0200)]), committed, {})
 
 
-def test_moves_of_a_refined_grid_are_those_both_hold():
-    committed = _constraints([(0.01, -0.0200), (0.5, -0.0800)])
-    fresh = _constraints([(0.01, -0.0201), (0.255, -0.0500), (0.5, -0.0805)])
-    both = searchbench.moves(fresh, committed)
+def test_moves_of_grids_placed_apart_are_those_both_hold():
+    # the committed grid holds 0.255 and the fresh one 0.3; only the kit points are compared
+    committed = _constraints([(0.01, -0.0200), (0.255, -0.0500), (0.5, -0.0800)])
+    fresh = _constraints([(0.01, -0.0201), (0.3, -0.0550), (0.5, -0.0805)])
+    both = searchbench.moves(fresh, committed, KIT_POINTS)
     assert sorted(both["index_2"]) == [0.01, 0.5]
     assert sorted(both["move"].round(6)) == [-0.5, -0.1]
 
@@ -203,5 +209,5 @@ def test_a_commit_unpacks_with_its_own_search_code(tmp_path):
 def test_moves_leave_out_a_table_that_the_fresh_run_left_out():
     committed = pd.concat([_constraints([(0.01, -0.0200), (0.5, -0.0800)]),
                            _constraints([(0.01, -0.0300), (0.5, -0.0900)], "fall_constraint")])
-    both = searchbench.moves(_constraints([(0.01, -0.0201), (0.5, -0.0805)]), committed)
+    both = searchbench.moves(_constraints([(0.01, -0.0201), (0.5, -0.0805)]), committed, KIT_POINTS)
     assert set(both["quantity"]) == {"rise_constraint"} and len(both) == 2
