@@ -323,7 +323,7 @@ def test_frozen_grid_must_hold_the_kit_points(tmp_path):
 
 def test_committed_structure_holds_every_kit_point():
     # every committed kit file's refined grids keep the kit's own index values
-    from ocflop import char
+    from ocflop import char, placement
     from ocflop.cli import FLOPS
 
     for name in KNOWN_KITS:
@@ -331,7 +331,7 @@ def test_committed_structure_holds_every_kit_point():
         for cell in FLOPS[kit.short]:
             for grid in char.constraint_grids(kit, cell):
                 assert set(grid.kit_keys()) <= set(grid.keys())
-                assert len(grid.shape.index_1) <= 9 and len(grid.shape.index_2) <= 9
+                assert max(len(grid.shape.index_1), len(grid.shape.index_2)) <= placement.MAX_POINTS
 
 
 DATA = {"sky130": "data/sky130/tt_025C_1v80.csv.gz", "ihp": "data/ihp/typ_1p20V_25C.csv.gz"}
