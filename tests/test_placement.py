@@ -244,3 +244,34 @@ def test_predictor_is_exact_off_the_grid_for_a_sum_of_bends_and_a_bilinear_term(
         assert key[0] not in index_1 and key[1] not in index_2
         assert predict(key) == pytest.approx(value(*key), abs=1e-9)
         assert abs(predict.kit(key) - value(*key)) > 0.1
+
+
+# the IHP hold table, D rising, from its committed scans
+
+def test_ihp_hold_placed_per_axis_misses_at_a_centre_and_in_two_dimensions_does_not():
+    import tomllib
+    from pathlib import Path
+
+    fixture = tomllib.loads((Path(__file__).parent / "cases" / "placement" / "ihp_hold_rise_scans.toml").read_text())
+    scans = [Scan(scan["axis"], scan["at"], scan["slews"], scan["values"]) for scan in fixture["scan"]]
+    kit = [0.0186, 0.51636, 1.263, 2.5074]
+    for scan in scans:
+        placement.checked(scan, kit)
+    alone = [placement.place_alone([scan for scan in scans if scan.axis == axis], kit) for axis in (1, 2)]
+    assert all(axis is not None for axis in alone)
+    # 11 x 11, each axis within 1.5 ps alone, puts a cell 2.4 ps off on the scans
+    assert [len(axis.points) for axis in alone] == [11, 11]
+    per_axis = placement.cell_errors(scans, alone[0].points, alone[1].points)
+    assert max(per_axis.values()) > 2.0
+
+    placed = placement.place(scans, kit, kit)
+    assert placed is not None and placed.bound == 1.5
+    assert max(placement.cell_errors(scans, placed.index_1, placed.index_2).values()) <= 1.5
+    assert set(kit) <= set(placed.index_1) and set(kit) <= set(placed.index_2)
+    # the grid the kit file holds for this table is this placement, which round 1 found within 2 ps
+    from ocflop import char
+    from ocflop.kit import load_kit
+
+    grid = next(grid for grid in char.constraint_grids(load_kit("ihp-sg13g2"), "sg13g2_dfrbp_1")
+                if grid.case_name == "DR-QF")
+    assert (list(grid.shape.index_1), list(grid.shape.index_2)) == (placed.index_1, placed.index_2)
