@@ -232,6 +232,8 @@ def _move_report(kit, cell, runs, args):
     required = {(grid.timing_type, grid.quantity): grid.kit_keys()
                 for grid in char.constraint_grids(kit, cell, frozen=False)}
     both = searchbench.moves(fresh[fresh["cell"] == cell], committed[committed["cell"] == cell], required)
+    if both.empty:
+        return [f"The data committed at {old_label} holds no constraint table of {cell}, so no entry is compared."]
     lines = [f"Constraint entries against the data committed at {old_label}, in ps:", "",
              "| table | largest move | at index_1, index_2 |", "|---|---|---|"]
     for timing_type, quantity, index_1, index_2, move in searchbench.largest_moves(both):

@@ -180,7 +180,7 @@ def moves(fresh, committed, required):
         if lost:
             raise BenchError(f"{timing_type} {quantity}: the fresh and committed entries do not both hold "
                              f"the kit points {lost}")
-    if both.empty:
+    if both.empty and not shared.empty:
         raise BenchError("the fresh and committed runs hold no constraint entry in common")
     both["move"] = (both["value"] - both["value_committed"]) * 1000.0
     return both

@@ -132,6 +132,13 @@ def test_moves_refuse_grids_that_do_not_both_hold_the_kit_points():
         searchbench.moves(_constraints([(0.3, -0.0200)]), committed, {})
 
 
+def test_moves_against_data_without_the_table_are_none():
+    # the committed data left the table out, so nothing is compared and nothing is refused
+    committed = _constraints([(0.01, -0.0200)], quantity="fall_constraint")
+    both = searchbench.moves(_constraints([(0.01, -0.0201), (0.5, -0.0805)]), committed, KIT_POINTS)
+    assert both.empty
+
+
 def test_moves_of_grids_placed_apart_are_those_both_hold():
     # the committed grid holds 0.255 and the fresh one 0.3; only the kit points are compared
     committed = _constraints([(0.01, -0.0200), (0.255, -0.0500), (0.5, -0.0800)])
