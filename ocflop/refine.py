@@ -511,6 +511,16 @@ def _placement_lines(table):
     for name, axis in zip(table.variables, (first, second)):
         lines.append(f"| {name} | {_values(axis.points)} | {axis.above:.2f} | {axis.below:.2f} |")
     lines += ["", f"On the scans a cell lies at worst {placed.combined:.2f} ps off.", ""]
+    grouped = placement.by_axis(table.scans)
+    alone = [placement.place_alone(grouped[axis], table.fixed[axis - 1], placement.BOUND_PS, MAX_POINTS)
+             for axis in (1, 2)]
+    if any(axis is None for axis in alone):
+        lines += [f"Placed per slew alone, one slew would need more than {MAX_POINTS} points.", ""]
+    else:
+        worst = max(placement.cell_errors(table.scans, alone[0].points, alone[1].points).values())
+        lines += [f"Placed per slew alone, each slew within {placement.BOUND_PS:g} ps of its own scans, the grid "
+                  f"would be {len(alone[0].points)} x {len(alone[1].points)} with a cell {worst:.2f} ps off "
+                  f"on the scans.", ""]
     return lines
 
 
