@@ -490,3 +490,23 @@ def test_scans_run_three_lines_an_axis_and_share_the_crossings(monkeypatch):
 def test_a_scan_entry_without_a_value_fails(monkeypatch):
     with pytest.raises(refine.spice.SpiceError, match=r"DR-QF scan at \(0.0186, 0.51636\): no straddle"):
         _scan_run(monkeypatch, lost=("DR-QF", (0.0186, 0.51636)))
+
+
+def test_report_keeps_the_scans_and_the_placement():
+    from ocflop import placement
+
+    table = _scanned(_kinked, [0.01, 1.5])
+    table.placed = placement.place(table.scans, KINK_KIT, KINK_KIT)
+    table.index_1, table.index_2 = list(table.placed.index_1), list(table.placed.index_2)
+    table.values.update({key: _kinked(*key) for key in table.keys()})
+    _run(table, _kinked)
+    grids = [types.SimpleNamespace(timing_type="setup_rising", quantity="rise_constraint")]
+    text = "\n".join(refine.report_lines("nokit_dff", [table], grids, "a test",
+                                         costs=[("scans", 10, 100), ("round 1", 5, 20)]))
+    assert "| all | 15 | 120 |" in text
+    # a scan row: the slew and the value of each of the three lines at it
+    slew = table.scans[0].slews[4]
+    values = " | ".join(f"{scan.values[4]:.1f}" for scan in table.scans if scan.axis == 1)
+    assert f"| {slew:g} | {values} |" in text
+    assert f"Placed {len(table.index_1)} x {len(table.index_2)} within 1.5 ps." in text
+    assert "Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be" in text
