@@ -1,6 +1,6 @@
 # Constraint grids of sky130_fd_sc_hd__dfrtp_4
 
-Made by `ocflop --build build/refine3-sky130 midpoints --kit sky130 --jobs 4 --report reports/sky130/constraint_midpoints.md --write-kit` at commit 6e1d438 on 2026-12-21.
+Made by `ocflop --build build/refine3-sky130 midpoints --kit sky130 --jobs 2 --report reports/sky130/constraint_midpoints.md --write-kit` at commit 8b95f50 on 2026-12-21.
 
 Each table is first scanned at 0.1 ps along three lines of each slew, at the other slew's first, middle and last kit point. Its grid is placed from the scans with the kit's points kept: the smallest grid, by entries, whose every cell lies within 1.5 ps of the scans, where a cell's error is the error of its interval of one slew plus that of the other when the two have the same sign. Each round then bisects every cell centre and the midpoint of every interval on every grid line, and compares each with what STA reads there, bilinear interpolation of the grid. A point "midpoint of X" halves an interval of the slew X on a grid line of the other slew. A midpoint more than 2 ps off mends its own interval, and a centre more than 2 ps off whose four edge midpoints pass mends the interval of the slew whose edge midpoints lie further off, or of the other slew when that one cannot. An interval is mended by moving one of its two points to a scanned slew inside it, when the two intervals that point then bounds stay within 1.5 ps of the scans and the point is neither a kit point nor moved before. Otherwise it gains the scanned slew where the scans lie furthest from interpolation, while its axis holds fewer than 13 points. The next round judges the new grid. The kit's own points come from the same deck as in `ocflop char`, every other entry from a search bracketed by the scans. Times are in ps and slews in ns. The difference is the interpolated value less the simulated one.
 
@@ -85,6 +85,8 @@ Placed 9 x 9 within 1.5 ps.
 | constrained_pin_transition | 0.01, 0.108, 0.206, 0.33667, 0.5, 0.625, 0.875, 1.125, 1.5 | 0.00 | 1.10 |
 
 On the scans a cell lies at worst 1.23 ps off.
+
+Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be 9 x 9 with a cell 1.23 ps off on the scans.
 
 ### Round 1, 9 x 9
 
@@ -388,6 +390,8 @@ Placed 8 x 8 within 1.5 ps.
 
 On the scans a cell lies at worst 1.46 ps off.
 
+Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be 8 x 8 with a cell 1.46 ps off on the scans.
+
 ### Round 1, 8 x 8
 
 related_pin_transition: 0.01, 0.075333, 0.14067, 0.27133, 0.5, 0.75, 1.125, 1.5
@@ -642,6 +646,8 @@ Placed 11 x 8 within 1.5 ps.
 | constrained_pin_transition | 0.01, 0.075333, 0.304, 0.5, 0.625, 0.875, 1.125, 1.5 | 0.55 | 1.37 |
 
 On the scans a cell lies at worst 1.45 ps off.
+
+Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be 9 x 8 with a cell 2.40 ps off on the scans.
 
 ### Round 1, 11 x 8
 
@@ -963,6 +969,8 @@ Placed 8 x 11 within 1.5 ps.
 | constrained_pin_transition | 0.01, 0.042667, 0.075333, 0.23867, 0.36933, 0.5, 0.625, 0.75, 1, 1.25, 1.5 | 1.20 | 0.00 |
 
 On the scans a cell lies at worst 1.47 ps off.
+
+Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be 8 x 8 with a cell 2.37 ps off on the scans.
 
 ### Round 1, 8 x 11
 
