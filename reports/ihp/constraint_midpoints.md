@@ -1,6 +1,6 @@
 # Constraint grids of sg13g2_dfrbp_1
 
-Made by `ocflop --build build/refine3-ihp midpoints --kit ihp-sg13g2 --jobs 4 --report reports/ihp/constraint_midpoints.md --write-kit` at commit 6e1d438 on 2026-12-21.
+Made by `ocflop --build build/refine3-ihp midpoints --kit ihp-sg13g2 --jobs 2 --report reports/ihp/constraint_midpoints.md --write-kit` at commit 9e12960 on 2026-12-21.
 
 Each table is first scanned at 0.1 ps along three lines of each slew, at the other slew's first, middle and last kit point. Its grid is placed from the scans with the kit's points kept: the smallest grid, by entries, whose every cell lies within 1.5 ps of the scans, where a cell's error is the error of its interval of one slew plus that of the other when the two have the same sign. Each round then bisects every cell centre and the midpoint of every interval on every grid line, and compares each with what STA reads there, bilinear interpolation of the grid. A point "midpoint of X" halves an interval of the slew X on a grid line of the other slew. A midpoint more than 2 ps off mends its own interval, and a centre more than 2 ps off whose four edge midpoints pass mends the interval of the slew whose edge midpoints lie further off, or of the other slew when that one cannot. An interval is mended by moving one of its two points to a scanned slew inside it, when the two intervals that point then bounds stay within 1.5 ps of the scans and the point is neither a kit point nor moved before. Otherwise it gains the scanned slew where the scans lie furthest from interpolation, while its axis holds fewer than 13 points. The next round judges the new grid. The kit's own points come from the same deck as in `ocflop char`, every other entry from a search bracketed by the scans. Times are in ps and slews in ns. The difference is the interpolated value less the simulated one.
 
@@ -89,6 +89,8 @@ Placed 11 x 11 within 1.5 ps.
 | related_pin_transition | 0.0186, 0.050693, 0.082787, 0.17907, 0.30744, 0.51636, 0.75093, 1.0019, 1.263, 1.7546, 2.5074 | 1.33 | 0.00 |
 
 On the scans a cell lies at worst 1.35 ps off.
+
+Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be 11 x 11 with a cell 1.43 ps off on the scans.
 
 ### Round 1, 11 x 11
 
@@ -507,6 +509,8 @@ Placed 13 x 13 within 1.5 ps.
 | related_pin_transition | 0.0186, 0.050693, 0.082787, 0.11488, 0.17907, 0.27535, 0.33953, 0.43581, 0.51636, 0.75093, 1.263, 1.7546, 2.5074 | 0.60 | 0.54 |
 
 On the scans a cell lies at worst 1.45 ps off.
+
+Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be 11 x 11 with a cell 2.40 ps off on the scans.
 
 ### Round 1, 13 x 13
 
@@ -1062,6 +1066,8 @@ Placed 10 x 12 within 1.5 ps.
 
 On the scans a cell lies at worst 1.50 ps off.
 
+Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be 10 x 11 with a cell 1.51 ps off on the scans.
+
 ### Round 1, 10 x 12
 
 constrained_pin_transition: 0.0186, 0.17907, 0.33953, 0.51636, 0.75093, 1.0019, 1.263, 1.5037, 2.0055, 2.5074
@@ -1476,6 +1482,8 @@ Placed 11 x 13 within 1.5 ps.
 | related_pin_transition | 0.0186, 0.082787, 0.14697, 0.17907, 0.21116, 0.27535, 0.40372, 0.51636, 0.75093, 1.0019, 1.263, 1.7546, 2.5074 | 0.25 | 1.25 |
 
 On the scans a cell lies at worst 1.50 ps off.
+
+Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be 11 x 10 with a cell 2.55 ps off on the scans.
 
 ### Round 1, 11 x 13
 
