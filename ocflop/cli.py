@@ -194,7 +194,7 @@ def cmd_bench_search(args):
         if not searchbench.finished(process.wait(), folder, args.refine):
             print(f"ocflop: {command} at {label} failed, see {folder / 'char.out'}", file=sys.stderr)
             return 1
-        costs.append(searchbench.measure(label, folder, log))
+        costs.append(searchbench.measure(label, folder, log, searches_needed=label == head))
 
     lines = searchbench.table(costs)
     if args.against and not args.refine:
@@ -210,9 +210,12 @@ def cmd_bench_search(args):
         if args.refine:
             summary += f", {new.points / old.points:.2f}, {new.transients / old.transients:.2f} and " \
                        f"{new.search_cpu / old.search_cpu:.2f} times {old.label}"
-        else:
+        elif old.points:
             summary += f", {new.transients_a_point / old.transients_a_point:.2f} and " \
                        f"{new.cpu_a_point / old.cpu_a_point:.2f} times {old.label}"
+        else:
+            summary += f"; {old.label} searched no constraint point, and the whole run takes " \
+                       f"{new.total_cpu / old.total_cpu:.2f} times its CPU"
     print("\n".join(lines))
     if args.report:
         Path(args.report).write_text("\n".join([f"Made by {line}.", ""] + lines) + "\n")

@@ -1,6 +1,7 @@
 """Cost of the constraint searches of one flop, this tree against an earlier commit."""
 
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -51,11 +52,11 @@ class Cost:
 
     @property
     def transients_a_point(self):
-        return self.transients / self.points
+        return self.transients / self.points if self.points else math.nan
 
     @property
     def cpu_a_point(self):
-        return self.search_cpu / self.points
+        return self.search_cpu / self.points if self.points else math.nan
 
 
 def export_commit(commit, folder):
@@ -117,8 +118,14 @@ def finished(code, folder, refine=False):
     return code == 0 or (refine and code == 1 and (Path(folder) / "midpoints.md").is_file())
 
 
-def measure(label, folder, log):
-    """Constraint points, their transients and CPU from the wrapper's log, one record a run."""
+# decks that search constraints: char's and the refinement's searches, and the line scans
+SEARCH_DECKS = ("search_", "scan_")
+
+
+def measure(label, folder, log, searches_needed=True):
+    """Constraint points, their transients and CPU from the wrapper's log, one record a run. A
+    run without a constraint search fails unless searches_needed is off, for an earlier commit
+    whose Liberty held no constraint table."""
     if not log.exists():
         raise BenchError(f"{label}: no ngspice run was recorded in {log}")
     points = transients = seed = 0
@@ -136,7 +143,7 @@ def measure(label, folder, log):
         if name == "--version":
             continue
         total_cpu += cpu
-        if name.startswith("search_"):
+        if name.startswith(SEARCH_DECKS):
             search_decks += 1
             points += counts["RESULT"]
             transients += counts["STEP"] + counts["REF"]
@@ -144,7 +151,7 @@ def measure(label, folder, log):
         elif name.startswith("sweep_"):
             seed += counts["POINT"]
             seed_cpu += cpu
-    if not points:
+    if not points and searches_needed:
         raise BenchError(f"{label}: the run has no constraint search")
     return Cost(label, points, transients, search_decks, search_cpu, seed, seed_cpu, total_cpu)
 
@@ -154,8 +161,8 @@ def table(costs):
              "CPU s a point | bench sweep transients | whole run CPU s |",
              "|---|---|---|---|---|---|---|---|"]
     for cost in costs:
-        lines.append(f"| {cost.label} | {cost.points} | {cost.search_decks} | {cost.transients} | "
-                     f"{cost.transients_a_point:.2f} | {cost.cpu_a_point:.2f} | "
+        each = (f"{cost.transients_a_point:.2f} | {cost.cpu_a_point:.2f}" if cost.points else "none | none")
+        lines.append(f"| {cost.label} | {cost.points} | {cost.search_decks} | {cost.transients} | {each} | "
                      f"{cost.seed_transients} | {cost.total_cpu:.0f} |")
     return lines
 

@@ -81,6 +81,20 @@ def test_cost_of_a_run_without_a_search_fails(tmp_path):
         searchbench.measure("this", tmp_path, log)
 
 
+def test_cost_of_an_earlier_run_without_a_search_has_no_figure_a_point(tmp_path):
+    log = _records(tmp_path, [_record("sweep_x_DR-QR.sp", 2.0, point=3), _record("delay_x.sp", 1.5, point=1)])
+    cost = searchbench.measure("earlier", tmp_path, log, searches_needed=False)
+    assert cost.points == 0 and math.isnan(cost.transients_a_point) and math.isnan(cost.cpu_a_point)
+    assert "| earlier | 0 | 0 | 0 | none | none | 3 | 4 |" in searchbench.table([cost])
+
+
+def test_cost_counts_the_line_scans_as_searches(tmp_path):
+    log = _records(tmp_path, [_record("scan_x_DR_0.sp", 6.0, step=10, ref=1, result=1),
+                              _record("search_x_DR-QR_round1_0.sp", 3.0, step=4, result=1)])
+    cost = searchbench.measure("this", tmp_path, log)
+    assert (cost.points, cost.transients, cost.search_decks, cost.search_cpu) == (2, 15, 2, 9.0)
+
+
 @pytest.mark.parametrize("line", [
     '{"deck": "search_x_4_tables.sp", "cpu": 9.0}',
     '{"deck": "search_x_4_tables.sp", "cpu": 9.0, "STEP": 3, "REF": 1, "RESULT": "two", "POINT": 0}',
