@@ -266,7 +266,8 @@ Fourth review
 
 The fourth reading (issue 17) found with a testbench written apart from the project's code that
 the sky130 D tables miss between their points where neither the refinement nor the off-grid gate
-looked. R19 to R23 belong to the next issues and are not built here.
+looked. R19 was built with issue 18. R20 to R23 belong to the surrogate, the budgets and CI, and
+each stands on ``signoff/pending`` until its part is built.
 
 .. list-table:: Fourth review
    :header-rows: 1
@@ -298,3 +299,66 @@ looked. R19 to R23 belong to the next issues and are not built here.
        the worst midpoint of each axis is picked in either order. The CI gate (``ocflop offgrid``
        in ``.ci/run``). Planted faults ``refine_centres_only``,
        ``centre_split_on_the_nearer_axis`` and ``offgrid_midpoints_left_unjudged``.
+   * - R19
+     - Midpoint splits cannot meet 2 ps on IHP within 9 points an axis, and a per-axis placement
+       does not bound centres.
+     - The review's figures: midpoint splits at 9 x 9 left 2.1 to 3.4 ps, and its 1.5 ps per-axis
+       placement of the IHP hold table (11 x 9) still put 6 centres past 2 ps. Fixed.
+       ``ocflop midpoints`` now scans each D table at 0.1 ps along three lines an axis and places
+       the grid from the scans in two dimensions, adding errors of one sign over the two slews,
+       before it judges every centre and edge midpoint. Run at ``6e1d438`` on both flops
+       (``reports/<kit>/constraint_midpoints.md``): every table met 2 ps in its first round, with
+       no point moved or added. IHP setup 11 x 11 and 10 x 12, hold 13 x 13 and 11 x 13, worst
+       centres −1.75 to +1.875 ps and worst edge midpoints −1.75 to +1.5 ps; sky130 9 x 9, 8 x 8,
+       11 x 8 and 8 x 11. Placed per slew alone, the IHP hold table, D rising, takes 11 x 11 and
+       leaves a cell 2.40 ps off on its scans. All eight tables are in the Liberty.
+     - Scans at 0.1 ps on three lines an axis; the grid chosen in two dimensions within 1.5 ps
+       with same-sign errors summed and the kit's points kept; a miss first moves a point, then
+       adds the scanned slew where the scans bend most; at most 13 points an axis after the moves.
+       ``tests/test_placement.py``: a line with a known optimum, a line just past 1.5 ps, the IHP
+       hold scans (per axis a cell 2.40 ps off, in two dimensions none past 1.5 ps), and a scan
+       with a missing, garbled or out-of-order entry, which fails. ``tests/test_refine.py``: a
+       move before an add, kit points that never move, a point that moves only once, and the most
+       points counted after the moves. ``tests/test_sta_paths.py``: OpenSTA times a two-flop path
+       with its setup and hold checks on each kit's Liberty. Planted faults
+       ``placement_bound_per_axis``, ``move_takes_a_kit_point``, ``scan_missing_value_accepted``
+       and ``added_at_the_midpoint``.
+   * - R20
+     - The held-out off-grid error budget did not close.
+     - The review's figures: 2 ps at the nominal corner stretches to about 2.6 ps at
+       ``eclipse_brownout``, which with 0.5 ps of lattice leaves the surrogate 0.9 ps, while the
+       feasibility study measured 2.44 ps (IHP setup) and 6.9 ps (sky130 setup) at held-out grid
+       points. We have run no corner but the nominal one. Not built yet.
+     - At a held-out corner, interpolation error plus surrogate error plus the 0.5 ps lattice
+       must stay within 4 ps. The frozen grids are judged at the slowest training corner as well
+       as at the nominal one, the surrogate's constraint target is 1.5 ps on interior folds before
+       any held-out run, and a table that misses at a held-out corner is left out there and
+       listed. Pending rows ``ocflop:surrogate:slow_corner_grids``,
+       ``ocflop:surrogate:constraint_target`` and ``ocflop:proof:heldout``.
+   * - R21
+     - The budgets undercounted points and left out the new work.
+     - The review's count: sky130 has 34 constraint searches across its three flops, about
+       1,700 points at 50 a table, and the scans, judging rounds and held-out bisections had no
+       budget row. This issue measured its own part: the scans and judging rounds of both flops
+       in transients (``reports/<kit>/constraint_midpoints.md``, Cost) and a whole nominal
+       corner against ``f342348`` (``reports/<kit>/corner_cost.md``).
+     - Budgets are recounted from measured rates and per-table counts, with rows for scans,
+       judging rounds and held-out points. The scan and enable flops and the held-out points are
+       not measured yet. Pending row ``ocflop:surrogate:budget``.
+   * - R22
+     - CI could not re-search every kit point of every flop within 60 minutes once the scan and
+       enable flops land.
+     - The review's estimate: 430 kit points and 128 to 160 gate bisections, about 65 minutes
+       of CI on 2 cores. CI still re-searches every kit point of the two flops built so far
+       (``tests/cases/ci_points.toml``) and the gate's four points a table, and its time on a
+       clean clone is recorded in the README at every landing. Not built yet.
+     - CI re-searches the four corner entries of every constraint table and every kit entry of
+       one table a flop, and the gate's four points a table; the committed rest is held by its
+       deck hash and value. Pending row ``ocflop:ci:constraint_points``.
+   * - R23
+     - A held-out result chose the training data.
+     - Holds for the plan as it was written. No training or held-out corner has been run. Not
+       built yet.
+     - Two interior training corners run the whole frozen grid, and whether the regression
+       fills the added points is decided there with those points left out of the fit, before any
+       held-out run. Pending row ``ocflop:surrogate:whole_grid_training``.

@@ -311,8 +311,8 @@ def main(argv=None):
     bench_parser.set_defaults(func=cmd_bench)
 
     midpoints_parser = sub.add_parser(
-        "midpoints", help="refine the constraint grids until every cell centre and grid-line midpoint "
-                          "meets interpolation")
+        "midpoints", help="place the constraint grids from line scans and judge them until every cell "
+                          "centre and grid-line midpoint meets interpolation")
     midpoints_parser.add_argument("--kit", required=True)
     midpoints_parser.add_argument("--cells", nargs="*")
     midpoints_parser.add_argument("--jobs", type=int, default=None)

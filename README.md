@@ -155,19 +155,40 @@ the c·x·y part, so its error is a·x(h−x) + b·y(k−y). Where a and b share
 is the cell centre. Where they differ, as in the sky130 hold tables, the centre's two terms cancel
 and the worst point is the midpoint of an edge, on a grid line. So a round judges both.
 
-`ocflop midpoints --kit KIT --write-kit` does this for the kit's flops in rounds. A round
-bisects every cell centre and the midpoint of every interval on every grid line of both axes,
-and compares each with interpolation of the grid, as STA reads it. An edge midpoint more than
-2 ps off splits its own interval at that midpoint (to the kit's five significant digits), across
-the whole table. A centre more than 2 ps off whose four edge midpoints pass splits the axis
-whose two edge midpoints lie further off on average, or the other axis when that one is full. A
-centre with an edge that misses waits for that edge's split. The next round judges the new grid.
-An axis holds at most 9 points. When no axis can take a wanted point, an added point whose two
-intervals merge within 2 ps, at the merged centres and midpoints, makes room for it, at most 4
-times a table. A table that still misses is left out of the written Liberty and stands on
-`signoff/pending` by name with its worst centre and worst edge midpoint.
-`reports/<kit>/constraint_midpoints.md` keeps every round, and every centre and edge midpoint of
-the final grids.
+Midpoint splits could not do this on IHP within 9 points an axis, and line scans showed why: the
+tables bend smoothly, fastest below 0.5 ns, and need their points where they bend. So
+`ocflop midpoints --kit KIT --write-kit` first scans each D table at 0.1 ps along three lines of
+each slew, at the other slew's first, middle and last kit point. A line holds about 25 slews,
+16 of them from the first kit point to 0.5 ns and the kit's own points among them. One deck
+holds a line of the setup and the hold table of one D edge, and each search starts from bilinear
+interpolation of the kit's points.
+
+The grid is then placed from the scans in two dimensions, with both ends and the kit's points
+kept. On a scanned line, an interval's error is how far linear interpolation between its ends
+lies above and below the scans inside it, the worst of the three lines. A cell's error is the
+error of its interval of one slew plus that of its interval of the other where the two have the
+same sign, because at the centre of a cell that bends the same way along both slews the two
+terms add. The placement keeps the smallest grid, by entries and then by points, whose every
+cell lies within 1.5 ps of the scans. That leaves 0.5 ps of the 2 ps to the search lattice. It
+shares the 1.5 ps out between the two slews in steps of 0.05 ps, separately for errors above and
+below, and places each slew by dynamic programming over the scanned slews.
+
+Every round then bisects every cell centre and the midpoint of every interval on every grid line
+of both axes, and compares each with interpolation of the grid, as STA reads it. A point more
+than 2 ps off mends an interval, the worst first. An edge midpoint mends its own interval. A
+centre whose four edge midpoints pass mends its interval of the slew whose two edge midpoints lie
+further off on average, or of the other slew when that one cannot. A centre with an edge that
+misses waits for that edge. An interval is mended first by moving one of its two points to a
+scanned slew inside it, chosen so that the two intervals that point then bounds lie least off on
+the scans, and only when they stay within 1.5 ps. Kit points never move, and a point moves only
+once. Otherwise the interval gains the scanned slew where the scans lie furthest from
+interpolation (its midpoint when no scanned slew lies inside), while its axis holds fewer than
+13 points, counted after the moves. The next round judges the new grid, every search bracketed
+±2 ps around a prediction from the scans: the kit interpolation corrected along each slew by
+what the scans found there. A table that still misses is left out of the written Liberty and
+stands on `signoff/pending` by name with its worst centre and worst edge midpoint.
+`reports/<kit>/constraint_midpoints.md` keeps the scans, the placement, every round and its
+cost in transients, and every centre and edge midpoint of the final grids.
 
 The grids are the first part of each kit's frozen structure. `--write-kit` writes them at the
 end of the kit file, below a line that marks the generated part, as `[[structure.constraint]]`
@@ -182,29 +203,29 @@ table between its points, which only match when each slew is read on the axis it
 names.
 
 The grids of `reports/sky130/constraint_midpoints.md` and `reports/ihp/constraint_midpoints.md`
-(both run at `d06b882`) are below, as points of the CLK slew by points of the D slew for sky130
-and of the D slew by the CLK slew for IHP (each kit's own order), with the worst cell centre and
-the worst edge midpoint of the last round.
+(run at `6e1d438`, and written again from those cached runs at `8b95f50` and `9e12960` with the
+per-slew placement added) are below, as points of the CLK slew by points of the D slew for sky130
+and of the D slew by the CLK slew for IHP (each kit's own order). The worst cell centre and the
+worst edge midpoint are those of the last round, bisected at 0.5 ps.
 
-| kit | table | kit points | refined points | rounds | worst centre (ps) | worst edge midpoint (ps) | in the Liberty |
+| kit | table | kit points | placed points | rounds | worst centre (ps) | worst edge midpoint (ps) | in the Liberty |
 |---|---|---|---|---|---|---|---|
-| sky130 | setup, D rising | 3 x 3 | 9 x 9 | 4 | −1.875 | +2.25 | no |
-| sky130 | hold, D rising | 3 x 3 | 8 x 9 | 4 | +1.25 | −2.0 | yes |
-| sky130 | setup, D falling | 3 x 3 | 9 x 9 | 5 | +2.125 | −2.0 | no |
-| sky130 | hold, D falling | 3 x 3 | 8 x 8 | 3 | −1.375 | −2.0 | yes |
-| IHP | setup, D rising | 4 x 4 | 9 x 9 | 4 | −2.125 | −2.75 | no |
-| IHP | hold, D rising | 4 x 4 | 9 x 9 | 4 | +3.75 | +2.5 | no |
-| IHP | setup, D falling | 4 x 4 | 9 x 9 | 3 | +2.625 | +3.5 | no |
-| IHP | hold, D falling | 4 x 4 | 9 x 9 | 3 | +3.125 | +3.0 | no |
+| sky130 | setup, D rising | 3 x 3 | 9 x 9 | 1 | −1.125 | −1.5 | yes |
+| sky130 | hold, D rising | 3 x 3 | 8 x 8 | 1 | +0.875 | +1.75 | yes |
+| sky130 | setup, D falling | 3 x 3 | 11 x 8 | 1 | −1.5 | −1.5 | yes |
+| sky130 | hold, D falling | 3 x 3 | 8 x 11 | 1 | −1.875 | −2.0 | yes |
+| IHP | setup, D rising | 4 x 4 | 11 x 11 | 1 | +1.625 | −1.75 | yes |
+| IHP | hold, D rising | 4 x 4 | 13 x 13 | 1 | +1.875 | −1.25 | yes |
+| IHP | setup, D falling | 4 x 4 | 10 x 12 | 1 | −1.75 | −1.75 | yes |
+| IHP | hold, D falling | 4 x 4 | 11 x 13 | 1 | +1.625 | +1.5 | yes |
 
-Judged on the grid lines as well, the sky130 setup tables now miss. Setup, D rising, met every
-centre at 8 x 7 under the old rule; at 9 x 9 two midpoints of the CLK interval 0.1325 to
-0.255 ns, on the D lines 0.75 and 1 ns, still lie past 2 ps (the worst 2.25 ps), and no added
-point can move to make room. The IHP flop
-still has no D setup or hold table: its tables bend in both axes almost everywhere below 0.9 ns,
-and midpoint splits reach 9 points an axis with 1 to 10 centres and 7 to 30 edge midpoints
-still past 2 ps. The misses stand on `signoff/pending`. The next step places points where line
-scans show the bend, rather than at midpoints, with up to 13 an axis.
+Every placed grid met 2 ps in its first round, so no point was moved or added, and every D table
+of both flops is in the Liberty. Placed per slew alone, each slew within 1.5 ps on its own, the
+sky130 D falling tables and the IHP hold tables would leave a cell 2.37 to 2.55 ps off on the
+scans, because the two slews bend the same way there. The two-dimensional placement gives those
+tables the 11 x 8, 8 x 11, 13 x 13 and 11 x 13 grids above instead. The IHP D falling setup
+table holds the scanned slew 1.2528 ns next to the kit point 1.263 ns, an interval of 0.01 ns,
+because the scan slews above 0.5 ns are spaced evenly whatever the kit points are.
 
 Because every search ends on the 0.5 ps lattice (see Constraint searches), the refinement,
 `char` and the off-grid gate find the same value at the same point, so the differences in the
