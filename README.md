@@ -285,40 +285,48 @@ of `6373c8e` there, tcQ rises only 0.115 ps per ps near the limit, so the bounda
 ten times as far as `tccq` does (1.1 / 0.115), and the shared reference run gives `tccq` of the
 falling edge 0.085 ps above that deck's own reference (160.244 against 160.159 ps).
 
-### A whole nominal corner on the refined grids
+### A whole nominal corner on the placed grids
 
-`ocflop bench-search --kit sky130 --against f342348 --jobs 2` ran `ocflop char` of `dfrtp_4` on
-the grids of `f342348`, judged at cell centres only, and on the grids judged at every centre
-and edge midpoint (`89fb526`), one after the other while other runs used the other cores
-(`reports/sky130/corner_cost.md`). The corner now searches 136 constraint points in 14 decks
-against 154 in 15, at 0.98 times the transients and 1.00 times the CPU a point, and the whole
-corner takes 0.94 times the CPU (827 against 878 s). It is cheaper because the two setup tables
-that now miss are left out, while the two hold tables grew from 8 x 7 and 7 x 6 points to 8 x 9
-and 8 x 8. Every entry that both runs hold came out the same, to the data's six digits.
+`ocflop bench-search --kit KIT --against f342348 --jobs 4` ran `ocflop char` of each kit's flop on
+the grids of `f342348` and on the grids placed from line scans, one after the other, while other
+runs used the other four cores (`reports/sky130/corner_cost.md` at `9dfca2d` and
+`reports/ihp/corner_cost.md` at `a6c5f8a`).
 
-The IHP corner as written holds no D table, so `ocflop char` of `dfrbp_1` runs 8 decks and 52
-transients, none of them a constraint search.
+| kit | commit | constraint points | search decks | transients a point | CPU s a point | whole run CPU s |
+|---|---|---|---|---|---|---|
+| sky130 | `f342348` | 154 | 15 | 8.41 | 4.28 | 1000 |
+| sky130 | `9dfca2d` | 321 | 31 | 8.13 | 4.01 | 1618 |
+| IHP | `f342348` | 0 | 0 | none | none | 227 |
+| IHP | `a6c5f8a` | 553 | 52 | 8.76 | 7.53 | 4626 |
 
-### The refinement, judged at every centre and edge midpoint
+On sky130 a point takes 0.97 times the transients and 0.94 times the CPU, and the corner holds
+2.1 times the points, because all four tables are in and the D falling ones grew to 11 x 8 and
+8 x 11. The whole corner takes 1.62 times the CPU. Every kit point of the three tables that
+`f342348` held came out the same, to the data's six digits. The IHP corner at `f342348` held no D table, so it ran only
+the delay and capacitance decks. With the four tables back, the whole corner takes 20.4 times
+that CPU, almost all of it in the 553 constraint points.
 
-`ocflop bench-search --kit sky130 --against 02356bb --refine --jobs 4` ran `ocflop midpoints` of
-`dfrtp_4` with the rule that judged centres only (`02356bb`) and with the rule that judges every
-centre and edge midpoint (`67e60c8`), one after the other under `taskset -c 2-7`, while CI ran on
-cores 0 and 1 for the first half of the pair (`reports/sky130/refine_cost.md`). Both start from
-the kit's 3 x 3 grids and an empty cache.
+### The refinement, placed from line scans
 
-| rule | searches | search decks | transients | CPU s of the searches |
-|---|---|---|---|---|
-| centres only (`02356bb`) | 593 | 72 | 4545 | 2555 |
-| centres and edge midpoints (`67e60c8`) | 1128 | 118 | 8690 | 4440 |
+`ocflop bench-search --kit sky130 --against 67e60c8 --refine --jobs 4` ran `ocflop midpoints` of
+`dfrtp_4` with the midpoint rule of `67e60c8` and with the placement from line scans
+(`a6c5f8a`), one after the other on cores 2 to 7 while other runs used the rest
+(`reports/sky130/refine_cost.md`). Both start from the kit's 3 x 3 grids and an empty cache. The
+scan decks count as searches.
 
-The new judging takes 1.90 times the searches, 1.91 times the transients and 1.74 times the CPU
-of the searches. A round of a 9 x 9 grid now judges 208 points, where the old rule judged its 64
-centres and the edge midpoints of the cells that missed; in both, a point judged once is not
-searched again. The benchmark counts the keyword lines of each ngspice run's
-own output, because the refinement of `02356bb` named the decks of every step alike, so its run
-logs on disk were written over from step to step. The refinement now tags the decks of each step
-apart (`step1`, `step2`, ...), and `char` keeps its deck names and hashes. The IHP refinement was not benchmarked this way.
+| rule | searches | search decks | transients | CPU s a search | whole run CPU s |
+|---|---|---|---|---|---|
+| midpoint splits, at most 9 points an axis (`67e60c8`) | 1128 | 118 | 8690 | 3.09 | 3596 |
+| placed from line scans, at most 13 (`a6c5f8a`) | 1684 | 125 | 11921 | 2.90 | 4992 |
+
+The placement takes 1.49 times the searches, 1.37 times the transients and 1.40 times the CPU of
+the searches, and gets all four tables within 2 ps, where the midpoint rule left two out. Each
+refinement report has its own cost table by stage. On sky130 the scans are 540 searches and 5658
+transients, and the one judging round 1108 searches and 5962 transients. On IHP the scans are
+588 searches and 5988 transients, and the one round 1964 searches and 11744 transients. A scan
+search at 0.1 ps takes about 10.5 transients, and a judging search bracketed ±2 ps around the
+scans' prediction about 5.4 on sky130 and 6.0 on IHP. The IHP refinement was not benchmarked
+against the midpoint rule.
 
 ## Repository
 
