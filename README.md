@@ -324,7 +324,7 @@ the searches, and gets all four tables within 2 ps, where the midpoint rule left
 refinement report has its own cost table by stage. On sky130 the scans are 540 searches and 5658
 transients, and the one judging round 1108 searches and 5962 transients. On IHP the scans are
 588 searches and 5988 transients, and the one round 1964 searches and 11744 transients. A scan
-search at 0.1 ps takes about 10.5 transients, and a judging search bracketed ±2 ps around the
+search at 0.1 ps takes 10.2 to 10.5 transients, and a judging search bracketed ±2 ps around the
 scans' prediction about 5.4 on sky130 and 6.0 on IHP. The IHP refinement was not benchmarked
 against the midpoint rule.
 
