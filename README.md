@@ -72,8 +72,8 @@ accepts it while the work is incomplete.
 | `clean` | removes `build/` |
 
 The `ocflop` command itself has `char`, `bench`, `midpoints`, `offgrid`, `data-check` and
-`bench-search`. `midpoints --write-kit` refines the constraint grids and writes them into the kit
-file, and `offgrid` checks a built Liberty's constraint tables between their grid points (see
+`bench-search`. `midpoints --write-kit` places the constraint grids from line scans, judges them
+and writes them into the kit file, and `offgrid` checks a built Liberty's constraint tables between their grid points (see
 Constraint grids). `char --points LIST --committed DATA` simulates only the entries of a list and
 takes every other entry from committed data, which is how CI builds. `bench-search` measures the
 constraint searches against an earlier commit (see Performance).
