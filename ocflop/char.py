@@ -200,7 +200,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
         for name, case, grid, _ in search_tables:
             missing.append(Missing(cell, grid.title, str(result)))
     elif result is not None:
-        counts["transients"] += len(result.records("STEP")) + len(result.records("REF"))
+        counts["transients"] += search_decks.transients([result])
         values, reasons, _ = search_decks.parse_search(result, plan)
         for table_index, (name, case, grid, _) in enumerate(search_tables):
             mine = [(planned, value, reason) for planned, value, reason in zip(plan, values, reasons)
@@ -224,7 +224,7 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
             missing.append(Missing(cell, title, str(result)))
             found.pop(name, None)
             continue
-        counts["transients"] += len(result.records("STEP")) + len(result.records("REF"))
+        counts["transients"] += search_decks.transients([result])
         values, reasons, _ = search_decks.parse_search(result, added_plan)
         bad = [(planned.point.key, reason) for planned, reason in zip(added_plan, reasons) if reason]
         if bad:

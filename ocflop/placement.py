@@ -17,6 +17,8 @@ DENSE = 16
 SPARSE = 9
 # the bound is shared out between the axes in steps of this
 BUDGET_STEP_PS = 0.05
+# the placement gives up past the specification's 4 ps bound on constraints
+MOST_PS = 4.0
 # slews closer than this are the same slew
 SAME_NS = 1e-9
 
@@ -102,31 +104,32 @@ def checked(scan, kit_index):
     return scan
 
 
+def _deviations(scan, low, high):
+    """(slew, interpolation less scan) at every scanned slew inside the interval."""
+    start, end = scan.value(low), scan.value(high)
+    for slew, value in zip(scan.slews, scan.values):
+        if low + SAME_NS < slew < high - SAME_NS:
+            yield slew, start + (slew - low) / (high - low) * (end - start) - value
+
+
 def interval_error(scans, low, high):
     """How far linear interpolation between low and high lies above and below the scans inside
     the interval, at worst over the lines: (above, below), both zero or positive, in ps."""
     above = below = 0.0
     for scan in scans:
-        start, end = scan.value(low), scan.value(high)
-        for slew, value in zip(scan.slews, scan.values):
-            if low + SAME_NS < slew < high - SAME_NS:
-                error = start + (slew - low) / (high - low) * (end - start) - value
-                above, below = max(above, error), max(below, -error)
+        for _, error in _deviations(scan, low, high):
+            above, below = max(above, error), max(below, -error)
     return above, below
 
 
 def largest_error_slew(scans, low, high):
-    """The scanned slew inside an interval where interpolation lies furthest off, the first on a
-    tie, or None when no scanned slew lies inside."""
-    best = None
-    for slew in scans[0].slews:
-        if not low + SAME_NS < slew < high - SAME_NS:
-            continue
-        error = max(abs(scan.value(low) + (slew - low) / (high - low) * (scan.value(high) - scan.value(low))
-                        - scan.value(slew)) for scan in scans)
-        if best is None or error > best[1]:
-            best = (slew, error)
-    return best[0] if best else None
+    """The scanned slew inside an interval where interpolation lies furthest off on any line, the
+    first on a tie, or None when no scanned slew lies inside."""
+    worst = {}
+    for scan in scans:
+        for slew, error in _deviations(scan, low, high):
+            worst[slew] = max(worst.get(slew, 0.0), abs(error))
+    return max(worst, key=lambda slew: (worst[slew], -slew)) if worst else None
 
 
 @dataclass
@@ -240,7 +243,7 @@ def place(scans, fixed_1, fixed_2, bound=BOUND_PS, max_points=MAX_POINTS, step=B
 
 
 def place_within(scans, fixed_1, fixed_2, bound=BOUND_PS, max_points=MAX_POINTS, step=BUDGET_STEP_PS,
-                 most=4.0):
+                 most=MOST_PS):
     """The placement at bound, or when no grid of max_points an axis meets it, at the least bound
     in steps of step that one meets, up to most."""
     planner = Planner(scans, fixed_1, fixed_2, max_points, step)

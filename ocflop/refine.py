@@ -291,11 +291,6 @@ def refine(tables, simulate, bound=BOUND_PS, max_points=MAX_POINTS, progress=Non
 
 # ngspice
 
-def transients(results):
-    """Transients a set of search runs took: every bisection step and every reference run."""
-    return sum(key in ("STEP", "REF") for result in results for key, _ in result.lines)
-
-
 def search_entries(kit, cell, entries, build="build", jobs_count=None, label="searches", tag="added",
                    bracket="given", costs=None):
     """Values in ps of (case name, key, prediction ps) entries of one flop's D tables. With costs,
@@ -314,7 +309,7 @@ def search_entries(kit, cell, entries, build="build", jobs_count=None, label="se
                 raise spice.SpiceError(f"{cell} {case_name} at {key}: {reason}")
             values[position] = value
     if costs is not None:
-        costs.append((len(entries), transients(results)))
+        costs.append((len(entries), searches.transients(results)))
     return values
 
 
@@ -332,6 +327,10 @@ def scan_tables(kit, cell, grids, kit_values, build="build", jobs_count=None):
     by_case = {grid.case_name: grid for grid in grids}
     lines = {name: placement.scan_lines(grid.kit_shape.index_1, grid.kit_shape.index_2)
              for name, grid in by_case.items()}
+    kit_grids = {}
+    for name, grid in by_case.items():
+        index_1, index_2 = grid.kit_shape.index_1, grid.kit_shape.index_2
+        kit_grids[name] = (index_1, index_2, np.array([[kit_values[name][(a, b)] for b in index_2] for a in index_1]))
     built = []
     for edge, pair in SCAN_PAIRS:
         present = [name for name in pair if name in by_case]
@@ -344,10 +343,8 @@ def scan_tables(kit, cell, grids, kit_values, build="build", jobs_count=None):
                 # a point where two lines cross is scanned once, on the first
                 mine = [key for key in lines[name][number].keys()
                         if not any(key in line.keys() for line in lines[name][:number])]
-                kit_index = (grid.kit_shape.index_1, grid.kit_shape.index_2)
-                kit_grid = np.array([[kit_values[name][(a, b)] for b in kit_index[1]] for a in kit_index[0]])
                 tables.append(searches.SearchTable(name, [
-                    grid.point(key, float(interpolate(*kit_index, kit_grid, *key))) for key in mine]))
+                    grid.point(key, float(interpolate(*kit_grids[name], *key))) for key in mine]))
                 keys += [(name, key) for key in mine]
             deck, plan = searches.search_deck(kit, cell, corner, tables, load, given=True, bracket="scan",
                                               resolution_ps=placement.SCAN_RESOLUTION_PS,
@@ -367,7 +364,7 @@ def scan_tables(kit, cell, grids, kit_values, build="build", jobs_count=None):
                                                         [found[(name, key)] for key in line.keys()]),
                                          grid.kit_shape.index_1 if line.axis == 1 else grid.kit_shape.index_2)
                        for line in lines[name]]
-    return scans, (len(found), transients(results))
+    return scans, (len(found), searches.transients(results))
 
 
 def refine_flop(kit, cell, build="build", jobs_count=None, bound=BOUND_PS, max_points=MAX_POINTS):
@@ -387,7 +384,7 @@ def refine_flop(kit, cell, build="build", jobs_count=None, bound=BOUND_PS, max_p
         raise spice.SpiceError(f"{cell}: " + "; ".join(bad))
     kit_values = {grid.case_name: {planned.point.key: value for planned, value in zip(plan, found)
                                    if planned.case_name == grid.case_name} for grid in grids}
-    costs = [("kit points", len(plan), transients([result]))]
+    costs = [("kit points", len(plan), searches.transients([result]))]
 
     scans, scan_cost = scan_tables(kit, cell, grids, kit_values, build, jobs_count)
     costs.append(("scans", *scan_cost))

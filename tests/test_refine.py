@@ -461,7 +461,8 @@ def _scan_run(monkeypatch, lost=None):
     grids = char.constraint_grids(kit, DFRBP, frozen=False)
     kit_values = {grid.case_name: {key: 100.0 for key in grid.kit_keys()} for grid in grids}
     monkeypatch.setattr(refine.jobs, "run_decks",
-                        lambda decks, *args, **kwargs: [types.SimpleNamespace(lines=[("STEP", {})] * 3) for _ in decks])
+                        lambda decks, *args, **kwargs: [types.SimpleNamespace(
+                            records=lambda kind: [{}] * 3 if kind == "STEP" else []) for _ in decks])
 
     def parse(result, plan):
         values = [None if lost and (planned.case_name, planned.point.key) == lost else

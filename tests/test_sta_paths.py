@@ -29,7 +29,8 @@ LABEL = {"max": "library setup time", "min": "library hold time"}
 TIMING_TYPE = {"max": "setup_rising", "min": "hold_rising"}
 EDGE = {"^": "rise", "v": "fall"}
 NUMBER = r"-?\d+\.\d+"
-TOLERANCE = 1e-3
+# the report's four digits of ns, with room for the slews' own rounding
+TOLERANCE = 2e-4
 
 Check = namedtuple("Check", "edge clock_slew data_slew library_time slack")
 

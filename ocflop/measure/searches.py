@@ -374,6 +374,11 @@ SEARCH_FIELDS = {"STEP": ("point", "t", "ok", "tcq", "qend", "stop"),
                  "RESULT": ("point", "status", "pass", "fail", "widen", "halve")}
 
 
+def transients(results):
+    """Transients a set of search runs took: every bisection step and every reference run."""
+    return sum(len(result.records("STEP")) + len(result.records("REF")) for result in results)
+
+
 def parse_search(result, plan):
     """Re-check every search's step log; return (values in ps or None, reasons, tccq in ps)."""
     steps = {}
