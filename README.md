@@ -359,12 +359,12 @@ the flop's four D tables). Otherwise its deck and deck hash differ from the comm
 CI (`.ci/run`) builds the listed entries at the nominal corners, runs the off-grid gate on both
 built Liberty files, maps the test design with them, times a two-flop path with its setup and
 hold checks on them, runs both signoff configurations whole and prints the pending list. It must
-finish within 60 minutes on 2 cores. A fresh clone of commit `fac4a08`, run under
+finish within 60 minutes on 2 cores. A fresh clone of commit `fff0925`, run under
 `taskset -c 0,1` with a bare environment (`env -i`, an empty HOME and only PATH kept), passed in
-2039 s while a benchmark ran on the other six cores. That was 7.0 minutes of tests (682 passed),
-3.6 minutes for the listed sky130 entries and 11.0 for the IHP ones, the off-grid gate (16
-sky130 points, worst −2.00 ps; 16 IHP points, worst +1.88 ps), and the two signoff runs with
-their planted faults (14 of 14 on sky130, 10 of 10 on IHP). The IHP build now searches the 64
-kit points of its four D tables in one deck, which is most of its time. A clone of `54968ca`,
-before the IHP tables came back, had passed in 1507 s.
+2220 s. That was 7.9 minutes of tests (682 passed), 3.6 minutes for the listed sky130 entries and
+11.2 for the IHP ones, the off-grid gate (16 sky130 points, worst −2.00 ps; 16 IHP points, worst
++1.88 ps), and the two signoff runs with their planted faults (14 of 14 on sky130, 10 of 10 on
+IHP). The IHP build now searches the 64 kit points of its four D tables in one deck, which is
+most of its time. A clone of `fac4a08` had passed in 2039 s, and one of `54968ca`, before the IHP
+tables came back, in 1507 s.
 `.ci/run` takes `PDK_ROOT` from `/opt/pdk` when the caller sets none.
