@@ -10,6 +10,7 @@ import pandas as pd
 
 from ocflop import jobs, spice, tables
 from ocflop.kit import KitError
+from ocflop.liberty.interp import interpolate
 from ocflop.measure import arcs, delays, flopbench
 # aliased because run_bench has a searches keyword and a sweeps dict
 from ocflop.measure import searches as search_decks
@@ -161,24 +162,23 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
         clock_slews, loads = selection.clock_slews, selection.loads
     delay_decks = [delays.delay_deck(kit, cell, corner, [slew], loads, data_slew) for slew in clock_slews]
 
-    # constraint tables: the kit's own points in one deck, the points the structure adds after it
-    grids = constraint_grids(kit, cell)
-    wanted = None if selection is None else set(selection.constraint_entries())
-    kit_decks, plan, search_tables = [], [], []
-    if grids:
-        search_deck, plan, search_tables = kit_points_deck(kit, cell, grids, predictions, wanted)
-        kit_decks = [search_deck]
-
     cap_slew = min(shape.index_1, key=lambda slew: abs(slew - 0.1))
     cap_deck, cap_pins = delays.capacitance_deck(kit, cell, corner, cap_slew)
 
-    # the search deck is by far the longest, so it starts first
-    decks = kit_decks + delay_decks + [cap_deck]
-    results = jobs.run_decks(decks, build, jobs_count, label=cell, keep_errors=True)
-    counts["decks"] = len(decks)
+    # constraint tables: the sample's decks run beside the delay and capacitance decks, then the
+    # rest of the kit's points, then the points the structure adds
+    grids = constraint_grids(kit, cell)
+    searched = search_kit_points(kit, cell, grids, predictions, build, jobs_count,
+                                 sample_only=selection is not None, other_decks=delay_decks + [cap_deck])
+    results = searched.others
+    counts["decks"] = searched.decks
+    counts["transients"] += searched.transients
+    found = searched.found
+    missing += [Missing(cell, grid.title, searched.bad[grid.case_name]) for grid in grids
+                if grid.case_name in searched.bad]
 
     # CLK->Q
-    delay_results = results[len(kit_decks):len(kit_decks) + len(delay_decks)]
+    delay_results = results[:len(delay_decks)]
     failed = [r for r in delay_results if isinstance(r, Exception)]
     if failed:
         missing.append(Missing(cell, f"{roles.clock}->{roles.q} delay and slew", str(failed[0])))
@@ -193,25 +193,9 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
                                      _snap(entry["slew"], shape.index_1), _snap(entry["load"], shape.index_2),
                                      entry[quantity], result.deck_hash))
 
-    # constraints on the kit's points
-    result = results[0] if kit_decks else None
-    found = {}
-    if isinstance(result, Exception):
-        for name, case, grid, _ in search_tables:
-            missing.append(Missing(cell, grid.title, str(result)))
-    elif result is not None:
-        counts["transients"] += search_decks.transients([result])
-        values, reasons, _ = search_decks.parse_search(result, plan)
-        for table_index, (name, case, grid, _) in enumerate(search_tables):
-            mine = [(planned, value, reason) for planned, value, reason in zip(plan, values, reasons)
-                    if planned.table == table_index]
-            bad = [(planned.point.key, reason) for planned, _, reason in mine if reason]
-            if bad:
-                missing.append(Missing(cell, grid.title, "; ".join(f"{key}: {reason}" for key, reason in bad)))
-                continue
-            found[name] = {planned.point.key: (value, result.deck_hash) for planned, value, _ in mine}
-
     # constraints on the added points, bracketed by interpolation of the kit's points
+    search_tables = [(grid.case_name, arcs.CASES[grid.case_name], grid,
+                      [] if selection is not None else grid.added_keys()) for grid in grids]
     entries = added_entries(cell, search_tables, found)
     added_decks = entry_decks(kit, cell, grids, entries)
     added_results = jobs.run_decks([deck for _, deck, _ in added_decks], build, jobs_count,
@@ -286,8 +270,9 @@ ENTRIES_A_DECK = 10
 
 def entry_decks(kit, cell, grids, entries, size=ENTRIES_A_DECK, tag="added", bracket="given"):
     """Decks of (case name, key, prediction ps) entries, a few of one table each, every search
-    bracketing its own prediction with the half width of the bracket kind; returns (entry positions, deck, plan) a deck. A caller that
-    makes decks more than once in a build gives each call its own tag."""
+    bracketing its own prediction with the half width of the bracket kind; returns (entry positions,
+    deck, plan) a deck, the longest first. A caller that makes decks more than once in a build gives
+    each call its own tag."""
     by_case = {grid.case_name: grid for grid in grids}
     unknown = sorted({entry[0] for entry in entries} - set(by_case))
     if unknown:
@@ -296,15 +281,17 @@ def entry_decks(kit, cell, grids, entries, size=ENTRIES_A_DECK, tag="added", bra
     decks = []
     for case_name in search_decks.TABLE_ORDER:
         mine = [position for position, entry in enumerate(entries) if entry[0] == case_name]
-        for start in range(0, len(mine), size):
-            positions = mine[start:start + size]
+        # as few decks as size allows, of about equal length
+        count = math.ceil(len(mine) / size)
+        for part in range(count):
+            positions = mine[part * len(mine) // count:(part + 1) * len(mine) // count]
             points = [by_case[case_name].point(*entries[position][1:]) for position in positions]
             # each deck its own name, so its run log is kept beside the others
             deck, plan = search_decks.search_deck(kit, cell, corner, [search_decks.SearchTable(case_name, points)],
                                                   load, given=True, bracket=bracket,
                                                   name=f"search_{cell}_{case_name}_{tag}_{len(decks)}")
             decks.append((positions, deck, plan))
-    return decks
+    return sorted(decks, key=lambda item: -len(item[0]))
 
 
 @dataclass
@@ -358,8 +345,6 @@ class ConstraintGrid:
 
     def predict(self, values, key):
         """Bilinear interpolation of the kit's points (values in ps by key) at key."""
-        from ocflop.liberty.interp import interpolate
-
         index_1, index_2 = self.kit_shape.index_1, self.kit_shape.index_2
         grid = np.array([[values[(a, b)][0] for b in index_2] for a in index_1])
         return float(interpolate(index_1, index_2, grid, *key))
@@ -386,20 +371,127 @@ def first_load(kit, cell):
     return _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"].index_2[0]
 
 
-def kit_points_deck(kit, cell, grids, predictions=None, wanted=None):
-    """One deck of every table's entries on the kit's own points, bracketed from the bench
-    estimates and then from finished neighbours; with wanted, only those (CLK slew, D slew)."""
-    search_tables = []
+# The kit's points of a flop's D tables run in a fixed partition of decks. The sample decks hold
+# every kit point of the whole table and the four corners of every other table, and CI runs them
+# again as they are, so each fresh row has its committed row's deck hash. The rest of the kit's
+# points are predicted from the sample and searched after it.
+WHOLE_TABLE = "DR-QR"
+
+
+def corner_keys(grid):
+    index_1, index_2 = grid.kit_shape.index_1, grid.kit_shape.index_2
+    return [(a, b) for a in (index_1[0], index_1[-1]) for b in (index_2[0], index_2[-1])]
+
+
+def sample_keys(grid):
+    """The kit points of a table that the sample decks search."""
+    return grid.kit_keys() if grid.case_name == WHOLE_TABLE else corner_keys(grid)
+
+
+def sample_decks(kit, cell, grids, predictions=None):
+    """(deck, plan) of the whole table and of the corners of the others, the longer first. Each
+    deck's first entry is bracketed from the bench estimate of its table, later ones from finished
+    neighbours and partners in the same deck."""
+    parts = (("whole", [grid for grid in grids if grid.case_name == WHOLE_TABLE]),
+             ("corners", [grid for grid in grids if grid.case_name != WHOLE_TABLE]))
+    decks = []
+    for part, group in parts:
+        if not group:
+            continue
+        tables = [search_decks.SearchTable(grid.case_name, [
+            grid.point(key, predictions[grid.case_name] if predictions else 0.0) for key in sample_keys(grid)])
+            for grid in group]
+        decks.append(search_decks.search_deck(kit, cell, nominal(kit), tables, first_load(kit, cell),
+                                              partners=search_decks.PARTNERS, name=f"search_{cell}_kit_{part}"))
+    return sorted(decks, key=lambda item: -len(item[1]))
+
+
+def sample_prediction(grids, found, name, key):
+    """A kit point of a table predicted from the sample, in ps. The whole table is interpolated.
+    Another table takes the bilinear surface through its corners, and where its partner is known
+    the surface goes through the corners of the window or offset to the partner instead, with the
+    partner's own prediction added back, because those change far less across a table."""
+    grid = next(grid for grid in grids if grid.case_name == name)
+    if name == WHOLE_TABLE:
+        return grid.predict(found[name], key)
+    corners = corner_keys(grid)
+    index_1, index_2 = sorted({a for a, _ in corners}), sorted({b for _, b in corners})
+    partner, sign = search_decks.PARTNERS.get(name, (None, 0))
+    if partner not in found:
+        partner, sign = None, 0
+
+    def shifted(at):
+        value = found[name][at][0]
+        return value + sign * sample_prediction(grids, found, partner, at) if partner else value
+
+    surface = np.array([[shifted((a, b)) for b in index_2] for a in index_1])
+    value = float(interpolate(index_1, index_2, surface, *key))
+    return value - sign * sample_prediction(grids, found, partner, key) if partner else value
+
+
+def rest_entries(grids, found):
+    """(case name, key, prediction ps) of every kit point the sample decks leave, for the tables
+    whose sample was found whole."""
+    entries = []
     for grid in grids:
-        points = [grid.point(key, predictions[grid.case_name] if predictions else 0.0)
-                  for key in grid.kit_keys() if wanted is None or grid.slews(key) in wanted]
-        added = [key for key in grid.added_keys() if wanted is None or grid.slews(key) in wanted]
-        search_tables.append((grid.case_name, arcs.CASES[grid.case_name], grid, added, points))
-    deck, plan = search_decks.search_deck(kit, cell, nominal(kit),
-                                          [search_decks.SearchTable(name, points)
-                                           for name, _, _, _, points in search_tables],
-                                          first_load(kit, cell), partners=search_decks.PARTNERS)
-    return deck, plan, [item[:4] for item in search_tables]
+        name = grid.case_name
+        if name not in found:
+            continue
+        sampled = set(sample_keys(grid))
+        entries += [(name, key, sample_prediction(grids, found, name, key))
+                    for key in grid.kit_keys() if key not in sampled]
+    return entries
+
+
+@dataclass
+class KitPoints:
+    found: dict                  # ps and deck hash by key, by case name, of the tables found whole
+    bad: dict                    # reason by case name
+    transients: int = 0
+    decks: int = 0
+    others: list = field(default_factory=list)
+
+
+def _take(decks, results, searched):
+    """Values of search decks into searched; a table with a failed deck or search goes to bad."""
+    for (_, plan), result in zip(decks, results):
+        names = list(dict.fromkeys(planned.case_name for planned in plan))
+        if isinstance(result, Exception):
+            for name in names:
+                searched.bad.setdefault(name, str(result))
+            continue
+        searched.transients += search_decks.transients([result])
+        values, reasons, _ = search_decks.parse_search(result, plan)
+        for planned, value, reason in zip(plan, values, reasons):
+            if reason:
+                searched.bad[planned.case_name] = "; ".join(filter(None, [
+                    searched.bad.get(planned.case_name), f"{planned.point.key}: {reason}"]))
+            else:
+                searched.found.setdefault(planned.case_name, {})[planned.point.key] = (value, result.deck_hash)
+    for name in searched.bad:
+        searched.found.pop(name, None)
+
+
+def search_kit_points(kit, cell, grids, predictions, build="build", jobs_count=None, sample_only=False,
+                      other_decks=()):
+    """Every kit point of the D tables, or with sample_only those of the sample decks. other_decks
+    run beside the sample decks, after them, and their results (a SpiceError for a failed one) come
+    back in others."""
+    sample = sample_decks(kit, cell, grids, predictions) if grids else []
+    results = jobs.run_decks([deck for deck, _ in sample] + list(other_decks), build, jobs_count,
+                             label=f"{cell} sample", keep_errors=True)
+    searched = KitPoints({}, {}, decks=len(results), others=results[len(sample):])
+    _take(sample, results[:len(sample)], searched)
+    if sample_only:
+        return searched
+
+    entries = rest_entries(grids, searched.found)
+    rest = entry_decks(kit, cell, grids, entries, tag="kit")
+    results = jobs.run_decks([deck for _, deck, _ in rest], build, jobs_count, label=f"{cell} kit points",
+                             keep_errors=True) if rest else []
+    searched.decks += len(rest)
+    _take([(deck, plan) for _, deck, plan in rest], results, searched)
+    return searched
 
 
 def _snap(value, index):

@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from ocflop import char, tables
+from ocflop import char, spice, tables
+from ocflop.jobs import run_decks
 from ocflop.kit import load_kit
 from ocflop.liberty.interp import interpolate
 from ocflop.liberty.read import LibertyReadError, read_library
@@ -494,6 +495,10 @@ def check_variables(kit, liberty, pins):
                                f"{list(table.variables)}, the kit otherwise")
 
 
+# the gate's four points of a table run in one deck, so the decks are of equal length
+POINTS_A_DECK = 4
+
+
 def simulate(kit, points, build="build", jobs=None):
     """A fresh search at every point, in ps."""
     found = [None] * len(points)
@@ -502,9 +507,16 @@ def simulate(kit, points, build="build", jobs=None):
         by_cell.setdefault(point.table.cell, []).append(position)
     for cell, positions in by_cell.items():
         entries = [(points[p].table.case, points[p].key, points[p].interpolated) for p in positions]
-        values = char.fine_searches(kit, cell, entries, build, jobs, resolution_ps=bisect.RESOLUTION_PS)
-        for position, value in zip(positions, values):
-            found[position] = value
+        decks = char.entry_decks(kit, cell, char.constraint_grids(kit, cell, frozen=False), entries,
+                                 size=POINTS_A_DECK, tag="offgrid")
+        results = run_decks([deck for _, deck, _ in decks], build, jobs, label=f"{cell} off-grid")
+        for (indices, _, plan), result in zip(decks, results):
+            values, reasons, _ = searches.parse_search(result, plan)
+            for index, value, reason in zip(indices, values, reasons):
+                if value is None:
+                    case_name, key, _ = entries[index]
+                    raise spice.SpiceError(f"off-grid search {case_name} at {key}: {reason}")
+                found[positions[index]] = value
     return found
 
 

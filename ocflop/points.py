@@ -14,25 +14,21 @@ class PointsError(ValueError):
 
 @dataclass
 class Selection:
-    """Entries of one flop to simulate: CLK->Q delay and slew at clock slews x loads, the D
-    constraint tables at the grid of the two slews, and the capacitance of the pins."""
+    """Entries of one flop to simulate: CLK->Q delay and slew at clock slews x loads, the sample of
+    the D constraint tables, and the capacitance of the pins. The sample is every kit point of the
+    table named whole (by its timing type and quantity) and the four corners of every other."""
     kit: str
     cell: str
     clock_slews: list = field(default_factory=list)
     loads: list = field(default_factory=list)
-    related_pin_transition: list = field(default_factory=list)
-    constrained_pin_transition: list = field(default_factory=list)
+    whole_table: str = ""
     capacitance: list = field(default_factory=list)
 
     def delay_entries(self):
         return {(slew, load) for slew in self.clock_slews for load in self.loads}
 
-    def constraint_entries(self):
-        return {(clock, data) for clock in self.related_pin_transition
-                for data in self.constrained_pin_transition}
 
-
-NUMBER_LISTS = ("clock_slews", "loads", "related_pin_transition", "constrained_pin_transition")
+NUMBER_LISTS = ("clock_slews", "loads")
 
 
 def read_points(path):
@@ -48,7 +44,7 @@ def read_points(path):
     selections = {}
     for number, entry in enumerate(cells, 1):
         where = f"{path}, cell {number}"
-        allowed = {"kit", "name", "capacitance", *NUMBER_LISTS}
+        allowed = {"kit", "name", "capacitance", "whole_table", *NUMBER_LISTS}
         if set(entry) != allowed:
             raise PointsError(f"{where}: keys {sorted(entry)}, expected {sorted(allowed)}")
         lists = {}
@@ -63,27 +59,29 @@ def read_points(path):
         pins = entry["capacitance"]
         if not pins or not all(isinstance(pin, str) for pin in pins):
             raise PointsError(f"{where}: capacitance must list pin names")
+        whole = entry["whole_table"]
+        if not isinstance(whole, str) or len(whole.split()) != 2:
+            raise PointsError(f"{where}: whole_table must name a table by its timing type and quantity")
         key = (entry["kit"], entry["name"])
         if key in selections:
             raise PointsError(f"{where}: {key[1]} of {key[0]} is listed twice")
-        selections[key] = Selection(entry["kit"], entry["name"], capacitance=list(pins), **lists)
+        selections[key] = Selection(entry["kit"], entry["name"], whole_table=whole, capacitance=list(pins), **lists)
     return selections
 
 
 def kit_rule(kit, cell):
-    """What the list must hold for one flop: every CLK->Q entry, every pin, and the constraint
-    tables on the kit's own index points."""
+    """What the list must hold for one flop: every CLK->Q entry, every pin, and the D table that
+    the build searches whole."""
+    from ocflop import char
+
     cs = kit.cell(cell)
     roles = arcs.flop_roles(cs)
     delay = next(arc for arc in cs.timing if arc.timing_type == "rising_edge" and arc.pin == roles.q
                  and arc.related_pin == roles.clock).tables["cell_rise"]
-    setup = next(arc for arc in cs.timing if arc.timing_type == "setup_rising"
-                 and arc.pin == roles.data).tables["rise_constraint"]
-    slews = dict(zip(kit.header.templates[setup.template].variables, (setup.index_1, setup.index_2)))
+    whole = arcs.CASES[char.WHOLE_TABLE]
     pins = sorted(name for name, pin in cs.pins.items() if pin.direction == "input")
     return Selection(kit.short, cell, list(delay.index_1), list(delay.index_2),
-                     list(slews["related_pin_transition"]), list(slews["constrained_pin_transition"]),
-                     pins)
+                     f"{whole['timing_type']} {whole['quantity']}", pins)
 
 
 def _close(listed, grid):
@@ -98,9 +96,12 @@ def _close(listed, grid):
 
 
 def on_grid(selection, rule):
-    """The selection with its values snapped to the kit's grid; a value off the grid fails."""
+    """The selection with its values snapped to the kit's grid; a value off the grid fails, and so
+    does a table named whole that the build does not search whole, because its entries would then
+    run in decks unlike the build's."""
+    if selection.whole_table != rule.whole_table:
+        raise PointsError(f"{selection.cell}: the list names {selection.whole_table!r} as the table searched "
+                          f"whole, the build searches {rule.whole_table!r} whole")
     return Selection(selection.kit, selection.cell,
                      _close(selection.clock_slews, rule.clock_slews), _close(selection.loads, rule.loads),
-                     _close(selection.related_pin_transition, rule.related_pin_transition),
-                     _close(selection.constrained_pin_transition, rule.constrained_pin_transition),
-                     list(selection.capacitance))
+                     selection.whole_table, list(selection.capacitance))

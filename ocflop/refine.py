@@ -369,22 +369,18 @@ def scan_tables(kit, cell, grids, kit_values, build="build", jobs_count=None):
 
 def refine_flop(kit, cell, build="build", jobs_count=None, bound=BOUND_PS, max_points=MAX_POINTS):
     """Place and judge the four D tables of one flop from the kit's grids. The kit's points come
-    from the same deck as in char, so a shared build folder runs it once. Returns the grids, the
+    from the same decks as in char, so a shared build folder runs them once. Returns the grids, the
     tables and the cost of each stage as (stage, searches, transients)."""
     from ocflop import char
 
     grids = char.constraint_grids(kit, cell, frozen=False)
     bench = char.run_bench(kit, cell, build, jobs_count, searches=False, fine=False)
-    deck, plan, _ = char.kit_points_deck(kit, cell, grids, bench["estimates"])
-    result = jobs.run_decks([deck], build, jobs_count, label=f"{cell} kit points")[0]
-    found, reasons, _ = searches.parse_search(result, plan)
-    bad = [f"{planned.case_name} at {planned.point.key}: {reason}" for planned, reason in zip(plan, reasons)
-           if reason]
-    if bad:
-        raise spice.SpiceError(f"{cell}: " + "; ".join(bad))
-    kit_values = {grid.case_name: {planned.point.key: value for planned, value in zip(plan, found)
-                                   if planned.case_name == grid.case_name} for grid in grids}
-    costs = [("kit points", len(plan), searches.transients([result]))]
+    searched = char.search_kit_points(kit, cell, grids, bench["estimates"], build, jobs_count)
+    if searched.bad:
+        raise spice.SpiceError(f"{cell}: " + "; ".join(f"{name} {reason}" for name, reason in searched.bad.items()))
+    kit_values = {name: {key: value for key, (value, _) in found.items()}
+                  for name, found in searched.found.items()}
+    costs = [("kit points", sum(len(grid.kit_keys()) for grid in grids), searched.transients)]
 
     scans, scan_cost = scan_tables(kit, cell, grids, kit_values, build, jobs_count)
     costs.append(("scans", *scan_cost))

@@ -432,10 +432,29 @@ def test_decks_of_added_points_have_names_of_their_own():
     grids = char.constraint_grids(kit, "sg13g2_dfrbp_1", frozen=False)
     entries = [(case, (0.0186 * (n + 1), 0.51636), 100.0) for case in ("DR-QR", "DF-QR") for n in range(12)]
     decks = char.entry_decks(kit, "sg13g2_dfrbp_1", grids, entries, size=10)
-    assert [len(positions) for positions, _, _ in decks] == [10, 2, 10, 2]
+    # twelve entries a table at ten a deck make two decks of six, not ten and two
+    assert [len(positions) for positions, _, _ in decks] == [6, 6, 6, 6]
     assert len({deck.name for _, deck, _ in decks}) == 4
     assert sorted(p for positions, _, _ in decks for p in positions) == list(range(24))
     # char's decks keep their names; the refinement tags the decks of every step apart
     assert decks[0][1].name == "search_sg13g2_dfrbp_1_DR-QR_added_0"
     again = char.entry_decks(kit, "sg13g2_dfrbp_1", grids, entries, size=10, tag="step2")
     assert not {deck.name for _, deck, _ in decks} & {deck.name for _, deck, _ in again}
+
+
+def _entry_deck_sizes(counts):
+    kit = load_kit("ihp-sg13g2")
+    grids = char.constraint_grids(kit, "sg13g2_dfrbp_1", frozen=False)
+    entries = [(case, (0.0186 * (n + 1), 0.51636), 100.0)
+               for case, count in zip(("DR-QR", "DF-QR"), counts) for n in range(count)]
+    decks = char.entry_decks(kit, "sg13g2_dfrbp_1", grids, entries, size=10)
+    assert sorted(p for positions, _, _ in decks for p in positions) == list(range(len(entries)))
+    for positions, _, plan in decks:
+        assert {entries[p][0] for p in positions} == {plan[0].case_name}
+    return [len(positions) for positions, _, _ in decks]
+
+
+@pytest.mark.parametrize("counts, sizes", [((10, 0), [10]), ((11, 0), [6, 5]), ((3, 13), [7, 6, 3]),
+                                           ((13, 3), [7, 6, 3])])
+def test_decks_of_entries_are_about_equal_and_the_longest_start_first(counts, sizes):
+    assert _entry_deck_sizes(counts) == sizes

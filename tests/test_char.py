@@ -1,4 +1,5 @@
 import hashlib
+import types
 from pathlib import Path
 
 import pandas as pd
@@ -163,3 +164,141 @@ def test_characterise_flop_writes_every_constraint_entry_of_the_frozen_grids(mon
         assert len(rows) == len(grid.keys())
         for row in rows.itertuples():
             assert row.value == pytest.approx((100.0 + row.index_1 + row.index_2) / 1000.0)
+
+
+# the partition of the kit's points into the sample and the rest
+
+IHP_CELL = "sg13g2_dfrbp_1"
+
+
+def _ihp_grids():
+    return char.constraint_grids(load_kit("ihp-sg13g2"), IHP_CELL)
+
+
+def test_sample_decks_hold_the_whole_table_and_the_corners_of_the_others():
+    kit = load_kit("ihp-sg13g2")
+    grids = _ihp_grids()
+    decks = char.sample_decks(kit, IHP_CELL, grids, {name: 100.0 for name in arcs.CASES})
+    whole, corners = decks
+    assert whole[0].name == f"search_{IHP_CELL}_kit_whole" and corners[0].name == f"search_{IHP_CELL}_kit_corners"
+    assert {planned.case_name for planned in whole[1]} == {char.WHOLE_TABLE}
+    assert sorted(planned.point.key for planned in whole[1]) == sorted(grids[0].kit_keys())
+    # the three other tables, each at the four ends of its kit grid
+    ends = [0.0186, 2.5074]
+    for name in ("DR-QF", "DF-QF", "DF-QR"):
+        keys = sorted(planned.point.key for planned in corners[1] if planned.case_name == name)
+        assert keys == [(a, b) for a in ends for b in ends]
+    assert len(corners[1]) == 12 and len(whole[1]) == 16
+
+
+def _found(functions, grids, keys_of):
+    return {grid.case_name: {key: (functions[grid.case_name](*key), "hash") for key in keys_of(grid)}
+            for grid in grids}
+
+
+def _bilinear(a, b, c, d):
+    return lambda x, y: a + b * x + c * y + d * x * y
+
+
+WINDOW, OFFSET, WINDOW_FALL = _bilinear(60.0, 8.0, -5.0, 2.0), _bilinear(-20.0, 3.0, 7.0, -1.0), \
+    _bilinear(80.0, -6.0, 4.0, 1.5)
+
+
+def _shapes():
+    # the whole table bends; each other table is its partner's shape and a bilinear window or offset
+    # (sign +1 sum, -1 difference), so a prediction through the partners is exact at every kit point
+    def setup_rise(d, c):
+        return 120.0 + 40.0 * d ** 0.5 - 15.0 * c * c + 3.0 * d * c
+
+    def hold_rise(d, c):
+        return WINDOW(d, c) - setup_rise(d, c)
+
+    def setup_fall(d, c):
+        return setup_rise(d, c) - OFFSET(d, c)
+
+    def hold_fall(d, c):
+        return WINDOW_FALL(d, c) - setup_fall(d, c)
+
+    return {"DR-QR": setup_rise, "DR-QF": hold_rise, "DF-QF": setup_fall, "DF-QR": hold_fall}
+
+
+def test_the_rest_of_the_kit_points_are_predicted_through_their_partners():
+    grids = _ihp_grids()
+    shapes = _shapes()
+    found = _found(shapes, grids, char.sample_keys)
+    entries = char.rest_entries(grids, found)
+    # every kit point once, either in the sample or in the rest
+    for grid in grids:
+        rest = [key for name, key, _ in entries if name == grid.case_name]
+        assert sorted(rest + char.sample_keys(grid)) == sorted(grid.kit_keys())
+        assert len(rest) == (0 if grid.case_name == char.WHOLE_TABLE else 12)
+    for name, key, prediction in entries:
+        assert prediction == pytest.approx(shapes[name](*key), abs=1e-9)
+    # the corners alone are off at the inner points, by the whole table's bend
+    grid = grids[1]
+    inner = (0.51636, 1.263)
+    found.pop(char.WHOLE_TABLE)
+    alone = char.sample_prediction(grids, found, grid.case_name, inner)
+    assert abs(alone - shapes[grid.case_name](*inner)) > 1.0
+
+
+def test_a_table_whose_sample_failed_is_not_searched_further(monkeypatch):
+    from ocflop.measure import searches
+
+    kit = load_kit("ihp-sg13g2")
+    result = types.SimpleNamespace(lines=[], deck_hash="cafe", records=lambda kind: [])
+    submitted = []
+
+    def run_decks(decks, *args, **kwargs):
+        submitted.append([deck.name for deck in decks])
+        return [result] * len(decks)
+
+    def parse(result, plan):
+        values = [None if planned.case_name == "DF-QF" and planned.point.key == (2.5074, 2.5074) else
+                  100.0 + sum(planned.point.key) for planned in plan]
+        return values, ["no straddle" if value is None else "" for value in values], []
+
+    monkeypatch.setattr(char.jobs, "run_decks", run_decks)
+    monkeypatch.setattr(searches, "parse_search", parse)
+    searched = char.search_kit_points(kit, IHP_CELL, _ihp_grids(), {name: 100.0 for name in arcs.CASES})
+    assert searched.bad == {"DF-QF": "(2.5074, 2.5074): no straddle"}
+    assert sorted(searched.found) == ["DF-QR", "DR-QF", "DR-QR"]
+    assert all(len(values) == 16 for values in searched.found.values())
+    # the second stage holds no deck of the failed table
+    assert submitted[1] and not any("DF-QF" in name for name in submitted[1])
+
+
+def test_ci_runs_the_sample_decks_of_a_whole_build_as_they_are(monkeypatch):
+    # deck text and so deck hash: the fresh rows of the CI list must carry the committed rows' hashes
+    from ocflop import points
+    from ocflop.measure import delays, searches
+
+    kit = load_kit("ihp-sg13g2")
+    result = types.SimpleNamespace(lines=[], deck_hash="cafe", records=lambda kind: [])
+    calls = []
+
+    def run_decks(decks, *args, **kwargs):
+        calls.append(list(decks))
+        return [result] * len(decks)
+
+    monkeypatch.setattr(char.jobs, "run_decks", run_decks)
+    monkeypatch.setattr(searches, "parse_search", lambda result, plan: (
+        [100.0 + sum(planned.point.key) for planned in plan], [""] * len(plan), []))
+    monkeypatch.setattr(delays, "parse_delay", lambda *args, **kwargs: [])
+    monkeypatch.setattr(delays, "parse_capacitance", lambda *args, **kwargs: {})
+    predictions = {name: 100.0 for name in arcs.CASES}
+
+    char.characterise_flop(kit, IHP_CELL, predictions=predictions)
+    whole_build = calls
+    calls = []
+    listed = points.read_points(ROOT / "tests" / "cases" / "ci_points.toml")[("ihp", IHP_CELL)]
+    selection = points.on_grid(listed, points.kit_rule(kit, IHP_CELL))
+    outcome = char.characterise_flop(kit, IHP_CELL, predictions=predictions, selection=selection)
+    # one call: the sample decks, the longest first, then the delay and capacitance decks
+    assert len(calls) == 1 and len(whole_build) == 3
+    searches_of = [deck for deck in calls[0] if deck.name.startswith("search_")]
+    assert [deck.name for deck in searches_of] == [f"search_{IHP_CELL}_kit_whole", f"search_{IHP_CELL}_kit_corners"]
+    assert [deck.text for deck in calls[0]] == [deck.text for deck in whole_build[0]]
+    frame = outcome.frame
+    constraint = frame[frame["timing_type"].isin(["setup_rising", "hold_rising"])]
+    assert len(constraint) == 16 + 3 * 4

@@ -1,4 +1,3 @@
-import dataclasses
 import math
 from pathlib import Path
 
@@ -34,8 +33,7 @@ kit = "sky130"
 name = "nokit_dff"
 clock_slews = [0.01, 0.5]
 loads = [0.001]
-related_pin_transition = [0.01, 0.5]
-constrained_pin_transition = [0.01]
+whole_table = "setup_rising rise_constraint"
 capacitance = ["CLK", "D"]
 """
 
@@ -49,7 +47,7 @@ def _read(tmp_path, text):
 def test_entries_of_a_selection(tmp_path):
     selection = _read(tmp_path, GOOD)[("sky130", "nokit_dff")]
     assert selection.delay_entries() == {(0.01, 0.001), (0.5, 0.001)}
-    assert selection.constraint_entries() == {(0.01, 0.01), (0.5, 0.01)}
+    assert selection.whole_table == "setup_rising rise_constraint"
 
 
 @pytest.mark.parametrize("change, said", [
@@ -63,6 +61,10 @@ def test_entries_of_a_selection(tmp_path):
     (('capacitance = ["CLK", "D"]\n', ""), "keys"),
     (("loads = [0.001]", "loads = [0.001]\nextra = 1"), "keys"),
     (("[[cell]]", "[[cells]]"), "expected [[cell]] tables only"),
+    (('whole_table = "setup_rising rise_constraint"\n', ""), "keys"),
+    (('"setup_rising rise_constraint"', '"setup_rising"'), "whole_table must name a table"),
+    (('"setup_rising rise_constraint"', '"setup_rising rise_constraint extra"'), "whole_table must name a table"),
+    (('"setup_rising rise_constraint"', "1"), "whole_table must name a table"),
     (("kit = ", "kit = = "), "cannot read the point list"),
 ])
 def test_garbled_lists_are_refused(tmp_path, change, said):
@@ -81,14 +83,20 @@ def test_a_missing_list_is_refused(tmp_path):
 
 
 def test_values_snap_to_the_grid_and_off_grid_values_fail():
-    rule = points.Selection("sky130", "nokit_dff", [0.01, 0.0230506], [0.0005], [0.01, 0.5], [0.01, 0.5],
-                            ["CLK"])
-    close = points.Selection("sky130", "nokit_dff", [0.0230506 * (1 + 1e-12)], [0.0005], [0.5], [0.01],
-                             ["CLK"])
+    whole = "setup_rising rise_constraint"
+    rule = points.Selection("sky130", "nokit_dff", [0.01, 0.0230506], [0.0005], whole, ["CLK"])
+    close = points.Selection("sky130", "nokit_dff", [0.0230506 * (1 + 1e-12)], [0.0005], whole, ["CLK"])
     assert points.on_grid(close, rule).clock_slews == [0.0230506]
-    off = points.Selection("sky130", "nokit_dff", [0.02305], [0.0005], [0.5], [0.01], ["CLK"])
+    off = points.Selection("sky130", "nokit_dff", [0.02305], [0.0005], whole, ["CLK"])
     with pytest.raises(points.PointsError, match="not a point of the grid"):
         points.on_grid(off, rule)
+
+
+def test_a_whole_table_that_the_build_does_not_search_whole_fails():
+    rule = points.Selection("sky130", "nokit_dff", [0.01], [0.0005], "setup_rising rise_constraint", ["CLK"])
+    other = points.Selection("sky130", "nokit_dff", [0.01], [0.0005], "hold_rising rise_constraint", ["CLK"])
+    with pytest.raises(points.PointsError, match="the build searches 'setup_rising rise_constraint' whole"):
+        points.on_grid(other, rule)
 
 
 def _frame(entries):
@@ -115,20 +123,13 @@ def test_merge_keeps_fresh_rows_and_fills_the_rest_from_the_committed_data():
 
 
 @pytest.mark.parametrize("name", KITS.values())
-def test_rule_takes_each_slew_from_the_axis_its_template_names(name, monkeypatch):
-    # both kits' D tables hold the same slews on both axes, so a setup table with unequal axes
-    # stands in to tell them apart
+def test_rule_names_the_table_that_the_sample_decks_search_whole(name):
+    from ocflop import char
+
     kit = load_kit(name)
     cell = cli.FLOPS[kit.short][0]
-    structure = kit.cell(cell)
-    setup = next(arc for arc in structure.timing if arc.timing_type == "setup_rising" and arc.pin == "D")
-    shape = setup.tables["rise_constraint"]
-    unequal = dataclasses.replace(shape, index_1=[0.011, 0.22], index_2=[0.033, 0.44, 1.55])
-    changed = dataclasses.replace(setup, tables={**setup.tables, "rise_constraint": unequal})
-    timing = [changed if arc is setup else arc for arc in structure.timing]
-    monkeypatch.setattr(kit, "cell", lambda _: dataclasses.replace(structure, timing=timing))
-
     rule = points.kit_rule(kit, cell)
-    by_name = dict(zip(kit.header.templates[shape.template].variables, ([0.011, 0.22], [0.033, 0.44, 1.55])))
-    assert rule.related_pin_transition == by_name["related_pin_transition"]
-    assert rule.constrained_pin_transition == by_name["constrained_pin_transition"]
+    grids = char.constraint_grids(kit, cell)
+    whole = [grid for grid in grids if f"{grid.timing_type} {grid.quantity}" == rule.whole_table]
+    assert [grid.case_name for grid in whole] == [char.WHOLE_TABLE]
+    assert char.sample_keys(whole[0]) == whole[0].kit_keys()
