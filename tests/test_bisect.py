@@ -355,6 +355,16 @@ def test_parse_search_line_without_a_field_raises(old, new, said):
         searches.parse_search(search_result(text), plan_of(3))
 
 
+def test_transients_count_every_step_and_every_reference_run():
+    # SEARCH_LOG holds 7 + 2 + 7 steps and 3 reference runs
+    result = search_result(SEARCH_LOG)
+    assert searches.transients([result]) == 19
+    assert searches.transients([result, result]) == 38
+    assert searches.transients([]) == 0
+    steps_only = "".join(line for line in SEARCH_LOG.splitlines(True) if not line.startswith("REF"))
+    assert searches.transients([search_result(steps_only)]) == 16
+
+
 def test_parse_search_garbled_reference_raises():
     with pytest.raises(spice.SpiceError, match="unparsed value in REF line"):
         search_result(SEARCH_LOG.replace("fall=2.28000E-10", "fall=$&s_ref_fall_0"))

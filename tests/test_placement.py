@@ -140,6 +140,46 @@ def test_the_smaller_grid_wins_whichever_axis_bends_more():
         assert sizes == ((13, 2) if scales[0] else (2, 13))
 
 
+def test_the_fewest_entries_win_over_the_fewest_points_whichever_axis_bends_more():
+    # The gently bent axis keeps a kit point at 8 steps, so with 3 points it lies 0.64 ps above
+    # the scans (16 steps) and with 4 points 0.16 ps (8 steps). The other axis, at 0.25 ps a step
+    # squared, lies 0.5 ps above with 9 points, 1.0 ps with 7 and 1.5 ps with 6. Within 1.5 ps
+    # that leaves 3 x 9 (27 entries, 12 points, 1.14 ps) and 4 x 7 (28 entries, 11 points,
+    # 1.16 ps), and no grid of fewer entries.
+    kit, ends = [SLEWS[0], SLEWS[8], SLEWS[-1]], [SLEWS[0], SLEWS[-1]]
+    for scales, fixed, sizes in (((0.01, 0.25), (kit, ends), (3, 9)), ((0.25, 0.01), (ends, kit), (9, 3))):
+        scans, _ = bowl(*scales)
+        placed = placement.place(scans, *fixed)
+        assert (len(placed.index_1), len(placed.index_2)) == sizes
+        assert placed.combined == pytest.approx(1.14)
+
+
+def kinks_and_parabola(depth, scale):
+    """Scans of kinked(depth, depth) along axis 1 plus scale * (d / step)^2 along axis 2."""
+    kinks = kinked(depth, depth).values
+    scans = []
+    for k in (0, 12, 24):
+        scans.append(Scan(1, SLEWS[k], SLEWS, [kink + scale * (SLEWS[k] / STEP) ** 2 for kink in kinks]))
+        scans.append(Scan(2, SLEWS[k], SLEWS, [kinks[k] + scale * (slew / STEP) ** 2 for slew in SLEWS]))
+    return scans
+
+
+def test_between_grids_of_one_size_the_least_combined_error_wins():
+    # Axis 2 needs 13 points, 0.95 ps above the scans, and axis 1 then takes 4 points in two
+    # ways. At 0, 4, 16 and 24 steps it lies 1.0 ps below its 1 ps kinks and never above, so a
+    # cell lies 1.0 ps off. At 0, 3, 17 and 24 steps it lies 0.5 ps above and below, so a cell
+    # lies 0.95 + 0.5 = 1.45 ps off.
+    scans = kinks_and_parabola(1.0, 0.95)
+    ends = [SLEWS[0], SLEWS[-1]]
+    placed = placement.place(scans, ends, ends)
+    assert steps(placed.index_1) == [0, 4, 16, 24] and len(placed.index_2) == 13
+    assert placed.combined == pytest.approx(1.0)
+    # the other grid, at 0.55 ps above and 1.5 ps below for axis 1
+    other = placement.Planner(scans, ends, ends).axis(1, 11, 30)
+    assert steps(other.points) == [0, 3, 17, 24]
+    assert (other.above, other.below) == (pytest.approx(0.5), pytest.approx(0.5))
+
+
 def test_no_grid_within_the_most_points_is_none_and_place_within_names_the_bound_met():
     # every axis needs intervals of 2 steps or fewer to hold 13 points, and those lie 0.9 ps off
     scans, _ = bowl(0.9, 0.9)
@@ -151,6 +191,10 @@ def test_no_grid_within_the_most_points_is_none_and_place_within_names_the_bound
     assert (len(placed.index_1), len(placed.index_2)) == (13, 13)
     with pytest.raises(PlacementError, match="meets 1.7 ps"):
         placement.place_within(scans, fixed, fixed, most=1.7)
+    # a give-up bound of exactly 1.8 ps still finds it, one step short does not
+    assert placement.place_within(scans, fixed, fixed, most=1.8).bound == pytest.approx(1.8)
+    with pytest.raises(PlacementError, match="meets 1.75 ps"):
+        placement.place_within(scans, fixed, fixed, most=1.75)
 
 
 # scans that cannot be placed from
@@ -158,6 +202,8 @@ def test_no_grid_within_the_most_points_is_none_and_place_within_names_the_bound
 @pytest.mark.parametrize("values, reason", [
     ([1.0, None, 3.0, 4.0], "no value at 0.01"),
     ([1.0, 2.0, float("nan"), 4.0], "no value at 0.02"),
+    ([1.0, 2.0, float("inf"), 4.0], "no value at 0.02"),
+    ([1.0, float("-inf"), 3.0, 4.0], "no value at 0.01"),
     ([1.0, 2.0, "3.0", 4.0], "no value at 0.02"),
     ([1.0, 2.0, 3.0], "4 slews and 3 values"),
 ])
@@ -174,7 +220,15 @@ def test_a_scan_out_of_order_or_without_a_kit_point_fails():
         placement.checked(Scan(1, 0.0, [0.0, 0.01, 0.02, 0.03], [1.0] * 4), [0.0, 0.015, 0.03])
     with pytest.raises(PlacementError, match="does not end"):
         placement.checked(Scan(1, 0.0, [0.0, 0.01, 0.02, 0.03], [1.0] * 4), [0.0, 0.02])
+    with pytest.raises(PlacementError, match="does not end"):
+        placement.checked(Scan(1, 0.0, [0.0, 0.01, 0.02, 0.03], [1.0] * 4), [0.01, 0.03])
     assert placement.checked(Scan(1, 0.0, [0.0, 0.01, 0.02, 0.03], [1.0] * 4), [0.0, 0.03])
+
+
+def test_a_scan_needs_three_slews():
+    with pytest.raises(PlacementError, match="2 slews, a scan needs at least 3"):
+        placement.checked(Scan(1, 0.0, [0.0, 0.03], [1.0, 2.0]), [0.0, 0.03])
+    assert placement.checked(Scan(1, 0.0, [0.0, 0.01, 0.03], [1.0, 2.0, 3.0]), [0.0, 0.03])
 
 
 def test_scans_of_one_axis_on_different_slews_fail():
@@ -203,6 +257,23 @@ def test_the_largest_error_slew_is_found_in_both_orders():
     assert placement.largest_error_slew([kinked(1.0, 2.0)], 0.08, 0.09) is None
 
 
+def test_a_bend_is_found_where_interpolation_lies_below_the_scans():
+    # kinks of negative depth rise above the line, so interpolation lies below them
+    assert placement.largest_error_slew([kinked(-1.0, -2.0)], 0.0, 0.24) == pytest.approx(0.16)
+    assert placement.largest_error_slew([kinked(-2.0, -1.0)], 0.0, 0.24) == pytest.approx(0.04)
+    # the deeper kink wins whatever its sign
+    assert placement.largest_error_slew([kinked(1.0, -2.0)], 0.0, 0.24) == pytest.approx(0.16)
+    assert placement.largest_error_slew([kinked(-2.0, 1.0)], 0.0, 0.24) == pytest.approx(0.04)
+
+
+def test_a_tie_between_slews_goes_to_the_first():
+    for depth in (2.0, -2.0):
+        assert placement.largest_error_slew([kinked(depth, depth)], 0.0, 0.24) == pytest.approx(0.04)
+    # on two lines, the later line kinked at the lower slew
+    lines = [kinked(0.0, 2.0), kinked(2.0, 0.0)]
+    assert placement.largest_error_slew(lines, 0.0, 0.24) == pytest.approx(0.04)
+
+
 def test_a_move_narrows_the_missing_interval_and_never_moves_a_kit_point():
     scan = parabola(1.0)
     index = [0.0, 0.02, 0.06, 0.24]
@@ -215,6 +286,22 @@ def test_a_move_narrows_the_missing_interval_and_never_moves_a_kit_point():
     assert placement.move_target([scan], index, 1, frozen=[0.0, 0.02, 0.06, 0.24], bound=100.0) is None
     # nor when every move stays past the bound
     assert placement.move_target([scan], index, 1, frozen=[0.0, 0.24], bound=0.5) is None
+
+
+def test_a_move_exactly_at_the_bound_is_taken():
+    scan, index, frozen = parabola(1.0), [0.0, 0.02, 0.06, 0.24], [0.0, 0.24]
+    # 0.02 moves up to 0.03, leaving intervals of 3 steps, each 2 ps off
+    best = placement.move_target([scan], index, 1, frozen, bound=100.0)
+    assert best[:2] == (0.02, 0.03) and best[2] == pytest.approx(2.0)
+    assert placement.move_target([scan], index, 1, frozen, bound=best[2]) == best
+    assert placement.move_target([scan], index, 1, frozen, bound=best[2] - 1e-6) is None
+
+
+def test_a_tie_between_moves_goes_to_the_lower_point_and_slew():
+    # on a flat line every move lies exactly on the scans
+    flat_line = Scan(1, 0.0, SLEWS, [5.0] * len(SLEWS))
+    assert placement.move_target([flat_line], [0.0, 0.06, 0.14, 0.24], 1, [0.0, 0.24], bound=0.0) == \
+        (0.06, 0.07, 0.0)
 
 
 def test_a_move_picks_the_side_where_the_scans_lie_nearer_in_both_orders():

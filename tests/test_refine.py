@@ -156,9 +156,11 @@ def test_table_that_cannot_meet_the_bound_is_left_out():
     assert max(abs(frozen.worst_centre_ps), abs(frozen.worst_edge_ps)) > refine.BOUND_PS
 
 
-@pytest.mark.parametrize("amplitudes, interval", [((3.0, 5.0, -7.0), 2), ((-7.0, 5.0, 3.0), 0)])
+@pytest.mark.parametrize("amplitudes, interval", [((3.0, 5.0, -7.0), 2), ((-7.0, 5.0, 3.0), 0),
+                                                  ((8.0, 3.0, -7.0), 0), ((-7.0, 3.0, 8.0), 2)])
 def test_the_worst_miss_takes_the_last_room_in_either_order(amplitudes, interval):
-    # a bump of its amplitude in each of the first three intervals, straight elsewhere
+    # a bump of its amplitude in each of the first three intervals, straight elsewhere; a bump of
+    # 8 ps leaves interpolation 8 ps below it, a worse miss than 7 ps above a bump of -7 ps
     def bumps(x, y):
         for k, amplitude in enumerate(amplitudes):
             if k <= x <= k + 1:
@@ -244,14 +246,23 @@ def test_centre_goes_to_the_axis_whose_edges_lie_further_off_in_either_order(ord
     assert refine.miss_axes(CENTRE_ROW, edges, 2.0) == (expected, 3 - expected)
 
 
+@pytest.mark.parametrize("line", [0, 1])
 @pytest.mark.parametrize("axis", [1, 2])
-def test_centre_with_an_edge_that_misses_waits_for_that_edge(axis):
+def test_centre_with_an_edge_that_misses_waits_for_that_edge(axis, line):
     differences = [[0.5, 0.5], [0.5, 0.5]]
-    differences[axis - 1][1] = -2.01
+    differences[axis - 1][line] = -2.01
     edges = _edges(*differences)
     assert refine.miss_axes(CENTRE_ROW, edges, 2.0) == ()
-    edge = edges[(axis, 0, 1)]
+    edge = edges[(axis, 0, line)]
     assert refine.miss_axes(edge, edges, 2.0) == (axis,)
+
+
+@pytest.mark.parametrize("difference", [2.0, -2.0])
+def test_an_edge_exactly_at_the_bound_does_not_hold_its_centre(difference):
+    # the edge passes, so the centre goes to its axis, whose edges lie 1.25 ps off on average
+    edges = _edges([difference, 0.5], [0.5, 0.5])
+    assert refine.miss_axes(edges[(1, 0, 0)], edges, 2.0) == (1,)
+    assert refine.miss_axes(CENTRE_ROW, edges, 2.0) == (1, 2)
 
 
 # saddles and bowls: where interpolation misses between the points
@@ -347,6 +358,44 @@ def test_a_point_that_moved_once_never_moves_again():
     table = _scanned(_kinked, [0.01, 0.5, 1.5], moved=([0.5], []))
     _run(table, _kinked)
     assert table.rounds[0].moves == [] and table.rounds[0].added_1 == [0.304]
+
+
+@pytest.mark.parametrize("scale, moved", [(10.0, True), (11.0, False)])
+def test_a_move_stays_within_the_placement_bound_on_the_scans(scale, moved):
+    # On scale * x^2 the point 0.5 moves to 0.75 at best, where [0.75, 1.5] lies 0.140625 * scale
+    # above the scan at 1.125: 1.41 ps for 10 passes the placement's 1.5 ps, 1.55 ps for 11 does
+    # not, though it is within the judged 2 ps. Without the move, [0.5, 1.5] gains its middle.
+    def bowl(x, y):
+        return scale * x * x + 3.0 * y
+
+    table = _scanned(bowl, [0.01, 0.5, 1.5])
+    _run(table, bowl)
+    first = table.rounds[0]
+    if moved:
+        assert [move[:3] for move in first.moves] == [(1, 0.5, 0.75)] and first.added_1 == []
+        assert first.moves[0][3] == pytest.approx(1.40625)
+    else:
+        assert first.moves == [] and first.added_1 == [1.0]
+    assert table.done and table.left_out is None
+
+
+@pytest.mark.parametrize("slopes, moved, added", [((60.0, 60.0), (0.7, 0.875), 0.304),
+                                                  ((60.0, 40.0), (0.5, 0.304), 0.875)])
+def test_neighbouring_points_never_both_move_in_one_round(slopes, moved, added):
+    # Kinks at 0.304 and 0.875 make [0.2, 0.5] miss by 0.052 * slope and [0.7, 1.0] by 0.0625 *
+    # slope. A move is judged with its neighbours where they were, so once the worse miss has
+    # moved its point, the point next to it stays and the other interval gains a point instead.
+    first_slope, second_slope = slopes
+
+    def kinks(x, y):
+        return first_slope * max(0.0, x - 0.304) - second_slope * max(0.0, x - 0.875) + 3.0 * y
+
+    table = _scanned(kinks, [0.01, 0.2, 0.5, 0.7, 1.0, 1.5], kit_1=[0.01, 0.2, 1.0, 1.5])
+    _run(table, kinks)
+    first = table.rounds[0]
+    assert [move[1:3] for move in first.moves] == [moved]
+    assert first.added_1 == [added]
+    assert table.done and table.left_out is None
 
 
 def test_the_most_points_are_counted_after_the_moves():
@@ -451,8 +500,9 @@ def test_report_gives_the_last_round_as_its_final_grid():
 # line scans of a flop's tables
 
 def _scan_run(monkeypatch, lost=None):
-    """scan_tables of the IHP flop on runs that come back at once: every search ends at 100 ps
-    plus its slews, but for the entry lost, which has no value."""
+    """scan_tables of the IHP flop on runs that come back at once, each with three bisection steps
+    and one reference run: every search ends at 100 ps plus its slews, but for the entry lost,
+    which has no value."""
     from ocflop import char
     from ocflop.kit import load_kit
     from ocflop.measure import searches
@@ -462,7 +512,7 @@ def _scan_run(monkeypatch, lost=None):
     kit_values = {grid.case_name: {key: 100.0 for key in grid.kit_keys()} for grid in grids}
     monkeypatch.setattr(refine.jobs, "run_decks",
                         lambda decks, *args, **kwargs: [types.SimpleNamespace(
-                            records=lambda kind: [{}] * 3 if kind == "STEP" else []) for _ in decks])
+                            records=lambda kind: {"STEP": [{}] * 3, "REF": [{}]}.get(kind, [])) for _ in decks])
 
     def parse(result, plan):
         values = [None if lost and (planned.case_name, planned.point.key) == lost else
@@ -485,7 +535,8 @@ def test_scans_run_three_lines_an_axis_and_share_the_crossings(monkeypatch):
             assert scan.values == [100.0 + sum(key) for key in keys]
     # 6 lines of 26 slews a table, less the 9 points where two lines cross
     assert count == 4 * (6 * 26 - 9)
-    assert steps == 3 * 12
+    # 12 decks, each of 3 steps and a reference run
+    assert steps == 12 * (3 + 1)
 
 
 def test_a_scan_entry_without_a_value_fails(monkeypatch):
@@ -509,5 +560,26 @@ def test_report_keeps_the_scans_and_the_placement():
     slew = table.scans[0].slews[4]
     values = " | ".join(f"{scan.values[4]:.1f}" for scan in table.scans if scan.axis == 1)
     assert f"| {slew:g} | {values} |" in text
+    assert "Along related_pin_transition, at constrained_pin_transition 0.01, 1.5:" in text
+    assert "Along constrained_pin_transition, at related_pin_transition 0.01, 1.5:" in text
+    # The kink at 0.3 lies just below the scanned slew 0.304, so interpolation over [0.01, 0.304]
+    # rises 0.16 ps and passes 0.16 * 0.26133 / 0.294 = 0.142 ps above the scan at 0.27133. The
+    # cell above 0.304 lies on the scans.
     assert f"Placed {len(table.index_1)} x {len(table.index_2)} within 1.5 ps." in text
-    assert "Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be" in text
+    assert "| related_pin_transition | 0.01, 0.304, 1.5 | 0.14 | 0.00 |" in text
+    assert "| constrained_pin_transition | 0.01, 1.5 | 0.00 | 0.00 |" in text
+    assert "Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be 3 x 2 with a " \
+           "cell 0.14 ps off on the scans." in text
+
+
+def test_report_names_a_move_from_its_point_to_its_slew():
+    from ocflop import placement
+
+    table = _scanned(_kinked, [0.01, 0.5, 1.5])
+    table.placed = placement.place(table.scans, KINK_KIT, KINK_KIT)
+    _run(table, _kinked)
+    grids = [types.SimpleNamespace(timing_type="setup_rising", quantity="rise_constraint")]
+    text = "\n".join(refine.report_lines("nokit_dff", [table], grids, "a test"))
+    # the intervals on either side of 0.304 lie 0.142 ps and nothing off, as in the placement
+    assert "Moved: related_pin_transition 0.5 to 0.304, where its two intervals lie within 0.1 ps of the scans." \
+        in text
