@@ -266,8 +266,8 @@ Fourth review
 
 The fourth reading (issue 17) found with a testbench written apart from the project's code that
 the sky130 D tables miss between their points where neither the refinement nor the off-grid gate
-looked. R19 was built with issue 18. R20 to R23 belong to the surrogate, the budgets and CI, and
-each stands on ``signoff/pending`` until its part is built.
+looked. R19 was built with issue 18 and R22 with issue 26. R20, R21 and R23 belong to the
+surrogate and the budgets, and each stands on ``signoff/pending`` until its part is built.
 
 .. list-table:: Fourth review
    :header-rows: 1
@@ -322,7 +322,17 @@ each stands on ``signoff/pending`` until its part is built.
        points counted after the moves. ``tests/test_sta_paths.py``: OpenSTA times a two-flop path
        with its setup and hold checks on each kit's Liberty. Planted faults
        ``placement_bound_per_axis``, ``move_takes_a_kit_point``, ``scan_missing_value_accepted``
-       and ``added_at_the_midpoint``.
+       and ``added_at_the_midpoint``. Issue 26 added tests for 21 changes to the placement, the
+       judging rounds and the transient count that the fast suite had let through (a bend below
+       interpolation, the order of misses, a move's bound, a centre's edges on either grid line,
+       an edge exactly at the bound, an infinite scan value, a scan starting below the kit, the
+       rank by entries and by combined error, ties, neighbouring moves and the report's
+       columns), and ten more planted faults: ``largest_error_slew_signed``,
+       ``worst_miss_by_signed_difference``, ``move_within_the_judged_bound``,
+       ``centre_blind_to_its_lower_edge``, ``edge_at_the_bound_holds_its_centre``,
+       ``scan_infinite_value_accepted``, ``scan_start_unchecked``,
+       ``placement_fewest_points_first``, ``placement_combined_error_ignored`` and
+       ``transients_without_references``.
    * - R20
      - The held-out off-grid error budget did not close.
      - The review's figures: 2 ps at the nominal corner stretches to about 2.6 ps at
@@ -349,12 +359,17 @@ each stands on ``signoff/pending`` until its part is built.
      - CI could not re-search every kit point of every flop within 60 minutes once the scan and
        enable flops land.
      - The review's estimate: 430 kit points and 128 to 160 gate bisections, about 65 minutes
-       of CI on 2 cores. CI still re-searches every kit point of the two flops built so far
-       (``tests/cases/ci_points.toml``) and the gate's four points a table, and its time on a
-       clean clone is recorded in the README at every landing. Not built yet.
+       of CI on 2 cores. Fixed in issue 26. The kit's points of a flop's D tables now run in a
+       fixed partition of decks, and CI runs only the two sample decks: every kit point of setup,
+       D rising, and the four corners of each other table (sky130 21 of 36 kit points, IHP 28 of
+       64). The rest of the kit's points are searched after the sample in a whole build, each
+       predicted from it, and CI takes them from the committed data. CI's time of each step on a
+       clean clone, before and after, is in the README.
      - CI re-searches the four corner entries of every constraint table and every kit entry of
-       one table a flop, and the gate's four points a table; the committed rest is held by its
-       deck hash and value. Pending row ``ocflop:ci:constraint_points``.
+       one table a flop, and the gate's four points a table, in decks of about equal length; the
+       committed rest is held by its deck hash and value. ``tests/test_char.py`` holds that the
+       CI list runs the sample decks of a whole build byte for byte, and ``tests/test_points.py``
+       that the list names the table the build searches whole.
    * - R23
      - A held-out result chose the training data.
      - Holds for the plan as it was written. No training or held-out corner has been run. Not

@@ -65,7 +65,8 @@ def read_points(path):
         key = (entry["kit"], entry["name"])
         if key in selections:
             raise PointsError(f"{where}: {key[1]} of {key[0]} is listed twice")
-        selections[key] = Selection(entry["kit"], entry["name"], whole_table=whole, capacitance=list(pins), **lists)
+        selections[key] = Selection(entry["kit"], entry["name"], whole_table=whole, capacitance=list(pins),
+                                    **lists)
     return selections
 
 

@@ -377,7 +377,8 @@ def refine_flop(kit, cell, build="build", jobs_count=None, bound=BOUND_PS, max_p
     bench = char.run_bench(kit, cell, build, jobs_count, searches=False, fine=False)
     searched = char.search_kit_points(kit, cell, grids, bench["estimates"], build, jobs_count)
     if searched.bad:
-        raise spice.SpiceError(f"{cell}: " + "; ".join(f"{name} {reason}" for name, reason in searched.bad.items()))
+        raise spice.SpiceError(f"{cell}: " + "; ".join(f"{name} {reason}"
+                                                       for name, reason in searched.bad.items()))
     kit_values = {name: {key: value for key, (value, _) in found.items()}
                   for name, found in searched.found.items()}
     costs = [("kit points", sum(len(grid.kit_keys()) for grid in grids), searched.transients)]
@@ -436,7 +437,7 @@ def report_lines(cell, tables, grids, made_by, bound=BOUND_PS, max_points=MAX_PO
              f"the point is neither a kit point nor moved before. Otherwise it gains the scanned slew "
              f"where the scans lie furthest from interpolation, while its axis holds fewer than "
              f"{max_points} points. The next round judges the new grid. The kit's own points come from "
-             f"the same deck as in `ocflop char`, every other entry from a search bracketed by the "
+             f"the same decks as in `ocflop char`, every other entry from a search bracketed by the "
              f"scans. Times are in ps and slews in ns. The difference is the interpolated value less "
              f"the simulated one.",
              ""]

@@ -297,8 +297,32 @@ def test_ci_runs_the_sample_decks_of_a_whole_build_as_they_are(monkeypatch):
     # one call: the sample decks, the longest first, then the delay and capacitance decks
     assert len(calls) == 1 and len(whole_build) == 3
     searches_of = [deck for deck in calls[0] if deck.name.startswith("search_")]
-    assert [deck.name for deck in searches_of] == [f"search_{IHP_CELL}_kit_whole", f"search_{IHP_CELL}_kit_corners"]
+    assert [deck.name for deck in searches_of] == [f"search_{IHP_CELL}_kit_whole",
+                                                   f"search_{IHP_CELL}_kit_corners"]
     assert [deck.text for deck in calls[0]] == [deck.text for deck in whole_build[0]]
     frame = outcome.frame
     constraint = frame[frame["timing_type"].isin(["setup_rising", "hold_rising"])]
     assert len(constraint) == 16 + 3 * 4
+
+
+def test_a_failed_sample_deck_leaves_out_every_table_it_holds(monkeypatch):
+    from ocflop import spice
+    from ocflop.measure import searches
+
+    kit = load_kit("ihp-sg13g2")
+    result = types.SimpleNamespace(lines=[], deck_hash="cafe", records=lambda kind: [])
+    submitted = []
+
+    def run_decks(decks, *args, **kwargs):
+        submitted.append([deck.name for deck in decks])
+        return [spice.SpiceError("ngspice exited with 1") if deck.name.endswith("kit_corners") else result
+                for deck in decks]
+
+    monkeypatch.setattr(char.jobs, "run_decks", run_decks)
+    monkeypatch.setattr(searches, "parse_search", lambda result, plan: (
+        [100.0 + sum(planned.point.key) for planned in plan], [""] * len(plan), []))
+    searched = char.search_kit_points(kit, IHP_CELL, _ihp_grids(), {name: 100.0 for name in arcs.CASES})
+    assert searched.bad == {name: "ngspice exited with 1" for name in ("DR-QF", "DF-QF", "DF-QR")}
+    assert list(searched.found) == [char.WHOLE_TABLE] and len(searched.found[char.WHOLE_TABLE]) == 16
+    # the whole table has no rest, so nothing runs after the sample
+    assert len(submitted) == 1

@@ -87,29 +87,45 @@ cores. Ctrl-C ends the running ngspice processes at once. Finished decks stay in
 
 Every setup and hold entry is a bisection to 0.5 ps inside an ngspice deck, and Python runs
 each step log through the search rules again before it takes the result
-(`ocflop/measure/bisect.py`). One deck holds the four D tables of a flop and runs them entry by
-entry over the grid, so that each entry is predicted from what the deck has already found.
+(`ocflop/measure/bisect.py`). The kit's own points of a flop's four D tables run in a fixed set
+of decks. Two sample decks come first. One holds every kit point of setup, D rising (`DR-QR`),
+and the other the four corner points of each of the other three tables. A sample deck runs its
+tables entry by entry over the grid, so that each entry is predicted from what the deck has
+already found.
 
-| table | predicted from |
-|---|---|
-| setup, D rising (`DR-QR`) | its own finished neighbours |
-| hold, D rising (`DR-QF`) | the setup + hold window of D rising at the finished neighbours, less this entry's setup |
-| setup, D falling (`DF-QF`) | its offset from the D-rising setup at the finished neighbours |
-| hold, D falling (`DF-QR`) | the window of D falling, as for `DR-QF` |
+| table | sample deck | predicted from |
+|---|---|---|
+| setup, D rising (`DR-QR`) | whole | its own finished neighbours |
+| hold, D rising (`DR-QF`) | corners | its own finished corners |
+| setup, D falling (`DF-QF`) | corners | its own finished corners |
+| hold, D falling (`DF-QR`) | corners | the setup + hold window of D falling at the finished corners, less this entry's setup |
 
 The first entry of each table comes from the flop bench's coarse sweep. After that, one finished
 neighbour is carried over, two in a row give a straight line and three around a corner give a
-plane. The window and the offset change far less across a table than setup or hold do, which is
-why the three later tables cost less than `DR-QR` at the table's edges. The bracket is the
-prediction plus and minus a half width that follows what the prediction rests on.
+plane. The window changes far less across a table than setup or hold do, which is why `DF-QR`
+costs less than the others at the table's edges. The bracket is the prediction plus and minus a
+half width that follows what the prediction rests on.
+
+The rest of the kit's points (5 a table on sky130, 12 on IHP) are searched after the sample, in
+decks of up to ten, each bracketed around a prediction from the sample. Hold, D rising, takes
+the bilinear surface through the corners of its setup + hold window, less the setup that
+`DR-QR` found there, and setup, D falling, does the same with its offset from `DR-QR`. Hold, D
+falling, goes through its window with setup, D falling, as predicted. Worked out with
+`char.sample_prediction` on the data committed at `840b6ca`, these predictions lie a median of
+4 to 27 ps from the searched values, where the bilinear surface through a table's own corners
+lies 40 to 66 ps off. The points that the frozen structure
+adds come last, bracketed by bilinear
+interpolation of the table's kit points, in decks of up to ten. Every group of decks is split
+into decks of about equal length, and the longest start first.
 
 | prediction | half width |
 |---|---|
 | first entry, from the bench sweep | 4 ps |
-| one neighbour | 16 ps, or 4 ps through the window or offset |
+| one neighbour | 16 ps, or 4 ps through the window |
 | two in a row | 8 ps |
 | plane through three | 2 ps |
-| handed in for a single point (bench search, refined points, off-grid gate) | 8 ps |
+| handed in for a single point (the rest of the kit's points, added points, bench search, off-grid gate) | 8 ps |
+| from the scans (refined points) | 2 ps |
 
 Each half width is a power of two times the resolution, so a bracket that straddles needs
 exactly log2(2h / 0.5 ps) halvings. The widths were chosen by replaying the search rules on the
@@ -193,8 +209,8 @@ cost in transients, and every centre and edge midpoint of the final grids.
 The grids are the first part of each kit's frozen structure. `--write-kit` writes them at the
 end of the kit file, below a line that marks the generated part, as `[[structure.constraint]]`
 entries keyed by the variable names, with the command and commit that made them. `ocflop char`
-searches the kit's own points in one deck as before, and then the added points in decks of ten,
-each bracketed by bilinear interpolation of the kit's points. A refined table gets a template
+searches the kit's own points first (see Constraint searches), and then the added points in
+decks of up to ten, each bracketed by bilinear interpolation of the kit's points. A refined table gets a template
 named for its size in the kit's own style (`vio_8_7_1` on sky130, after the kit's `vio_3_3_1`),
 which the writer adds to the header after the kit's last table template. `tests/test_kit.py`
 holds the committed data to the frozen grids, and `char` holds every table it writes to the index
@@ -328,6 +344,31 @@ search at 0.1 ps takes 10.2 to 10.5 transients, and a judging search bracketed �
 scans' prediction about 5.4 on sky130 and 6.0 on IHP. The IHP refinement was not benchmarked
 against the midpoint rule.
 
+### The kit's points in a fixed partition of decks
+
+`ocflop bench-search --kit KIT --against b5925dc --jobs 2` ran `ocflop char` of each kit's flop
+with the kit's points in one deck (`b5925dc`) and in the sample and rest decks (`b6031ba`), one
+after the other from an empty cache, sky130 under `taskset -c 4,5` and IHP under
+`taskset -c 6,7`, while other runs used the other cores. The reports were written to a scratch folder
+and copied to `reports/sky130/kit_decks_cost.md` and `reports/ihp/kit_decks_cost.md`. The split
+by deck kind below is read from the same runs' CPU logs, grouped by deck name.
+
+| kit | commit | kit points: decks | transients | CPU s | added points: transients | CPU s | constraint points: transients a point |
+|---|---|---|---|---|---|---|---|
+| sky130 | `b5925dc` | 1 | 301 | 58 | 2309 | 520 | 8.13 |
+| sky130 | `b6031ba` | 5 | 332 | 83 | 2310 | 581 | 8.23 |
+| IHP | `b5925dc` | 1 | 536 | 257 | 4308 | 2123 | 8.76 |
+| IHP | `b6031ba` | 8 | 608 | 269 | 4311 | 1748 | 8.90 |
+
+The kit's points take 1.10 (sky130) and 1.13 (IHP) times the transients, because the corner
+deck predicts hold, D rising, and setup, D falling, from their own corners and the rest of the
+points start from a wider bracket than a plane through three neighbours. Over the whole corner
+that is 1.01 and 1.02 times the transients a constraint point. The CPU ratios a point (1.15 and
+0.85) say little here: the added points took the same transients at both commits and still
+took 1.12 and 0.82 times the CPU, so the load on the machine moved between the two runs by more
+than the change. Every constraint entry came out as committed at `b5925dc`,
+to the data's six digits.
+
 ## Repository
 
 Generated files that we commit are kept apart from the code.
@@ -347,24 +388,51 @@ edited value in the committed file fails even when the deck is unchanged.
 
 CI simulates the entries listed in `tests/cases/ci_points.toml` afresh and takes every other
 entry from the committed data. The list names, by the kit's own index values, every CLK->Q delay
-and slew entry and every pin capacitance of each characterised flop, and every constraint entry
-on the kit's own index points; `tests/test_points.py` holds it to that rule. Rows that CI does
-not build again are trusted from the commit that made them. These are the setup and hold
-entries on the points that the refinement added, which `char` searches in decks of their own
-after the kit's points. Note that a listed entry runs in the same deck as in a whole build only
-when the list holds all of that deck's entries (a CLK slew with all its loads, every kit point of
-the flop's four D tables). Otherwise its deck and deck hash differ from the committed row's, and
-`ocflop data-check` reports the row.
+and slew entry and every pin capacitance of each characterised flop. For the D tables it names
+the table that the build searches whole (setup, D rising), so CI runs the two sample decks of
+Constraint searches as a whole build does. That is every kit point of that table and the four
+corner points of each other table, 21 of the 36 kit points on sky130 and 28 of the 64 on IHP.
+`tests/test_points.py` holds the list to this rule, and `tests/test_char.py` holds that the
+decks CI runs are the whole build's, byte for byte, so each fresh row carries its committed
+row's deck hash. Rows that CI does not build again are trusted from the commit that made them.
+These are the rest of the kit's points and the points that the refinement added, which `char`
+searches in decks of their own after the sample. Note that a listed entry runs in the same deck
+as in a whole build only when the list holds all of that deck's entries (a CLK slew with all its
+loads, a sample deck whole). Otherwise its deck and deck hash differ from the committed row's,
+and `ocflop data-check` reports the row.
 
 CI (`.ci/run`) builds the listed entries at the nominal corners, runs the off-grid gate on both
 built Liberty files, maps the test design with them, times a two-flop path with its setup and
 hold checks on them, runs both signoff configurations whole and prints the pending list. It must
-finish within 60 minutes on 2 cores. A fresh clone of commit `fff0925`, run under
-`taskset -c 0,1` with a bare environment (`env -i`, an empty HOME and only PATH kept), passed in
-2220 s. That was 7.9 minutes of tests (682 passed), 3.6 minutes for the listed sky130 entries and
-11.2 for the IHP ones, the off-grid gate (16 sky130 points, worst −2.00 ps; 16 IHP points, worst
-+1.88 ps), and the two signoff runs with their planted faults (14 of 14 on sky130, 10 of 10 on
-IHP). The IHP build now searches the 64 kit points of its four D tables in one deck, which is
-most of its time. A clone of `fac4a08` had passed in 2039 s, and one of `54968ca`, before the IHP
-tables came back, in 1507 s.
+finish within 60 minutes on 2 cores, and it prints the time of each step at the end. Fresh
+clones of `b5925dc` and `e10d146` ran side by side, each under two cores of its own
+(`taskset -c 0,1` and `taskset -c 2,3`) with a bare environment (`env -i`, an empty HOME and
+only PATH kept). Both passed. The clone of `b5925dc`, whose `.ci/run` prints no step times, ran
+under `bash -x` with a time stamp on every traced command.
+
+| step | `b5925dc` (s) | `e10d146` (s) |
+|---|---|---|
+| install and tests | 224 | 234 |
+| build sky130 | 92 | 84 |
+| build IHP | 262 | 155 |
+| data check, both kits | 2 | 1 |
+| off-grid gate sky130 | 39 | 19 |
+| off-grid gate IHP | 35 | 34 |
+| mapping and paths | 2 | 2 |
+| signoff sky130 | 53 | 76 |
+| signoff IHP | 113 | 131 |
+| in all | 822 | 736 |
+
+The IHP build takes 0.59 times as long, because it searches 28 of its 64 kit points in two decks
+of about equal length where one deck held all 64. The sky130 build searches 21 of 36 and takes
+0.92 times as long, since its bench sweep, delay decks and model loads weigh more there. The
+off-grid gate runs its four points of a table in one deck, not one deck a point, which halves the
+sky130 gate (a sky130 model load is costly). Signoff takes longer because it now plants 19 faults
+on sky130 and 15 on IHP, against 14 and 10, and catches every one. The tests ran 682 and 716
+cases. The gate found the same worst points at both commits (sky130 −2.00 ps, IHP +1.88 ps).
+The commits after `e10d146` change only the README, the reports, the review table and one
+sentence of the refinement report's text. Both signoff runs ended `SIGNOFF OPEN` at both
+commits, with only the Liberty rows of the cells not built yet and of the surrogate's corners
+open. Earlier measurements of clean clones (2220 s at `fff0925`, 1899 s at `b5925dc`) came from
+other runs on other days, so only the two clones above are compared.
 `.ci/run` takes `PDK_ROOT` from `/opt/pdk` when the caller sets none.
