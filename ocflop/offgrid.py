@@ -7,13 +7,12 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from ocflop import char, spice, tables
-from ocflop.jobs import run_decks
+from ocflop import char, tables
 from ocflop.kit import load_kit
 from ocflop.liberty.interp import interpolate
 from ocflop.liberty.read import LibertyReadError, read_library
 from ocflop.measure import arcs, bisect, searches
-from ocflop.refine import judged_points, point_name
+from ocflop.refine import judged_points, point_name, search_entries
 
 LIMIT_PS = 2.0
 LAST_INTERVAL_FRACTION = 2.0 / 3.0
@@ -507,16 +506,10 @@ def simulate(kit, points, build="build", jobs=None):
         by_cell.setdefault(point.table.cell, []).append(position)
     for cell, positions in by_cell.items():
         entries = [(points[p].table.case, points[p].key, points[p].interpolated) for p in positions]
-        decks = char.entry_decks(kit, cell, char.constraint_grids(kit, cell, frozen=False), entries,
-                                 size=POINTS_A_DECK, tag="offgrid")
-        results = run_decks([deck for _, deck, _ in decks], build, jobs, label=f"{cell} off-grid")
-        for (indices, _, plan), result in zip(decks, results):
-            values, reasons, _ = searches.parse_search(result, plan)
-            for index, value, reason in zip(indices, values, reasons):
-                if value is None:
-                    case_name, key, _ = entries[index]
-                    raise spice.SpiceError(f"off-grid search {case_name} at {key}: {reason}")
-                found[positions[index]] = value
+        values = search_entries(kit, cell, entries, build, jobs, label=f"{cell} off-grid", tag="offgrid",
+                                size=POINTS_A_DECK)
+        for position, value in zip(positions, values):
+            found[position] = value
     return found
 
 

@@ -292,13 +292,13 @@ def refine(tables, simulate, bound=BOUND_PS, max_points=MAX_POINTS, progress=Non
 # ngspice
 
 def search_entries(kit, cell, entries, build="build", jobs_count=None, label="searches", tag="added",
-                   bracket="given", costs=None):
-    """Values in ps of (case name, key, prediction ps) entries of one flop's D tables. With costs,
-    the searches and transients they took are appended to it."""
+                   bracket="given", costs=None, size=None):
+    """Values in ps of (case name, key, prediction ps) entries of one flop's D tables, in decks of at
+    most size entries. With costs, the searches and transients they took are appended to it."""
     from ocflop import char
 
-    decks = char.entry_decks(kit, cell, char.constraint_grids(kit, cell, frozen=False), entries, tag=tag,
-                             bracket=bracket)
+    decks = char.entry_decks(kit, cell, char.constraint_grids(kit, cell, frozen=False), entries,
+                             size=size or char.ENTRIES_A_DECK, tag=tag, bracket=bracket)
     results = jobs.run_decks([deck for _, deck, _ in decks], build, jobs_count, label=label)
     values = [None] * len(entries)
     for (positions, _, plan), result in zip(decks, results):

@@ -242,58 +242,58 @@ def test_the_rest_of_the_kit_points_are_predicted_through_their_partners():
     assert abs(alone - shapes[grid.case_name](*inner)) > 1.0
 
 
-def test_a_table_whose_sample_failed_is_not_searched_further(monkeypatch):
-    from ocflop.measure import searches
-
-    kit = load_kit("ihp-sg13g2")
-    result = types.SimpleNamespace(lines=[], deck_hash="cafe", records=lambda kind: [])
-    submitted = []
-
-    def run_decks(decks, *args, **kwargs):
-        submitted.append([deck.name for deck in decks])
-        return [result] * len(decks)
-
-    def parse(result, plan):
-        values = [None if planned.case_name == "DF-QF" and planned.point.key == (2.5074, 2.5074) else
-                  100.0 + sum(planned.point.key) for planned in plan]
-        return values, ["no straddle" if value is None else "" for value in values], []
-
-    monkeypatch.setattr(char.jobs, "run_decks", run_decks)
-    monkeypatch.setattr(searches, "parse_search", parse)
-    searched = char.search_kit_points(kit, IHP_CELL, _ihp_grids(), {name: 100.0 for name in arcs.CASES})
-    assert searched.bad == {"DF-QF": "(2.5074, 2.5074): no straddle"}
-    assert sorted(searched.found) == ["DF-QR", "DR-QF", "DR-QR"]
-    assert all(len(values) == 16 for values in searched.found.values())
-    # the second stage holds no deck of the failed table
-    assert submitted[1] and not any("DF-QF" in name for name in submitted[1])
-
-
-def test_ci_runs_the_sample_decks_of_a_whole_build_as_they_are(monkeypatch):
-    # deck text and so deck hash: the fresh rows of the CI list must carry the committed rows' hashes
-    from ocflop import points
+def _instant_runs(monkeypatch, lost=None, failed_deck=None):
+    """Runs that come back at once, each search at 100 ps plus its two slews, but for the search
+    lost (case name, key), which has no value, and the deck named failed_deck, which fails. Returns
+    the list that every call's decks are appended to."""
+    from ocflop import spice
     from ocflop.measure import delays, searches
 
-    kit = load_kit("ihp-sg13g2")
     result = types.SimpleNamespace(lines=[], deck_hash="cafe", records=lambda kind: [])
     calls = []
 
     def run_decks(decks, *args, **kwargs):
         calls.append(list(decks))
-        return [result] * len(decks)
+        return [spice.SpiceError("ngspice exited with 1") if deck.name == failed_deck else result
+                for deck in decks]
+
+    def parse(result, plan):
+        values = [None if (planned.case_name, planned.point.key) == lost else 100.0 + sum(planned.point.key)
+                  for planned in plan]
+        return values, ["no straddle" if value is None else "" for value in values], []
 
     monkeypatch.setattr(char.jobs, "run_decks", run_decks)
-    monkeypatch.setattr(searches, "parse_search", lambda result, plan: (
-        [100.0 + sum(planned.point.key) for planned in plan], [""] * len(plan), []))
+    monkeypatch.setattr(searches, "parse_search", parse)
     monkeypatch.setattr(delays, "parse_delay", lambda *args, **kwargs: [])
     monkeypatch.setattr(delays, "parse_capacitance", lambda *args, **kwargs: {})
-    predictions = {name: 100.0 for name in arcs.CASES}
+    return calls
 
-    char.characterise_flop(kit, IHP_CELL, predictions=predictions)
-    whole_build = calls
-    calls = []
+
+PREDICTIONS = {name: 100.0 for name in arcs.CASES}
+
+
+def test_a_table_whose_sample_failed_is_not_searched_further(monkeypatch):
+    calls = _instant_runs(monkeypatch, lost=("DF-QF", (2.5074, 2.5074)))
+    searched = char.search_kit_points(load_kit("ihp-sg13g2"), IHP_CELL, _ihp_grids(), PREDICTIONS)
+    assert searched.bad == {"DF-QF": "(2.5074, 2.5074): no straddle"}
+    assert sorted(searched.found) == ["DF-QR", "DR-QF", "DR-QR"]
+    assert all(len(values) == 16 for values in searched.found.values())
+    # the second stage holds no deck of the failed table
+    assert calls[1] and not any("DF-QF" in deck.name for deck in calls[1])
+
+
+def test_ci_runs_the_sample_decks_of_a_whole_build_as_they_are(monkeypatch):
+    # deck text and so deck hash: the fresh rows of the CI list must carry the committed rows' hashes
+    from ocflop import points
+
+    kit = load_kit("ihp-sg13g2")
+    calls = _instant_runs(monkeypatch)
+    char.characterise_flop(kit, IHP_CELL, predictions=PREDICTIONS)
+    whole_build = list(calls)
+    calls.clear()
     listed = points.read_points(ROOT / "tests" / "cases" / "ci_points.toml")[("ihp", IHP_CELL)]
     selection = points.on_grid(listed, points.kit_rule(kit, IHP_CELL))
-    outcome = char.characterise_flop(kit, IHP_CELL, predictions=predictions, selection=selection)
+    outcome = char.characterise_flop(kit, IHP_CELL, predictions=PREDICTIONS, selection=selection)
     # one call: the sample decks, the longest first, then the delay and capacitance decks
     assert len(calls) == 1 and len(whole_build) == 3
     searches_of = [deck for deck in calls[0] if deck.name.startswith("search_")]
@@ -306,23 +306,9 @@ def test_ci_runs_the_sample_decks_of_a_whole_build_as_they_are(monkeypatch):
 
 
 def test_a_failed_sample_deck_leaves_out_every_table_it_holds(monkeypatch):
-    from ocflop import spice
-    from ocflop.measure import searches
-
-    kit = load_kit("ihp-sg13g2")
-    result = types.SimpleNamespace(lines=[], deck_hash="cafe", records=lambda kind: [])
-    submitted = []
-
-    def run_decks(decks, *args, **kwargs):
-        submitted.append([deck.name for deck in decks])
-        return [spice.SpiceError("ngspice exited with 1") if deck.name.endswith("kit_corners") else result
-                for deck in decks]
-
-    monkeypatch.setattr(char.jobs, "run_decks", run_decks)
-    monkeypatch.setattr(searches, "parse_search", lambda result, plan: (
-        [100.0 + sum(planned.point.key) for planned in plan], [""] * len(plan), []))
-    searched = char.search_kit_points(kit, IHP_CELL, _ihp_grids(), {name: 100.0 for name in arcs.CASES})
+    calls = _instant_runs(monkeypatch, failed_deck=f"search_{IHP_CELL}_kit_corners")
+    searched = char.search_kit_points(load_kit("ihp-sg13g2"), IHP_CELL, _ihp_grids(), PREDICTIONS)
     assert searched.bad == {name: "ngspice exited with 1" for name in ("DR-QF", "DF-QF", "DF-QR")}
     assert list(searched.found) == [char.WHOLE_TABLE] and len(searched.found[char.WHOLE_TABLE]) == 16
     # the whole table has no rest, so nothing runs after the sample
-    assert len(submitted) == 1
+    assert len(calls) == 1
