@@ -369,6 +369,13 @@ took 1.12 and 0.82 times the CPU, so the load on the machine moved between the t
 than the change. Every constraint entry came out as committed at `b5925dc`,
 to the data's six digits.
 
+The refinement reads the kit's points from the same decks. `ocflop midpoints --kit sky130
+--jobs 7`, run at `e10d146` with only the report's wording changed beside it and its report
+written to a scratch folder, took the kit's points from the cache of the whole build and gave the
+committed `reports/sky130/constraint_midpoints.md` line for line, but for that wording and its
+cost table (the kit's points at 332 transients against 301, round 1 at 5964 against 5962). The
+IHP refinement was not run again.
+
 ## Repository
 
 Generated files that we commit are kept apart from the code.
@@ -405,34 +412,34 @@ CI (`.ci/run`) builds the listed entries at the nominal corners, runs the off-gr
 built Liberty files, maps the test design with them, times a two-flop path with its setup and
 hold checks on them, runs both signoff configurations whole and prints the pending list. It must
 finish within 60 minutes on 2 cores, and it prints the time of each step at the end. Fresh
-clones of `b5925dc` and `e10d146` ran side by side, each under two cores of its own
+clones of `b5925dc` and `e797362` ran side by side, each under two cores of its own
 (`taskset -c 0,1` and `taskset -c 2,3`) with a bare environment (`env -i`, an empty HOME and
 only PATH kept). Both passed. The clone of `b5925dc`, whose `.ci/run` prints no step times, ran
 under `bash -x` with a time stamp on every traced command.
 
-| step | `b5925dc` (s) | `e10d146` (s) |
+| step | `b5925dc` (s) | `e797362` (s) |
 |---|---|---|
-| install and tests | 224 | 234 |
-| build sky130 | 92 | 84 |
-| build IHP | 262 | 155 |
-| data check, both kits | 2 | 1 |
+| install and tests | 219 | 230 |
+| build sky130 | 91 | 83 |
+| build IHP | 257 | 153 |
+| data check, both kits | 2 | 2 |
 | off-grid gate sky130 | 39 | 19 |
-| off-grid gate IHP | 35 | 34 |
+| off-grid gate IHP | 35 | 33 |
 | mapping and paths | 2 | 2 |
-| signoff sky130 | 53 | 76 |
-| signoff IHP | 113 | 131 |
-| in all | 822 | 736 |
+| signoff sky130 | 54 | 76 |
+| signoff IHP | 110 | 125 |
+| in all | 809 | 723 |
 
-The IHP build takes 0.59 times as long, because it searches 28 of its 64 kit points in two decks
+The IHP build takes 0.60 times as long, because it searches 28 of its 64 kit points in two decks
 of about equal length where one deck held all 64. The sky130 build searches 21 of 36 and takes
-0.92 times as long, since its bench sweep, delay decks and model loads weigh more there. The
+0.91 times as long, since its bench sweep, delay decks and model loads weigh more there. The
 off-grid gate runs its four points of a table in one deck, not one deck a point, which halves the
 sky130 gate (a sky130 model load is costly). Signoff takes longer because it now plants 19 faults
-on sky130 and 15 on IHP, against 14 and 10, and catches every one. The tests ran 682 and 716
+on sky130 and 15 on IHP, against 14 and 10, and catches every one. The tests ran 682 and 717
 cases. The gate found the same worst points at both commits (sky130 −2.00 ps, IHP +1.88 ps).
-The commits after `e10d146` change only the README, the reports, the review table and one
-sentence of the refinement report's text. Both signoff runs ended `SIGNOFF OPEN` at both
-commits, with only the Liberty rows of the cells not built yet and of the surrogate's corners
-open. Earlier measurements of clean clones (2220 s at `fff0925`, 1899 s at `b5925dc`) came from
-other runs on other days, so only the two clones above are compared.
+Both signoff runs ended `SIGNOFF OPEN` at both commits, with only the Liberty rows of the cells
+not built yet and of the surrogate's corners open. The commit after `e797362` changes the README
+only. A first pair of clones, of `b5925dc` and `e10d146`, had taken 822 and 736 s. Earlier
+measurements of clean clones (2220 s at `fff0925`, 1899 s at `b5925dc`) came from other runs on
+other days, so only clones run side by side are compared.
 `.ci/run` takes `PDK_ROOT` from `/opt/pdk` when the caller sets none.
