@@ -8,9 +8,11 @@ JOBS ?= 2
 # cells characterised so far, by full kit name
 SKY130_CELLS ?= sky130_fd_sc_hd__dfrtp_4
 IHP_CELLS ?= sg13g2_dfrbp_1
+# drives the input pins when their capacitance is matched by delay
+SKY130_DRIVER := sky130_fd_sc_hd__inv_1
 
 SIGNOFF_CONFIGS := signoff/sky130.toml signoff/ihp.toml
-EXTRACTED := $(SKY130_CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(SKY130_CELLS:%=build/extracted/%.spice) build/extracted/$(SKY130_DRIVER).spice
 
 export OMP_NUM_THREADS := 1
 

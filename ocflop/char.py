@@ -11,7 +11,7 @@ import pandas as pd
 from ocflop import jobs, spice, tables
 from ocflop.kit import KitError
 from ocflop.liberty.interp import interpolate
-from ocflop.measure import arcs, delays, flopbench
+from ocflop.measure import arcs, capacitance, delays, flopbench
 # aliased because run_bench has a searches keyword and a sweeps dict
 from ocflop.measure import searches as search_decks
 from ocflop.measure import sweeps as sweep_decks
@@ -134,10 +134,10 @@ def run_bench(kit, cell, build="build", jobs_count=None, searches=True, fine=Tru
 
 
 def _row(corner, cell, pin, related_pin, timing_type, timing_sense, quantity, template,
-         index_1, index_2, value, deck_hash, when=""):
+         index_1, index_2, value, deck_hash, when="", crossing=math.nan):
     return dict(corner=corner, cell=cell, pin=pin, related_pin=related_pin, timing_type=timing_type,
                 timing_sense=timing_sense or "", when=when, quantity=quantity, template=template,
-                index_1=index_1, index_2=index_2, value=value, deck_hash=deck_hash)
+                index_1=index_1, index_2=index_2, value=value, crossing=crossing, deck_hash=deck_hash)
 
 
 def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=None, selection=None):
@@ -162,8 +162,9 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
         clock_slews, loads = selection.clock_slews, selection.loads
     delay_decks = [delays.delay_deck(kit, cell, corner, [slew], loads, data_slew) for slew in clock_slews]
 
-    cap_slew = min(shape.index_1, key=lambda slew: abs(slew - 0.1))
-    cap_deck, cap_pins = delays.capacitance_deck(kit, cell, corner, cap_slew)
+    cap_slew = capacitance.deck_slew(shape.index_1)
+    cap_deck, cap_plan = capacitance.state_deck(kit, cell, corner, cap_slew)
+    cap_choices = capacitance.frozen_choices(kit, cell, cap_plan)
 
     # constraint tables: the sample's decks run beside the delay and capacitance decks, then the
     # rest of the kit's points, then the points the structure adds
@@ -209,14 +210,15 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
             found.pop(name, None)
             continue
         counts["transients"] += search_decks.transients([result])
-        values, reasons, _ = search_decks.parse_search(result, added_plan)
-        bad = [(planned.point.key, reason) for planned, reason in zip(added_plan, reasons) if reason]
+        searches_found = search_decks.parse_searches(result, added_plan)
+        bad = [(planned.point.key, item.reason) for planned, item in zip(added_plan, searches_found)
+               if item.reason]
         if bad:
             missing.append(Missing(cell, title, "; ".join(f"{key}: {reason}" for key, reason in bad)))
             found.pop(name, None)
         elif name in found:
-            found[name].update({planned.point.key: (value, result.deck_hash)
-                                for planned, value in zip(added_plan, values)})
+            found[name].update({planned.point.key: (item.value, result.deck_hash, item.crossing)
+                                for planned, item in zip(added_plan, searches_found)})
 
     rows += constraint_rows(corner.name, cell, roles, search_tables, found)
 
@@ -225,8 +227,9 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
     if isinstance(cap_result, Exception):
         missing.append(Missing(cell, "pin capacitance", str(cap_result)))
     else:
-        counts["transients"] += len(cap_pins)
-        for pin, values in delays.parse_capacitance(cap_result, cap_pins, corner.vdd).items():
+        counts["transients"] += len(cap_plan.states)
+        figures = capacitance.parse_states(cap_result, cap_plan, corner.vdd)
+        for pin, values in capacitance.written(figures, cap_choices).items():
             if selection is not None and pin not in selection.capacitance:
                 continue
             for quantity, value in values.items():
@@ -250,12 +253,14 @@ def added_entries(cell, search_tables, found):
 
 
 def constraint_rows(corner_name, cell, roles, search_tables, found):
-    """Rows of the D tables from the values found (ps and deck hash by key, in template order)."""
+    """Rows of the D tables from the searches found (value ps, deck hash and tcQ crossing ps by key, in
+    template order)."""
     rows = []
     for name, case, grid, _ in search_tables:
-        for key, (value, deck_hash) in sorted(found.get(name, {}).items()):
+        for key, (value, deck_hash, crossing) in sorted(found.get(name, {}).items()):
             rows.append(_row(corner_name, cell, roles.data, roles.clock, case["timing_type"], "",
-                             case["quantity"], grid.shape.template, key[0], key[1], value / 1000.0, deck_hash))
+                             case["quantity"], grid.shape.template, key[0], key[1], value / 1000.0, deck_hash,
+                             crossing=crossing / 1000.0))
     return rows
 
 
@@ -268,11 +273,12 @@ def frozen_structure(kit, corner_name, cells):
 ENTRIES_A_DECK = 10
 
 
-def entry_decks(kit, cell, grids, entries, size=ENTRIES_A_DECK, tag="added", bracket="given"):
+def entry_decks(kit, cell, grids, entries, size=ENTRIES_A_DECK, tag="added", bracket="given", step=None):
     """Decks of (case name, key, prediction ps) entries, a few of one table each, every search
     bracketing its own prediction with the half width of the bracket kind; returns (entry positions,
     deck, plan) a deck, the longest first. A caller that makes decks more than once in a build gives
-    each call its own tag."""
+    each call its own tag. step sets the largest time step of the searches, other than the usual."""
+    steps = {} if step is None else dict(step=step)
     by_case = {grid.case_name: grid for grid in grids}
     unknown = sorted({entry[0] for entry in entries} - set(by_case))
     if unknown:
@@ -289,7 +295,7 @@ def entry_decks(kit, cell, grids, entries, size=ENTRIES_A_DECK, tag="added", bra
             # each deck its own name, so its run log is kept beside the others
             deck, plan = search_decks.search_deck(kit, cell, corner, [search_decks.SearchTable(case_name, points)],
                                                   load, given=True, bracket=bracket,
-                                                  name=f"search_{cell}_{case_name}_{tag}_{len(decks)}")
+                                                  name=f"search_{cell}_{case_name}_{tag}_{len(decks)}", **steps)
             decks.append((positions, deck, plan))
     return sorted(decks, key=lambda item: -len(item[0]))
 
@@ -363,6 +369,13 @@ def constraint_grids(kit, cell, frozen=True):
         if not grid.left_out:
             grids.append(grid)
     return grids
+
+
+def clock_shape(kit, cell):
+    """The grid of the CLK->Q tables of a flop."""
+    cs = kit.cell(cell)
+    roles = arcs.flop_roles(cs)
+    return _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"]
 
 
 def first_load(kit, cell):
@@ -461,13 +474,13 @@ def _take(decks, results, searched):
                 searched.bad.setdefault(name, str(result))
             continue
         searched.transients += search_decks.transients([result])
-        values, reasons, _ = search_decks.parse_search(result, plan)
-        for planned, value, reason in zip(plan, values, reasons):
-            if reason:
+        for planned, item in zip(plan, search_decks.parse_searches(result, plan)):
+            if item.reason:
                 searched.bad[planned.case_name] = "; ".join(filter(None, [
-                    searched.bad.get(planned.case_name), f"{planned.point.key}: {reason}"]))
+                    searched.bad.get(planned.case_name), f"{planned.point.key}: {item.reason}"]))
             else:
-                searched.found.setdefault(planned.case_name, {})[planned.point.key] = (value, result.deck_hash)
+                searched.found.setdefault(planned.case_name, {})[planned.point.key] = (
+                    item.value, result.deck_hash, item.crossing)
     for name in searched.bad:
         searched.found.pop(name, None)
 

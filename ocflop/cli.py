@@ -11,6 +11,7 @@ import numpy as np
 import pandas as pd
 
 from ocflop import char, spice
+from ocflop.judge import JudgeError
 from ocflop.kit import KitError, load_kit
 from ocflop.measure import bisect, flopbench, searches
 from ocflop.points import PointsError
@@ -18,6 +19,7 @@ from ocflop.offgrid import OffgridError
 from ocflop.refine import RefineError
 from ocflop.searchbench import BenchError
 from ocflop.tables import TableError
+from ocflop.timestep import StepError
 
 FLOPS = {"sky130": ["sky130_fd_sc_hd__dfrtp_4"], "ihp": ["sg13g2_dfrbp_1"]}
 
@@ -157,12 +159,60 @@ def cmd_midpoints(args):
     return 1 if any(table.left_out for table in frozen) else 0
 
 
+def cmd_judge(args):
+    from ocflop import judge, refine, tables
+    from ocflop.kit import structure_text, write_structure
+
+    kit = _kit(args.kit)
+    cells = args.cells or FLOPS[kit.short]
+    frame = tables.read_csv(args.data)
+    line = char.run_line(_command())
+    lines, frozen, summary = [], [], []
+    for cell in cells:
+        roles = char.arcs.flop_roles(kit.cell(cell))
+        grids, judged, costs = judge.judge_flop(kit, cell, frame, args.previous, args.build, args.jobs)
+        lines += refine.report_lines(cell, judged, grids, line, costs=costs, intro=judge.intro())
+        for table, grid in zip(judged, grids):
+            frozen.append(table.frozen(cell, roles.data, roles.clock, grid.timing_type, grid.quantity))
+            moved = (table.index_1, table.index_2) != (list(grid.shape.index_1), list(grid.shape.index_2))
+            summary.append(f"{table.case_name} {len(table.index_1)}x{len(table.index_2)}"
+                           f"{' mended,' if moved else ''}{' left out,' if table.left_out else ''} "
+                           f"centre {table.worst_centre()['difference']:+.1f} ps, "
+                           f"edge {table.worst_edge()['difference']:+.1f} ps")
+    out = Path(args.report)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    if args.write_kit:
+        write_structure(kit.path, structure_text(line, frozen))
+        print(f"wrote the judged grids into {kit.path}")
+    print(f"wrote {out}: {', '.join(summary)}")
+    return 1 if any(table.left_out for table in frozen) else 0
+
+
 def cmd_offgrid(args):
     from ocflop import offgrid
 
     lines, _, passed = offgrid.run_gate(args.kit, args.lib, args.report, args.build, args.jobs)
     print("\n".join(lines))
     return 0 if passed else 1
+
+
+def cmd_time_step(args):
+    from ocflop import timestep
+
+    kit = _kit(args.kit)
+    cells = args.cells or FLOPS[kit.short]
+    search_step, delay_step = args.search_step or kit.search_step, args.delay_step or kit.delay_step
+    shifts, transients = timestep.run_study(kit, cells, args.lib, args.report_in, search_step, delay_step,
+                                            args.build, args.jobs)
+    lines, search_kept, delay_kept = timestep.report_lines(kit, char.run_line(_command()), search_step,
+                                                           delay_step, shifts, transients)
+    text = "\n".join(lines) + "\n"
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(text)
+    print(text, end="")
+    return 0
 
 
 def cmd_bench_search(args):
@@ -288,6 +338,32 @@ def cmd_data_check(args):
     return 0
 
 
+def cmd_capacitance(args):
+    from ocflop import capacitance_report
+
+    kit = _kit(args.kit)
+    cells = args.cells or FLOPS[kit.short]
+    summaries, step_kept = capacitance_report.run(kit, cells, Path(args.report), char.run_line(_command()),
+                                                  args.build, args.jobs, args.write_kit)
+    print("\n".join(summaries))
+    if args.write_kit:
+        print(f"wrote the capacitance choices into {kit.path}")
+    print(f"wrote {args.report}")
+    if not step_kept:
+        print("ocflop: a figure or delay moves beyond its bound at a fifth of the time step", file=sys.stderr)
+    return 0 if step_kept else 1
+
+
+def cmd_capacitance_match(args):
+    from ocflop import capacitance_report
+
+    kit = _kit(args.kit)
+    cell = args.cell or FLOPS[kit.short][0]
+    lines, passed = capacitance_report.match_pin(kit, cell, args.pin, args.build, args.jobs)
+    print("\n".join(lines))
+    return 0 if passed else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ocflop")
     parser.add_argument("--build", default="build", help="build folder (runs, cache, outputs)")
@@ -321,12 +397,37 @@ def main(argv=None):
                                   help="write the refined grids into the kit file's frozen structure")
     midpoints_parser.set_defaults(func=cmd_midpoints)
 
+    judge_parser = sub.add_parser(
+        "judge", help="judge the frozen constraint grids on a build's data at every cell centre and "
+                      "grid-line midpoint")
+    judge_parser.add_argument("--kit", required=True)
+    judge_parser.add_argument("--cells", nargs="*")
+    judge_parser.add_argument("--data", required=True, help="data built on the frozen grids")
+    judge_parser.add_argument("--previous", help="an earlier report whose values bracket the searches")
+    judge_parser.add_argument("--jobs", type=int, default=None)
+    judge_parser.add_argument("--report", required=True)
+    judge_parser.add_argument("--write-kit", action="store_true",
+                              help="write the judged grids and their worst points into the kit file")
+    judge_parser.set_defaults(func=cmd_judge)
+
     offgrid_parser = sub.add_parser("offgrid", help="constraint tables against fresh searches off their grid")
     offgrid_parser.add_argument("--kit", required=True)
     offgrid_parser.add_argument("--lib", required=True)
     offgrid_parser.add_argument("--report", required=True)
     offgrid_parser.add_argument("--jobs", type=int, default=None)
     offgrid_parser.set_defaults(func=cmd_offgrid)
+
+    step_parser = sub.add_parser(
+        "time-step", help="tcQ crossings, delays and slews at the decks' time step against a fifth of it")
+    step_parser.add_argument("--kit", required=True)
+    step_parser.add_argument("--cells", nargs="*")
+    step_parser.add_argument("--lib", required=True, help="Liberty whose D tables give the corner entries")
+    step_parser.add_argument("--report-in", required=True, help="judging report that names the gate's points")
+    step_parser.add_argument("--search-step", help="the searches' step, by default the kit's")
+    step_parser.add_argument("--delay-step", help="the delay decks' step, by default the kit's")
+    step_parser.add_argument("--jobs", type=int, default=None)
+    step_parser.add_argument("--report", help="markdown file for the study")
+    step_parser.set_defaults(func=cmd_time_step)
 
     search_bench_parser = sub.add_parser(
         "bench-search", help="transients and CPU a constraint point, against an earlier commit")
@@ -345,6 +446,24 @@ def main(argv=None):
     check_parser.add_argument("--built", required=True)
     check_parser.set_defaults(func=cmd_data_check)
 
+    capacitance_parser = sub.add_parser(
+        "capacitance", help="pin capacitance in named states, chosen by an inverter's delay")
+    capacitance_parser.add_argument("--kit", required=True)
+    capacitance_parser.add_argument("--cells", nargs="*")
+    capacitance_parser.add_argument("--jobs", type=int, default=None)
+    capacitance_parser.add_argument("--report", required=True)
+    capacitance_parser.add_argument("--write-kit", action="store_true",
+                                    help="freeze the choice of each pin and edge in the kit file")
+    capacitance_parser.set_defaults(func=cmd_capacitance)
+
+    match_parser = sub.add_parser(
+        "capacitance-match", help="fail when a pin's written capacitance misses the inverter's delay")
+    match_parser.add_argument("--kit", required=True)
+    match_parser.add_argument("--cell")
+    match_parser.add_argument("--pin", required=True)
+    match_parser.add_argument("--jobs", type=int, default=None)
+    match_parser.set_defaults(func=cmd_capacitance_match)
+
     args = parser.parse_args(argv)
     # SIGTERM is handled as Ctrl-C, so the pool workers still end their ngspice runs
     previous = signal.signal(signal.SIGTERM, signal.default_int_handler)
@@ -358,7 +477,7 @@ def main(argv=None):
         print(f"ocflop: {error}", file=sys.stderr)
         return 2
     except (spice.SpiceError, bisect.SearchError, flopbench.SweepError, TableError, BenchError,
-            RefineError, OffgridError) as error:
+            RefineError, OffgridError, StepError, JudgeError) as error:
         print(f"ocflop: {error}", file=sys.stderr)
         return 1
     finally:

@@ -10,7 +10,7 @@ from functools import cached_property
 from pathlib import Path
 
 from ocflop.views import (Arc, CellStructure, KitError, LibertyHeader, TableShape, Template, _floats,
-                          lef_area, read_cell, read_header)
+                          lef_area, read_cell, read_header, read_pin_capacitance)
 
 KNOWN_KITS = ("sky130", "ihp-sg13g2")
 
@@ -43,6 +43,9 @@ class Kit:
         self.signoff_kit = self._key("signoff_kit")
         self.library = self._key("library")
         self.cells = list(self._key("cells"))
+        self.driver = config.get("driver")
+        if self.driver is not None and not isinstance(self.driver, str):
+            raise KitError(f"kit file {self.path}: driver must name one cell")
         self.nominal_corner = self._key("nominal", "corner")
         self.vdd = float(self._key("nominal", "vdd"))
         self.temp = float(self._key("nominal", "temp"))
@@ -70,8 +73,11 @@ class Kit:
         self._ports: dict[str, list[str]] = {}
         self._cells: dict[str, CellStructure] = {}
 
+        self.search_step, self.delay_step = _steps(config.get("steps"), self.path)
         self.constraint_template = config.get("liberty", {}).get("constraint_template")
         self.structure_made_by, self.frozen = _frozen_tables(config.get("structure"), self.path)
+        self.capacitance_made_by, self.capacitance_choices = _capacitance_choices(
+            config.get("capacitance"), self.path, self.cells)
 
     def __repr__(self) -> str:
         return f"Kit({self.name!r})"
@@ -294,10 +300,56 @@ class Kit:
     def cell(self, cell: str) -> CellStructure:
         if cell not in self.cells:
             raise KitError(f"{self.name} has no cell {cell!r}; known cells: {', '.join(self.cells)}")
+        return self._structure(cell)
+
+    def driver_cell(self) -> CellStructure:
+        """The inverter that drives input pins when their capacitance is matched."""
+        if not self.driver:
+            raise KitError(f"kit file {self.path} names no driver cell")
+        return self._structure(self.driver)
+
+    def kit_capacitance(self, cell: str) -> dict[str, dict[str, float]]:
+        """The input pin capacitances of the kit's own Liberty, read only to compare with ours."""
+        return read_pin_capacitance(self._liberty_text, cell, str(self.liberty_path))
+
+    def capacitance_choice(self, cell: str, pin: str) -> CapacitanceChoice:
+        for choice in self.capacitance_choices:
+            if (choice.cell, choice.pin) == (cell, pin):
+                return choice
+        raise KitError(f"kit file {self.path} holds no capacitance choice for {cell} pin {pin}; "
+                       f"`ocflop capacitance --kit {self.short} --write-kit` makes it")
+
+    def _structure(self, cell: str) -> CellStructure:
         if cell not in self._cells:
             self._cells[cell] = read_cell(self._liberty_text, cell, self.area(cell), self.header.templates,
                                           str(self.liberty_path))
         return self._cells[cell]
+
+
+# The project's largest time steps, which a kit file's [steps] table overrides. ngspice 45 with the
+# IHP models can fail with 'timestep too small' when a PWL corner falls exactly on a multiple of the
+# print step, so the steps are deliberately not round numbers.
+SEARCH_STEP = "4.9991p"
+DELAY_STEP = "1.9993p"
+STEP_KEYS = {"search", "delay", "made_by"}
+
+
+def _steps(table, path):
+    """Largest time steps of the search and the delay decks, "N.NNNNp" each."""
+    table = {} if table is None else table
+    if not isinstance(table, dict):
+        raise KitError(f"kit file {path}: steps must be a table")
+    unknown = sorted(set(table) - STEP_KEYS)
+    if unknown:
+        raise KitError(f"kit file {path}: unknown key {unknown} in steps")
+    steps = []
+    for key, default in (("search", SEARCH_STEP), ("delay", DELAY_STEP)):
+        step = table.get(key, default)
+        if not isinstance(step, str) or not re.fullmatch(r"\d+(\.\d+)?p", step) or float(step[:-1]) <= 0:
+            raise KitError(f"kit file {path}: steps.{key} must be a positive time in ps such as "
+                           f"\"{default}\", not {step!r}")
+        steps.append(step)
+    return tuple(steps)
 
 
 def _kit_file(name: str) -> Path:
@@ -383,6 +435,90 @@ def _frozen_tables(section, path) -> tuple[str | None, list[FrozenTable]]:
             raise KitError(f"{where} is given twice")
         found.append(table)
     return str(section["made_by"]), found
+
+
+# pin capacitance choices
+
+CAPACITANCE_MARK = "# Pin capacitance"
+CAPACITANCE_KINDS = ("edge", "whole")
+CHOICE_KEYS = ("cell", "pin", "rise", "fall")
+
+
+@dataclass(frozen=True)
+class CapacitanceChoice:
+    cell: str
+    pin: str
+    rise: str
+    fall: str
+
+    def kind(self, edge: str) -> str:
+        return getattr(self, edge)
+
+
+def _capacitance_choices(section, path, cells) -> tuple[str | None, list[CapacitanceChoice]]:
+    if section is None:
+        return None, []
+    if not isinstance(section, dict) or not isinstance(section.get("made_by"), str):
+        raise KitError(f"kit file {path}: [capacitance] needs made_by")
+    unknown = sorted(set(section) - {"made_by", "pin"})
+    if unknown:
+        raise KitError(f"kit file {path}: [capacitance] has unknown keys {unknown}")
+    found = []
+    for entry in section.get("pin", []):
+        where = f"kit file {path}: capacitance.pin {entry.get('cell')} {entry.get('pin')}"
+        unknown = sorted(set(entry) - set(CHOICE_KEYS))
+        if unknown:
+            raise KitError(f"{where}: unknown key {', '.join(unknown)}")
+        missing = [key for key in CHOICE_KEYS if not isinstance(entry.get(key), str)]
+        if missing:
+            raise KitError(f"{where} has no {', '.join(missing)}")
+        if entry["cell"] not in cells:
+            raise KitError(f"{where}: {entry['cell']} is not a cell of the kit")
+        for edge in ("rise", "fall"):
+            if entry[edge] not in CAPACITANCE_KINDS:
+                raise KitError(f"{where}: {edge} must be one of {CAPACITANCE_KINDS}, not {entry[edge]!r}")
+        choice = CapacitanceChoice(*(entry[key] for key in CHOICE_KEYS))
+        if any((choice.cell, choice.pin) == (other.cell, other.pin) for other in found):
+            raise KitError(f"{where} is given twice")
+        found.append(choice)
+    return section["made_by"], found
+
+
+def capacitance_text(made_by: str, choices: list[CapacitanceChoice]) -> str:
+    """The capacitance section of a kit file, from CAPACITANCE_MARK to the frozen structure."""
+    lines = [CAPACITANCE_MARK + ": the charge each input edge is written with, chosen by an inverter's delay.",
+             "# Written by ocflop capacitance --write-kit, which rewrites it up to the frozen structure.",
+             "[capacitance]", f"made_by = {_toml_string(made_by)}"]
+    for choice in choices:
+        lines += ["", "[[capacitance.pin]]"]
+        lines += [f"{key} = {_toml_string(getattr(choice, key))}" for key in CHOICE_KEYS]
+    return "\n".join(lines) + "\n"
+
+
+def write_capacitance(path: Path, text: str) -> None:
+    """Put the capacitance section in place of an older one, else just above the frozen structure.
+    Other tables of the kit file keep their place, wherever they stand."""
+    lines = Path(path).read_text().rstrip("\n").split("\n")
+    starts = [index for index, line in enumerate(lines) if line.startswith(CAPACITANCE_MARK)]
+    if starts:
+        start = end = starts[0]
+        end += 1
+        while end < len(lines) and not _other_table(lines[end]):
+            end += 1
+        # comments and blank lines just above the next table belong to it
+        while end > start + 1 and (not lines[end - 1].strip() or lines[end - 1].startswith("#")):
+            end -= 1
+    else:
+        start = end = next((index for index, line in enumerate(lines) if line.startswith(STRUCTURE_MARK)),
+                           len(lines))
+    head = "\n".join(lines[:start]).rstrip("\n")
+    tail = "\n".join(lines[end:]).strip("\n")
+    Path(path).write_text("\n\n".join(part for part in (head, text.strip("\n"), tail) if part) + "\n")
+
+
+def _other_table(line: str) -> bool:
+    return line.startswith(STRUCTURE_MARK) or (
+        line.startswith("[") and line.strip() not in ("[capacitance]", "[[capacitance.pin]]"))
 
 
 def structure_text(made_by: str, tables: list[FrozenTable]) -> str:

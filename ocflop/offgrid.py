@@ -513,11 +513,11 @@ def simulate(kit, points, build="build", jobs=None):
     return found
 
 
-def run_gate(kit_name, lib_path, report_path, build="build", jobs=None):
-    """Check the Liberty's constraint tables off their grid; returns (lines, worst verdict, passed)."""
+def gate_points(kit, lib_path, report_path):
+    """The judging report, the Liberty's constraint tables by (cell, case) and the points the gate
+    judges in them."""
     report = read_report(report_path)
     header, frame = read_liberty(lib_path)
-    kit = load_kit(kit_name)
     if header.get("kit_short") != kit.short:
         raise OffgridError(f"{os.fspath(lib_path)}: library {header.get('library_name')} was not "
                            f"built for {kit.name}")
@@ -531,8 +531,13 @@ def run_gate(kit_name, lib_path, report_path, build="build", jobs=None):
         pins[cell] = (roles.data, roles.clock)
     liberty = constraint_tables(header, frame, pins)
     check_variables(kit, liberty, pins)
+    return report, liberty, plan_points(report, liberty)
 
-    points = plan_points(report, liberty)
+
+def run_gate(kit_name, lib_path, report_path, build="build", jobs=None):
+    """Check the Liberty's constraint tables off their grid; returns (lines, worst verdict, passed)."""
+    kit = load_kit(kit_name)
+    report, _, points = gate_points(kit, lib_path, report_path)
     if not points:
         # every table of the report is left out of the Liberty and stands on the pending list
         left = ", ".join(f"{cell} {case}" for cell, case in report)

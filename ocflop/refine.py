@@ -379,7 +379,7 @@ def refine_flop(kit, cell, build="build", jobs_count=None, bound=BOUND_PS, max_p
     if searched.bad:
         raise spice.SpiceError(f"{cell}: " + "; ".join(f"{name} {reason}"
                                                        for name, reason in searched.bad.items()))
-    kit_values = {name: {key: value for key, (value, _) in found.items()}
+    kit_values = {name: {key: value for key, (value, *_) in found.items()}
                   for name, found in searched.found.items()}
     costs = [("kit points", sum(len(grid.kit_keys()) for grid in grids), searched.transients)]
 
@@ -419,9 +419,9 @@ def refine_flop(kit, cell, build="build", jobs_count=None, bound=BOUND_PS, max_p
 
 # report
 
-def report_lines(cell, tables, grids, made_by, bound=BOUND_PS, max_points=MAX_POINTS, costs=None):
+def report_lines(cell, tables, grids, made_by, bound=BOUND_PS, max_points=MAX_POINTS, costs=None, intro=None):
     lines = [f"# Constraint grids of {cell}", "", f"Made by {made_by}.", "",
-             f"Each table is first scanned at {placement.SCAN_RESOLUTION_PS:g} ps along three lines of each "
+             intro or f"Each table is first scanned at {placement.SCAN_RESOLUTION_PS:g} ps along three lines of each "
              f"slew, at the other slew's first, middle and last kit point. Its grid is placed from the "
              f"scans with the kit's points kept: the smallest grid, by entries, whose every cell lies "
              f"within {placement.BOUND_PS:g} ps of the scans, where a cell's error is the error of its "

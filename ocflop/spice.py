@@ -74,9 +74,11 @@ class Deck:
     kit: object
     netlist: Path
     name: str = "deck"
+    # further netlists that the deck text includes by file name
+    includes: tuple = ()
 
     def inputs(self):
-        files = [Path(self.netlist), *self.kit.model_files]
+        files = [Path(self.netlist), *self.includes, *self.kit.model_files]
         if self.kit.spiceinit:
             files.append(Path(self.kit.spiceinit))
         return sorted({str(path) for path in files})
@@ -230,7 +232,8 @@ def run(deck, workdir, cache=None):
         init.unlink()
     # the deck includes its netlist by file name, so its text and hash do not depend on
     # where the project is checked out
-    shutil.copyfile(deck.netlist, workdir / Path(deck.netlist).name)
+    for netlist in (deck.netlist, *deck.includes):
+        shutil.copyfile(netlist, workdir / Path(netlist).name)
     deck_path = workdir / f"{deck.name}.sp"
     deck_path.write_text(deck.text)
 

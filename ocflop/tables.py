@@ -25,23 +25,25 @@ COLUMNS = [
     "index_1",
     "index_2",
     "value",
+    "crossing",
     "deck_hash",
 ]
 
-TEXT_COLUMNS = [c for c in COLUMNS if c not in ("index_1", "index_2", "value")]
-NUMBER_COLUMNS = ["index_1", "index_2", "value"]
+NUMBER_COLUMNS = ["index_1", "index_2", "value", "crossing"]
+TEXT_COLUMNS = [c for c in COLUMNS if c not in NUMBER_COLUMNS]
 
 # Rows sharing these columns form one table
 TABLE_KEY = ["corner", "cell", "pin", "related_pin", "timing_type", "timing_sense", "when", "quantity"]
 
+CONSTRAINT_QUANTITIES = ("rise_constraint", "fall_constraint")
+# constraint searches that judge Q's transition, and so report where tcQ crosses its limit
+CROSSING_TYPES = ("setup_rising", "hold_rising")
 TABLE_QUANTITIES = (
     "cell_rise",
     "rise_transition",
     "cell_fall",
     "fall_transition",
-    "rise_constraint",
-    "fall_constraint",
-)
+) + CONSTRAINT_QUANTITIES
 PIN_QUANTITIES = ("capacitance", "rise_capacitance", "fall_capacitance")
 QUANTITIES = TABLE_QUANTITIES + PIN_QUANTITIES
 
@@ -137,6 +139,9 @@ def _normalise(frame):
     if not isinstance(frame, pd.DataFrame):
         raise TableError(f"expected a DataFrame, got {type(frame).__name__}")
 
+    # a Liberty read back has no tcQ crossings
+    if "crossing" not in frame.columns:
+        frame = frame.assign(crossing=math.nan)
     missing = [c for c in COLUMNS if c not in frame.columns]
     unknown = [c for c in frame.columns if c not in COLUMNS]
     if missing or unknown:
@@ -179,7 +184,7 @@ def _check_rows(frame):
         raise TableError(f"deck_hash in row {row} is not a sha256 hex digest: {hashes.iloc[row]!r}")
 
 
-def _check_table(key, rows):
+def _check_table(key, rows, crossings_needed=False):
     name = table_name(key)
     quantity = key[TABLE_KEY.index("quantity")]
     values = rows["value"].to_numpy()
@@ -188,6 +193,21 @@ def _check_table(key, rows):
 
     if not np.all(np.isfinite(values)):
         raise TableError(f"{name}: value is NaN or infinite")
+
+    # a search's tcQ crossing lies inside its final bracket, so within the resolution of its value
+    crossings = rows["crossing"].to_numpy()
+    if quantity in CONSTRAINT_QUANTITIES:
+        if crossings_needed and key[TABLE_KEY.index("timing_type")] in CROSSING_TYPES:
+            if not np.all(np.isfinite(crossings)):
+                raise TableError(f"{name}: crossing is NaN or infinite")
+        elif np.any(np.isinf(crossings)):
+            raise TableError(f"{name}: crossing is infinite")
+        apart = np.abs(crossings[np.isfinite(crossings)] - values[np.isfinite(crossings)])
+        if np.any(apart > RESOLUTION_PS / 1000.0 * (1 + 1e-6)):
+            raise TableError(f"{name}: crossing {1000 * apart.max():.3f} ps from its value, outside the "
+                             f"{RESOLUTION_PS:g} ps bracket")
+    elif not np.all(np.isnan(crossings)):
+        raise TableError(f"{name}: a crossing belongs to constraint searches only")
 
     if quantity in PIN_QUANTITIES:
         if (rows[["related_pin", "timing_type", "timing_sense", "when", "template"]] != "").any().any():
@@ -247,7 +267,8 @@ def _compare_structure(key, rows, structure):
 
 
 def validate(frame, structure=None, require_hash=False):
-    """Check a tables frame and return it with canonical columns and types.
+    """Check a tables frame and return it with canonical columns and types. With require_hash, the
+    frame holds data rows, each with its deck hash and every setup and hold entry with its crossing.
 
     `structure` maps a table key, with or without the leading corner, to the
     expected index values as (index_1, index_2) or an object with index_1 and
@@ -265,7 +286,7 @@ def validate(frame, structure=None, require_hash=False):
             raise TableError(f"{table_name(key)}: entry without a deck_hash")
 
     for key, rows in out.groupby(TABLE_KEY, sort=False):
-        _check_table(key, rows)
+        _check_table(key, rows, crossings_needed=require_hash)
         if structure is not None and key[TABLE_KEY.index("quantity")] in TABLE_QUANTITIES:
             _compare_structure(key, rows, structure)
     return out
@@ -336,9 +357,11 @@ def read_csv(path):
 
 
 # How far a fresh row may lie from its committed row. Times are in ns and held to the search
-# resolution; capacitances come from one transient and are held to 0.1 %.
+# resolution; capacitances come from one transient and are held to 0.1 %. A crossing is
+# interpolated, not bisected, so it is held to a fifth of the resolution.
 RECHECK = {**{quantity: (RESOLUTION_PS / 1000.0, 0.0) for quantity in TABLE_QUANTITIES},
            **{quantity: (0.0, 1e-3) for quantity in PIN_QUANTITIES}}
+RECHECK_CROSSING_NS = RESOLUTION_PS / 5000.0
 
 
 def merge_missing(fresh, committed):
@@ -360,7 +383,7 @@ def stale_rows(committed, built):
 
     def keyed(frame):
         frame = validate(frame, require_hash=True).fillna({"index_1": -1.0, "index_2": -1.0})
-        return {tuple(row[column] for column in key): (row["deck_hash"], row["value"])
+        return {tuple(row[column] for column in key): (row["deck_hash"], row["value"], row["crossing"])
                 for _, row in frame.iterrows()}
 
     old, new = keyed(committed), keyed(built)
@@ -373,12 +396,15 @@ def stale_rows(committed, built):
         if entry not in old:
             problems.append(f"{name}: not committed")
             continue
-        (old_hash, old_value), (new_hash, new_value) = old[entry], new[entry]
+        (old_hash, old_value, old_crossing), (new_hash, new_value, new_crossing) = old[entry], new[entry]
         if old_hash != new_hash:
             problems.append(f"{name}: deck hash differs")
         absolute, relative = RECHECK[entry[TABLE_KEY.index("quantity")]]
-        allowed = absolute + relative * abs(old_value)
-        if not abs(new_value - old_value) <= allowed:
-            problems.append(f"{name}: value {old_value:.6g} committed, {new_value:.6g} built, "
-                            f"more than {allowed:.3g} apart")
+        for what, was, now in (("value", old_value, new_value), ("crossing", old_crossing, new_crossing)):
+            if what == "crossing" and math.isnan(was) and math.isnan(now):
+                continue
+            allowed = RECHECK_CROSSING_NS if what == "crossing" else absolute + relative * abs(was)
+            if not abs(now - was) <= allowed:
+                problems.append(f"{name}: {what} {was:.6g} committed, {now:.6g} built, "
+                                f"more than {allowed:.3g} apart")
     return problems

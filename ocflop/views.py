@@ -381,20 +381,44 @@ def read_header(text: str, source: str) -> LibertyHeader:
     return LibertyHeader(header_text, source)
 
 
-def read_cell(text: str, cell: str, area: float, templates: dict[str, Template], source: str) -> CellStructure:
-    """The structure of one cell group of a Liberty file."""
+def _cell_group(text: str, cell: str, source: str) -> tuple[Group, str]:
     match = re.search(rf'^[ \t]*(cell\s*\(\s*"?{re.escape(cell)}"?\s*\))', text, re.M)
     if not match:
         raise KitError(f"{source}: no cell group {cell}")
     cell_text = text[match.start(1):_group_end(text, match.start(1), f"{source}: cell {cell}")]
     try:
-        group = parse_liberty(cell_text)
+        return parse_liberty(cell_text), cell_text
     except Exception as error:
         raise KitError(f"{source}: cell {cell} does not parse: {error}") from error
+
+
+def read_cell(text: str, cell: str, area: float, templates: dict[str, Template], source: str) -> CellStructure:
+    """The structure of one cell group of a Liberty file."""
+    group, cell_text = _cell_group(text, cell, source)
     try:
         return _cell_structure(group, cell_text, area, templates, source)
     except AssertionError as error:
         raise KitError(f"{source}: cell {cell}: {error}") from error
+
+
+def read_pin_capacitance(text: str, cell: str, source: str) -> dict[str, dict[str, float]]:
+    """The capacitance numbers of each input pin of one cell, in the library's unit."""
+    group, _ = _cell_group(text, cell, source)
+    found = {}
+    for pin_group in group.get_groups("pin"):
+        if _string(pin_group.get("direction")) != "input":
+            continue
+        numbers = {}
+        for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            value = pin_group.get(name)
+            if value is not None:
+                try:
+                    numbers[name] = float(_plain(value))
+                except (TypeError, ValueError):
+                    raise KitError(f"{source}: cell {cell} pin {pin_group.args}: cannot read {name}") from None
+        for pin_name in (str(_plain(arg)) for arg in pin_group.args):
+            found[pin_name] = numbers
+    return found
 
 
 def lef_area(text: str, cell: str, source: str) -> float:

@@ -300,10 +300,11 @@ def test_sweep_refuses_a_line_without_tcq():
         sweeps.parse_sweep(_result("POINT point=0 axis=1.00000E-10"))
 
 
-def _search_log(search, point=0):
-    """Step and RESULT lines of a search as the deck echoes them, six digits."""
+def _search_log(search, point=0, passed=2.5e-10, failed=3.0e-10):
+    """Step and RESULT lines of a search as the deck echoes them, six digits; the failing steps
+    captured late."""
     lines = [f"STEP point={point} t={step.t * 1e-12:.5E} ok={int(step.ok)} "
-             f"tcq={2.5e-10 if step.ok else -1} qend={1.79 if step.ok else 0.012} stop=5.06200E-09"
+             f"tcq={passed if step.ok else failed:.5E} qend=1.79000E+00 stop=5.06200E-09"
              for step in search.steps]
     lines.append(f"RESULT point={point} status={search.status} pass={search.pass_end * 1e-12:.5E} "
                  f"fail={search.fail_end * 1e-12:.5E} widen={search.widen} halve={search.halve}")
@@ -321,11 +322,13 @@ def _single_plan(case_name):
 @pytest.mark.parametrize("rise, fall", [("-2.00000E-12", "2.28000E-10"), ("2.41250E-10", "0"),
                                         ("1.00000E-15", "2.28000E-10"), ("2.41250E-10", "2.28000E-10")])
 def test_reference_of_the_own_q_edge_only_voids_a_search(case_name, rise, fall):
-    log = f"REF clock=0 rise={rise} fall={fall} stop=5.062000e-09\n{_search_log(CONVERGED)}"
     plan = _single_plan(case_name)
+    own = float(rise if plan[0].edge == "rise" else fall) * 1e12
+    tcq = abs(own) * 1e-12 or 2.5e-10
+    log = (f"REF clock=0 rise={rise} fall={fall} stop=5.062000e-09\n"
+           f"{_search_log(CONVERGED, passed=1.05 * tcq, failed=1.2 * tcq)}")
     values, reasons, tccq = searches.parse_search(_result(log), plan)
 
-    own = float(rise if plan[0].edge == "rise" else fall) * 1e12
     assert tccq == pytest.approx([own])
     if own > 0:
         assert values == [pytest.approx(CONVERGED.pass_end, abs=0.001)]
@@ -337,7 +340,7 @@ def test_reference_of_the_own_q_edge_only_voids_a_search(case_name, rise, fall):
 
 def test_search_with_a_non_positive_step_tcq_fails():
     log = f"REF clock=0 rise=2.41250E-10 fall=2.28000E-10 stop=5.062000e-09\n{_search_log(CONVERGED)}"
-    log = log.replace("tcq=2.5e-10", "tcq=-2.00000E-12", 1)
+    log = log.replace("tcq=2.50000E-10", "tcq=-2.00000E-12", 1)
     values, reasons, _ = searches.parse_search(_result(log), _single_plan("DR-QR"))
     assert values == [None]
     assert "step at 108.000 ps has tcQ -2.000 ps" in reasons[0]
@@ -354,7 +357,7 @@ def test_search_with_a_missing_or_garbled_reference_raises(reference, said):
         searches.parse_search(_result(f"{reference}\n{_search_log(CONVERGED)}"), _single_plan("DR-QR"))
 
 
-# delay and capacitance lines as the decks echo them
+# delay lines as the decks echo them
 
 DELAY_LOG = ("POINT point=0 slew=0.0186 load=0.001 d_rise=1.81000E-10 d_fall=1.60000E-10 "
              "s_rise=4.20000E-11 s_fall=3.00000E-11\n"
@@ -394,37 +397,6 @@ def test_delay_line_missing_or_garbled_refused():
         delays.parse_delay(_result(first + "\n" + second.replace(" d_fall=8.00000E-10", "")), 1.0, 2)
     with pytest.raises(spice.SpiceError, match="unparsed value"):
         delays.parse_delay(_result(first + "\n" + second.replace("d_fall=8.00000E-10", "d_fall=8.0E-10x")), 1.0, 2)
-
-
-# charges of 3.6 fC into and out of a pin at 1.2 V are 3 fF
-CAP_LOG = "VALUE pin=0 rise=-3.60000E-15 fall=3.60000E-15\nVALUE pin=1 rise=-1.20000E-15 fall=1.32000E-15"
-
-
-def test_capacitance_is_charge_over_swing():
-    values = delays.parse_capacitance(_result(CAP_LOG), ["CLK", "D"], 1.2)
-    assert values["CLK"]["rise_capacitance"] == pytest.approx(0.003)
-    assert values["D"]["rise_capacitance"] == pytest.approx(0.001)
-    assert values["D"]["fall_capacitance"] == pytest.approx(0.0011)
-    assert values["D"]["capacitance"] == pytest.approx(0.00105)
-
-
-@pytest.mark.parametrize("change", [("rise=-1.20000E-15", "rise=1.20000E-15"),
-                                    ("fall=1.32000E-15", "fall=0")])
-def test_non_positive_capacitance_refused(change):
-    with pytest.raises(spice.SpiceError, match="non-positive capacitance on D"):
-        delays.parse_capacitance(_result(CAP_LOG.replace(*change)), ["CLK", "D"], 1.2)
-
-
-def test_capacitance_line_missing_or_garbled_refused():
-    first = CAP_LOG.splitlines()[0]
-    with pytest.raises(spice.SpiceError, match=r"missing \[1\]"):
-        delays.parse_capacitance(_result(first), ["CLK", "D"], 1.2)
-    with pytest.raises(spice.SpiceError, match="VALUE line without fall"):
-        delays.parse_capacitance(_result(CAP_LOG.replace(" fall=1.32000E-15", "")), ["CLK", "D"], 1.2)
-    with pytest.raises(spice.SpiceError, match="garbled VALUE line"):
-        delays.parse_capacitance(_result(CAP_LOG.replace("fall=1.32000E-15", "fall 1.32000E-15")), ["CLK", "D"], 1.2)
-    with pytest.raises(spice.SpiceError, match="expected 0 to 1"):
-        delays.parse_capacitance(_result(CAP_LOG.replace("pin=1", "pin=0")), ["CLK", "D"], 1.2)
 
 
 def test_decks_of_added_points_have_names_of_their_own():

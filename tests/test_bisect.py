@@ -412,3 +412,74 @@ def test_deck_brackets_start_from_the_snapped_prediction():
     points = [searches.SearchPoint(0.01, 0.01, 100.3)]
     plan = searches.search_plan([searches.SearchTable("DR-QR", points)])
     assert searches._centre(plan[0], plan, [searches.SearchTable("DR-QR", points)], {}) == "1.005000e-10"
+
+
+# tcQ crossing inside the final bracket
+
+def bracket(pass_side, passed=(103.5, 265.0), failed=(103.0, 268.0), first="pass"):
+    steps = [Step(passed[0], True, passed[1]), Step(failed[0], False, failed[1])]
+    if first == "fail":
+        steps.reverse()
+    return Search(steps, 1, passed[0], failed[0], 0, 5, pass_side)
+
+
+@pytest.mark.parametrize("first", ["pass", "fail"])
+def test_crossing_lies_where_tcq_meets_the_limit_between_the_ends(first):
+    # a quarter of the way from 265 to 269 ps, so an eighth of a ps from the pass end
+    found = bisect.crossing(bracket("high", failed=(103.0, 269.0), first=first), 266.0)
+    assert found == pytest.approx(103.375)
+
+
+@pytest.mark.parametrize("first", ["pass", "fail"])
+def test_crossing_of_a_low_pass_side_moves_towards_the_fail_end(first):
+    search = bracket("low", passed=(-20.5, 250.0), failed=(-20.0, 260.0), first=first)
+    assert bisect.crossing(search, 252.0) == pytest.approx(-20.4)
+
+
+@pytest.mark.parametrize("tcqs, limit", [((265.0, 268.0), 264.0), ((265.0, 268.0), 268.5),
+                                         ((266.0, 265.0), 265.5)])
+def test_a_crossing_outside_the_bracket_fails(tcqs, limit):
+    search = bracket("high", passed=(103.5, tcqs[0]), failed=(103.0, tcqs[1]))
+    with pytest.raises(SearchError, match="do not straddle the limit"):
+        bisect.crossing(search, limit)
+
+
+def test_a_limit_within_the_echo_of_an_end_sits_on_it():
+    search = bracket("high")
+    assert bisect.crossing(search, 264.9995) == pytest.approx(103.5)
+    assert bisect.crossing(search, 268.0) == pytest.approx(103.0)
+
+
+@pytest.mark.parametrize("tcq", [-1e12, float("nan"), 0.0])
+def test_a_fail_end_that_did_not_capture_has_no_crossing(tcq):
+    with pytest.raises(SearchError, match="fail end 103.000 ps of the final bracket has no tcQ"):
+        bisect.crossing(bracket("high", failed=(103.0, tcq)), 266.0)
+
+
+def test_an_end_never_simulated_or_with_the_other_outcome_fails():
+    search = bracket("high")
+    search.steps = search.steps[:1]
+    with pytest.raises(SearchError, match="fail end 103.000 ps of the final bracket was never simulated"):
+        bisect.crossing(search, 266.0)
+    search = bracket("high")
+    search.steps[0] = Step(103.5, False, 265.0)
+    with pytest.raises(SearchError, match="pass end 103.500 ps of the final bracket has the other outcome"):
+        bisect.crossing(search, 266.0)
+    with pytest.raises(SearchError, match="pass limit"):
+        bisect.crossing(bracket("high"), float("nan"))
+
+
+def test_parse_searches_reports_the_crossing_beside_the_value():
+    found = searches.parse_searches(search_result(SEARCH_LOG), plan_of(3))
+    # limit 1.1 x 241.25 = 265.375 ps, an eighth of the 3 ps rise over the last 0.5 ps
+    assert found[0].value == pytest.approx(103.5)
+    assert found[0].crossing == pytest.approx(103.4375)
+    assert (found[1].value, found[1].crossing) == (None, None)
+    assert "outcomes out of order" in found[1].reason
+
+
+def test_a_converged_search_without_a_crossing_is_a_miss():
+    text = SEARCH_LOG.replace("t=1.03000E-10 ok=0 tcq=2.68000E-10", "t=1.03000E-10 ok=0 tcq=-1")
+    found = searches.parse_searches(search_result(text), plan_of(3))
+    assert found[0].value is None
+    assert "has no tcQ" in found[0].reason

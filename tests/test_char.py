@@ -1,4 +1,5 @@
 import hashlib
+import math
 import types
 from pathlib import Path
 
@@ -42,14 +43,15 @@ def _search_tables(grid, wanted=None):
 
 
 def _kit_found(grid):
-    return {"DR-QR": {key: (_value(grid, key), KIT_HASH) for key in grid.kit_keys()}}
+    return {"DR-QR": {key: (_value(grid, key), KIT_HASH, _value(grid, key) - 0.2) for key in grid.kit_keys()}}
 
 
 def _filled():
     grid = _grid()
     found = _kit_found(grid)
     entries = char.added_entries("nokit_dff", _search_tables(grid), found)
-    found["DR-QR"].update({key: (_value(grid, key), ADDED_HASH) for _, key, _ in entries})
+    found["DR-QR"].update({key: (_value(grid, key), ADDED_HASH, _value(grid, key) - 0.2)
+                          for _, key, _ in entries})
     return grid, found, entries
 
 
@@ -133,7 +135,7 @@ def test_written_frame_without_one_added_entry_refused(sky130_written):
 def test_rows_of_a_selection_hold_only_its_entries():
     grid = _grid()
     wanted = {(0.02, 0.01), (2.0, 1.5)}
-    found = {"DR-QR": {key: (_value(grid, key), KIT_HASH) for key in grid.kit_keys()
+    found = {"DR-QR": {key: (_value(grid, key), KIT_HASH, _value(grid, key) - 0.2) for key in grid.kit_keys()
                        if grid.slews(key) in wanted}}
     rows = char.constraint_rows("typ", "nokit_dff", ROLES, _search_tables(grid, wanted), found)
     assert sorted((row["index_1"], row["index_2"]) for row in rows) == [(0.01, 0.02), (1.5, 2.0)]
@@ -145,16 +147,17 @@ def test_characterise_flop_writes_every_constraint_entry_of_the_frozen_grids(mon
     import types
 
     from ocflop import char as module
-    from ocflop.measure import delays, searches
+    from ocflop.measure import capacitance, delays, searches
 
     kit = load_kit("ihp-sg13g2")
     cell = "sg13g2_dfrbp_1"
     result = types.SimpleNamespace(lines=[], deck_hash="cafe", records=lambda kind: [])
     monkeypatch.setattr(module.jobs, "run_decks", lambda decks, *args, **kwargs: [result] * len(decks))
-    monkeypatch.setattr(searches, "parse_search", lambda result, plan: (
-        [100.0 + sum(planned.point.key) for planned in plan], [""] * len(plan), []))
+    monkeypatch.setattr(searches, "parse_searches", lambda result, plan: [
+        searches.Found(100.0 + sum(planned.point.key), 99.8 + sum(planned.point.key), "", 250.0)
+        for planned in plan])
     monkeypatch.setattr(delays, "parse_delay", lambda *args, **kwargs: [])
-    monkeypatch.setattr(delays, "parse_capacitance", lambda *args, **kwargs: {})
+    monkeypatch.setattr(capacitance, "parse_states", lambda *args, **kwargs: [])
     predictions = {name: 100.0 for name in module.search_decks.TABLE_ORDER}
     outcome = module.characterise_flop(kit, cell, predictions=predictions)
     assert outcome.missing == []
@@ -192,7 +195,8 @@ def test_sample_decks_hold_the_whole_table_and_the_corners_of_the_others():
 
 
 def _found(functions, grids, keys_of):
-    return {grid.case_name: {key: (functions[grid.case_name](*key), "hash") for key in keys_of(grid)}
+    return {grid.case_name: {key: (functions[grid.case_name](*key), "hash", math.nan)
+                             for key in keys_of(grid)}
             for grid in grids}
 
 
@@ -247,7 +251,7 @@ def _instant_runs(monkeypatch, lost=None, failed_deck=None):
     lost (case name, key), which has no value, and the deck named failed_deck, which fails. Returns
     the list that every call's decks are appended to."""
     from ocflop import spice
-    from ocflop.measure import delays, searches
+    from ocflop.measure import capacitance, delays, searches
 
     result = types.SimpleNamespace(lines=[], deck_hash="cafe", records=lambda kind: [])
     calls = []
@@ -260,12 +264,13 @@ def _instant_runs(monkeypatch, lost=None, failed_deck=None):
     def parse(result, plan):
         values = [None if (planned.case_name, planned.point.key) == lost else 100.0 + sum(planned.point.key)
                   for planned in plan]
-        return values, ["no straddle" if value is None else "" for value in values], []
+        return [searches.Found(value, None if value is None else value - 0.2,
+                               "no straddle" if value is None else "", 250.0) for value in values]
 
     monkeypatch.setattr(char.jobs, "run_decks", run_decks)
-    monkeypatch.setattr(searches, "parse_search", parse)
+    monkeypatch.setattr(searches, "parse_searches", parse)
     monkeypatch.setattr(delays, "parse_delay", lambda *args, **kwargs: [])
-    monkeypatch.setattr(delays, "parse_capacitance", lambda *args, **kwargs: {})
+    monkeypatch.setattr(capacitance, "parse_states", lambda *args, **kwargs: [])
     return calls
 
 

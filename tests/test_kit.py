@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ocflop.kit import KIT_DIR, KNOWN_KITS, KitError, load_kit
+from ocflop.kit import DELAY_STEP, KIT_DIR, KNOWN_KITS, SEARCH_STEP, KitError, load_kit
 from ocflop.views import LibertyHeader
 
 CASES = Path(__file__).parent / "cases"
@@ -361,3 +361,33 @@ def test_every_table_left_out_stands_on_the_pending_list(name):
     for table in load_kit(name).frozen:
         if table.left_out:
             assert f"ocflop:arcs:{table.cell}/{table.pin}/{table.timing_type}/{table.quantity}" in keys
+
+
+# largest time steps
+
+def _with_steps(tmp_path, table):
+    """The IHP kit file with its [steps] table, if any, replaced by table."""
+    text = (KIT_DIR / "ihp-sg13g2.toml").read_text()
+    text = re.sub(r"\n\[steps\]\n(?:[^\[\n].*\n|\n)*", "\n", text)
+    head, tail = text.split("\n# Frozen structure", 1)
+    path = tmp_path / "ihp-sg13g2.toml"
+    path.write_text(head + "\n" + table + "\n\n# Frozen structure" + tail)
+    return path
+
+
+def test_a_kit_without_steps_takes_the_projects_and_one_with_them_its_own(tmp_path):
+    kit = load_kit(_with_steps(tmp_path, ""))
+    assert (kit.search_step, kit.delay_step) == (SEARCH_STEP, DELAY_STEP) == ("4.9991p", "1.9993p")
+    kit = load_kit(_with_steps(tmp_path, '[steps]\nsearch = "2.4996p"\nmade_by = "a study"'))
+    assert (kit.search_step, kit.delay_step) == ("2.4996p", DELAY_STEP)
+
+
+@pytest.mark.parametrize("table, message", [
+    ('[steps]\nsearch = "5ps"', "steps.search must be a positive time in ps"),
+    ('[steps]\ndelay = 2.0', "steps.delay must be a positive time in ps"),
+    ('[steps]\nsearch = "0.0p"', "steps.search must be a positive time in ps"),
+    ('[steps]\ntran = "1p"', r"unknown key \['tran'\] in steps"),
+])
+def test_a_garbled_step_fails(tmp_path, table, message):
+    with pytest.raises(KitError, match=message):
+        load_kit(_with_steps(tmp_path, table))

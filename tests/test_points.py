@@ -104,10 +104,11 @@ def _frame(entries):
     for index_2, value, deck_hash in entries:
         rows.append(dict(corner="tt", cell="nokit_dff", pin="D", related_pin="CLK", timing_type="setup_rising",
                          timing_sense="", when="", quantity="rise_constraint", template="t",
-                         index_1=0.01, index_2=index_2, value=value, deck_hash=deck_hash))
+                         index_1=0.01, index_2=index_2, value=value, crossing=value - 0.0002,
+                         deck_hash=deck_hash))
     rows.append(dict(corner="tt", cell="nokit_dff", pin="CLK", related_pin="", timing_type="",
                      timing_sense="", when="", quantity="capacitance", template="", index_1=math.nan,
-                     index_2=math.nan, value=0.002, deck_hash="c" * 64))
+                     index_2=math.nan, value=0.002, crossing=math.nan, deck_hash="c" * 64))
     return pd.DataFrame(rows)[tables.COLUMNS]
 
 

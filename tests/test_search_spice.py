@@ -79,3 +79,20 @@ def test_two_predictions_end_on_the_same_lattice_value(kit, tmp_path):
                                 resolution_ps=bisect.RESOLUTION_PS)
     assert first == second
     assert first[0] / bisect.RESOLUTION_PS == round(first[0] / bisect.RESOLUTION_PS)
+
+
+def test_crossing_agrees_with_a_search_to_a_thirty_second_of_the_resolution(kit, corner, tmp_path):
+    # The crossing of a 0.5 ps bracket is checked against a second search of the same point that
+    # bisects on to 1/64 ps, where the boundary and its own crossing lie within that width. A
+    # crossing taken from the wrong end, or at the wrong share of the bracket, lands up to 0.5 ps off.
+    point, load = _bench_point(kit, 120.0)
+    table = [searches.SearchTable("DR-QR", [point])]
+    built = [searches.search_deck(kit, CELL, corner, table, load, resolution_ps=resolution, name=f"crossing_{n}")
+             for n, resolution in enumerate((bisect.RESOLUTION_PS, bisect.RESOLUTION_PS / 32))]
+    coarse, fine = (searches.parse_searches(result, plan)[0] for result, (_, plan) in zip(
+        jobs.run_decks([deck for deck, _ in built], tmp_path, jobs=2, cache=False, label="crossing"), built))
+
+    assert coarse.reason == "" and fine.reason == ""
+    assert abs(fine.crossing - fine.value) <= bisect.RESOLUTION_PS / 32 + 1e-6
+    assert abs(coarse.crossing - fine.crossing) <= 0.05
+    assert abs(coarse.value - coarse.crossing) <= bisect.RESOLUTION_PS

@@ -115,10 +115,10 @@ def test_cost_without_the_cpu_log_fails(tmp_path):
 def _constraints(values, quantity="rise_constraint"):
     rows = [dict(corner="tt", cell="nokit_dff", pin="D", related_pin="CLK", timing_type="hold_rising",
                  timing_sense="", when="", quantity=quantity, template="t", index_1=0.01, index_2=slew,
-                 value=value, deck_hash="a" * 64) for slew, value in values]
+                 value=value, crossing=value + 0.0001, deck_hash="a" * 64) for slew, value in values]
     rows.append(dict(corner="tt", cell="nokit_dff", pin="CLK", related_pin="", timing_type="",
                      timing_sense="", when="", quantity="capacitance", template="", index_1=math.nan,
-                     index_2=math.nan, value=0.002, deck_hash="c" * 64))
+                     index_2=math.nan, value=0.002, crossing=math.nan, deck_hash="c" * 64))
     return pd.DataFrame(rows)[tables.COLUMNS]
 
 

@@ -470,3 +470,43 @@ def test_data_check_command(tmp_path):
     tables.write_csv(changed, built, "test")
     assert cli.main(["data-check", "--committed", str(committed), "--built", str(built)]) == 1
     assert cli.main(["data-check", "--committed", str(tmp_path / "none.csv.gz"), "--built", str(built)]) == 1
+
+
+# tcQ crossings of setup and hold rows
+
+def setup_frame(crossings):
+    rows = [entry(pin="D", timing_type="setup_rising", timing_sense="", quantity="rise_constraint",
+                  template="vio_3_3_1", index_1=slew, index_2=0.01, value=0.1 + slew, crossing=crossing)
+            for slew, crossing in zip(CONSTRAINT_SLEWS, crossings)]
+    return pd.DataFrame(rows)
+
+
+def test_setup_rows_carry_a_crossing_within_the_resolution_of_their_value():
+    # 0.5 ps is the whole final bracket, on either side of the value
+    frame = setup_frame([0.1104995, 0.5995005, 1.6])
+    assert tables.validate(frame, require_hash=True)["crossing"].notna().all()
+
+
+@pytest.mark.parametrize("crossing, said", [(0.1105006, "0.501 ps from its value"),
+                                            (0.1094994, "0.501 ps from its value"),
+                                            (math.nan, "crossing is NaN or infinite"),
+                                            (math.inf, "crossing is NaN or infinite")])
+def test_a_data_row_whose_crossing_is_missing_or_outside_the_bracket_fails(crossing, said):
+    with pytest.raises(TableError, match=said):
+        tables.validate(setup_frame([crossing, 0.6, 1.6]), require_hash=True)
+
+
+def test_a_liberty_frame_has_no_crossings_and_a_delay_row_takes_none():
+    frame = setup_frame([0.11, 0.6, 1.6]).drop(columns="crossing")
+    assert tables.validate(frame)["crossing"].isna().all()
+    with pytest.raises(TableError, match="a crossing belongs to constraint searches only"):
+        tables.validate(small_frame().assign(crossing=0.2))
+
+
+def test_data_check_compares_the_crossing_too():
+    # 0.09 ps is allowed, 0.11 ps is not, whichever way it moved
+    committed = setup_frame([0.1102, 0.6, 1.6])
+    assert tables.stale_rows(committed, setup_frame([0.11011, 0.6, 1.6])) == []
+    for moved in (0.11009, 0.11031):
+        problems = tables.stale_rows(committed, setup_frame([moved, 0.6, 1.6]))
+        assert len(problems) == 1 and f"crossing 0.1102 committed, {moved:.6g} built" in problems[0]

@@ -4,6 +4,7 @@ import re
 from dataclasses import dataclass
 
 from ocflop import spice
+from ocflop.kit import DELAY_STEP, SEARCH_STEP  # noqa: F401  (the project's steps, for the decks)
 from ocflop.measure import flopbench
 
 PUSHOUT = flopbench.PUSHOUT
@@ -11,10 +12,6 @@ PUSHOUT = flopbench.PUSHOUT
 # tcq a deck echoes when Q did not reach its new value; every other tcq must be positive
 NOT_CAPTURED = -1
 
-# ngspice 45 with the IHP models can fail with 'timestep too small' when a PWL corner falls
-# exactly on a multiple of the print step, so the steps are deliberately not round numbers
-SEARCH_STEP = "4.9991p"
-DELAY_STEP = "1.9993p"
 
 # ramp of the fast storing edges, ns
 STORE_RAMP_NS = 0.02

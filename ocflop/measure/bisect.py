@@ -176,3 +176,31 @@ def check(search, resolution=RESOLUTION_PS, max_widen=MAX_WIDEN, half_width=HALF
     if search.status != 1:
         raise SearchError(STATUS.get(search.status, f"unknown status {search.status}"))
     return search.pass_end
+
+
+def crossing(search, limit):
+    """Time in ps where tcQ crosses its pass limit, interpolated between the two simulated ends of
+    the final bracket. A result sits on the resolution's lattice; this does not, so it shows how a
+    boundary moves by less than a step. Both ends must have captured, the pass end at or below the
+    limit and the fail end above it."""
+    if not math.isfinite(limit) or limit <= 0:
+        raise SearchError(f"pass limit {limit} ps is not a positive number")
+    ends = {}
+    for name, t in (("pass", search.pass_end), ("fail", search.fail_end)):
+        simulated = [step for step in search.steps if _echoed(step.t, t)]
+        if not simulated:
+            raise SearchError(f"the {name} end {t:.3f} ps of the final bracket was never simulated")
+        step = simulated[-1]
+        if step.ok != (name == "pass"):
+            raise SearchError(f"the {name} end {t:.3f} ps of the final bracket has the other outcome")
+        if not math.isfinite(step.tcq) or step.tcq <= 0:
+            raise SearchError(f"the {name} end {t:.3f} ps of the final bracket has no tcQ")
+        ends[name] = step
+    low, high = ends["pass"], ends["fail"]
+    # the deck judged on its own limit, which its echo rounds to six digits
+    if not (low.tcq < high.tcq and _echoed(min(low.tcq, limit), low.tcq)
+            and _echoed(max(high.tcq, limit), high.tcq)):
+        raise SearchError(f"tcQ {low.tcq:.3f} ps at the pass end and {high.tcq:.3f} ps at the fail end "
+                          f"do not straddle the limit {limit:.3f} ps")
+    share = min(max((limit - low.tcq) / (high.tcq - low.tcq), 0.0), 1.0)
+    return low.t + share * (high.t - low.t)

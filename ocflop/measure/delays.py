@@ -1,7 +1,7 @@
-"""CLK->Q delay and slew decks and pin capacitance decks."""
+"""CLK->Q delay and slew decks."""
 
 from ocflop import spice
-from ocflop.measure.arcs import (DELAY_STEP, STORE_RAMP_NS, CellDeck, _async_sources, _fields, _s, _threshold,
+from ocflop.measure.arcs import (STORE_RAMP_NS, CellDeck, _async_sources, _fields, _s, _threshold,
                                  ramp_ns)
 
 
@@ -9,11 +9,13 @@ from ocflop.measure.arcs import (DELAY_STEP, STORE_RAMP_NS, CellDeck, _async_sou
 # CLK->Q delay and slew tables
 
 
-def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew):
-    """One transient a (slew, load) point: Q rises on the first edge and falls on the second."""
+def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew, step=None, name=None):
+    """One transient a (slew, load) point: Q rises on the first edge and falls on the second; step
+    is the largest time step, by default the kit's."""
     deck = CellDeck(kit, cell, corner)
     roles = deck.roles
     vdd = corner.vdd
+    step = step or kit.delay_step
     header = kit.header
     th_in = _threshold(kit, "input", "rise")
     q = roles.q.lower()
@@ -51,7 +53,7 @@ def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew):
                       (("t1", t1), ("clock_ramp", clock_ramp), ("fall", fall), ("dfall", dfall),
                        ("t2", t2), ("data_ramp", data_ramp))]
             lines.append(f"alterparam cl = {load * 1e-12:.6e}")
-            lines += ["reset", f"tran {DELAY_STEP} {_s(stop)}"]
+            lines += ["reset", f"tran {step} {_s(stop)}"]
             measures = [
                 ("c1", f"when v({clk})={th_in * vdd:.6g} rise=1 td={_s(t1 - 0.05)}"),
                 ("c2", f"when v({clk})={th_in * vdd:.6g} rise=1 td={_s(t2 - 0.05)}"),
@@ -79,7 +81,7 @@ def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew):
             lines = lines[:-1] + compute + lines[-1:] + ["destroy all"]
             blocks.append("\n".join(lines))
             index += 1
-    return deck.deck(f"delay_{cell}_{clock_slews[0]:g}", "CLK->Q delay and slew",
+    return deck.deck(name or f"delay_{cell}_{clock_slews[0]:g}", "CLK->Q delay and slew",
                      params, sources, loads, blocks)
 
 
@@ -109,68 +111,3 @@ def _all_points(indices, count, kind):
         missing = sorted(set(range(count)) - {int(index) for index in indices})
         raise spice.SpiceError(f"{kind} lines for points {sorted(int(i) for i in indices)}, "
                                f"expected 0 to {count - 1}" + (f", missing {missing}" if missing else ""))
-
-
-# ----------------------------------------------------------------------------------
-# pin capacitance
-
-
-def capacitance_deck(kit, cell, corner, slew):
-    """Each input swings up and down once with the others held; charge over swing gives C."""
-    deck = CellDeck(kit, cell, corner)
-    roles = deck.roles
-    vdd = corner.vdd
-    held = {}
-    for pin in deck.inputs():
-        if roles and pin == roles.clear:
-            held[pin] = roles.clear_level
-        elif roles and pin == roles.preset:
-            held[pin] = roles.preset_level
-        else:
-            held[pin] = 0
-    params = [".param ramp=0.1n"]
-    sources = [deck.supply()]
-    names = {}
-    for pin in deck.inputs():
-        names[pin] = f"vin_{pin.lower()}"
-        start = vdd * held[pin]
-        params.append(f".param from_{pin.lower()}={start:g} to_{pin.lower()}={start:g}")
-        sources.append(
-            f"{names[pin]} {pin.lower()} 0 pwl(0 {{from_{pin.lower()}}} 1n {{from_{pin.lower()}}} "
-            f"{{1n+ramp}} {{to_{pin.lower()}}} 4n {{to_{pin.lower()}}} {{4n+ramp}} {{from_{pin.lower()}}})")
-    ramp = ramp_ns(kit, slew, "rise")
-    blocks = [f"alterparam ramp = {_s(ramp)}"]
-    for index, pin in enumerate(deck.inputs()):
-        lines = [f"* pin {pin}"]
-        for other in deck.inputs():
-            level = held[other] if other != pin else 1 - held[other]
-            lines.append(f"alterparam to_{other.lower()} = {vdd * level:g}")
-        lines += ["reset", f"tran {DELAY_STEP} 7n"]
-        first, second = ("rise", "fall") if held[pin] == 0 else ("fall", "rise")
-        for name, start, stop in ((first, 1.0 - 0.01, 3.9), (second, 4.0 - 0.01, 6.9)):
-            lines += [f"let m_{name} = 1",
-                      f"meas tran m_{name} integ i({names[pin]}) from={_s(start)} to={_s(stop)}",
-                      f"let const.s_{name} = m_{name}",
-                      f"if const.s_{name} = 1",
-                      f'  echo "OCFLOP_ABORT charge of {pin} {name} missing"', "  quit", "end"]
-        lines += [f'echo "VALUE pin={index} rise=$&s_rise fall=$&s_fall"', "destroy all"]
-        blocks.append("\n".join(lines))
-    built = deck.deck(f"capacitance_{cell}", "pin capacitance", params, sources, [], blocks)
-    return built, deck.inputs()
-
-
-def parse_capacitance(result, pins, vdd):
-    """Charge delivered by the source (ngspice's source current flows in at +) over VDD, in pF."""
-    values = {}
-    records = result.records("VALUE")
-    for fields in records:
-        _fields(fields, "VALUE", ("pin", "rise", "fall"))
-    _all_points([fields["pin"] for fields in records], len(pins), "VALUE")
-    for fields in records:
-        pin = pins[int(fields["pin"])]
-        rise = -fields["rise"] / vdd * 1e12
-        fall = fields["fall"] / vdd * 1e12
-        if rise <= 0 or fall <= 0:
-            raise spice.SpiceError(f"non-positive capacitance on {pin}: rise {rise:.4g} pF, fall {fall:.4g} pF")
-        values[pin] = dict(rise_capacitance=rise, fall_capacitance=fall, capacitance=(rise + fall) / 2)
-    return values

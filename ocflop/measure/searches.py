@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ocflop import spice
 from ocflop.measure import bisect
-from ocflop.measure.arcs import (CASES, NOT_CAPTURED, PUSHOUT, SEARCH_STEP, STORE_RAMP_NS, CellDeck,
+from ocflop.measure.arcs import (CASES, NOT_CAPTURED, PUSHOUT, STORE_RAMP_NS, CellDeck,
                                  _async_sources, _fields, _judge_block, _measure_block, _s, _threshold,
                                  ramp_ns)
 
@@ -242,7 +242,7 @@ def _search_stimulus(deck, load_pf):
     return [], sources, loads
 
 
-def _reference_block(deck, index, clock_slew, gap_ns):
+def _reference_block(deck, index, clock_slew, gap_ns, step):
     """Q rises on the first test edge and falls on the second: tccq of both Q edges."""
     kit = deck.kit
     vdd = deck.corner.vdd
@@ -266,7 +266,7 @@ def _reference_block(deck, index, clock_slew, gap_ns):
                 ("q1", f"when v({q})={out_rise:.6g} rise=1 td={_s(window)}"),
                 ("c2", f"when v({clk})={th_in:.6g} rise=1 td={_s(t3)}"),
                 ("q2", f"when v({q})={out_fall:.6g} fall=1 td={_s(t3)}")]
-    lines = [f"* reference {index}, CLK slew {clock_slew:g} ns", alters, f"tran {SEARCH_STEP} {_s(stop)}"]
+    lines = [f"* reference {index}, CLK slew {clock_slew:g} ns", alters, f"tran {step} {_s(stop)}"]
     for name, how in measures:
         lines += [f"let m_{name} = -1", f"meas tran m_{name} {how}", f"let const.s_{name} = m_{name}",
                   f"if const.s_{name} < 0",
@@ -296,16 +296,19 @@ def ramps(kit, case, point):
 
 
 def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, settle_ns=SETTLE_NS,
-                resolution_ps=bisect.RESOLUTION_PS, gap_ns=GAP_NS, given=False, name=None, bracket="given"):
+                resolution_ps=bisect.RESOLUTION_PS, gap_ns=GAP_NS, given=False, name=None, bracket="given",
+                step=None):
     """One deck of bisections in its .control loop; returns the deck and its plan.
 
     A table's direction, when given, makes its axis count the time D's edge comes before or
     after CLK's whatever the case; predictions and results are then in that direction.
     settle_ns sets how long each transient runs on once its outcome is due, gap_ns how long D
     and the stored state rest before the test, and resolution_ps where the bisection stops (a
-    finer one serves to locate a boundary that moved)."""
+    finer one serves to locate a boundary that moved). step is the largest time step of every
+    transient, the references' too, by default the kit's."""
     deck = CellDeck(kit, cell, corner)
     vdd = corner.vdd
+    step = step or kit.search_step
     plan = search_plan(tables, partners, resolution_ps, given, bracket)
     params, sources, loads = _search_stimulus(deck, load_pf)
     th_clock = _threshold(kit, "input", "rise")
@@ -317,7 +320,7 @@ def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, s
         table = tables[planned.table]
         case = CASES[planned.case_name]
         if planned.clock not in referenced:
-            blocks.append(_reference_block(deck, planned.clock, point.clock_slew, gap_ns))
+            blocks.append(_reference_block(deck, planned.clock, point.clock_slew, gap_ns, step))
             referenced.add(planned.clock)
 
         clock_ramp, data_ramp, lead = ramps(kit, case, point)
@@ -348,7 +351,7 @@ def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, s
             settle=_s(settle_ns),
             window_start=_s(FALL_NS + STORE_RAMP_NS),
             end_margin=_s(END_MARGIN_NS),
-            tstep=SEARCH_STEP,
+            tstep=step,
             measures=measures,
             judge=_judge_block(case, vdd),
             pass_guess=f"{centre} {'+' if high else '-'} {half:.6e}",
@@ -379,8 +382,17 @@ def transients(results):
     return sum(len(result.records("STEP")) + len(result.records("REF")) for result in results)
 
 
-def parse_search(result, plan):
-    """Re-check every search's step log; return (values in ps or None, reasons, tccq in ps)."""
+@dataclass
+class Found:
+    """One search of a deck: its value and tcQ crossing in ps, or the reason it has none."""
+    value: float | None
+    crossing: float | None
+    reason: str
+    tccq: float
+
+
+def parse_searches(result, plan):
+    """Re-check every search's step log; returns a Found a planned search."""
     steps = {}
     finals = {}
     references = {}
@@ -393,7 +405,7 @@ def parse_search(result, plan):
             finals[int(fields["point"])] = fields
         elif key == "REF":
             references[int(fields["clock"])] = dict(rise=fields["rise"] * 1e12, fall=fields["fall"] * 1e12)
-    values, reasons, tccq = [], [], []
+    found = []
     for planned in plan:
         if planned.index not in finals:
             raise spice.SpiceError(f"search {planned.index} has no RESULT line")
@@ -404,15 +416,20 @@ def parse_search(result, plan):
         search = bisect.Search(steps.get(planned.index, []), int(final["status"]), final["pass"] * 1e12,
                                final["fail"] * 1e12, int(final["widen"]), int(final["halve"]),
                                planned.pass_side)
-        tccq.append(reference)
         try:
             _check_tcq(search.steps, reference)
-            values.append(bisect.check(search, planned.resolution, half_width=planned.half_width))
-            reasons.append("")
+            value = bisect.check(search, planned.resolution, half_width=planned.half_width)
+            found.append(Found(value, bisect.crossing(search, PUSHOUT * reference), "", reference))
         except bisect.SearchError as error:
-            values.append(None)
-            reasons.append(str(error))
-    return values, reasons, tccq
+            found.append(Found(None, None, str(error), reference))
+    return found
+
+
+def parse_search(result, plan):
+    """Values in ps or None, reasons and tccq in ps of every search of a deck."""
+    found = parse_searches(result, plan)
+    return ([item.value for item in found], [item.reason for item in found],
+            [item.tccq for item in found])
 
 
 def _check_tcq(steps, reference):
