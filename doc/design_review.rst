@@ -377,3 +377,67 @@ surrogate and the budgets, and each stands on ``signoff/pending`` until its part
      - Two interior training corners run the whole frozen grid, and whether the regression
        fills the added points is decided there with those points left out of the fit, before any
        held-out run. Pending row ``ocflop:surrogate:whole_grid_training``.
+
+Fifth review
+------------
+
+The fifth reading (issue 27) came from three studies at ``b5925dc``: a testbench written apart
+from the project's code, the off-grid gate's 16 points a kit searched again at a 1 ps step, and
+a reading of both written libraries against the kits' own. It gave the plan a time-step rule, a
+definition of pin capacitance and a side-state rule for the scan and enable flops. R24, R25 and
+R27 were built with issue 27. R26 and R28 belong to the scan flop and stand on
+``signoff/pending`` until it is built.
+
+.. list-table:: Fifth review
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Case
+     - What we ran, and the status
+     - Rule, and what covers it
+   * - R24
+     - A time-step check on search results can never pass, because the results sit on the 0.5 ps
+       lattice and only move by whole steps of it.
+     - Every search now reports its tcQ crossing, interpolated between the simulated ends of its
+       final bracket. ``ocflop time-step`` ran the four corner entries of every D table and the
+       gate's 16 points of each kit at 4.9991 ps and at a fifth of it. The crossings moved by up
+       to 0.364 ps on sky130 and 0.722 ps on IHP (hold, D rising, at the slowest CLK edge), so
+       both kits' searches were halved to 2.4996 ps, where they moved by at most 0.095 and
+       0.165 ps. The CLK→Q delays and slews kept 1.9993 ps (worst 0.042 and 0.105 ps).
+     - A deck kind keeps its step while a fifth of it moves every crossing by at most 0.25 ps
+       (delays and slews 0.5 % or 0.25 ps), at most two halvings. ``reports/<kit>/time_step.md``
+       and the kit files' ``[steps]``. ``tests/test_bisect.py`` tests the crossing on given
+       bracket ends, outside the bracket, with a missing end and with the ends in both orders;
+       ``tests/test_search_spice.py`` holds a crossing to a second search bisected to 1/64 ps;
+       ``tests/test_timestep.py`` tests the limits just past each bound.
+   * - R25
+     - The budgets costed IHP at a step that the new rule might reject.
+     - The rule rejected 4.9991 ps on both kits. The cost of a constraint point at 2.4996 ps
+       against 4.9991 ps, side by side, is in the README (Performance). The searches take the
+       same transients a point at both steps (247 and 248 in the studies), so the step changes
+       the CPU time a transient and nothing else.
+     - Budgets are recounted from the measured cost ratio. Pending row
+       ``ocflop:surrogate:budget`` keeps the rows that have not been measured.
+   * - R26
+     - A constraint table that mixes side states entry by entry puts a step into the table.
+     - Not built. The scan flop is issue 29.
+     - States within 0.5 ps at every kit point use one named state everywhere, otherwise a
+       ``when`` split. Pending row ``ocflop:arcs:sky130_fd_sc_hd__sdfxtp_1/side_states``.
+   * - R27
+     - Two named capacitance states did not exist, and a definition chosen per corner could jump.
+     - Each input edge is measured in its named state, checked on the outputs, and the choice of
+       figure is frozen per pin and edge in the kit file. In every edge of both flops the charge
+       over the input's own ramp is nearer the kit inverter's delay than the whole-swing charge,
+       and it lies within a factor of 1.21 (sky130 CLK falling) and 1.09 (IHP) of the whole
+       swing, so signoff's ``differs`` is not needed. Neither figure reproduces the inverter's
+       delay within 2 % on 4 of 6 sky130 edges (up to 3.9 %) and on every IHP edge (up to 9.3 %).
+     - ``reports/<kit>/capacitance.md``. ``tests/test_capacitance.py`` tests a case just past the
+       2 % match, both figures in both orders, a missing charge measure and a state that cannot be
+       set, and a spice test measures a plain 2 fF capacitor within 0.19 %. The misses stand on
+       ``signoff/pending`` as ``ocflop:capacitance:CELL/PIN`` with their measured errors.
+   * - R28
+     - The time-step check needed gate points that new cells do not have yet.
+     - Not built. The scan flop is issue 29.
+     - Kit corner entries first, gate points again once the scan flop's judging report exists.
+       Pending row ``ocflop:char:sky130_fd_sc_hd__sdfxtp_1/time_step``.

@@ -170,7 +170,8 @@ def cmd_judge(args):
     lines, frozen, summary = [], [], []
     for cell in cells:
         roles = char.arcs.flop_roles(kit.cell(cell))
-        grids, judged, costs = judge.judge_flop(kit, cell, frame, args.previous, args.build, args.jobs)
+        grids, judged, costs = judge.judge_flop(kit, cell, frame, args.previous, args.build, args.jobs,
+                                                args.scan or ())
         lines += refine.report_lines(cell, judged, grids, line, costs=costs, intro=judge.intro())
         for table, grid in zip(judged, grids):
             frozen.append(table.frozen(cell, roles.data, roles.clock, grid.timing_type, grid.quantity))
@@ -202,12 +203,14 @@ def cmd_time_step(args):
 
     kit = _kit(args.kit)
     cells = args.cells or FLOPS[kit.short]
-    search_step, delay_step = args.search_step or kit.search_step, args.delay_step or kit.delay_step
-    shifts, transients = timestep.run_study(kit, cells, args.lib, args.report_in, search_step, delay_step,
-                                            args.build, args.jobs)
-    lines, search_kept, delay_kept = timestep.report_lines(kit, char.run_line(_command()), search_step,
-                                                           delay_step, shifts, transients)
-    text = "\n".join(lines) + "\n"
+    delay_step = args.delay_step or kit.delay_step
+    studies = []
+    for search_step in args.search_steps or [kit.search_step]:
+        shifts, transients = timestep.run_study(kit, cells, args.lib, args.report_in, search_step, delay_step,
+                                                args.build, args.jobs)
+        studies.append((search_step, delay_step, shifts, transients))
+    lines, _ = timestep.report_lines(kit, char.run_line(_command()), studies)
+    text = "\n".join(lines)
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)
@@ -280,7 +283,8 @@ def _move_report(kit, cell, runs, args):
 
     corner = char.nominal(kit).name
     (old_label, old_tree, _), (_, _, this_folder) = runs
-    committed = tables.read_csv(Path(old_tree) / "data" / kit.short / f"{corner}.csv.gz")
+    # an earlier commit's data may predate the crossings
+    committed = tables.read_csv(Path(old_tree) / "data" / kit.short / f"{corner}.csv.gz", crossings=False)
     fresh = tables.read_csv(this_folder / "build" / "data" / kit.short / f"{corner}.csv.gz")
     required = {(grid.timing_type, grid.quantity): grid.kit_keys()
                 for grid in char.constraint_grids(kit, cell, frozen=False)}
@@ -404,6 +408,8 @@ def main(argv=None):
     judge_parser.add_argument("--cells", nargs="*")
     judge_parser.add_argument("--data", required=True, help="data built on the frozen grids")
     judge_parser.add_argument("--previous", help="an earlier report whose values bracket the searches")
+    judge_parser.add_argument("--scan", nargs="+", metavar="CASE",
+                              help="D tables (DR-QR, DR-QF, DF-QF, DF-QR) to scan first, so a miss can move a point")
     judge_parser.add_argument("--jobs", type=int, default=None)
     judge_parser.add_argument("--report", required=True)
     judge_parser.add_argument("--write-kit", action="store_true",
@@ -423,7 +429,8 @@ def main(argv=None):
     step_parser.add_argument("--cells", nargs="*")
     step_parser.add_argument("--lib", required=True, help="Liberty whose D tables give the corner entries")
     step_parser.add_argument("--report-in", required=True, help="judging report that names the gate's points")
-    step_parser.add_argument("--search-step", help="the searches' step, by default the kit's")
+    step_parser.add_argument("--search-steps", nargs="+", help="the searches' steps, one study each, by "
+                                                                 "default the kit's")
     step_parser.add_argument("--delay-step", help="the delay decks' step, by default the kit's")
     step_parser.add_argument("--jobs", type=int, default=None)
     step_parser.add_argument("--report", help="markdown file for the study")

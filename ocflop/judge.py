@@ -49,25 +49,40 @@ class Predictor:
         return float(interpolate(self.index_1, self.index_2, self.grid, *key))
 
 
-def judge_flop(kit, cell, frame, previous=None, build="build", jobs_count=None):
+def judge_flop(kit, cell, frame, previous=None, build="build", jobs_count=None, scan=()):
     """Judge every frozen D table of a flop on its built entries; returns the grids, the tables and
-    the cost of each round. previous is an earlier report whose simulated values bracket the
-    searches."""
+    the cost of each stage. previous is an earlier report whose simulated values bracket the
+    searches. The tables named in scan are scanned first, so that a miss can move a point to a
+    scanned slew as the refinement does; the others can only gain midpoints."""
     frame = tables.validate(frame, require_hash=True)
     before = read_report(previous) if previous else {}
     grids = char.constraint_grids(kit, cell)
+    unknown = sorted(set(scan) - {grid.case_name for grid in grids})
+    if unknown:
+        raise JudgeError(f"{cell} has no frozen D table {unknown} to scan")
+    built = {grid.case_name: grid_values(frame, cell, grid) for grid in grids}
+
+    costs, round_costs = [], []
+    scans = {}
+    if scan:
+        scanned = [grid for grid in char.constraint_grids(kit, cell, frozen=False) if grid.case_name in scan]
+        kit_values = {grid.case_name: {key: built[grid.case_name][key] for key in grid.kit_keys()}
+                      for grid in scanned}
+        scans, cost = refine.scan_tables(kit, cell, scanned, kit_values, build, jobs_count)
+        costs.append(("scans", *cost))
+
     refinements = []
     for grid in grids:
-        values = grid_values(frame, cell, grid)
+        values = built[grid.case_name]
         index_1, index_2 = list(grid.shape.index_1), list(grid.shape.index_2)
         table = refine.TableRefinement(
             grid.case_name, grid.title, grid.variables, index_1, index_2,
             fixed=(list(grid.kit_shape.index_1), list(grid.kit_shape.index_2)),
+            scans=scans.get(grid.case_name, []),
             predict=Predictor(index_1, index_2, values, earlier(before.get((cell, grid.case_name)))))
         table.values = dict(values)
         refinements.append(table)
 
-    costs, round_costs = [], []
     number = itertools.count(1)
 
     def simulate(entries):
@@ -91,6 +106,9 @@ def intro(bound=refine.BOUND_PS):
             f"midpoint of every interval on every grid line, bracketed by the earlier report's value "
             f"there, and compares each with what STA reads there, bilinear interpolation of the grid. A "
             f"point \"midpoint of X\" halves an interval of the slew X on a grid line of the other slew. "
-            f"A grid with a point more than {bound:g} ps off gains the midpoint of the interval that "
-            f"misses, and the next round judges the new grid. Times are in ps and slews in ns. The "
-            f"difference is the interpolated value less the simulated one.")
+            f"A grid with a point more than {bound:g} ps off is mended by the refinement's rule: where the "
+            f"table was scanned, a neighbouring point of the interval that misses moves to a scanned "
+            f"slew inside it when the scans allow, and otherwise the interval gains a point (its "
+            f"midpoint, without scans) while its axis holds fewer than {refine.MAX_POINTS} points. The "
+            f"next round judges the new grid. Times are in ps and slews in ns. The difference is the "
+            f"interpolated value less the simulated one.")

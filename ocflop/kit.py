@@ -524,7 +524,7 @@ def _other_table(line: str) -> bool:
 def structure_text(made_by: str, tables: list[FrozenTable]) -> str:
     """The generated end of a kit file, from STRUCTURE_MARK on."""
     lines = [STRUCTURE_MARK + ": constraint grids refined at the nominal corner.",
-             "# Written by ocflop midpoints, which rewrites everything from the line above to the end.",
+             "# Written by ocflop midpoints and ocflop judge, which rewrite everything from the line above to the end.",
              "[structure]", f"made_by = {_toml_string(made_by)}"]
     for table in tables:
         lines += ["", "[[structure.constraint]]"]

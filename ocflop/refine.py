@@ -449,7 +449,7 @@ def report_lines(cell, tables, grids, made_by, bound=BOUND_PS, max_points=MAX_PO
         name_1, name_2 = table.variables
         lines += [f"## {table.case_name}: {grid.timing_type} {grid.quantity}", ""]
         if table.scans:
-            lines += _scan_lines(table) + _placement_lines(table)
+            lines += _scan_lines(table) + (_placement_lines(table) if table.placed else [])
         for number, this in enumerate(table.rounds, 1):
             misses = [row for row in this.rows if abs(row["difference"]) > bound]
             centres, edges = centre_rows(this.rows), edge_list(this.rows)

@@ -266,9 +266,10 @@ def _compare_structure(key, rows, structure):
         )
 
 
-def validate(frame, structure=None, require_hash=False):
+def validate(frame, structure=None, require_hash=False, crossings=None):
     """Check a tables frame and return it with canonical columns and types. With require_hash, the
-    frame holds data rows, each with its deck hash and every setup and hold entry with its crossing.
+    frame holds data rows, each with its deck hash and, unless crossings is False, every setup and
+    hold entry with its crossing.
 
     `structure` maps a table key, with or without the leading corner, to the
     expected index values as (index_1, index_2) or an object with index_1 and
@@ -286,7 +287,7 @@ def validate(frame, structure=None, require_hash=False):
             raise TableError(f"{table_name(key)}: entry without a deck_hash")
 
     for key, rows in out.groupby(TABLE_KEY, sort=False):
-        _check_table(key, rows, crossings_needed=require_hash)
+        _check_table(key, rows, crossings_needed=require_hash if crossings is None else crossings)
         if structure is not None and key[TABLE_KEY.index("quantity")] in TABLE_QUANTITIES:
             _compare_structure(key, rows, structure)
     return out
@@ -326,8 +327,9 @@ def write_csv(frame, path, header_line):
     files.replace(path, write)
 
 
-def read_csv(path):
-    """Read a frame written by write_csv. Its header line goes to frame.attrs['header']."""
+def read_csv(path, crossings=True):
+    """Read a frame written by write_csv. Its header line goes to frame.attrs['header']. Data written
+    before the searches reported their crossings is read with crossings=False."""
     path = os.fspath(path)
     try:
         with gzip.open(path, "rt") as stream:
@@ -347,7 +349,7 @@ def read_csv(path):
         raise TableError(f"{path}: no table rows") from None
 
     try:
-        out = validate(frame, require_hash=True)
+        out = validate(frame, require_hash=True, crossings=crossings)
     except TableError as error:
         raise TableError(f"{path}: {error}") from None
     if out.empty:

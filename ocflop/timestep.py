@@ -196,39 +196,44 @@ def _key(key):
     return ", ".join(f"{value:g}" for value in key)
 
 
-def report_lines(kit, run_line, search_step, delay_step, shifts, transients):
-    rows = summary(shifts)
-    search_kept = all(passed for group, *_, passed in rows if group != "delay corners")
-    delay_kept = rows[-1][-1]
-    lines = [f"<!-- made by {run_line} -->", "",
+def report_lines(kit, run_line, studies):
+    """The report of one or more studies, each (search step, delay step, shifts, transients); returns
+    the lines and whether the last study keeps its search and its delay step."""
+    lines = [f"Made by {run_line}.", "",
              f"# Time step of the {kit.name} decks", "",
-             f"Every figure below was run at the decks' largest time step and again at a fifth of it, "
-             f"searches at {search_step} and {fifth(search_step)}, CLK->Q delay decks at {delay_step} and "
-             f"{fifth(delay_step)}. A constraint search is judged on its tcQ crossing, the time where tcQ "
-             f"meets 1.10 x tccq interpolated between the two ends of its final bracket. Each search "
-             f"brackets the committed value (constraint corners) or the Liberty's interpolated value "
-             f"(gate points) by 8 ps at both steps. A step is kept while every crossing moves by at most "
-             f"{CROSSING_LIMIT_PS:g} ps, and every delay and slew by at most {100 * DELAY_LIMIT_SHARE:g} % "
-             f"or {DELAY_LIMIT_PS:g} ps.", "",
-             "| figures | count | worst shift (ps) | at | median shift (ps) | limit | result |",
-             "|---|---|---|---|---|---|---|"]
-    for group, count, worst, median, passed in rows:
-        limit = (f"{100 * DELAY_LIMIT_SHARE:g} % or {DELAY_LIMIT_PS:g} ps" if group == "delay corners"
-                 else f"{CROSSING_LIMIT_PS:g} ps")
-        lines.append(f"| {group} | {count} | {worst.shift:+.3f} | {worst.cell} {worst.table} "
-                     f"({_key(worst.key)}) | {median:.3f} | {limit} | {'pass' if passed else 'fail'} |")
-    lines += ["",
-              f"Searches keep {search_step}: {'yes' if search_kept else 'no'}. "
-              f"Delay decks keep {delay_step}: {'yes' if delay_kept else 'no'}. "
-              f"The searches took {transients[0]} transients at {search_step} and {transients[1]} at "
-              f"{fifth(search_step)}.", "",
-              "## Every figure", "",
-              "| figures | cell | table | index values | at the step (ps) | at a fifth (ps) | shift (ps) "
-              "| search value at the step, at a fifth (ps) |",
-              "|---|---|---|---|---|---|---|---|"]
-    for shift in shifts:
-        values = ("" if math.isnan(shift.value_coarse)
-                  else f"{shift.value_coarse:.1f}, {shift.value_fine:.1f}")
-        lines.append(f"| {shift.group} | {shift.cell} | {shift.table} | {_key(shift.key)} | "
-                     f"{shift.coarse:.3f} | {shift.fine:.3f} | {shift.shift:+.3f} | {values} |")
-    return lines, search_kept, delay_kept
+             f"Every figure below was run at a deck's largest time step and again at a fifth of it. A "
+             f"constraint search is judged on its tcQ crossing, the time where tcQ meets 1.10 x tccq, "
+             f"interpolated between the two ends of its final bracket. The searches run at the four "
+             f"corner entries of every D table of the Liberty and at the off-grid gate's points of the "
+             f"judging report, each bracketed by 8 ps around the Liberty's value at both steps. The "
+             f"CLK->Q delay decks run at the corners of their tables. A step is kept while every "
+             f"crossing moves by at most {CROSSING_LIMIT_PS:g} ps, and every delay and slew by at most "
+             f"{100 * DELAY_LIMIT_SHARE:g} % or {DELAY_LIMIT_PS:g} ps. The shift is the value at a fifth "
+             f"of the step less the value at the step, in ps.", ""]
+    kept = (False, False)
+    for search_step, delay_step, shifts, transients in studies:
+        rows = summary(shifts)
+        kept = (all(passed for group, *_, passed in rows if group != "delay corners"), rows[-1][-1])
+        lines += [f"## Searches at {search_step}, delay decks at {delay_step}", "",
+                  "| figures | count | worst shift (ps) | at | median shift (ps) | limit | result |",
+                  "|---|---|---|---|---|---|---|"]
+        for group, count, worst, median, passed in rows:
+            limit = (f"{100 * DELAY_LIMIT_SHARE:g} % or {DELAY_LIMIT_PS:g} ps" if group == "delay corners"
+                     else f"{CROSSING_LIMIT_PS:g} ps")
+            lines.append(f"| {group} | {count} | {worst.shift:+.3f} | {worst.cell} {worst.table} "
+                         f"({_key(worst.key)}) | {median:.3f} | {limit} | {'pass' if passed else 'fail'} |")
+        lines += ["",
+                  f"The searches keep {search_step}: {'yes' if kept[0] else 'no'}. The delay decks keep "
+                  f"{delay_step}: {'yes' if kept[1] else 'no'}. The searches took {transients[0]} transients "
+                  f"at {search_step} and {transients[1]} at {fifth(search_step)}.", "",
+                  "### Every figure", "",
+                  "| figures | cell | table | index values (ns, pF) | at the step | at a fifth | shift "
+                  "| search value at the step, at a fifth |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for shift in shifts:
+            values = ("" if math.isnan(shift.value_coarse)
+                      else f"{shift.value_coarse:.1f}, {shift.value_fine:.1f}")
+            lines.append(f"| {shift.group} | {shift.cell} | {shift.table} | {_key(shift.key)} | "
+                         f"{shift.coarse:.3f} | {shift.fine:.3f} | {shift.shift:+.3f} | {values} |")
+        lines.append("")
+    return lines, kept

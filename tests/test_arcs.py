@@ -131,7 +131,7 @@ def test_reference_run_settles_d_long_before_both_test_edges(ihp):
     assert clock[10][0] - clock[9][0] == pytest.approx(ns["clock_ramp"])
     data_fall = data[3][0]
     stop = float(re.search(r"stop=([^\s\"]+)", block).group(1)) * 1e9
-    assert f"tran {arcs.SEARCH_STEP} {stop * 1e-9:.6e}" in block
+    assert f"tran {ihp.search_step} {stop * 1e-9:.6e}" in block
 
     # D rises at pre and falls between the test edges, settled each time 0.4 ns ahead of the
     # next edge, several times the flop's setup. D falls only once the first edge has captured.

@@ -1,4 +1,5 @@
 import dataclasses
+import re
 import types
 
 import pytest
@@ -261,7 +262,8 @@ def test_choices_sit_above_the_frozen_structure_and_are_replaced_in_place(tmp_pa
 
 def test_tables_after_the_choices_keep_their_place(tmp_path):
     path = _kit_with(tmp_path, capacitance_text("first", _choices()))
-    text = path.read_text()
+    # the kit's own [steps] table moves below the choices
+    text = re.sub(r"\n\[steps\]\n(?:\w+ = .*\n)*", "\n", path.read_text())
     steps = '# largest steps\n[steps]\ndelay = "1.9993p"\n'
     path.write_text(text.replace("# Frozen structure", steps + "\n# Frozen structure", 1))
     write_capacitance(path, capacitance_text("again", _choices(("CLK",))))

@@ -368,7 +368,7 @@ def test_every_table_left_out_stands_on_the_pending_list(name):
 def _with_steps(tmp_path, table):
     """The IHP kit file with its [steps] table, if any, replaced by table."""
     text = (KIT_DIR / "ihp-sg13g2.toml").read_text()
-    text = re.sub(r"\n\[steps\]\n(?:[^\[\n].*\n|\n)*", "\n", text)
+    text = re.sub(r"\n\[steps\]\n(?:\w+ = .*\n)*", "\n", text)
     head, tail = text.split("\n# Frozen structure", 1)
     path = tmp_path / "ihp-sg13g2.toml"
     path.write_text(head + "\n" + table + "\n\n# Frozen structure" + tail)

@@ -355,10 +355,13 @@ def test_ihp_hold_placed_per_axis_misses_at_a_centre_and_in_two_dimensions_does_
     assert placed is not None and placed.bound == 1.5
     assert max(placement.cell_errors(scans, placed.index_1, placed.index_2).values()) <= 1.5
     assert set(kit) <= set(placed.index_1) and set(kit) <= set(placed.index_2)
-    # the grid the kit file holds for this table is this placement, which round 1 found within 2 ps
+    # The kit file holds this placement, which round 1 found within 2 ps at the 4.9991 ps step, but
+    # for the CLK slew that the judging at 2.4996 ps moved from 0.11488 to 0.14697 ns
     from ocflop import char
     from ocflop.kit import load_kit
 
     grid = next(grid for grid in char.constraint_grids(load_kit("ihp-sg13g2"), "sg13g2_dfrbp_1")
                 if grid.case_name == "DR-QF")
-    assert (list(grid.shape.index_1), list(grid.shape.index_2)) == (placed.index_1, placed.index_2)
+    moved = [0.14697 if slew == 0.11488 else slew for slew in placed.index_2]
+    assert moved != placed.index_2
+    assert (list(grid.shape.index_1), list(grid.shape.index_2)) == (placed.index_1, moved)

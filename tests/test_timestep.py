@@ -89,3 +89,16 @@ def test_corner_entries_take_the_written_corners_of_every_table():
                        ("DR-QF", (1.5, 0.01), 40.0), ("DR-QF", (1.5, 1.5), 60.0)]
     with pytest.raises(StepError, match="no D table of other"):
         timestep.corner_entries({("nokit_dff", "DR-QF"): table}, "other")
+
+
+def test_the_report_keeps_the_step_of_its_last_study_only_where_every_crossing_passes():
+    kit = type("Kit", (), {"name": "nokit"})()
+    failing = ("4.9991p", "1.9993p", every_group([0.364, 0.1], [0.05]), (247, 247))
+    passing = ("2.4996p", "1.9993p", every_group([0.09, -0.01], [0.05]), (247, 247))
+    lines, kept = timestep.report_lines(kit, "`ocflop time-step`", [failing, passing])
+    text = "\n".join(lines)
+    assert kept == (True, True)
+    assert "## Searches at 4.9991p, delay decks at 1.9993p" in text
+    assert "The searches keep 4.9991p: no." in text and "The searches keep 2.4996p: yes." in text
+    assert "| constraint corners | 2 | +0.364 |" in text
+    assert timestep.report_lines(kit, "x", [failing])[1] == (False, True)

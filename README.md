@@ -71,10 +71,13 @@ accepts it while the work is incomplete.
 | `signoff` | runs both signoff configurations |
 | `clean` | removes `build/` |
 
-The `ocflop` command itself has `char`, `bench`, `midpoints`, `offgrid`, `data-check` and
-`bench-search`. `midpoints --write-kit` places the constraint grids from line scans, judges them
-and writes them into the kit file, and `offgrid` checks a built Liberty's constraint tables between their grid points (see
-Constraint grids). `char --points LIST --committed DATA` simulates only the entries of a list and
+The `ocflop` command itself has `char`, `bench`, `midpoints`, `judge`, `offgrid`, `time-step`,
+`capacitance`, `capacitance-match`, `data-check` and `bench-search`. `midpoints --write-kit`
+places the constraint grids from line scans, judges them and writes them into the kit file.
+`judge` judges the frozen grids again on a build's data, and `offgrid` checks a built Liberty's
+constraint tables between their grid points (see Constraint grids). `time-step` judges the decks'
+time step (see Time step), and `capacitance` and `capacitance-match` measure pin capacitance and
+match it to a driver's delay (see Pin capacitance). `char --points LIST --committed DATA` simulates only the entries of a list and
 takes every other entry from committed data, which is how CI builds. `bench-search` measures the
 constraint searches against an earlier commit (see Performance).
 
@@ -158,6 +161,41 @@ to 0.38 ps lower for every nanosecond of extra rest, between a rest of 1 ns and 
 The decks before this design rested between 1.6 and 6 ns, depending on the prediction and on
 D's ramp. The rest is now 1 ns at every entry and corner.
 
+### Time step
+
+The largest time step of a transient moves the result, and a search result sits on the 0.5 ps
+lattice, so it shows a move only when it crosses a lattice line. Each search therefore also
+reports its tcQ crossing: the time where tcQ meets its pass limit (1.10 × `tccq`), interpolated
+linearly between the two simulated ends of the final bracket. Both ends must have captured, the
+pass end at or below the limit and the fail end above it, or the search fails. The data file
+keeps the crossing beside each setup and hold value (column `crossing`, in ns, not written to
+Liberty), and `ocflop data-check` holds it to 0.1 ps of the committed one. In
+`tests/test_search_spice.py` the crossing of a 0.5 ps bracket lies 0.001 ps from a second search
+of the same IHP point bisected to 1/64 ps.
+
+`ocflop time-step --kit KIT --lib LIB --report-in REPORT` runs the four corner entries of every
+D table of the Liberty and the off-grid gate's points of the judging report at the kit's search
+step and at a fifth of it, and the corners of the CLK→Q delay and slew tables at the delay step
+and a fifth. Each search brackets the written value by 8 ps at both steps. A step is kept while
+every crossing moves by at most 0.25 ps, and every delay and slew by at most 0.5 % or 0.25 ps.
+The kit file's `[steps]` table holds the kept steps, and every search and delay deck of the kit
+runs at them.
+
+| kit | step | constraint corners, worst / median (ps) | gate points, worst / median (ps) | result |
+|---|---|---|---|---|
+| sky130 | 4.9991 ps | +0.364 / 0.168 | +0.231 / 0.026 | fails |
+| sky130 | 2.4996 ps | +0.090 / 0.042 | +0.095 / 0.013 | kept |
+| IHP | 4.9991 ps | +0.722 / 0.075 | +0.575 / 0.093 | fails |
+| IHP | 2.4996 ps | +0.165 / 0.018 | +0.148 / 0.019 | kept |
+
+The CLK→Q delays and slews keep 1.9993 ps on both kits (worst −0.042 ps on sky130 and −0.105 ps
+on IHP, both a `rise_transition` at the largest CLK slew and least load). At 4.9991 ps the IHP
+hold crossings, D rising, came out up to 0.72 ps early, which is the sign that the review's
+1 ps runs had found. The steps were halved once, and `reports/<kit>/time_step.md` holds the
+kept step's run with every figure. The flop bench's sweeps stay at 4.9991 ps, because they only
+seed the searches' brackets and draw the bench's curves, and every value written to Liberty
+comes from a search.
+
 ## Constraint grids
 
 The kits' setup and hold tables have 3 or 4 slews an axis, and bilinear interpolation between
@@ -203,8 +241,9 @@ interpolation (its midpoint when no scanned slew lies inside), while its axis ho
 ±2 ps around a prediction from the scans: the kit interpolation corrected along each slew by
 what the scans found there. A table that still misses is left out of the written Liberty and
 stands on `signoff/pending` by name with its worst centre and worst edge midpoint.
-`reports/<kit>/constraint_midpoints.md` keeps the scans, the placement, every round and its
-cost in transients, and every centre and edge midpoint of the final grids.
+The placement's report, with the scans, the placement and every round, was committed as
+`reports/<kit>/constraint_midpoints.md` at `8b95f50` (sky130) and `9e12960` (IHP), and lives on in
+the history since the grids were judged again at the kept time step (below).
 
 The grids are the first part of each kit's frozen structure. `--write-kit` writes them at the
 end of the kit file, below a line that marks the generated part, as `[[structure.constraint]]`
@@ -218,9 +257,8 @@ set of the frozen structure, so a table with a missing entry or a missing slew i
 table between its points, which only match when each slew is read on the axis its template
 names.
 
-The grids of `reports/sky130/constraint_midpoints.md` and `reports/ihp/constraint_midpoints.md`
-(run at `6e1d438`, and written again from those cached runs at `8b95f50` and `9e12960` with the
-per-slew placement added) are below, as points of the CLK slew by points of the D slew for sky130
+The placed grids (run at `6e1d438`, and written again from those cached runs at `8b95f50` and
+`9e12960` with the per-slew placement added, all at the 4.9991 ps step) are below, as points of the CLK slew by points of the D slew for sky130
 and of the D slew by the CLK slew for IHP (each kit's own order). The worst cell centre and the
 worst edge midpoint are those of the last round, bisected at 0.5 ps.
 
@@ -243,6 +281,28 @@ tables the 11 x 8, 8 x 11, 13 x 13 and 11 x 13 grids above instead. The IHP D fa
 table holds the scanned slew 1.2528 ns next to the kit point 1.263 ns, an interval of 0.01 ns,
 because the scan slews above 0.5 ns are spaced evenly whatever the kit points are.
 
+When the searches' step went from 4.9991 to 2.4996 ps (see Time step), both kits' data were
+built again and `ocflop judge --kit KIT --data DATA --write-kit` judged the frozen grids on it:
+every cell centre and grid-line midpoint, searched at the new step, against interpolation of the
+new entries. On sky130 all four grids passed as they stood. On IHP one cell centre of hold, D
+rising, lay +2.1 ps off, and that table already holds 13 points on each axis. The judge was run
+again with that table scanned first (`--scan DR-QF`), and the refinement's rule moved its CLK
+slew 0.11488 ns to the scanned slew 0.14697 ns, so that both intervals it bounds lie within
+0.5 ps of the scans. The second round passed, and `char` built the IHP data again on the mended
+grid. `reports/<kit>/constraint_midpoints.md` now holds these judging runs, and the kit files'
+structure names them.
+
+| kit | table | grid | rounds | worst centre (ps) | worst edge midpoint (ps) |
+|---|---|---|---|---|---|
+| sky130 | setup, D rising | 9 x 9 | 1 | −1.125 | +1.5 |
+| sky130 | hold, D rising | 8 x 8 | 1 | +0.875 | +1.75 |
+| sky130 | setup, D falling | 11 x 8 | 1 | +1.375 | −1.75 |
+| sky130 | hold, D falling | 8 x 11 | 1 | −1.75 | −1.75 |
+| IHP | setup, D rising | 11 x 11 | 1 | +1.125 | −1.75 |
+| IHP | hold, D rising | 13 x 13, one CLK slew moved | 2 | +1.875 | +1.5 |
+| IHP | setup, D falling | 10 x 12 | 1 | −1.75 | −1.75 |
+| IHP | hold, D falling | 11 x 13 | 1 | +1.625 | −1.5 |
+
 Because every search ends on the 0.5 ps lattice (see Constraint searches), the refinement,
 `char` and the off-grid gate find the same value at the same point, so the differences in the
 report are the ones that the written Liberty has.
@@ -253,6 +313,49 @@ committed report, the worst cell centre and the worst edge midpoint of each axis
 two thirds along the last interval of both axes. It fails when bilinear interpolation of the
 Liberty lies more than 2 ps from any of them, and it takes no waiver. It also fails when the
 report does not match the Liberty's grids or values, and when either file is missing or garbled.
+
+## Pin capacitance
+
+A driving cell's delay depends on the charge that the pin draws during the driver's own edge, so
+each edge of each input is measured in a named state: CLK rising with D ≠ Q, so that the edge
+captures, and CLK falling after it; RESET_B falling with Q = 1, so that Q is cleared, and rising
+with CLK = 0 and D = 1; D rising and falling with CLK low and again with CLK high. The deck sets
+each state with the other pins and checks it on Q (and Q_N) before it takes a value, and a state
+that cannot be set is an error that names it. The pin is driven by a straight ramp at the kit
+slew nearest 100 ps, and two figures are taken, each as charge over the swing: the edge figure
+over the ramp itself, and the whole-swing figure from just before the edge until the cell has
+settled. Each edge writes the larger figure of its states.
+
+The kit's `inv_1` then drives the pin in each state, and copies of it drive plain capacitors, so
+`ocflop capacitance --kit KIT --write-kit` finds which figure reproduces the inverter's 50 %
+delay. The nearer one is written, and the choice is frozen per pin and edge in the kit file's
+`[capacitance]` table, which `char` reads. `ocflop capacitance-match --kit KIT --pin PIN` runs the
+match for one pin and fails on a miss. The figures of `reports/<kit>/capacitance.md`, each named
+by its run, are below in fF.
+
+| kit | pin | edge | edge figure | whole swing | written | kit's own | inverter delay, written figure against the pin |
+|---|---|---|---|---|---|---|---|
+| sky130 | CLK | rise | 1.922 | 2.071 | 1.922 | 1.87 | +2.84 % |
+| sky130 | CLK | fall | 1.706 | 2.071 | 1.706 | 1.718 | +3.13 % |
+| sky130 | RESET_B | fall | 3.760 | 3.913 | 3.760 | 3.484 | +1.29 % |
+| sky130 | RESET_B | rise | 3.770 | 3.788 | 3.770 | 3.638 | +0.43 % |
+| sky130 | D | rise | 2.146 | 2.152 | 2.146 | 2.006 | +3.86 % |
+| sky130 | D | fall | 2.014 | 2.152 | 2.014 | 1.949 | +3.91 % |
+| IHP | CLK | rise | 3.578 | 3.748 | 3.578 | 2.97 | +9.30 % |
+| IHP | CLK | fall | 3.434 | 3.749 | 3.434 | 2.536 | +8.12 % |
+| IHP | RESET_B | fall | 4.333 | 4.612 | 4.333 | 5.075 | +4.79 % |
+| IHP | RESET_B | rise | 4.194 | 4.487 | 4.194 | 5.215 | +6.13 % |
+| IHP | D | rise | 1.669 | 1.720 | 1.669 | 1.417 | +8.27 % |
+| IHP | D | fall | 1.672 | 1.720 | 1.672 | 1.682 | +6.66 % |
+
+The edge figure is the nearer one on every edge, and the rise and fall figures of a pin now
+differ by up to 13 % (sky130 CLK). Both figures lie above what the inverter sees, though, and only
+the two sky130 RESET_B edges come within 2 %. The misses stand on `signoff/pending` by pin with
+their errors. Every written figure lies within a factor of 1.25 of the whole-swing charge (the
+farthest is sky130 CLK falling, 0.824 of it), so signoff's own capacitance check (charge over the
+swing, within a factor of 1.35) compares them as they are and no `differs` is declared. The
+named-state and inverter decks keep the 1.9993 ps step: at a fifth of it no figure moved by more
+than 0.11 % and no delay by more than 0.02 ps.
 
 ## Performance
 

@@ -1,92 +1,17 @@
 # Constraint grids of sky130_fd_sc_hd__dfrtp_4
 
-Made by `ocflop --build build/refine3-sky130 midpoints --kit sky130 --jobs 2 --report reports/sky130/constraint_midpoints.md --write-kit` at commit 8b95f50 on 2026-12-21.
+Made by `ocflop judge --kit sky130 --data data/sky130/tt_025C_1v80.csv.gz --previous build/judge/previous_sky130.md --report reports/sky130/constraint_midpoints.md --write-kit --jobs 2` at commit bc499c3+changes on 2026-12-22.
 
-Each table is first scanned at 0.1 ps along three lines of each slew, at the other slew's first, middle and last kit point. Its grid is placed from the scans with the kit's points kept: the smallest grid, by entries, whose every cell lies within 1.5 ps of the scans, where a cell's error is the error of its interval of one slew plus that of the other when the two have the same sign. Each round then bisects every cell centre and the midpoint of every interval on every grid line, and compares each with what STA reads there, bilinear interpolation of the grid. A point "midpoint of X" halves an interval of the slew X on a grid line of the other slew. A midpoint more than 2 ps off mends its own interval, and a centre more than 2 ps off whose four edge midpoints pass mends the interval of the slew whose edge midpoints lie further off, or of the other slew when that one cannot. An interval is mended by moving one of its two points to a scanned slew inside it, when the two intervals that point then bounds stay within 1.5 ps of the scans and the point is neither a kit point nor moved before. Otherwise it gains the scanned slew where the scans lie furthest from interpolation, while its axis holds fewer than 13 points. The next round judges the new grid. The kit's own points come from the same deck as in `ocflop char`, every other entry from a search bracketed by the scans. Times are in ps and slews in ns. The difference is the interpolated value less the simulated one.
+The grids are the kit file's frozen structure, as placed by `ocflop midpoints`, and their entries are those of the build's data. Each round bisects every cell centre and the midpoint of every interval on every grid line, bracketed by the earlier report's value there, and compares each with what STA reads there, bilinear interpolation of the grid. A point "midpoint of X" halves an interval of the slew X on a grid line of the other slew. A grid with a point more than 2 ps off gains the midpoint of the interval that misses, and the next round judges the new grid. Times are in ps and slews in ns. The difference is the interpolated value less the simulated one.
 
 ### Cost
 
 | stage | searches | transients |
 |---|---|---|
-| kit points | 36 | 301 |
-| scans | 540 | 5658 |
-| round 1 | 1108 | 5962 |
-| all | 1684 | 11921 |
+| round 1 | 823 | 4482 |
+| all | 823 | 4482 |
 
 ## DR-QR: setup_rising rise_constraint
-
-### Scans
-
-Along related_pin_transition, at constrained_pin_transition 0.01, 0.5, 1.5:
-
-| related_pin_transition | 0.01 | 0.5 | 1.5 |
-|---|---|---|---|
-| 0.01 | 72.1 | 185.9 | 262.2 |
-| 0.042667 | 58.8 | 173.2 | 249.2 |
-| 0.075333 | 47.9 | 161.1 | 236.2 |
-| 0.108 | 39.3 | 150.7 | 224.4 |
-| 0.14067 | 32.5 | 142.3 | 214.4 |
-| 0.17333 | 27.1 | 135.6 | 206.1 |
-| 0.206 | 22.6 | 130.1 | 199.1 |
-| 0.23867 | 18.8 | 125.5 | 193.2 |
-| 0.27133 | 15.5 | 121.5 | 188.1 |
-| 0.304 | 12.5 | 118.1 | 183.7 |
-| 0.33667 | 10.1 | 115.1 | 179.9 |
-| 0.36933 | 7.8 | 112.4 | 176.5 |
-| 0.402 | 5.8 | 109.9 | 173.5 |
-| 0.43467 | 3.9 | 107.8 | 170.9 |
-| 0.46733 | 2.3 | 105.8 | 168.4 |
-| 0.5 | 0.7 | 104.0 | 166.3 |
-| 0.625 | -3.8 | 98.5 | 159.6 |
-| 0.75 | -6.7 | 94.8 | 155.0 |
-| 0.875 | -8.5 | 92.4 | 151.9 |
-| 1 | -9.3 | 91.0 | 149.9 |
-| 1.125 | -9.3 | 90.5 | 148.9 |
-| 1.25 | -8.7 | 90.7 | 148.7 |
-| 1.375 | -7.5 | 91.5 | 149.1 |
-| 1.5 | -5.8 | 92.9 | 150.1 |
-
-Along constrained_pin_transition, at related_pin_transition 0.01, 0.5, 1.5:
-
-| constrained_pin_transition | 0.01 | 0.5 | 1.5 |
-|---|---|---|---|
-| 0.01 | 72.1 | 0.7 | -5.8 |
-| 0.042667 | 84.1 | 12.6 | 5.5 |
-| 0.075333 | 95.2 | 23.6 | 15.7 |
-| 0.108 | 105.3 | 33.4 | 24.8 |
-| 0.14067 | 114.8 | 42.3 | 33.2 |
-| 0.17333 | 123.9 | 50.5 | 40.9 |
-| 0.206 | 132.4 | 57.9 | 48.0 |
-| 0.23867 | 140.0 | 64.8 | 54.6 |
-| 0.27133 | 147.0 | 71.0 | 60.7 |
-| 0.304 | 153.6 | 76.7 | 66.4 |
-| 0.33667 | 159.8 | 82.0 | 71.6 |
-| 0.36933 | 165.6 | 87.0 | 76.5 |
-| 0.402 | 171.1 | 91.6 | 81.0 |
-| 0.43467 | 176.3 | 96.0 | 85.2 |
-| 0.46733 | 181.2 | 100.1 | 89.1 |
-| 0.5 | 185.9 | 104.0 | 92.9 |
-| 0.625 | 201.7 | 117.2 | 105.3 |
-| 0.75 | 214.9 | 128.3 | 115.6 |
-| 0.875 | 226.2 | 137.5 | 124.2 |
-| 1 | 235.7 | 145.4 | 131.3 |
-| 1.125 | 244.0 | 152.0 | 137.4 |
-| 1.25 | 251.0 | 157.6 | 142.4 |
-| 1.375 | 257.1 | 162.3 | 146.7 |
-| 1.5 | 262.2 | 166.3 | 150.1 |
-
-### Placement
-
-Placed 9 x 9 within 1.5 ps.
-
-| slew | points | above the scans | below the scans |
-|---|---|---|---|
-| related_pin_transition | 0.01, 0.075333, 0.14067, 0.23867, 0.36933, 0.5, 0.75, 1.125, 1.5 | 1.23 | 0.00 |
-| constrained_pin_transition | 0.01, 0.108, 0.206, 0.33667, 0.5, 0.625, 0.875, 1.125, 1.5 | 0.00 | 1.10 |
-
-On the scans a cell lies at worst 1.23 ps off.
-
-Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be 9 x 9 with a cell 1.23 ps off on the scans.
 
 ### Round 1, 9 x 9
 
@@ -95,8 +20,8 @@ related_pin_transition: 0.01, 0.075333, 0.14067, 0.23867, 0.36933, 0.5, 0.75, 1.
 constrained_pin_transition: 0.01, 0.108, 0.206, 0.33667, 0.5, 0.625, 0.875, 1.125, 1.5
 
 Worst cell centre -1.1 ps at related_pin_transition 0.0426665, constrained_pin_transition 1.3125.
-Worst midpoint of related_pin_transition +1.5 ps at related_pin_transition 0.18967, constrained_pin_transition 0.875.
-Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0.36933, constrained_pin_transition 0.059.
+Worst midpoint of related_pin_transition +1.5 ps at related_pin_transition 0.042666, constrained_pin_transition 0.01.
+Worst midpoint of constrained_pin_transition -1.3 ps at related_pin_transition 0.5, constrained_pin_transition 0.059.
 
 0 of 64 centres and 0 of 144 midpoints on grid lines lie more than 2 ps from interpolation.
 
@@ -104,7 +29,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 
 | point | related_pin_transition | constrained_pin_transition | interpolated | simulated | difference |
 |---|---|---|---|---|---|
-| centre | 0.0426665 | 0.059 | 76.9 | 76.5 | +0.4 |
+| centre | 0.0426665 | 0.059 | 77.0 | 76.5 | +0.5 |
 | centre | 0.0426665 | 0.157 | 107.0 | 106.5 | +0.5 |
 | centre | 0.0426665 | 0.271335 | 134.1 | 134.5 | -0.4 |
 | centre | 0.0426665 | 0.418335 | 160.8 | 161.5 | -0.8 |
@@ -112,7 +37,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | centre | 0.0426665 | 0.75 | 201.6 | 202.5 | -0.9 |
 | centre | 0.0426665 | 1 | 222.5 | 223.0 | -0.5 |
 | centre | 0.0426665 | 1.3125 | 240.4 | 241.5 | -1.1 |
-| centre | 0.1080015 | 0.059 | 57.1 | 57.5 | -0.4 |
+| centre | 0.1080015 | 0.059 | 57.4 | 57.5 | -0.1 |
 | centre | 0.1080015 | 0.157 | 87.2 | 87.0 | +0.2 |
 | centre | 0.1080015 | 0.271335 | 113.6 | 113.5 | +0.1 |
 | centre | 0.1080015 | 0.418335 | 139.4 | 139.5 | -0.1 |
@@ -120,7 +45,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | centre | 0.1080015 | 0.75 | 179.0 | 179.0 | +0.0 |
 | centre | 0.1080015 | 1 | 199.4 | 199.0 | +0.4 |
 | centre | 0.1080015 | 1.3125 | 216.8 | 217.0 | -0.2 |
-| centre | 0.18967 | 0.059 | 42.6 | 43.0 | -0.4 |
+| centre | 0.18967 | 0.059 | 42.7 | 43.0 | -0.3 |
 | centre | 0.18967 | 0.157 | 72.2 | 72.0 | +0.2 |
 | centre | 0.18967 | 0.271335 | 97.6 | 97.5 | +0.1 |
 | centre | 0.18967 | 0.418335 | 122.1 | 122.0 | +0.1 |
@@ -168,7 +93,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | centre | 1.3125 | 0.75 | 114.0 | 114.0 | +0.0 |
 | centre | 1.3125 | 1 | 130.1 | 130.0 | +0.1 |
 | centre | 1.3125 | 1.3125 | 143.2 | 143.5 | -0.2 |
-| midpoint of related_pin_transition | 0.042666 | 0.01 | 60.3 | 59.0 | +1.3 |
+| midpoint of related_pin_transition | 0.042666 | 0.01 | 60.5 | 59.0 | +1.5 |
 | midpoint of related_pin_transition | 0.042666 | 0.108 | 93.5 | 92.5 | +1.0 |
 | midpoint of related_pin_transition | 0.042666 | 0.206 | 120.5 | 119.5 | +1.0 |
 | midpoint of related_pin_transition | 0.042666 | 0.33667 | 147.8 | 147.5 | +0.3 |
@@ -177,7 +102,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 0.042666 | 0.875 | 213.8 | 213.5 | +0.3 |
 | midpoint of related_pin_transition | 0.042666 | 1.125 | 231.3 | 231.0 | +0.3 |
 | midpoint of related_pin_transition | 0.042666 | 1.5 | 249.5 | 249.5 | +0.0 |
-| midpoint of related_pin_transition | 0.108 | 0.01 | 40.3 | 39.5 | +0.8 |
+| midpoint of related_pin_transition | 0.108 | 0.01 | 40.8 | 39.5 | +1.3 |
 | midpoint of related_pin_transition | 0.108 | 0.108 | 74.0 | 73.0 | +1.0 |
 | midpoint of related_pin_transition | 0.108 | 0.206 | 100.5 | 99.5 | +1.0 |
 | midpoint of related_pin_transition | 0.108 | 0.33667 | 126.8 | 126.0 | +0.8 |
@@ -186,7 +111,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 0.108 | 0.875 | 190.8 | 190.0 | +0.8 |
 | midpoint of related_pin_transition | 0.108 | 1.125 | 208.0 | 207.0 | +1.0 |
 | midpoint of related_pin_transition | 0.108 | 1.5 | 225.5 | 224.5 | +1.0 |
-| midpoint of related_pin_transition | 0.18967 | 0.01 | 25.8 | 25.0 | +0.8 |
+| midpoint of related_pin_transition | 0.18967 | 0.01 | 26.0 | 25.0 | +1.0 |
 | midpoint of related_pin_transition | 0.18967 | 0.108 | 59.5 | 58.5 | +1.0 |
 | midpoint of related_pin_transition | 0.18967 | 0.206 | 85.0 | 84.0 | +1.0 |
 | midpoint of related_pin_transition | 0.18967 | 0.33667 | 110.2 | 109.0 | +1.2 |
@@ -195,7 +120,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 0.18967 | 0.875 | 171.0 | 169.5 | +1.5 |
 | midpoint of related_pin_transition | 0.18967 | 1.125 | 187.5 | 186.0 | +1.5 |
 | midpoint of related_pin_transition | 0.18967 | 1.5 | 204.0 | 202.5 | +1.5 |
-| midpoint of related_pin_transition | 0.304 | 0.01 | 13.5 | 12.5 | +1.0 |
+| midpoint of related_pin_transition | 0.304 | 0.01 | 13.5 | 13.0 | +0.5 |
 | midpoint of related_pin_transition | 0.304 | 0.108 | 46.8 | 46.0 | +0.8 |
 | midpoint of related_pin_transition | 0.304 | 0.206 | 71.8 | 71.0 | +0.8 |
 | midpoint of related_pin_transition | 0.304 | 0.33667 | 96.2 | 95.5 | +0.8 |
@@ -222,7 +147,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 0.625 | 0.875 | 132.5 | 131.5 | +1.0 |
 | midpoint of related_pin_transition | 0.625 | 1.125 | 146.8 | 146.0 | +0.8 |
 | midpoint of related_pin_transition | 0.625 | 1.5 | 160.8 | 160.0 | +0.8 |
-| midpoint of related_pin_transition | 0.9375 | 0.01 | -7.8 | -9.0 | +1.2 |
+| midpoint of related_pin_transition | 0.9375 | 0.01 | -7.8 | -8.5 | +0.8 |
 | midpoint of related_pin_transition | 0.9375 | 0.108 | 23.8 | 23.0 | +0.8 |
 | midpoint of related_pin_transition | 0.9375 | 0.206 | 47.5 | 46.5 | +1.0 |
 | midpoint of related_pin_transition | 0.9375 | 0.33667 | 71.5 | 70.5 | +1.0 |
@@ -235,16 +160,16 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 1.3125 | 0.108 | 23.5 | 23.0 | +0.5 |
 | midpoint of related_pin_transition | 1.3125 | 0.206 | 46.8 | 46.5 | +0.2 |
 | midpoint of related_pin_transition | 1.3125 | 0.33667 | 70.8 | 70.0 | +0.8 |
-| midpoint of related_pin_transition | 1.3125 | 0.5 | 91.8 | 91.0 | +0.8 |
+| midpoint of related_pin_transition | 1.3125 | 0.5 | 91.8 | 91.5 | +0.2 |
 | midpoint of related_pin_transition | 1.3125 | 0.625 | 104.5 | 104.0 | +0.5 |
 | midpoint of related_pin_transition | 1.3125 | 0.875 | 123.5 | 123.0 | +0.5 |
 | midpoint of related_pin_transition | 1.3125 | 1.125 | 136.8 | 136.0 | +0.8 |
 | midpoint of related_pin_transition | 1.3125 | 1.5 | 149.8 | 149.0 | +0.8 |
 | midpoint of constrained_pin_transition | 0.01 | 0.059 | 89.0 | 90.0 | -1.0 |
-| midpoint of constrained_pin_transition | 0.075333 | 0.059 | 64.8 | 66.0 | -1.2 |
-| midpoint of constrained_pin_transition | 0.14067 | 0.059 | 49.5 | 50.5 | -1.0 |
+| midpoint of constrained_pin_transition | 0.075333 | 0.059 | 65.0 | 66.0 | -1.0 |
+| midpoint of constrained_pin_transition | 0.14067 | 0.059 | 49.7 | 50.5 | -0.8 |
 | midpoint of constrained_pin_transition | 0.23867 | 0.059 | 35.8 | 37.0 | -1.2 |
-| midpoint of constrained_pin_transition | 0.36933 | 0.059 | 24.5 | 26.0 | -1.5 |
+| midpoint of constrained_pin_transition | 0.36933 | 0.059 | 24.5 | 25.5 | -1.0 |
 | midpoint of constrained_pin_transition | 0.5 | 0.059 | 17.2 | 18.5 | -1.3 |
 | midpoint of constrained_pin_transition | 0.75 | 0.059 | 9.5 | 10.5 | -1.0 |
 | midpoint of constrained_pin_transition | 1.125 | 0.059 | 6.5 | 7.5 | -1.0 |
@@ -314,83 +239,10 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of constrained_pin_transition | 1.5 | 1.3125 | 144.0 | 145.0 | -1.0 |
 
 Worst cell centre -1.1 ps at related_pin_transition 0.0426665, constrained_pin_transition 1.3125.
-Worst midpoint of related_pin_transition +1.5 ps at related_pin_transition 0.18967, constrained_pin_transition 0.875.
-Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0.36933, constrained_pin_transition 0.059.
+Worst midpoint of related_pin_transition +1.5 ps at related_pin_transition 0.042666, constrained_pin_transition 0.01.
+Worst midpoint of constrained_pin_transition -1.3 ps at related_pin_transition 0.5, constrained_pin_transition 0.059.
 
 ## DR-QF: hold_rising rise_constraint
-
-### Scans
-
-Along related_pin_transition, at constrained_pin_transition 0.01, 0.5, 1.5:
-
-| related_pin_transition | 0.01 | 0.5 | 1.5 |
-|---|---|---|---|
-| 0.01 | -38.1 | -139.9 | -190.7 |
-| 0.042667 | -27.6 | -128.6 | -179.1 |
-| 0.075333 | -19.4 | -119.3 | -169.0 |
-| 0.108 | -12.9 | -111.9 | -160.9 |
-| 0.14067 | -7.7 | -106.0 | -154.5 |
-| 0.17333 | -3.3 | -101.2 | -149.2 |
-| 0.206 | 0.5 | -97.0 | -144.8 |
-| 0.23867 | 3.8 | -93.4 | -141.0 |
-| 0.27133 | 6.7 | -90.2 | -137.6 |
-| 0.304 | 9.3 | -87.4 | -134.6 |
-| 0.33667 | 11.7 | -84.8 | -131.9 |
-| 0.36933 | 13.8 | -82.5 | -129.5 |
-| 0.402 | 15.7 | -80.4 | -127.4 |
-| 0.43467 | 17.3 | -78.6 | -125.4 |
-| 0.46733 | 18.9 | -76.9 | -123.7 |
-| 0.5 | 20.3 | -75.4 | -122.1 |
-| 0.625 | 24.4 | -70.8 | -117.4 |
-| 0.75 | 27.0 | -67.8 | -114.3 |
-| 0.875 | 28.5 | -66.0 | -112.4 |
-| 1 | 29.0 | -65.2 | -111.5 |
-| 1.125 | 28.8 | -65.1 | -111.5 |
-| 1.25 | 28.0 | -65.8 | -112.1 |
-| 1.375 | 26.6 | -67.0 | -113.4 |
-| 1.5 | 24.7 | -68.7 | -115.1 |
-
-Along constrained_pin_transition, at related_pin_transition 0.01, 0.5, 1.5:
-
-| constrained_pin_transition | 0.01 | 0.5 | 1.5 |
-|---|---|---|---|
-| 0.01 | -38.1 | 20.3 | 24.7 |
-| 0.042667 | -50.1 | 8.7 | 13.6 |
-| 0.075333 | -61.0 | -2.0 | 3.6 |
-| 0.108 | -71.3 | -11.5 | -5.2 |
-| 0.14067 | -80.4 | -20.0 | -13.2 |
-| 0.17333 | -88.5 | -27.7 | -20.6 |
-| 0.206 | -95.7 | -34.6 | -27.4 |
-| 0.23867 | -102.3 | -40.8 | -33.6 |
-| 0.27133 | -108.3 | -46.4 | -39.3 |
-| 0.304 | -113.8 | -51.5 | -44.5 |
-| 0.33667 | -118.9 | -56.2 | -49.3 |
-| 0.36933 | -123.7 | -60.6 | -53.8 |
-| 0.402 | -128.2 | -64.7 | -57.9 |
-| 0.43467 | -132.3 | -68.5 | -61.7 |
-| 0.46733 | -136.3 | -72.0 | -65.3 |
-| 0.5 | -139.9 | -75.4 | -68.7 |
-| 0.625 | -152.0 | -86.5 | -79.8 |
-| 0.75 | -161.8 | -95.4 | -88.7 |
-| 0.875 | -169.7 | -102.6 | -95.8 |
-| 1 | -176.1 | -108.5 | -101.6 |
-| 1.125 | -181.2 | -113.2 | -106.3 |
-| 1.25 | -185.3 | -117.0 | -110.0 |
-| 1.375 | -188.4 | -119.9 | -112.9 |
-| 1.5 | -190.7 | -122.1 | -115.1 |
-
-### Placement
-
-Placed 8 x 8 within 1.5 ps.
-
-| slew | points | above the scans | below the scans |
-|---|---|---|---|
-| related_pin_transition | 0.01, 0.075333, 0.14067, 0.27133, 0.5, 0.75, 1.125, 1.5 | 0.00 | 1.46 |
-| constrained_pin_transition | 0.01, 0.108, 0.206, 0.33667, 0.5, 0.75, 1.125, 1.5 | 1.43 | 0.00 |
-
-On the scans a cell lies at worst 1.46 ps off.
-
-Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be 8 x 8 with a cell 1.46 ps off on the scans.
 
 ### Round 1, 8 x 8
 
@@ -398,9 +250,9 @@ related_pin_transition: 0.01, 0.075333, 0.14067, 0.27133, 0.5, 0.75, 1.125, 1.5
 
 constrained_pin_transition: 0.01, 0.108, 0.206, 0.33667, 0.5, 0.75, 1.125, 1.5
 
-Worst cell centre +0.9 ps at related_pin_transition 0.1080015, constrained_pin_transition 0.059.
+Worst cell centre +0.9 ps at related_pin_transition 0.0426665, constrained_pin_transition 0.9375.
 Worst midpoint of related_pin_transition -1.7 ps at related_pin_transition 0.38567, constrained_pin_transition 1.5.
-Worst midpoint of constrained_pin_transition +1.8 ps at related_pin_transition 0.01, constrained_pin_transition 0.9375.
+Worst midpoint of constrained_pin_transition +1.8 ps at related_pin_transition 0.14067, constrained_pin_transition 0.9375.
 
 0 of 49 centres and 0 of 112 midpoints on grid lines lie more than 2 ps from interpolation.
 
@@ -409,21 +261,21 @@ Worst midpoint of constrained_pin_transition +1.8 ps at related_pin_transition 0
 | point | related_pin_transition | constrained_pin_transition | interpolated | simulated | difference |
 |---|---|---|---|---|---|
 | centre | 0.0426665 | 0.059 | -45.2 | -45.5 | +0.2 |
-| centre | 0.0426665 | 0.157 | -74.0 | -74.0 | +0.0 |
-| centre | 0.0426665 | 0.271335 | -97.4 | -97.5 | +0.1 |
+| centre | 0.0426665 | 0.157 | -73.9 | -74.0 | +0.1 |
+| centre | 0.0426665 | 0.271335 | -97.4 | -97.0 | -0.4 |
 | centre | 0.0426665 | 0.418335 | -119.0 | -119.0 | +0.0 |
 | centre | 0.0426665 | 0.625 | -140.1 | -140.5 | +0.4 |
 | centre | 0.0426665 | 0.9375 | -160.6 | -161.5 | +0.9 |
 | centre | 0.0426665 | 1.3125 | -175.0 | -175.0 | +0.0 |
-| centre | 0.1080015 | 0.059 | -30.1 | -31.0 | +0.9 |
-| centre | 0.1080015 | 0.157 | -58.6 | -59.0 | +0.4 |
+| centre | 0.1080015 | 0.059 | -30.0 | -30.5 | +0.5 |
+| centre | 0.1080015 | 0.157 | -58.4 | -59.0 | +0.6 |
 | centre | 0.1080015 | 0.271335 | -81.4 | -81.5 | +0.1 |
 | centre | 0.1080015 | 0.418335 | -102.5 | -102.5 | +0.0 |
 | centre | 0.1080015 | 0.625 | -123.0 | -123.5 | +0.5 |
 | centre | 0.1080015 | 0.9375 | -142.9 | -143.5 | +0.6 |
 | centre | 0.1080015 | 1.3125 | -157.0 | -157.0 | +0.0 |
-| centre | 0.206 | 0.059 | -16.7 | -17.0 | +0.3 |
-| centre | 0.206 | 0.157 | -44.9 | -45.0 | +0.1 |
+| centre | 0.206 | 0.059 | -16.6 | -17.0 | +0.4 |
+| centre | 0.206 | 0.157 | -44.8 | -45.0 | +0.2 |
 | centre | 0.206 | 0.271335 | -67.4 | -67.5 | +0.1 |
 | centre | 0.206 | 0.418335 | -88.1 | -88.0 | -0.1 |
 | centre | 0.206 | 0.625 | -108.2 | -108.0 | -0.2 |
@@ -434,7 +286,7 @@ Worst midpoint of constrained_pin_transition +1.8 ps at related_pin_transition 0
 | centre | 0.385665 | 0.271335 | -52.5 | -52.0 | -0.5 |
 | centre | 0.385665 | 0.418335 | -72.9 | -72.5 | -0.4 |
 | centre | 0.385665 | 0.625 | -92.6 | -92.5 | -0.1 |
-| centre | 0.385665 | 0.9375 | -111.8 | -112.0 | +0.2 |
+| centre | 0.385665 | 0.9375 | -111.8 | -111.5 | -0.2 |
 | centre | 0.385665 | 1.3125 | -125.2 | -124.5 | -0.7 |
 | centre | 0.625 | 0.059 | 8.0 | 7.5 | +0.5 |
 | centre | 0.625 | 0.157 | -19.1 | -19.0 | -0.1 |
@@ -450,31 +302,31 @@ Worst midpoint of constrained_pin_transition +1.8 ps at related_pin_transition 0
 | centre | 0.9375 | 0.625 | -76.2 | -76.5 | +0.2 |
 | centre | 0.9375 | 0.9375 | -95.0 | -95.5 | +0.5 |
 | centre | 0.9375 | 1.3125 | -108.2 | -108.0 | -0.2 |
-| centre | 1.3125 | 0.059 | 11.9 | 11.0 | +0.9 |
+| centre | 1.3125 | 0.059 | 11.8 | 11.0 | +0.8 |
 | centre | 1.3125 | 0.157 | -14.4 | -14.5 | +0.1 |
 | centre | 1.3125 | 0.271335 | -36.4 | -37.0 | +0.6 |
 | centre | 1.3125 | 0.418335 | -57.0 | -57.5 | +0.5 |
 | centre | 1.3125 | 0.625 | -76.8 | -77.0 | +0.2 |
 | centre | 1.3125 | 0.9375 | -95.5 | -96.0 | +0.5 |
 | centre | 1.3125 | 1.3125 | -108.8 | -109.0 | +0.2 |
-| midpoint of related_pin_transition | 0.042666 | 0.01 | -28.5 | -27.5 | -1.0 |
-| midpoint of related_pin_transition | 0.042666 | 0.108 | -62.0 | -61.0 | -1.0 |
+| midpoint of related_pin_transition | 0.042666 | 0.01 | -28.8 | -27.5 | -1.3 |
+| midpoint of related_pin_transition | 0.042666 | 0.108 | -61.8 | -61.0 | -0.8 |
 | midpoint of related_pin_transition | 0.042666 | 0.206 | -86.0 | -85.0 | -1.0 |
-| midpoint of related_pin_transition | 0.042666 | 0.33667 | -108.8 | -108.0 | -0.8 |
+| midpoint of related_pin_transition | 0.042666 | 0.33667 | -108.8 | -107.5 | -1.3 |
 | midpoint of related_pin_transition | 0.042666 | 0.5 | -129.3 | -128.5 | -0.8 |
 | midpoint of related_pin_transition | 0.042666 | 0.75 | -151.0 | -150.0 | -1.0 |
 | midpoint of related_pin_transition | 0.042666 | 1.125 | -170.3 | -169.5 | -0.8 |
 | midpoint of related_pin_transition | 0.042666 | 1.5 | -179.8 | -179.0 | -0.8 |
-| midpoint of related_pin_transition | 0.108 | 0.01 | -13.3 | -12.5 | -0.8 |
-| midpoint of related_pin_transition | 0.108 | 0.108 | -47.0 | -46.0 | -1.0 |
+| midpoint of related_pin_transition | 0.108 | 0.01 | -13.5 | -13.0 | -0.5 |
+| midpoint of related_pin_transition | 0.108 | 0.108 | -46.5 | -46.0 | -0.5 |
 | midpoint of related_pin_transition | 0.108 | 0.206 | -70.3 | -69.5 | -0.8 |
-| midpoint of related_pin_transition | 0.108 | 0.33667 | -92.5 | -92.0 | -0.5 |
+| midpoint of related_pin_transition | 0.108 | 0.33667 | -92.5 | -91.5 | -1.0 |
 | midpoint of related_pin_transition | 0.108 | 0.5 | -112.5 | -111.5 | -1.0 |
-| midpoint of related_pin_transition | 0.108 | 0.75 | -133.5 | -133.0 | -0.5 |
+| midpoint of related_pin_transition | 0.108 | 0.75 | -133.5 | -132.5 | -1.0 |
 | midpoint of related_pin_transition | 0.108 | 1.125 | -152.3 | -151.5 | -0.8 |
 | midpoint of related_pin_transition | 0.108 | 1.5 | -161.8 | -160.5 | -1.3 |
 | midpoint of related_pin_transition | 0.206 | 0.01 | -0.3 | 0.5 | -0.8 |
-| midpoint of related_pin_transition | 0.206 | 0.108 | -33.2 | -32.5 | -0.8 |
+| midpoint of related_pin_transition | 0.206 | 0.108 | -33.0 | -32.0 | -1.0 |
 | midpoint of related_pin_transition | 0.206 | 0.206 | -56.5 | -55.5 | -1.0 |
 | midpoint of related_pin_transition | 0.206 | 0.33667 | -78.2 | -77.5 | -0.8 |
 | midpoint of related_pin_transition | 0.206 | 0.5 | -98.0 | -97.0 | -1.0 |
@@ -485,7 +337,7 @@ Worst midpoint of constrained_pin_transition +1.8 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 0.38567 | 0.108 | -18.5 | -17.0 | -1.5 |
 | midpoint of related_pin_transition | 0.38567 | 0.206 | -41.7 | -40.5 | -1.2 |
 | midpoint of related_pin_transition | 0.38567 | 0.33667 | -63.2 | -62.0 | -1.2 |
-| midpoint of related_pin_transition | 0.38567 | 0.5 | -82.5 | -81.5 | -1.0 |
+| midpoint of related_pin_transition | 0.38567 | 0.5 | -82.5 | -81.0 | -1.5 |
 | midpoint of related_pin_transition | 0.38567 | 0.75 | -102.7 | -101.5 | -1.2 |
 | midpoint of related_pin_transition | 0.38567 | 1.125 | -120.7 | -119.5 | -1.2 |
 | midpoint of related_pin_transition | 0.38567 | 1.5 | -129.7 | -128.0 | -1.7 |
@@ -499,13 +351,13 @@ Worst midpoint of constrained_pin_transition +1.8 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 0.625 | 1.5 | -118.0 | -117.0 | -1.0 |
 | midpoint of related_pin_transition | 0.9375 | 0.01 | 28.0 | 29.0 | -1.0 |
 | midpoint of related_pin_transition | 0.9375 | 0.108 | -2.8 | -1.5 | -1.2 |
-| midpoint of related_pin_transition | 0.9375 | 0.206 | -25.2 | -24.5 | -0.8 |
+| midpoint of related_pin_transition | 0.9375 | 0.206 | -25.2 | -24.0 | -1.2 |
 | midpoint of related_pin_transition | 0.9375 | 0.33667 | -47.0 | -46.0 | -1.0 |
 | midpoint of related_pin_transition | 0.9375 | 0.5 | -66.2 | -65.5 | -0.8 |
 | midpoint of related_pin_transition | 0.9375 | 0.75 | -86.2 | -85.0 | -1.2 |
 | midpoint of related_pin_transition | 0.9375 | 1.125 | -103.8 | -103.0 | -0.8 |
 | midpoint of related_pin_transition | 0.9375 | 1.5 | -112.8 | -111.5 | -1.2 |
-| midpoint of related_pin_transition | 1.3125 | 0.01 | 27.0 | 27.5 | -0.5 |
+| midpoint of related_pin_transition | 1.3125 | 0.01 | 26.8 | 27.5 | -0.8 |
 | midpoint of related_pin_transition | 1.3125 | 0.108 | -3.2 | -2.5 | -0.8 |
 | midpoint of related_pin_transition | 1.3125 | 0.206 | -25.5 | -25.0 | -0.5 |
 | midpoint of related_pin_transition | 1.3125 | 0.33667 | -47.2 | -47.0 | -0.2 |
@@ -515,20 +367,20 @@ Worst midpoint of constrained_pin_transition +1.8 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 1.3125 | 1.5 | -113.2 | -112.5 | -0.8 |
 | midpoint of constrained_pin_transition | 0.01 | 0.059 | -54.5 | -55.5 | +1.0 |
 | midpoint of constrained_pin_transition | 0.075333 | 0.059 | -36.0 | -37.5 | +1.5 |
-| midpoint of constrained_pin_transition | 0.14067 | 0.059 | -24.2 | -25.5 | +1.3 |
+| midpoint of constrained_pin_transition | 0.14067 | 0.059 | -24.0 | -25.5 | +1.5 |
 | midpoint of constrained_pin_transition | 0.27133 | 0.059 | -9.2 | -10.5 | +1.3 |
 | midpoint of constrained_pin_transition | 0.5 | 0.059 | 4.5 | 3.5 | +1.0 |
 | midpoint of constrained_pin_transition | 0.75 | 0.059 | 11.5 | 10.5 | +1.0 |
 | midpoint of constrained_pin_transition | 1.125 | 0.059 | 13.8 | 12.5 | +1.2 |
-| midpoint of constrained_pin_transition | 1.5 | 0.059 | 10.0 | 8.5 | +1.5 |
+| midpoint of constrained_pin_transition | 1.5 | 0.059 | 9.8 | 8.5 | +1.2 |
 | midpoint of constrained_pin_transition | 0.01 | 0.157 | -83.2 | -84.5 | +1.2 |
-| midpoint of constrained_pin_transition | 0.075333 | 0.157 | -64.8 | -65.5 | +0.8 |
-| midpoint of constrained_pin_transition | 0.14067 | 0.157 | -52.5 | -53.5 | +1.0 |
+| midpoint of constrained_pin_transition | 0.075333 | 0.157 | -64.5 | -65.5 | +1.0 |
+| midpoint of constrained_pin_transition | 0.14067 | 0.157 | -52.2 | -53.5 | +1.2 |
 | midpoint of constrained_pin_transition | 0.27133 | 0.157 | -37.2 | -38.5 | +1.2 |
 | midpoint of constrained_pin_transition | 0.5 | 0.157 | -23.0 | -24.0 | +1.0 |
 | midpoint of constrained_pin_transition | 0.75 | 0.157 | -15.3 | -16.0 | +0.7 |
 | midpoint of constrained_pin_transition | 1.125 | 0.157 | -12.8 | -13.5 | +0.7 |
-| midpoint of constrained_pin_transition | 1.5 | 0.157 | -16.0 | -17.0 | +1.0 |
+| midpoint of constrained_pin_transition | 1.5 | 0.157 | -16.0 | -16.5 | +0.5 |
 | midpoint of constrained_pin_transition | 0.01 | 0.27133 | -107.0 | -108.0 | +1.0 |
 | midpoint of constrained_pin_transition | 0.075333 | 0.27133 | -87.7 | -88.5 | +0.8 |
 | midpoint of constrained_pin_transition | 0.14067 | 0.27133 | -75.0 | -76.0 | +1.0 |
@@ -538,22 +390,22 @@ Worst midpoint of constrained_pin_transition +1.8 ps at related_pin_transition 0
 | midpoint of constrained_pin_transition | 1.125 | 0.27133 | -34.7 | -35.5 | +0.8 |
 | midpoint of constrained_pin_transition | 1.5 | 0.27133 | -38.0 | -39.0 | +1.0 |
 | midpoint of constrained_pin_transition | 0.01 | 0.41834 | -129.0 | -130.0 | +1.0 |
-| midpoint of constrained_pin_transition | 0.075333 | 0.41834 | -109.0 | -110.0 | +1.0 |
-| midpoint of constrained_pin_transition | 0.14067 | 0.41834 | -96.0 | -97.0 | +1.0 |
+| midpoint of constrained_pin_transition | 0.075333 | 0.41834 | -109.0 | -109.5 | +0.5 |
+| midpoint of constrained_pin_transition | 0.14067 | 0.41834 | -96.0 | -96.5 | +0.5 |
 | midpoint of constrained_pin_transition | 0.27133 | 0.41834 | -80.3 | -81.0 | +0.7 |
 | midpoint of constrained_pin_transition | 0.5 | 0.41834 | -65.5 | -66.5 | +1.0 |
 | midpoint of constrained_pin_transition | 0.75 | 0.41834 | -58.0 | -59.0 | +1.0 |
 | midpoint of constrained_pin_transition | 1.125 | 0.41834 | -55.3 | -56.0 | +0.7 |
 | midpoint of constrained_pin_transition | 1.5 | 0.41834 | -58.8 | -59.5 | +0.7 |
-| midpoint of constrained_pin_transition | 0.01 | 0.625 | -150.5 | -152.0 | +1.5 |
+| midpoint of constrained_pin_transition | 0.01 | 0.625 | -150.5 | -151.5 | +1.0 |
 | midpoint of constrained_pin_transition | 0.075333 | 0.625 | -129.8 | -131.0 | +1.2 |
 | midpoint of constrained_pin_transition | 0.14067 | 0.625 | -116.2 | -117.5 | +1.3 |
 | midpoint of constrained_pin_transition | 0.27133 | 0.625 | -100.2 | -101.0 | +0.8 |
-| midpoint of constrained_pin_transition | 0.5 | 0.625 | -85.0 | -86.5 | +1.5 |
+| midpoint of constrained_pin_transition | 0.5 | 0.625 | -85.0 | -86.0 | +1.0 |
 | midpoint of constrained_pin_transition | 0.75 | 0.625 | -77.5 | -78.5 | +1.0 |
 | midpoint of constrained_pin_transition | 1.125 | 0.625 | -75.0 | -76.0 | +1.0 |
 | midpoint of constrained_pin_transition | 1.5 | 0.625 | -78.5 | -79.5 | +1.0 |
-| midpoint of constrained_pin_transition | 0.01 | 0.9375 | -171.2 | -173.0 | +1.8 |
+| midpoint of constrained_pin_transition | 0.01 | 0.9375 | -171.2 | -172.5 | +1.2 |
 | midpoint of constrained_pin_transition | 0.075333 | 0.9375 | -150.0 | -151.5 | +1.5 |
 | midpoint of constrained_pin_transition | 0.14067 | 0.9375 | -135.8 | -137.5 | +1.8 |
 | midpoint of constrained_pin_transition | 0.27133 | 0.9375 | -119.5 | -121.0 | +1.5 |
@@ -561,7 +413,7 @@ Worst midpoint of constrained_pin_transition +1.8 ps at related_pin_transition 0
 | midpoint of constrained_pin_transition | 0.75 | 0.9375 | -96.2 | -97.5 | +1.2 |
 | midpoint of constrained_pin_transition | 1.125 | 0.9375 | -93.8 | -95.0 | +1.2 |
 | midpoint of constrained_pin_transition | 1.5 | 0.9375 | -97.2 | -98.5 | +1.2 |
-| midpoint of constrained_pin_transition | 0.01 | 1.3125 | -185.8 | -187.0 | +1.2 |
+| midpoint of constrained_pin_transition | 0.01 | 1.3125 | -185.8 | -186.5 | +0.8 |
 | midpoint of constrained_pin_transition | 0.075333 | 1.3125 | -164.2 | -165.0 | +0.8 |
 | midpoint of constrained_pin_transition | 0.14067 | 1.3125 | -149.8 | -150.5 | +0.8 |
 | midpoint of constrained_pin_transition | 0.27133 | 1.3125 | -133.0 | -134.0 | +1.0 |
@@ -570,84 +422,11 @@ Worst midpoint of constrained_pin_transition +1.8 ps at related_pin_transition 0
 | midpoint of constrained_pin_transition | 1.125 | 1.3125 | -107.0 | -107.5 | +0.5 |
 | midpoint of constrained_pin_transition | 1.5 | 1.3125 | -110.5 | -111.5 | +1.0 |
 
-Worst cell centre +0.9 ps at related_pin_transition 0.1080015, constrained_pin_transition 0.059.
+Worst cell centre +0.9 ps at related_pin_transition 0.0426665, constrained_pin_transition 0.9375.
 Worst midpoint of related_pin_transition -1.7 ps at related_pin_transition 0.38567, constrained_pin_transition 1.5.
-Worst midpoint of constrained_pin_transition +1.8 ps at related_pin_transition 0.01, constrained_pin_transition 0.9375.
+Worst midpoint of constrained_pin_transition +1.8 ps at related_pin_transition 0.14067, constrained_pin_transition 0.9375.
 
 ## DF-QF: setup_rising fall_constraint
-
-### Scans
-
-Along related_pin_transition, at constrained_pin_transition 0.01, 0.5, 1.5:
-
-| related_pin_transition | 0.01 | 0.5 | 1.5 |
-|---|---|---|---|
-| 0.01 | 108.7 | 330.7 | 663.8 |
-| 0.042667 | 96.8 | 318.7 | 650.9 |
-| 0.075333 | 86.9 | 308.4 | 639.1 |
-| 0.108 | 77.5 | 298.3 | 628.2 |
-| 0.14067 | 68.7 | 288.7 | 618.1 |
-| 0.17333 | 60.6 | 279.9 | 608.9 |
-| 0.206 | 53.3 | 271.9 | 600.6 |
-| 0.23867 | 46.6 | 264.5 | 593.0 |
-| 0.27133 | 40.4 | 257.8 | 586.0 |
-| 0.304 | 34.7 | 251.7 | 579.5 |
-| 0.33667 | 29.4 | 246.0 | 573.5 |
-| 0.36933 | 24.4 | 240.6 | 567.8 |
-| 0.402 | 19.6 | 235.5 | 562.5 |
-| 0.43467 | 15.1 | 230.8 | 557.4 |
-| 0.46733 | 10.8 | 226.2 | 552.6 |
-| 0.5 | 6.7 | 222.0 | 548.1 |
-| 0.625 | -7.2 | 207.5 | 532.7 |
-| 0.75 | -19.0 | 195.4 | 519.8 |
-| 0.875 | -28.9 | 185.2 | 508.7 |
-| 1 | -37.3 | 176.5 | 499.3 |
-| 1.125 | -44.5 | 169.0 | 491.1 |
-| 1.25 | -50.5 | 162.6 | 484.1 |
-| 1.375 | -55.6 | 157.1 | 478.0 |
-| 1.5 | -59.9 | 152.4 | 472.8 |
-
-Along constrained_pin_transition, at related_pin_transition 0.01, 0.5, 1.5:
-
-| constrained_pin_transition | 0.01 | 0.5 | 1.5 |
-|---|---|---|---|
-| 0.01 | 108.7 | 6.7 | -59.9 |
-| 0.042667 | 122.3 | 20.5 | -45.6 |
-| 0.075333 | 137.0 | 35.1 | -30.6 |
-| 0.108 | 152.0 | 50.1 | -15.4 |
-| 0.14067 | 167.3 | 65.2 | -0.2 |
-| 0.17333 | 182.7 | 80.3 | 14.9 |
-| 0.206 | 198.1 | 95.3 | 29.9 |
-| 0.23867 | 213.6 | 110.3 | 44.5 |
-| 0.27133 | 228.7 | 125.1 | 58.9 |
-| 0.304 | 244.1 | 139.6 | 72.9 |
-| 0.33667 | 259.2 | 153.9 | 86.6 |
-| 0.36933 | 274.0 | 167.9 | 100.1 |
-| 0.402 | 288.5 | 181.7 | 113.5 |
-| 0.43467 | 302.8 | 195.3 | 126.6 |
-| 0.46733 | 316.9 | 208.7 | 139.6 |
-| 0.5 | 330.7 | 222.0 | 152.4 |
-| 0.625 | 381.1 | 270.7 | 199.8 |
-| 0.75 | 427.9 | 316.1 | 244.3 |
-| 0.875 | 472.0 | 359.1 | 286.4 |
-| 1 | 513.7 | 400.0 | 326.5 |
-| 1.125 | 553.6 | 439.1 | 365.1 |
-| 1.25 | 591.7 | 476.7 | 402.2 |
-| 1.375 | 628.4 | 513.0 | 438.1 |
-| 1.5 | 663.8 | 548.1 | 472.8 |
-
-### Placement
-
-Placed 11 x 8 within 1.5 ps.
-
-| slew | points | above the scans | below the scans |
-|---|---|---|---|
-| related_pin_transition | 0.01, 0.042667, 0.14067, 0.23867, 0.36933, 0.5, 0.625, 0.75, 1, 1.25, 1.5 | 0.90 | 0.00 |
-| constrained_pin_transition | 0.01, 0.075333, 0.304, 0.5, 0.625, 0.875, 1.125, 1.5 | 0.55 | 1.37 |
-
-On the scans a cell lies at worst 1.45 ps off.
-
-Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be 9 x 8 with a cell 2.40 ps off on the scans.
 
 ### Round 1, 11 x 8
 
@@ -655,9 +434,9 @@ related_pin_transition: 0.01, 0.042667, 0.14067, 0.23867, 0.36933, 0.5, 0.625, 0
 
 constrained_pin_transition: 0.01, 0.075333, 0.304, 0.5, 0.625, 0.875, 1.125, 1.5
 
-Worst cell centre -1.5 ps at related_pin_transition 0.0263335, constrained_pin_transition 1.3125.
+Worst cell centre +1.4 ps at related_pin_transition 0.18967, constrained_pin_transition 0.0426665.
 Worst midpoint of related_pin_transition +1.0 ps at related_pin_transition 0.091668, constrained_pin_transition 1.125.
-Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0.75, constrained_pin_transition 1.3125.
+Worst midpoint of constrained_pin_transition -1.8 ps at related_pin_transition 0.01, constrained_pin_transition 1.3125.
 
 0 of 70 centres and 0 of 157 midpoints on grid lines lie more than 2 ps from interpolation.
 
@@ -665,14 +444,14 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 
 | point | related_pin_transition | constrained_pin_transition | interpolated | simulated | difference |
 |---|---|---|---|---|---|
-| centre | 0.0263335 | 0.0426665 | 117.1 | 116.0 | +1.1 |
-| centre | 0.0263335 | 0.1896665 | 184.9 | 184.0 | +0.9 |
-| centre | 0.0263335 | 0.402 | 281.8 | 282.5 | -0.8 |
-| centre | 0.0263335 | 0.5625 | 350.1 | 350.0 | +0.1 |
-| centre | 0.0263335 | 0.75 | 420.5 | 421.5 | -1.0 |
-| centre | 0.0263335 | 1 | 506.6 | 507.5 | -0.9 |
-| centre | 0.0263335 | 1.3125 | 602.5 | 604.0 | -1.5 |
-| centre | 0.0916685 | 0.0426665 | 97.1 | 96.0 | +1.1 |
+| centre | 0.0263335 | 0.0426665 | 117.2 | 116.0 | +1.2 |
+| centre | 0.0263335 | 0.1896665 | 184.7 | 184.0 | +0.7 |
+| centre | 0.0263335 | 0.402 | 281.5 | 282.5 | -1.0 |
+| centre | 0.0263335 | 0.5625 | 349.9 | 350.0 | -0.1 |
+| centre | 0.0263335 | 0.75 | 420.4 | 421.5 | -1.1 |
+| centre | 0.0263335 | 1 | 506.5 | 507.0 | -0.5 |
+| centre | 0.0263335 | 1.3125 | 602.4 | 603.5 | -1.1 |
+| centre | 0.0916685 | 0.0426665 | 97.2 | 96.0 | +1.2 |
 | centre | 0.0916685 | 0.1896665 | 164.7 | 164.0 | +0.7 |
 | centre | 0.0916685 | 0.402 | 261.1 | 262.0 | -0.9 |
 | centre | 0.0916685 | 0.5625 | 328.9 | 329.0 | -0.1 |
@@ -686,64 +465,64 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | centre | 0.18967 | 0.75 | 371.0 | 371.5 | -0.5 |
 | centre | 0.18967 | 1 | 456.1 | 456.0 | +0.1 |
 | centre | 0.18967 | 1.3125 | 551.1 | 551.5 | -0.4 |
-| centre | 0.304 | 0.0426665 | 49.6 | 48.5 | +1.1 |
+| centre | 0.304 | 0.0426665 | 49.8 | 48.5 | +1.2 |
 | centre | 0.304 | 0.1896665 | 116.2 | 115.5 | +0.8 |
 | centre | 0.304 | 0.402 | 210.9 | 211.0 | -0.1 |
 | centre | 0.304 | 0.5625 | 277.4 | 277.0 | +0.4 |
 | centre | 0.304 | 0.75 | 346.5 | 347.0 | -0.5 |
 | centre | 0.304 | 1 | 431.2 | 431.0 | +0.2 |
 | centre | 0.304 | 1.3125 | 526.0 | 526.5 | -0.5 |
-| centre | 0.434665 | 0.0426665 | 29.9 | 29.0 | +0.9 |
+| centre | 0.434665 | 0.0426665 | 30.1 | 29.0 | +1.1 |
 | centre | 0.434665 | 0.1896665 | 96.4 | 96.0 | +0.4 |
 | centre | 0.434665 | 0.402 | 190.1 | 190.5 | -0.4 |
 | centre | 0.434665 | 0.5625 | 256.0 | 256.0 | +0.0 |
 | centre | 0.434665 | 0.75 | 324.8 | 325.5 | -0.8 |
 | centre | 0.434665 | 1 | 409.1 | 409.5 | -0.4 |
 | centre | 0.434665 | 1.3125 | 503.8 | 504.5 | -0.7 |
-| centre | 0.5625 | 0.0426665 | 14.2 | 13.5 | +0.7 |
-| centre | 0.5625 | 0.1896665 | 80.8 | 81.0 | -0.2 |
+| centre | 0.5625 | 0.0426665 | 14.6 | 13.5 | +1.1 |
+| centre | 0.5625 | 0.1896665 | 80.9 | 81.0 | -0.1 |
 | centre | 0.5625 | 0.402 | 173.9 | 174.5 | -0.6 |
-| centre | 0.5625 | 0.5625 | 239.1 | 239.5 | -0.4 |
+| centre | 0.5625 | 0.5625 | 239.1 | 239.0 | +0.1 |
 | centre | 0.5625 | 0.75 | 307.6 | 308.5 | -0.9 |
-| centre | 0.5625 | 1 | 391.8 | 392.0 | -0.2 |
+| centre | 0.5625 | 1 | 391.8 | 392.5 | -0.8 |
 | centre | 0.5625 | 1.3125 | 486.2 | 487.0 | -0.8 |
-| centre | 0.6875 | 0.0426665 | 1.5 | 1.0 | +0.5 |
-| centre | 0.6875 | 0.1896665 | 68.1 | 68.5 | -0.4 |
+| centre | 0.6875 | 0.0426665 | 1.9 | 1.0 | +0.9 |
+| centre | 0.6875 | 0.1896665 | 68.2 | 68.5 | -0.2 |
 | centre | 0.6875 | 0.402 | 160.9 | 161.5 | -0.6 |
 | centre | 0.6875 | 0.5625 | 225.8 | 226.0 | -0.2 |
 | centre | 0.6875 | 0.75 | 293.9 | 295.0 | -1.1 |
 | centre | 0.6875 | 1 | 377.6 | 378.5 | -0.9 |
 | centre | 0.6875 | 1.3125 | 472.0 | 473.0 | -1.0 |
-| centre | 0.875 | 0.0426665 | -13.4 | -14.5 | +1.1 |
+| centre | 0.875 | 0.0426665 | -13.3 | -14.5 | +1.2 |
 | centre | 0.875 | 0.1896665 | 53.2 | 53.5 | -0.3 |
 | centre | 0.875 | 0.402 | 145.6 | 146.0 | -0.4 |
 | centre | 0.875 | 0.5625 | 210.1 | 210.0 | +0.1 |
 | centre | 0.875 | 0.75 | 278.0 | 278.5 | -0.5 |
 | centre | 0.875 | 1 | 361.4 | 361.5 | -0.1 |
 | centre | 0.875 | 1.3125 | 455.4 | 456.0 | -0.6 |
-| centre | 1.125 | 0.0426665 | -29.1 | -30.0 | +0.9 |
+| centre | 1.125 | 0.0426665 | -29.0 | -30.0 | +1.0 |
 | centre | 1.125 | 0.1896665 | 37.5 | 38.0 | -0.5 |
 | centre | 1.125 | 0.402 | 129.6 | 130.0 | -0.4 |
 | centre | 1.125 | 0.5625 | 193.6 | 193.5 | +0.1 |
 | centre | 1.125 | 0.75 | 261.1 | 261.5 | -0.4 |
 | centre | 1.125 | 1 | 344.1 | 344.5 | -0.4 |
 | centre | 1.125 | 1.3125 | 437.8 | 438.5 | -0.8 |
-| centre | 1.375 | 0.0426665 | -40.4 | -41.0 | +0.6 |
+| centre | 1.375 | 0.0426665 | -40.3 | -41.0 | +0.7 |
 | centre | 1.375 | 0.1896665 | 26.1 | 27.0 | -0.9 |
 | centre | 1.375 | 0.402 | 117.9 | 118.0 | -0.1 |
 | centre | 1.375 | 0.5625 | 181.5 | 181.5 | +0.0 |
 | centre | 1.375 | 0.75 | 248.6 | 249.5 | -0.9 |
 | centre | 1.375 | 1 | 331.4 | 331.5 | -0.1 |
 | centre | 1.375 | 1.3125 | 424.8 | 425.5 | -0.8 |
-| midpoint of related_pin_transition | 0.026333 | 0.01 | 103.0 | 102.5 | +0.5 |
-| midpoint of related_pin_transition | 0.026333 | 0.075333 | 131.3 | 131.0 | +0.3 |
-| midpoint of related_pin_transition | 0.026333 | 0.304 | 238.5 | 238.0 | +0.5 |
-| midpoint of related_pin_transition | 0.026333 | 0.5 | 325.0 | 324.5 | +0.5 |
-| midpoint of related_pin_transition | 0.026333 | 0.625 | 375.3 | 375.0 | +0.3 |
+| midpoint of related_pin_transition | 0.026333 | 0.01 | 103.3 | 102.5 | +0.8 |
+| midpoint of related_pin_transition | 0.026333 | 0.075333 | 131.3 | 130.5 | +0.8 |
+| midpoint of related_pin_transition | 0.026333 | 0.304 | 238.3 | 238.0 | +0.3 |
+| midpoint of related_pin_transition | 0.026333 | 0.5 | 324.8 | 324.5 | +0.3 |
+| midpoint of related_pin_transition | 0.026333 | 0.625 | 375.0 | 374.5 | +0.5 |
 | midpoint of related_pin_transition | 0.026333 | 0.875 | 465.8 | 465.5 | +0.3 |
-| midpoint of related_pin_transition | 0.026333 | 1.125 | 547.5 | 547.0 | +0.5 |
+| midpoint of related_pin_transition | 0.026333 | 1.125 | 547.3 | 547.0 | +0.3 |
 | midpoint of related_pin_transition | 0.026333 | 1.5 | 657.5 | 657.5 | +0.0 |
-| midpoint of related_pin_transition | 0.091668 | 0.01 | 83.0 | 82.5 | +0.5 |
+| midpoint of related_pin_transition | 0.091668 | 0.01 | 83.3 | 82.5 | +0.8 |
 | midpoint of related_pin_transition | 0.091668 | 0.075333 | 111.3 | 110.5 | +0.8 |
 | midpoint of related_pin_transition | 0.091668 | 0.304 | 218.3 | 218.0 | +0.3 |
 | midpoint of related_pin_transition | 0.091668 | 0.5 | 304.0 | 303.5 | +0.5 |
@@ -751,7 +530,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 0.091668 | 0.875 | 443.8 | 443.0 | +0.8 |
 | midpoint of related_pin_transition | 0.091668 | 1.125 | 525.0 | 524.0 | +1.0 |
 | midpoint of related_pin_transition | 0.091668 | 1.5 | 634.8 | 634.0 | +0.8 |
-| midpoint of related_pin_transition | 0.18967 | 0.01 | 58.0 | 57.0 | +1.0 |
+| midpoint of related_pin_transition | 0.18967 | 0.01 | 58.0 | 57.5 | +0.5 |
 | midpoint of related_pin_transition | 0.18967 | 0.075333 | 85.8 | 85.0 | +0.8 |
 | midpoint of related_pin_transition | 0.18967 | 0.304 | 192.2 | 191.5 | +0.8 |
 | midpoint of related_pin_transition | 0.18967 | 0.5 | 276.8 | 276.0 | +0.8 |
@@ -759,7 +538,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 0.18967 | 0.875 | 415.8 | 415.0 | +0.8 |
 | midpoint of related_pin_transition | 0.18967 | 1.125 | 496.5 | 495.5 | +1.0 |
 | midpoint of related_pin_transition | 0.18967 | 1.5 | 605.8 | 605.0 | +0.8 |
-| midpoint of related_pin_transition | 0.304 | 0.01 | 35.8 | 35.0 | +0.8 |
+| midpoint of related_pin_transition | 0.304 | 0.01 | 36.0 | 35.0 | +1.0 |
 | midpoint of related_pin_transition | 0.304 | 0.075333 | 63.5 | 63.0 | +0.5 |
 | midpoint of related_pin_transition | 0.304 | 0.304 | 169.0 | 168.5 | +0.5 |
 | midpoint of related_pin_transition | 0.304 | 0.5 | 252.8 | 252.0 | +0.8 |
@@ -767,31 +546,31 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 0.304 | 0.875 | 391.0 | 390.0 | +1.0 |
 | midpoint of related_pin_transition | 0.304 | 1.125 | 471.5 | 470.5 | +1.0 |
 | midpoint of related_pin_transition | 0.304 | 1.5 | 580.5 | 579.5 | +1.0 |
-| midpoint of related_pin_transition | 0.43466 | 0.01 | 15.8 | 15.5 | +0.3 |
+| midpoint of related_pin_transition | 0.43466 | 0.01 | 16.3 | 15.5 | +0.8 |
 | midpoint of related_pin_transition | 0.43466 | 0.075333 | 44.0 | 43.5 | +0.5 |
-| midpoint of related_pin_transition | 0.43466 | 0.304 | 148.8 | 148.5 | +0.3 |
+| midpoint of related_pin_transition | 0.43466 | 0.304 | 148.8 | 148.0 | +0.8 |
 | midpoint of related_pin_transition | 0.43466 | 0.5 | 231.5 | 231.0 | +0.5 |
 | midpoint of related_pin_transition | 0.43466 | 0.625 | 280.5 | 280.0 | +0.5 |
 | midpoint of related_pin_transition | 0.43466 | 0.875 | 369.0 | 368.5 | +0.5 |
 | midpoint of related_pin_transition | 0.43466 | 1.125 | 449.3 | 448.5 | +0.8 |
 | midpoint of related_pin_transition | 0.43466 | 1.5 | 558.3 | 557.5 | +0.8 |
-| midpoint of related_pin_transition | 0.5625 | 0.01 | 0.0 | -0.5 | +0.5 |
-| midpoint of related_pin_transition | 0.5625 | 0.075333 | 28.5 | 28.0 | +0.5 |
+| midpoint of related_pin_transition | 0.5625 | 0.01 | 0.5 | 0.0 | +0.5 |
+| midpoint of related_pin_transition | 0.5625 | 0.075333 | 28.8 | 28.5 | +0.2 |
 | midpoint of related_pin_transition | 0.5625 | 0.304 | 133.0 | 132.5 | +0.5 |
 | midpoint of related_pin_transition | 0.5625 | 0.5 | 214.8 | 214.5 | +0.2 |
 | midpoint of related_pin_transition | 0.5625 | 0.625 | 263.5 | 263.0 | +0.5 |
 | midpoint of related_pin_transition | 0.5625 | 0.875 | 351.8 | 351.5 | +0.2 |
 | midpoint of related_pin_transition | 0.5625 | 1.125 | 431.8 | 431.5 | +0.2 |
 | midpoint of related_pin_transition | 0.5625 | 1.5 | 540.8 | 540.5 | +0.2 |
-| midpoint of related_pin_transition | 0.6875 | 0.01 | -13.0 | -13.0 | +0.0 |
-| midpoint of related_pin_transition | 0.6875 | 0.075333 | 16.0 | 16.0 | +0.0 |
+| midpoint of related_pin_transition | 0.6875 | 0.01 | -12.5 | -13.0 | +0.5 |
+| midpoint of related_pin_transition | 0.6875 | 0.075333 | 16.2 | 16.0 | +0.2 |
 | midpoint of related_pin_transition | 0.6875 | 0.304 | 120.2 | 120.0 | +0.2 |
 | midpoint of related_pin_transition | 0.6875 | 0.5 | 201.5 | 201.5 | +0.0 |
 | midpoint of related_pin_transition | 0.6875 | 0.625 | 250.0 | 249.5 | +0.5 |
 | midpoint of related_pin_transition | 0.6875 | 0.875 | 337.8 | 337.5 | +0.2 |
 | midpoint of related_pin_transition | 0.6875 | 1.125 | 417.5 | 417.5 | +0.0 |
 | midpoint of related_pin_transition | 0.6875 | 1.5 | 526.5 | 526.0 | +0.5 |
-| midpoint of related_pin_transition | 0.875 | 0.01 | -28.0 | -28.5 | +0.5 |
+| midpoint of related_pin_transition | 0.875 | 0.01 | -27.8 | -28.5 | +0.8 |
 | midpoint of related_pin_transition | 0.875 | 0.075333 | 1.2 | 0.5 | +0.8 |
 | midpoint of related_pin_transition | 0.875 | 0.304 | 105.2 | 104.5 | +0.8 |
 | midpoint of related_pin_transition | 0.875 | 0.5 | 186.0 | 185.5 | +0.5 |
@@ -799,7 +578,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 0.875 | 0.875 | 321.8 | 321.0 | +0.8 |
 | midpoint of related_pin_transition | 0.875 | 1.125 | 401.0 | 400.5 | +0.5 |
 | midpoint of related_pin_transition | 0.875 | 1.5 | 509.8 | 509.0 | +0.8 |
-| midpoint of related_pin_transition | 1.125 | 0.01 | -43.8 | -44.5 | +0.8 |
+| midpoint of related_pin_transition | 1.125 | 0.01 | -43.5 | -44.0 | +0.5 |
 | midpoint of related_pin_transition | 1.125 | 0.075333 | -14.5 | -15.0 | +0.5 |
 | midpoint of related_pin_transition | 1.125 | 0.304 | 89.5 | 89.0 | +0.5 |
 | midpoint of related_pin_transition | 1.125 | 0.5 | 169.8 | 169.0 | +0.8 |
@@ -807,37 +586,37 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 1.125 | 0.875 | 304.8 | 304.0 | +0.8 |
 | midpoint of related_pin_transition | 1.125 | 1.125 | 383.5 | 383.0 | +0.5 |
 | midpoint of related_pin_transition | 1.125 | 1.5 | 492.0 | 491.5 | +0.5 |
-| midpoint of related_pin_transition | 1.375 | 0.01 | -55.0 | -55.5 | +0.5 |
+| midpoint of related_pin_transition | 1.375 | 0.01 | -54.8 | -55.0 | +0.2 |
 | midpoint of related_pin_transition | 1.375 | 0.075333 | -25.8 | -26.0 | +0.2 |
 | midpoint of related_pin_transition | 1.375 | 0.304 | 78.0 | 77.5 | +0.5 |
 | midpoint of related_pin_transition | 1.375 | 0.5 | 157.8 | 157.5 | +0.2 |
 | midpoint of related_pin_transition | 1.375 | 0.625 | 205.2 | 205.0 | +0.2 |
 | midpoint of related_pin_transition | 1.375 | 0.875 | 292.0 | 291.5 | +0.5 |
 | midpoint of related_pin_transition | 1.375 | 1.125 | 370.8 | 370.5 | +0.2 |
-| midpoint of related_pin_transition | 1.375 | 1.5 | 478.8 | 478.0 | +0.8 |
+| midpoint of related_pin_transition | 1.375 | 1.5 | 478.8 | 478.5 | +0.3 |
 | midpoint of constrained_pin_transition | 0.01 | 0.042666 | 123.0 | 122.5 | +0.5 |
-| midpoint of constrained_pin_transition | 0.042667 | 0.042666 | 111.2 | 110.5 | +0.7 |
+| midpoint of constrained_pin_transition | 0.042667 | 0.042666 | 111.5 | 110.5 | +1.0 |
 | midpoint of constrained_pin_transition | 0.14067 | 0.042666 | 83.0 | 82.5 | +0.5 |
 | midpoint of constrained_pin_transition | 0.23867 | 0.042666 | 60.7 | 60.0 | +0.7 |
-| midpoint of constrained_pin_transition | 0.36933 | 0.042666 | 38.5 | 38.0 | +0.5 |
-| midpoint of constrained_pin_transition | 0.5 | 0.042666 | 21.2 | 20.5 | +0.7 |
-| midpoint of constrained_pin_transition | 0.625 | 0.042666 | 7.2 | 7.0 | +0.2 |
-| midpoint of constrained_pin_transition | 0.75 | 0.042666 | -4.3 | -4.5 | +0.2 |
+| midpoint of constrained_pin_transition | 0.36933 | 0.042666 | 38.7 | 38.0 | +0.7 |
+| midpoint of constrained_pin_transition | 0.5 | 0.042666 | 21.5 | 21.0 | +0.5 |
+| midpoint of constrained_pin_transition | 0.625 | 0.042666 | 7.7 | 7.0 | +0.7 |
+| midpoint of constrained_pin_transition | 0.75 | 0.042666 | -4.0 | -4.5 | +0.5 |
 | midpoint of constrained_pin_transition | 1 | 0.042666 | -22.5 | -23.0 | +0.5 |
-| midpoint of constrained_pin_transition | 1.25 | 0.042666 | -35.8 | -36.0 | +0.2 |
+| midpoint of constrained_pin_transition | 1.25 | 0.042666 | -35.5 | -36.0 | +0.5 |
 | midpoint of constrained_pin_transition | 1.5 | 0.042666 | -45.0 | -45.5 | +0.5 |
-| midpoint of constrained_pin_transition | 0.01 | 0.18967 | 190.8 | 190.5 | +0.3 |
+| midpoint of constrained_pin_transition | 0.01 | 0.18967 | 190.5 | 190.5 | +0.0 |
 | midpoint of constrained_pin_transition | 0.042667 | 0.18967 | 179.0 | 179.0 | +0.0 |
 | midpoint of constrained_pin_transition | 0.14067 | 0.18967 | 150.5 | 150.0 | +0.5 |
 | midpoint of constrained_pin_transition | 0.23867 | 0.18967 | 127.5 | 127.5 | +0.0 |
 | midpoint of constrained_pin_transition | 0.36933 | 0.18967 | 105.0 | 105.5 | -0.5 |
 | midpoint of constrained_pin_transition | 0.5 | 0.18967 | 87.8 | 88.0 | -0.2 |
-| midpoint of constrained_pin_transition | 0.625 | 0.18967 | 73.8 | 74.5 | -0.7 |
+| midpoint of constrained_pin_transition | 0.625 | 0.18967 | 74.0 | 74.5 | -0.5 |
 | midpoint of constrained_pin_transition | 0.75 | 0.18967 | 62.5 | 63.0 | -0.5 |
 | midpoint of constrained_pin_transition | 1 | 0.18967 | 44.0 | 45.0 | -1.0 |
 | midpoint of constrained_pin_transition | 1.25 | 0.18967 | 31.0 | 32.0 | -1.0 |
 | midpoint of constrained_pin_transition | 1.5 | 0.18967 | 21.3 | 22.5 | -1.2 |
-| midpoint of constrained_pin_transition | 0.01 | 0.402 | 287.8 | 288.5 | -0.8 |
+| midpoint of constrained_pin_transition | 0.01 | 0.402 | 287.2 | 288.5 | -1.2 |
 | midpoint of constrained_pin_transition | 0.042667 | 0.402 | 275.8 | 277.0 | -1.2 |
 | midpoint of constrained_pin_transition | 0.14067 | 0.402 | 246.5 | 247.5 | -1.0 |
 | midpoint of constrained_pin_transition | 0.23867 | 0.402 | 222.5 | 223.5 | -1.0 |
@@ -848,7 +627,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of constrained_pin_transition | 1 | 0.402 | 136.2 | 137.5 | -1.2 |
 | midpoint of constrained_pin_transition | 1.25 | 0.402 | 123.0 | 123.5 | -0.5 |
 | midpoint of constrained_pin_transition | 1.5 | 0.402 | 112.8 | 113.5 | -0.8 |
-| midpoint of constrained_pin_transition | 0.01 | 0.5625 | 356.2 | 356.5 | -0.2 |
+| midpoint of constrained_pin_transition | 0.01 | 0.5625 | 355.8 | 356.5 | -0.8 |
 | midpoint of constrained_pin_transition | 0.042667 | 0.5625 | 344.0 | 344.5 | -0.5 |
 | midpoint of constrained_pin_transition | 0.14067 | 0.5625 | 313.8 | 314.0 | -0.2 |
 | midpoint of constrained_pin_transition | 0.23867 | 0.5625 | 289.2 | 290.0 | -0.8 |
@@ -859,7 +638,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of constrained_pin_transition | 1 | 0.5625 | 200.5 | 201.0 | -0.5 |
 | midpoint of constrained_pin_transition | 1.25 | 0.5625 | 186.8 | 187.0 | -0.2 |
 | midpoint of constrained_pin_transition | 1.5 | 0.5625 | 176.2 | 176.5 | -0.2 |
-| midpoint of constrained_pin_transition | 0.01 | 0.75 | 426.8 | 428.0 | -1.2 |
+| midpoint of constrained_pin_transition | 0.01 | 0.75 | 426.5 | 428.0 | -1.5 |
 | midpoint of constrained_pin_transition | 0.042667 | 0.75 | 414.2 | 415.5 | -1.2 |
 | midpoint of constrained_pin_transition | 0.14067 | 0.75 | 383.2 | 384.5 | -1.2 |
 | midpoint of constrained_pin_transition | 0.23867 | 0.75 | 358.8 | 360.0 | -1.2 |
@@ -870,7 +649,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of constrained_pin_transition | 1 | 0.75 | 268.2 | 269.5 | -1.2 |
 | midpoint of constrained_pin_transition | 1.25 | 0.75 | 254.0 | 255.0 | -1.0 |
 | midpoint of constrained_pin_transition | 1.5 | 0.75 | 243.2 | 244.5 | -1.2 |
-| midpoint of constrained_pin_transition | 0.01 | 1 | 513.0 | 514.0 | -1.0 |
+| midpoint of constrained_pin_transition | 0.01 | 1 | 512.8 | 513.5 | -0.8 |
 | midpoint of constrained_pin_transition | 0.042667 | 1 | 500.2 | 501.0 | -0.8 |
 | midpoint of constrained_pin_transition | 0.14067 | 1 | 468.5 | 469.5 | -1.0 |
 | midpoint of constrained_pin_transition | 0.23867 | 1 | 443.8 | 444.5 | -0.8 |
@@ -881,7 +660,7 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of constrained_pin_transition | 1 | 1 | 351.5 | 352.5 | -1.0 |
 | midpoint of constrained_pin_transition | 1.25 | 1 | 336.8 | 337.5 | -0.8 |
 | midpoint of constrained_pin_transition | 1.5 | 1 | 326.0 | 326.5 | -0.5 |
-| midpoint of constrained_pin_transition | 0.01 | 1.3125 | 609.0 | 610.5 | -1.5 |
+| midpoint of constrained_pin_transition | 0.01 | 1.3125 | 608.8 | 610.5 | -1.8 |
 | midpoint of constrained_pin_transition | 0.042667 | 1.3125 | 596.0 | 597.5 | -1.5 |
 | midpoint of constrained_pin_transition | 0.14067 | 1.3125 | 563.8 | 565.0 | -1.2 |
 | midpoint of constrained_pin_transition | 0.23867 | 1.3125 | 538.5 | 540.0 | -1.5 |
@@ -893,84 +672,11 @@ Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0
 | midpoint of constrained_pin_transition | 1.25 | 1.3125 | 430.2 | 431.5 | -1.2 |
 | midpoint of constrained_pin_transition | 1.5 | 1.3125 | 419.2 | 420.5 | -1.2 |
 
-Worst cell centre -1.5 ps at related_pin_transition 0.0263335, constrained_pin_transition 1.3125.
+Worst cell centre +1.4 ps at related_pin_transition 0.18967, constrained_pin_transition 0.0426665.
 Worst midpoint of related_pin_transition +1.0 ps at related_pin_transition 0.091668, constrained_pin_transition 1.125.
-Worst midpoint of constrained_pin_transition -1.5 ps at related_pin_transition 0.75, constrained_pin_transition 1.3125.
+Worst midpoint of constrained_pin_transition -1.8 ps at related_pin_transition 0.01, constrained_pin_transition 1.3125.
 
 ## DF-QR: hold_rising fall_constraint
-
-### Scans
-
-Along related_pin_transition, at constrained_pin_transition 0.01, 0.5, 1.5:
-
-| related_pin_transition | 0.01 | 0.5 | 1.5 |
-|---|---|---|---|
-| 0.01 | -29.7 | -230.0 | -479.7 |
-| 0.042667 | -19.1 | -218.9 | -470.9 |
-| 0.075333 | -9.2 | -208.7 | -464.9 |
-| 0.108 | 0.5 | -199.2 | -459.9 |
-| 0.14067 | 9.8 | -190.2 | -454.5 |
-| 0.17333 | 18.3 | -182.0 | -448.9 |
-| 0.206 | 26.1 | -174.7 | -443.4 |
-| 0.23867 | 33.2 | -168.0 | -438.1 |
-| 0.27133 | 39.7 | -161.9 | -433.0 |
-| 0.304 | 45.7 | -156.2 | -428.1 |
-| 0.33667 | 51.3 | -150.9 | -423.5 |
-| 0.36933 | 56.5 | -145.9 | -419.0 |
-| 0.402 | 61.4 | -141.1 | -414.8 |
-| 0.43467 | 66.0 | -136.7 | -410.8 |
-| 0.46733 | 70.4 | -132.5 | -407.0 |
-| 0.5 | 74.3 | -128.5 | -403.3 |
-| 0.625 | 88.1 | -115.0 | -390.8 |
-| 0.75 | 99.3 | -103.7 | -380.0 |
-| 0.875 | 108.6 | -94.1 | -370.8 |
-| 1 | 116.3 | -85.9 | -362.9 |
-| 1.125 | 122.8 | -78.9 | -356.1 |
-| 1.25 | 128.3 | -72.8 | -350.2 |
-| 1.375 | 132.8 | -67.6 | -345.1 |
-| 1.5 | 136.5 | -63.2 | -340.7 |
-
-Along constrained_pin_transition, at related_pin_transition 0.01, 0.5, 1.5:
-
-| constrained_pin_transition | 0.01 | 0.5 | 1.5 |
-|---|---|---|---|
-| 0.01 | -29.7 | 74.3 | 136.5 |
-| 0.042667 | -43.4 | 59.7 | 122.4 |
-| 0.075333 | -57.9 | 44.4 | 107.8 |
-| 0.108 | -72.9 | 29.3 | 93.1 |
-| 0.14067 | -87.9 | 14.4 | 78.5 |
-| 0.17333 | -102.6 | -0.2 | 64.0 |
-| 0.206 | -117.0 | -14.5 | 49.8 |
-| 0.23867 | -131.3 | -28.5 | 36.0 |
-| 0.27133 | -145.1 | -42.2 | 22.5 |
-| 0.304 | -158.5 | -55.6 | 9.4 |
-| 0.33667 | -171.5 | -68.6 | -3.5 |
-| 0.36933 | -183.9 | -81.3 | -16.0 |
-| 0.402 | -196.0 | -93.6 | -28.3 |
-| 0.43467 | -207.6 | -105.5 | -40.3 |
-| 0.46733 | -219.0 | -117.1 | -51.9 |
-| 0.5 | -230.0 | -128.5 | -63.2 |
-| 0.625 | -269.9 | -169.9 | -104.6 |
-| 0.75 | -306.3 | -208.5 | -143.3 |
-| 0.875 | -340.1 | -244.9 | -179.9 |
-| 1 | -371.5 | -279.3 | -214.6 |
-| 1.125 | -401.0 | -312.2 | -247.9 |
-| 1.25 | -428.6 | -343.7 | -279.9 |
-| 1.375 | -454.9 | -374.1 | -310.8 |
-| 1.5 | -479.7 | -403.3 | -340.7 |
-
-### Placement
-
-Placed 8 x 11 within 1.5 ps.
-
-| slew | points | above the scans | below the scans |
-|---|---|---|---|
-| related_pin_transition | 0.01, 0.042667, 0.17333, 0.304, 0.5, 0.75, 1.125, 1.5 | 0.10 | 1.47 |
-| constrained_pin_transition | 0.01, 0.042667, 0.075333, 0.23867, 0.36933, 0.5, 0.625, 0.75, 1, 1.25, 1.5 | 1.20 | 0.00 |
-
-On the scans a cell lies at worst 1.47 ps off.
-
-Placed per slew alone, each slew within 1.5 ps of its own scans, the grid would be 8 x 8 with a cell 2.37 ps off on the scans.
 
 ### Round 1, 8 x 11
 
@@ -978,9 +684,9 @@ related_pin_transition: 0.01, 0.042667, 0.17333, 0.304, 0.5, 0.75, 1.125, 1.5
 
 constrained_pin_transition: 0.01, 0.042667, 0.075333, 0.23867, 0.36933, 0.5, 0.625, 0.75, 1, 1.25, 1.5
 
-Worst cell centre -1.9 ps at related_pin_transition 0.9375, constrained_pin_transition 0.059.
-Worst midpoint of related_pin_transition -2.0 ps at related_pin_transition 0.9375, constrained_pin_transition 0.075333.
-Worst midpoint of constrained_pin_transition +1.2 ps at related_pin_transition 0.01, constrained_pin_transition 0.304.
+Worst cell centre -1.8 ps at related_pin_transition 0.9375, constrained_pin_transition 0.059.
+Worst midpoint of related_pin_transition -1.8 ps at related_pin_transition 0.9375, constrained_pin_transition 0.075333.
+Worst midpoint of constrained_pin_transition +1.2 ps at related_pin_transition 0.042667, constrained_pin_transition 0.875.
 
 0 of 70 centres and 0 of 157 midpoints on grid lines lie more than 2 ps from interpolation.
 
@@ -992,84 +698,84 @@ Worst midpoint of constrained_pin_transition +1.2 ps at related_pin_transition 0
 | centre | 0.0263335 | 0.059 | -44.8 | -44.5 | -0.2 |
 | centre | 0.0263335 | 0.1570015 | -88.6 | -89.5 | +0.9 |
 | centre | 0.0263335 | 0.304 | -151.6 | -152.5 | +0.9 |
-| centre | 0.0263335 | 0.434665 | -201.1 | -202.0 | +0.9 |
-| centre | 0.0263335 | 0.5625 | -244.1 | -244.5 | +0.4 |
+| centre | 0.0263335 | 0.434665 | -201.0 | -201.5 | +0.5 |
+| centre | 0.0263335 | 0.5625 | -244.0 | -244.5 | +0.5 |
 | centre | 0.0263335 | 0.6875 | -282.4 | -282.5 | +0.1 |
-| centre | 0.0263335 | 0.875 | -333.5 | -334.5 | +1.0 |
-| centre | 0.0263335 | 1.125 | -395.0 | -395.5 | +0.5 |
+| centre | 0.0263335 | 0.875 | -333.4 | -334.5 | +1.1 |
+| centre | 0.0263335 | 1.125 | -394.9 | -395.5 | +0.6 |
 | centre | 0.0263335 | 1.375 | -449.4 | -449.5 | +0.1 |
-| centre | 0.1079985 | 0.0263335 | -7.0 | -6.0 | -1.0 |
+| centre | 0.1079985 | 0.0263335 | -7.1 | -6.0 | -1.1 |
 | centre | 0.1079985 | 0.059 | -21.0 | -19.5 | -1.5 |
 | centre | 0.1079985 | 0.1570015 | -64.5 | -63.5 | -1.0 |
 | centre | 0.1079985 | 0.304 | -127.2 | -126.5 | -0.8 |
 | centre | 0.1079985 | 0.434665 | -177.0 | -176.0 | -1.0 |
-| centre | 0.1079985 | 0.5625 | -220.5 | -220.0 | -0.5 |
+| centre | 0.1079985 | 0.5625 | -220.5 | -219.5 | -1.0 |
 | centre | 0.1079985 | 0.6875 | -259.5 | -258.5 | -1.0 |
 | centre | 0.1079985 | 0.875 | -311.9 | -312.0 | +0.1 |
 | centre | 0.1079985 | 1.125 | -375.5 | -375.5 | +0.0 |
 | centre | 0.1079985 | 1.375 | -432.5 | -433.0 | +0.5 |
-| centre | 0.238665 | 0.0263335 | 25.1 | 26.5 | -1.4 |
+| centre | 0.238665 | 0.0263335 | 24.9 | 26.0 | -1.1 |
 | centre | 0.238665 | 0.059 | 10.6 | 11.5 | -0.9 |
 | centre | 0.238665 | 0.1570015 | -32.9 | -32.5 | -0.4 |
 | centre | 0.238665 | 0.304 | -95.5 | -95.0 | -0.5 |
 | centre | 0.238665 | 0.434665 | -145.5 | -145.0 | -0.5 |
 | centre | 0.238665 | 0.5625 | -189.6 | -189.0 | -0.6 |
 | centre | 0.238665 | 0.6875 | -229.2 | -228.5 | -0.8 |
-| centre | 0.238665 | 0.875 | -283.1 | -283.0 | -0.1 |
-| centre | 0.238665 | 1.125 | -349.4 | -349.0 | -0.4 |
+| centre | 0.238665 | 0.875 | -283.0 | -283.0 | +0.0 |
+| centre | 0.238665 | 1.125 | -349.2 | -349.0 | -0.2 |
 | centre | 0.238665 | 1.375 | -409.5 | -409.5 | +0.0 |
-| centre | 0.402 | 0.0263335 | 53.0 | 54.5 | -1.5 |
+| centre | 0.402 | 0.0263335 | 52.9 | 54.5 | -1.6 |
 | centre | 0.402 | 0.059 | 38.1 | 39.5 | -1.4 |
 | centre | 0.402 | 0.1570015 | -5.9 | -5.5 | -0.4 |
 | centre | 0.402 | 0.304 | -68.6 | -68.0 | -0.6 |
 | centre | 0.402 | 0.434665 | -118.6 | -118.0 | -0.6 |
 | centre | 0.402 | 0.5625 | -162.9 | -162.0 | -0.9 |
 | centre | 0.402 | 0.6875 | -202.8 | -202.0 | -0.8 |
-| centre | 0.402 | 0.875 | -257.2 | -257.0 | -0.2 |
-| centre | 0.402 | 1.125 | -324.5 | -324.0 | -0.5 |
+| centre | 0.402 | 0.875 | -257.1 | -257.0 | -0.1 |
+| centre | 0.402 | 1.125 | -324.4 | -324.0 | -0.4 |
 | centre | 0.402 | 1.375 | -386.0 | -385.5 | -0.5 |
-| centre | 0.625 | 0.0263335 | 79.7 | 81.0 | -1.3 |
+| centre | 0.625 | 0.0263335 | 79.6 | 81.0 | -1.4 |
 | centre | 0.625 | 0.059 | 64.8 | 66.0 | -1.2 |
 | centre | 0.625 | 0.1570015 | 20.5 | 21.0 | -0.5 |
 | centre | 0.625 | 0.304 | -42.2 | -42.0 | -0.2 |
 | centre | 0.625 | 0.434665 | -92.2 | -92.0 | -0.2 |
 | centre | 0.625 | 0.5625 | -136.6 | -136.0 | -0.6 |
 | centre | 0.625 | 0.6875 | -176.6 | -176.0 | -0.6 |
-| centre | 0.625 | 0.875 | -231.5 | -231.5 | +0.0 |
-| centre | 0.625 | 1.125 | -299.2 | -299.0 | -0.2 |
+| centre | 0.625 | 0.875 | -231.4 | -231.5 | +0.1 |
+| centre | 0.625 | 1.125 | -299.1 | -299.0 | -0.1 |
 | centre | 0.625 | 1.375 | -361.5 | -361.0 | -0.5 |
-| centre | 0.9375 | 0.0263335 | 104.0 | 105.5 | -1.5 |
-| centre | 0.9375 | 0.059 | 89.1 | 91.0 | -1.9 |
-| centre | 0.9375 | 0.1570015 | 45.1 | 46.0 | -0.9 |
-| centre | 0.9375 | 0.304 | -17.5 | -16.5 | -1.0 |
-| centre | 0.9375 | 0.434665 | -67.4 | -66.5 | -0.9 |
-| centre | 0.9375 | 0.5625 | -111.8 | -111.0 | -0.8 |
+| centre | 0.9375 | 0.0263335 | 103.9 | 105.5 | -1.6 |
+| centre | 0.9375 | 0.059 | 89.2 | 91.0 | -1.8 |
+| centre | 0.9375 | 0.1570015 | 45.3 | 46.0 | -0.7 |
+| centre | 0.9375 | 0.304 | -17.4 | -16.5 | -0.9 |
+| centre | 0.9375 | 0.434665 | -67.2 | -66.5 | -0.7 |
+| centre | 0.9375 | 0.5625 | -111.8 | -110.5 | -1.2 |
 | centre | 0.9375 | 0.6875 | -151.9 | -151.0 | -0.9 |
-| centre | 0.9375 | 0.875 | -206.9 | -206.5 | -0.4 |
-| centre | 0.9375 | 1.125 | -275.0 | -274.0 | -1.0 |
-| centre | 0.9375 | 1.375 | -337.8 | -337.0 | -0.8 |
+| centre | 0.9375 | 0.875 | -206.8 | -206.5 | -0.2 |
+| centre | 0.9375 | 1.125 | -274.8 | -274.0 | -0.8 |
+| centre | 0.9375 | 1.375 | -337.6 | -337.0 | -0.6 |
 | centre | 1.3125 | 0.0263335 | 122.6 | 124.0 | -1.4 |
-| centre | 1.3125 | 0.059 | 108.1 | 109.0 | -0.9 |
-| centre | 1.3125 | 0.1570015 | 64.6 | 65.0 | -0.4 |
-| centre | 1.3125 | 0.304 | 2.4 | 3.0 | -0.6 |
-| centre | 1.3125 | 0.434665 | -47.2 | -47.0 | -0.2 |
+| centre | 1.3125 | 0.059 | 108.2 | 109.0 | -0.8 |
+| centre | 1.3125 | 0.1570015 | 64.8 | 65.0 | -0.2 |
+| centre | 1.3125 | 0.304 | 2.5 | 3.0 | -0.5 |
+| centre | 1.3125 | 0.434665 | -47.1 | -47.0 | -0.1 |
 | centre | 1.3125 | 0.5625 | -91.5 | -91.0 | -0.5 |
 | centre | 1.3125 | 0.6875 | -131.6 | -131.0 | -0.6 |
 | centre | 1.3125 | 0.875 | -186.6 | -186.5 | -0.1 |
-| centre | 1.3125 | 1.125 | -254.9 | -254.5 | -0.4 |
-| centre | 1.3125 | 1.375 | -317.9 | -317.5 | -0.4 |
+| centre | 1.3125 | 1.125 | -254.8 | -254.5 | -0.2 |
+| centre | 1.3125 | 1.375 | -317.8 | -317.5 | -0.2 |
 | midpoint of related_pin_transition | 0.026333 | 0.01 | -24.3 | -24.5 | +0.2 |
 | midpoint of related_pin_transition | 0.026333 | 0.042667 | -37.5 | -37.5 | -0.0 |
 | midpoint of related_pin_transition | 0.026333 | 0.075333 | -52.0 | -52.0 | -0.0 |
-| midpoint of related_pin_transition | 0.026333 | 0.23867 | -125.3 | -125.5 | +0.2 |
+| midpoint of related_pin_transition | 0.026333 | 0.23867 | -125.3 | -125.0 | -0.3 |
 | midpoint of related_pin_transition | 0.026333 | 0.36933 | -178.0 | -178.0 | -0.0 |
-| midpoint of related_pin_transition | 0.026333 | 0.5 | -224.3 | -224.0 | -0.3 |
+| midpoint of related_pin_transition | 0.026333 | 0.5 | -224.0 | -224.0 | -0.0 |
 | midpoint of related_pin_transition | 0.026333 | 0.625 | -264.0 | -264.0 | -0.0 |
 | midpoint of related_pin_transition | 0.026333 | 0.75 | -300.8 | -300.5 | -0.3 |
-| midpoint of related_pin_transition | 0.026333 | 1 | -366.3 | -366.0 | -0.3 |
+| midpoint of related_pin_transition | 0.026333 | 1 | -366.0 | -366.0 | -0.0 |
 | midpoint of related_pin_transition | 0.026333 | 1.25 | -423.8 | -423.5 | -0.3 |
-| midpoint of related_pin_transition | 0.026333 | 1.5 | -475.0 | -475.0 | -0.0 |
-| midpoint of related_pin_transition | 0.108 | 0.01 | -0.2 | 0.5 | -0.7 |
+| midpoint of related_pin_transition | 0.026333 | 1.5 | -475.0 | -474.5 | -0.5 |
+| midpoint of related_pin_transition | 0.108 | 0.01 | -0.5 | 0.5 | -1.0 |
 | midpoint of related_pin_transition | 0.108 | 0.042667 | -13.7 | -12.5 | -1.2 |
 | midpoint of related_pin_transition | 0.108 | 0.075333 | -28.2 | -27.0 | -1.2 |
 | midpoint of related_pin_transition | 0.108 | 0.23867 | -100.7 | -99.0 | -1.7 |
@@ -1080,18 +786,18 @@ Worst midpoint of constrained_pin_transition +1.2 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 0.108 | 1 | -345.5 | -345.0 | -0.5 |
 | midpoint of related_pin_transition | 0.108 | 1.25 | -405.5 | -405.0 | -0.5 |
 | midpoint of related_pin_transition | 0.108 | 1.5 | -459.5 | -459.5 | +0.0 |
-| midpoint of related_pin_transition | 0.23867 | 0.01 | 32.3 | 33.5 | -1.2 |
+| midpoint of related_pin_transition | 0.23867 | 0.01 | 31.8 | 33.0 | -1.2 |
 | midpoint of related_pin_transition | 0.23867 | 0.042667 | 18.0 | 19.0 | -1.0 |
-| midpoint of related_pin_transition | 0.23867 | 0.075333 | 3.3 | 4.5 | -1.2 |
+| midpoint of related_pin_transition | 0.23867 | 0.075333 | 3.3 | 4.0 | -0.7 |
 | midpoint of related_pin_transition | 0.23867 | 0.23867 | -69.0 | -68.0 | -1.0 |
 | midpoint of related_pin_transition | 0.23867 | 0.36933 | -122.0 | -120.5 | -1.5 |
 | midpoint of related_pin_transition | 0.23867 | 0.5 | -169.0 | -168.0 | -1.0 |
 | midpoint of related_pin_transition | 0.23867 | 0.625 | -210.2 | -209.0 | -1.2 |
 | midpoint of related_pin_transition | 0.23867 | 0.75 | -248.2 | -247.0 | -1.2 |
-| midpoint of related_pin_transition | 0.23867 | 1 | -318.0 | -317.0 | -1.0 |
+| midpoint of related_pin_transition | 0.23867 | 1 | -317.7 | -317.0 | -0.7 |
 | midpoint of related_pin_transition | 0.23867 | 1.25 | -380.7 | -380.0 | -0.7 |
 | midpoint of related_pin_transition | 0.23867 | 1.5 | -438.2 | -438.0 | -0.2 |
-| midpoint of related_pin_transition | 0.402 | 0.01 | 60.2 | 61.5 | -1.2 |
+| midpoint of related_pin_transition | 0.402 | 0.01 | 60.0 | 61.5 | -1.5 |
 | midpoint of related_pin_transition | 0.402 | 0.042667 | 45.8 | 47.0 | -1.2 |
 | midpoint of related_pin_transition | 0.402 | 0.075333 | 30.5 | 31.5 | -1.0 |
 | midpoint of related_pin_transition | 0.402 | 0.23867 | -42.2 | -41.0 | -1.2 |
@@ -1099,89 +805,89 @@ Worst midpoint of constrained_pin_transition +1.2 ps at related_pin_transition 0
 | midpoint of related_pin_transition | 0.402 | 0.5 | -142.2 | -141.0 | -1.2 |
 | midpoint of related_pin_transition | 0.402 | 0.625 | -183.5 | -182.5 | -1.0 |
 | midpoint of related_pin_transition | 0.402 | 0.75 | -222.0 | -221.0 | -1.0 |
-| midpoint of related_pin_transition | 0.402 | 1 | -292.5 | -291.5 | -1.0 |
+| midpoint of related_pin_transition | 0.402 | 1 | -292.2 | -291.5 | -0.8 |
 | midpoint of related_pin_transition | 0.402 | 1.25 | -356.5 | -355.5 | -1.0 |
 | midpoint of related_pin_transition | 0.402 | 1.5 | -415.5 | -414.5 | -1.0 |
-| midpoint of related_pin_transition | 0.625 | 0.01 | 87.0 | 88.5 | -1.5 |
+| midpoint of related_pin_transition | 0.625 | 0.01 | 86.8 | 88.0 | -1.2 |
 | midpoint of related_pin_transition | 0.625 | 0.042667 | 72.5 | 73.5 | -1.0 |
 | midpoint of related_pin_transition | 0.625 | 0.075333 | 57.0 | 58.5 | -1.5 |
 | midpoint of related_pin_transition | 0.625 | 0.23867 | -16.0 | -15.0 | -1.0 |
 | midpoint of related_pin_transition | 0.625 | 0.36933 | -68.5 | -67.5 | -1.0 |
 | midpoint of related_pin_transition | 0.625 | 0.5 | -116.0 | -115.0 | -1.0 |
-| midpoint of related_pin_transition | 0.625 | 0.625 | -157.2 | -156.5 | -0.8 |
+| midpoint of related_pin_transition | 0.625 | 0.625 | -157.2 | -156.0 | -1.2 |
 | midpoint of related_pin_transition | 0.625 | 0.75 | -196.0 | -195.0 | -1.0 |
-| midpoint of related_pin_transition | 0.625 | 1 | -267.0 | -266.0 | -1.0 |
+| midpoint of related_pin_transition | 0.625 | 1 | -266.8 | -266.0 | -0.8 |
 | midpoint of related_pin_transition | 0.625 | 1.25 | -331.5 | -330.5 | -1.0 |
 | midpoint of related_pin_transition | 0.625 | 1.5 | -391.5 | -390.5 | -1.0 |
-| midpoint of related_pin_transition | 0.9375 | 0.01 | 111.2 | 113.0 | -1.8 |
+| midpoint of related_pin_transition | 0.9375 | 0.01 | 111.0 | 112.5 | -1.5 |
 | midpoint of related_pin_transition | 0.9375 | 0.042667 | 96.8 | 98.0 | -1.2 |
-| midpoint of related_pin_transition | 0.9375 | 0.075333 | 81.5 | 83.5 | -2.0 |
+| midpoint of related_pin_transition | 0.9375 | 0.075333 | 81.8 | 83.5 | -1.8 |
 | midpoint of related_pin_transition | 0.9375 | 0.23867 | 8.8 | 10.5 | -1.8 |
-| midpoint of related_pin_transition | 0.9375 | 0.36933 | -43.8 | -42.5 | -1.2 |
+| midpoint of related_pin_transition | 0.9375 | 0.36933 | -43.5 | -42.0 | -1.5 |
 | midpoint of related_pin_transition | 0.9375 | 0.5 | -91.0 | -89.5 | -1.5 |
 | midpoint of related_pin_transition | 0.9375 | 0.625 | -132.5 | -131.0 | -1.5 |
 | midpoint of related_pin_transition | 0.9375 | 0.75 | -171.2 | -170.0 | -1.2 |
-| midpoint of related_pin_transition | 0.9375 | 1 | -242.5 | -241.0 | -1.5 |
-| midpoint of related_pin_transition | 0.9375 | 1.25 | -307.5 | -306.0 | -1.5 |
+| midpoint of related_pin_transition | 0.9375 | 1 | -242.2 | -241.0 | -1.2 |
+| midpoint of related_pin_transition | 0.9375 | 1.25 | -307.2 | -306.0 | -1.2 |
 | midpoint of related_pin_transition | 0.9375 | 1.5 | -368.0 | -366.5 | -1.5 |
-| midpoint of related_pin_transition | 1.3125 | 0.01 | 129.8 | 131.0 | -1.2 |
+| midpoint of related_pin_transition | 1.3125 | 0.01 | 129.8 | 130.5 | -0.8 |
 | midpoint of related_pin_transition | 1.3125 | 0.042667 | 115.5 | 116.5 | -1.0 |
-| midpoint of related_pin_transition | 1.3125 | 0.075333 | 100.8 | 102.0 | -1.2 |
+| midpoint of related_pin_transition | 1.3125 | 0.075333 | 101.0 | 102.0 | -1.0 |
 | midpoint of related_pin_transition | 1.3125 | 0.23867 | 28.5 | 29.5 | -1.0 |
-| midpoint of related_pin_transition | 1.3125 | 0.36933 | -23.8 | -22.5 | -1.2 |
+| midpoint of related_pin_transition | 1.3125 | 0.36933 | -23.5 | -22.5 | -1.0 |
 | midpoint of related_pin_transition | 1.3125 | 0.5 | -70.8 | -70.0 | -0.8 |
 | midpoint of related_pin_transition | 1.3125 | 0.625 | -112.2 | -111.5 | -0.8 |
 | midpoint of related_pin_transition | 1.3125 | 0.75 | -151.0 | -150.0 | -1.0 |
 | midpoint of related_pin_transition | 1.3125 | 1 | -222.2 | -221.5 | -0.8 |
-| midpoint of related_pin_transition | 1.3125 | 1.25 | -287.5 | -286.5 | -1.0 |
+| midpoint of related_pin_transition | 1.3125 | 1.25 | -287.2 | -286.5 | -0.8 |
 | midpoint of related_pin_transition | 1.3125 | 1.5 | -348.2 | -347.5 | -0.8 |
 | midpoint of constrained_pin_transition | 0.01 | 0.026333 | -36.2 | -36.0 | -0.2 |
-| midpoint of constrained_pin_transition | 0.042667 | 0.026333 | -25.5 | -25.0 | -0.5 |
-| midpoint of constrained_pin_transition | 0.17333 | 0.026333 | 11.5 | 11.5 | +0.0 |
-| midpoint of constrained_pin_transition | 0.304 | 0.026333 | 38.8 | 38.5 | +0.3 |
+| midpoint of constrained_pin_transition | 0.042667 | 0.026333 | -25.5 | -25.5 | +0.0 |
+| midpoint of constrained_pin_transition | 0.17333 | 0.026333 | 11.3 | 11.5 | -0.2 |
+| midpoint of constrained_pin_transition | 0.304 | 0.026333 | 38.5 | 38.5 | +0.0 |
 | midpoint of constrained_pin_transition | 0.5 | 0.026333 | 67.3 | 67.5 | -0.2 |
-| midpoint of constrained_pin_transition | 0.75 | 0.026333 | 92.3 | 92.5 | -0.2 |
+| midpoint of constrained_pin_transition | 0.75 | 0.026333 | 92.0 | 92.0 | +0.0 |
 | midpoint of constrained_pin_transition | 1.125 | 0.026333 | 115.8 | 116.0 | -0.2 |
-| midpoint of constrained_pin_transition | 1.5 | 0.026333 | 129.5 | 130.0 | -0.5 |
+| midpoint of constrained_pin_transition | 1.5 | 0.026333 | 129.5 | 129.5 | +0.0 |
 | midpoint of constrained_pin_transition | 0.01 | 0.059 | -50.2 | -50.0 | -0.2 |
 | midpoint of constrained_pin_transition | 0.042667 | 0.059 | -39.2 | -39.0 | -0.2 |
 | midpoint of constrained_pin_transition | 0.17333 | 0.059 | -2.8 | -2.5 | -0.2 |
 | midpoint of constrained_pin_transition | 0.304 | 0.059 | 24.0 | 24.0 | +0.0 |
 | midpoint of constrained_pin_transition | 0.5 | 0.059 | 52.2 | 52.0 | +0.2 |
 | midpoint of constrained_pin_transition | 0.75 | 0.059 | 77.2 | 77.0 | +0.2 |
-| midpoint of constrained_pin_transition | 1.125 | 0.059 | 101.0 | 101.0 | +0.0 |
+| midpoint of constrained_pin_transition | 1.125 | 0.059 | 101.2 | 101.0 | +0.2 |
 | midpoint of constrained_pin_transition | 1.5 | 0.059 | 115.2 | 115.5 | -0.2 |
 | midpoint of constrained_pin_transition | 0.01 | 0.157 | -94.2 | -95.0 | +0.8 |
 | midpoint of constrained_pin_transition | 0.042667 | 0.157 | -83.0 | -83.5 | +0.5 |
 | midpoint of constrained_pin_transition | 0.17333 | 0.157 | -46.0 | -46.5 | +0.5 |
 | midpoint of constrained_pin_transition | 0.304 | 0.157 | -19.7 | -20.5 | +0.8 |
 | midpoint of constrained_pin_transition | 0.5 | 0.157 | 8.0 | 7.5 | +0.5 |
-| midpoint of constrained_pin_transition | 0.75 | 0.157 | 33.0 | 32.0 | +1.0 |
-| midpoint of constrained_pin_transition | 1.125 | 0.157 | 57.3 | 56.5 | +0.8 |
+| midpoint of constrained_pin_transition | 0.75 | 0.157 | 33.0 | 32.5 | +0.5 |
+| midpoint of constrained_pin_transition | 1.125 | 0.157 | 57.5 | 56.5 | +1.0 |
 | midpoint of constrained_pin_transition | 1.5 | 0.157 | 72.0 | 71.5 | +0.5 |
-| midpoint of constrained_pin_transition | 0.01 | 0.304 | -157.2 | -158.5 | +1.2 |
+| midpoint of constrained_pin_transition | 0.01 | 0.304 | -157.2 | -158.0 | +0.8 |
 | midpoint of constrained_pin_transition | 0.042667 | 0.304 | -146.0 | -147.0 | +1.0 |
 | midpoint of constrained_pin_transition | 0.17333 | 0.304 | -108.5 | -109.0 | +0.5 |
 | midpoint of constrained_pin_transition | 0.304 | 0.304 | -82.5 | -83.0 | +0.5 |
 | midpoint of constrained_pin_transition | 0.5 | 0.304 | -54.8 | -55.5 | +0.8 |
 | midpoint of constrained_pin_transition | 0.75 | 0.304 | -29.8 | -30.5 | +0.7 |
-| midpoint of constrained_pin_transition | 1.125 | 0.304 | -5.2 | -5.5 | +0.2 |
+| midpoint of constrained_pin_transition | 1.125 | 0.304 | -5.0 | -5.5 | +0.5 |
 | midpoint of constrained_pin_transition | 1.5 | 0.304 | 10.0 | 9.5 | +0.5 |
-| midpoint of constrained_pin_transition | 0.01 | 0.43466 | -206.7 | -207.5 | +0.8 |
+| midpoint of constrained_pin_transition | 0.01 | 0.43466 | -206.5 | -207.5 | +1.0 |
 | midpoint of constrained_pin_transition | 0.042667 | 0.43466 | -195.5 | -196.0 | +0.5 |
 | midpoint of constrained_pin_transition | 0.17333 | 0.43466 | -158.5 | -159.0 | +0.5 |
 | midpoint of constrained_pin_transition | 0.304 | 0.43466 | -132.5 | -133.0 | +0.5 |
 | midpoint of constrained_pin_transition | 0.5 | 0.43466 | -104.7 | -105.5 | +0.8 |
 | midpoint of constrained_pin_transition | 0.75 | 0.43466 | -79.7 | -80.5 | +0.8 |
-| midpoint of constrained_pin_transition | 1.125 | 0.43466 | -55.0 | -55.5 | +0.5 |
+| midpoint of constrained_pin_transition | 1.125 | 0.43466 | -54.7 | -55.5 | +0.8 |
 | midpoint of constrained_pin_transition | 1.5 | 0.43466 | -39.5 | -40.0 | +0.5 |
-| midpoint of constrained_pin_transition | 0.01 | 0.5625 | -249.8 | -250.0 | +0.3 |
+| midpoint of constrained_pin_transition | 0.01 | 0.5625 | -249.5 | -250.0 | +0.5 |
 | midpoint of constrained_pin_transition | 0.042667 | 0.5625 | -238.5 | -239.0 | +0.5 |
-| midpoint of constrained_pin_transition | 0.17333 | 0.5625 | -202.5 | -203.0 | +0.5 |
+| midpoint of constrained_pin_transition | 0.17333 | 0.5625 | -202.5 | -202.5 | +0.0 |
 | midpoint of constrained_pin_transition | 0.304 | 0.5625 | -176.8 | -177.0 | +0.2 |
 | midpoint of constrained_pin_transition | 0.5 | 0.5625 | -149.0 | -149.5 | +0.5 |
 | midpoint of constrained_pin_transition | 0.75 | 0.5625 | -124.2 | -124.5 | +0.3 |
-| midpoint of constrained_pin_transition | 1.125 | 0.5625 | -99.2 | -100.0 | +0.8 |
+| midpoint of constrained_pin_transition | 1.125 | 0.5625 | -99.2 | -99.5 | +0.2 |
 | midpoint of constrained_pin_transition | 1.5 | 0.5625 | -83.8 | -84.0 | +0.2 |
 | midpoint of constrained_pin_transition | 0.01 | 0.6875 | -287.8 | -288.0 | +0.2 |
 | midpoint of constrained_pin_transition | 0.042667 | 0.6875 | -277.0 | -277.5 | +0.5 |
@@ -1191,21 +897,21 @@ Worst midpoint of constrained_pin_transition +1.2 ps at related_pin_transition 0
 | midpoint of constrained_pin_transition | 0.75 | 0.6875 | -164.2 | -164.5 | +0.2 |
 | midpoint of constrained_pin_transition | 1.125 | 0.6875 | -139.5 | -140.0 | +0.5 |
 | midpoint of constrained_pin_transition | 1.5 | 0.6875 | -123.8 | -124.0 | +0.3 |
-| midpoint of constrained_pin_transition | 0.01 | 0.875 | -338.8 | -340.0 | +1.2 |
+| midpoint of constrained_pin_transition | 0.01 | 0.875 | -338.5 | -339.5 | +1.0 |
 | midpoint of constrained_pin_transition | 0.042667 | 0.875 | -328.2 | -329.5 | +1.2 |
 | midpoint of constrained_pin_transition | 0.17333 | 0.875 | -295.5 | -296.5 | +1.0 |
-| midpoint of constrained_pin_transition | 0.304 | 0.875 | -270.8 | -271.5 | +0.8 |
+| midpoint of constrained_pin_transition | 0.304 | 0.875 | -270.5 | -271.5 | +1.0 |
 | midpoint of constrained_pin_transition | 0.5 | 0.875 | -243.8 | -244.5 | +0.7 |
-| midpoint of constrained_pin_transition | 0.75 | 0.875 | -219.2 | -220.0 | +0.8 |
+| midpoint of constrained_pin_transition | 0.75 | 0.875 | -219.0 | -220.0 | +1.0 |
 | midpoint of constrained_pin_transition | 1.125 | 0.875 | -194.5 | -195.5 | +1.0 |
 | midpoint of constrained_pin_transition | 1.5 | 0.875 | -178.8 | -179.5 | +0.8 |
-| midpoint of constrained_pin_transition | 0.01 | 1.125 | -400.0 | -401.0 | +1.0 |
+| midpoint of constrained_pin_transition | 0.01 | 1.125 | -399.8 | -400.5 | +0.8 |
 | midpoint of constrained_pin_transition | 0.042667 | 1.125 | -390.0 | -391.0 | +1.0 |
 | midpoint of constrained_pin_transition | 0.17333 | 1.125 | -361.0 | -361.5 | +0.5 |
-| midpoint of constrained_pin_transition | 0.304 | 1.125 | -337.8 | -338.0 | +0.2 |
+| midpoint of constrained_pin_transition | 0.304 | 1.125 | -337.5 | -338.0 | +0.5 |
 | midpoint of constrained_pin_transition | 0.5 | 1.125 | -311.2 | -312.0 | +0.8 |
-| midpoint of constrained_pin_transition | 0.75 | 1.125 | -287.2 | -288.0 | +0.8 |
-| midpoint of constrained_pin_transition | 1.125 | 1.125 | -262.8 | -263.5 | +0.8 |
+| midpoint of constrained_pin_transition | 0.75 | 1.125 | -287.0 | -288.0 | +1.0 |
+| midpoint of constrained_pin_transition | 1.125 | 1.125 | -262.5 | -263.5 | +1.0 |
 | midpoint of constrained_pin_transition | 1.5 | 1.125 | -247.0 | -247.5 | +0.5 |
 | midpoint of constrained_pin_transition | 0.01 | 1.375 | -454.0 | -454.5 | +0.5 |
 | midpoint of constrained_pin_transition | 0.042667 | 1.375 | -444.8 | -445.5 | +0.8 |
@@ -1213,9 +919,9 @@ Worst midpoint of constrained_pin_transition +1.2 ps at related_pin_transition 0
 | midpoint of constrained_pin_transition | 0.304 | 1.375 | -398.8 | -399.0 | +0.2 |
 | midpoint of constrained_pin_transition | 0.5 | 1.375 | -373.2 | -374.0 | +0.8 |
 | midpoint of constrained_pin_transition | 0.75 | 1.375 | -349.8 | -350.0 | +0.2 |
-| midpoint of constrained_pin_transition | 1.125 | 1.375 | -325.8 | -326.0 | +0.2 |
+| midpoint of constrained_pin_transition | 1.125 | 1.375 | -325.5 | -326.0 | +0.5 |
 | midpoint of constrained_pin_transition | 1.5 | 1.375 | -310.0 | -310.5 | +0.5 |
 
-Worst cell centre -1.9 ps at related_pin_transition 0.9375, constrained_pin_transition 0.059.
-Worst midpoint of related_pin_transition -2.0 ps at related_pin_transition 0.9375, constrained_pin_transition 0.075333.
-Worst midpoint of constrained_pin_transition +1.2 ps at related_pin_transition 0.01, constrained_pin_transition 0.304.
+Worst cell centre -1.8 ps at related_pin_transition 0.9375, constrained_pin_transition 0.059.
+Worst midpoint of related_pin_transition -1.8 ps at related_pin_transition 0.9375, constrained_pin_transition 0.075333.
+Worst midpoint of constrained_pin_transition +1.2 ps at related_pin_transition 0.042667, constrained_pin_transition 0.875.
