@@ -1,4 +1,4 @@
-Made by `ocflop capacitance --kit sky130 --report reports/sky130/capacitance.md --write-kit --jobs 4` at commit ce7e73b+changes on 2026-12-22.
+Made by `ocflop capacitance --kit sky130 --report reports/sky130/capacitance.md --write-kit --jobs 1` at commit d2ea795 on 2026-12-22.
 
 # Pin capacitance of sky130_fd_sc_hd__dfrtp_4
 
