@@ -1,8 +1,8 @@
 # Constraint grids of sky130_fd_sc_hd__dfrtp_4
 
-Made by `ocflop judge --kit sky130 --data data/sky130/tt_025C_1v80.csv.gz --previous build/judge/previous_sky130.md --report reports/sky130/constraint_midpoints.md --write-kit --jobs 2` at commit bc499c3+changes on 2026-12-22.
+Made by `ocflop judge --kit sky130 --data data/sky130/tt_025C_1v80.csv.gz --previous build/judge/previous_sky130.md --report reports/sky130/constraint_midpoints.md --write-kit --jobs 2` at commit c10e4f9 on 2026-12-22.
 
-The grids are the kit file's frozen structure, as placed by `ocflop midpoints`, and their entries are those of the build's data. Each round bisects every cell centre and the midpoint of every interval on every grid line, bracketed by the earlier report's value there, and compares each with what STA reads there, bilinear interpolation of the grid. A point "midpoint of X" halves an interval of the slew X on a grid line of the other slew. A grid with a point more than 2 ps off gains the midpoint of the interval that misses, and the next round judges the new grid. Times are in ps and slews in ns. The difference is the interpolated value less the simulated one.
+The grids are the kit file's frozen structure, as placed by `ocflop midpoints`, and their entries are those of the build's data. Each round bisects every cell centre and the midpoint of every interval on every grid line, bracketed by the earlier report's value there, and compares each with what STA reads there, bilinear interpolation of the grid. A point "midpoint of X" halves an interval of the slew X on a grid line of the other slew. A grid with a point more than 2 ps off is mended by the refinement's rule: where the table was scanned, a neighbouring point of the interval that misses moves to a scanned slew inside it when the scans allow, and otherwise the interval gains a point (its midpoint, without scans) while its axis holds fewer than 13 points. The next round judges the new grid. Times are in ps and slews in ns. The difference is the interpolated value less the simulated one.
 
 ### Cost
 
