@@ -25,8 +25,10 @@ def test_early_end_gives_the_outcome_of_a_full_transient(kit, corner, tmp_path, 
     early_steps, full_steps = early.records("STEP"), full.records("STEP")
     assert [step["t"] for step in early_steps] == [step["t"] for step in full_steps]
     assert [step["ok"] for step in early_steps] == [step["ok"] for step in full_steps]
+    # each stop is echoed to 1e-14 s, so two of them differ by one such digit at most
     for short, long in zip(early_steps, full_steps):
-        assert long["stop"] - short["stop"] == pytest.approx((FULL_NS - searches.SETTLE_NS) * 1e-9, abs=1e-14)
+        assert long["stop"] - short["stop"] == pytest.approx((FULL_NS - searches.SETTLE_NS) * 1e-9,
+                                                             abs=1e-14 * (1 + 1e-6))
         assert short["tcq"] == pytest.approx(long["tcq"], abs=1e-14)
 
     # a converged search holds steps on both sides of the boundary, at most 0.5 ps apart

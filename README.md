@@ -181,20 +181,24 @@ every crossing moves by at most 0.25 ps, and every delay and slew by at most 0.5
 The kit file's `[steps]` table holds the kept steps, and every search and delay deck of the kit
 runs at them.
 
+The figures are those of `reports/<kit>/time_step.md`, which ran both steps at `d2ea795` on the
+Liberty and judging reports built at the kept step.
+
 | kit | step | constraint corners, worst / median (ps) | gate points, worst / median (ps) | result |
 |---|---|---|---|---|
-| sky130 | 4.9991 ps | +0.364 / 0.168 | +0.231 / 0.026 | fails |
-| sky130 | 2.4996 ps | +0.090 / 0.042 | +0.095 / 0.013 | kept |
-| IHP | 4.9991 ps | +0.722 / 0.075 | +0.575 / 0.093 | fails |
-| IHP | 2.4996 ps | +0.165 / 0.018 | +0.148 / 0.019 | kept |
+| sky130 | 4.9991 ps | +0.364 / 0.168 | +0.231 / 0.042 | fails |
+| sky130 | 2.4996 ps | +0.090 / 0.042 | +0.095 / 0.015 | kept |
+| IHP | 4.9991 ps | +0.722 / 0.075 | +0.462 / 0.093 | fails |
+| IHP | 2.4996 ps | +0.165 / 0.018 | +0.127 / 0.021 | kept |
 
 The CLK→Q delays and slews keep 1.9993 ps on both kits (worst −0.042 ps on sky130 and −0.105 ps
 on IHP, both a `rise_transition` at the largest CLK slew and least load). At 4.9991 ps the IHP
-hold crossings, D rising, came out up to 0.72 ps early, which is the sign that the review's
-1 ps runs had found. The steps were halved once, and `reports/<kit>/time_step.md` holds the
-kept step's run with every figure. The flop bench's sweeps stay at 4.9991 ps, because they only
-seed the searches' brackets and draw the bench's curves, and every value written to Liberty
-comes from a search.
+hold crossings, D rising, came out up to 0.72 ps early, so a finer step moves them later, as the
+review's 1 ps runs had found on IHP. One halving was enough on both kits. The searches took the
+same transients at both steps (247 on sky130 and 248 on IHP), so the halving costs CPU time a
+transient only (see Performance). The flop bench's sweeps stay at 4.9991 ps, because they only
+seed the searches' brackets and draw the bench's curves, and every setup and hold value written
+to Liberty comes from a search.
 
 ## Constraint grids
 
@@ -290,7 +294,9 @@ again with that table scanned first (`--scan DR-QF`), and the refinement's rule 
 slew 0.11488 ns to the scanned slew 0.14697 ns, so that both intervals it bounds lie within
 0.5 ps of the scans. The second round passed, and `char` built the IHP data again on the mended
 grid. `reports/<kit>/constraint_midpoints.md` now holds these judging runs, and the kit files'
-structure names them.
+structure names them. The IHP run is the one that moved the slew, at `bc499c3` with the code
+that `d2ea795` commits uncommitted beside it. The sky130 run was made again from the cache at
+`c10e4f9` and gave the same report.
 
 | kit | table | grid | rounds | worst centre (ps) | worst edge midpoint (ps) |
 |---|---|---|---|---|---|
