@@ -413,10 +413,10 @@ R27 were built with issue 27. R26 and R28 belong to the scan flop and stand on
        ``tests/test_timestep.py`` tests the limits just past each bound.
    * - R25
      - The budgets costed IHP at a step that the new rule might reject.
-     - The rule rejected 4.9991 ps on both kits. The cost of a constraint point at 2.4996 ps
-       against 4.9991 ps, side by side, is in the README (Performance). The searches take the
-       same transients a point at both steps (247 and 248 in the studies), so the step changes
-       the CPU time a transient and nothing else.
+     - The rule rejected 4.9991 ps on both kits. ``ocflop bench-search`` ran a whole nominal
+       corner at 4.9991 and at 2.4996 ps side by side (``reports/<kit>/step_cost.md``): a
+       constraint point takes the same transients and 1.83 (sky130) and 1.89 (IHP) times the
+       CPU time.
      - Budgets are recounted from the measured cost ratio. Pending row
        ``ocflop:surrogate:budget`` keeps the rows that have not been measured.
    * - R26

@@ -485,6 +485,31 @@ committed `reports/sky130/constraint_midpoints.md` line for line, but for that w
 cost table (the kit's points at 332 transients against 301, round 1 at 5964 against 5962). The
 IHP refinement was not run again.
 
+### Searches at the kept time step
+
+`ocflop bench-search --kit KIT --against ce7e73b --jobs 2` ran `ocflop char` of each kit's flop
+with the searches at 4.9991 ps (`ce7e73b`) and at 2.4996 ps (`bc499c3`), one after the other from
+an empty cache, sky130 under `taskset -c 6,7` and then IHP on the same two cores, while other
+runs used the other six. The reports were written to a scratch folder and copied to
+`reports/<kit>/step_cost.md`.
+
+| kit | commit | constraint points | search transients | transients a point | CPU s a point | whole run CPU s |
+|---|---|---|---|---|---|---|
+| sky130 | `ce7e73b` | 321 | 2642 | 8.23 | 1.79 | 702 |
+| sky130 | `bc499c3` | 321 | 2642 | 8.23 | 3.27 | 1203 |
+| IHP | `ce7e73b` | 553 | 4919 | 8.90 | 4.01 | 2415 |
+| IHP | `bc499c3` | 553 | 4909 | 8.88 | 7.57 | 4396 |
+
+The searches take the same transients at both steps, and each transient takes more CPU time. A
+sky130 point costs 1.83 times as much, and an IHP point 1.89 times. A first sky130 pair, run the
+same way while the other cores were busier, gave 1.69. Every budget that counts constraint points
+takes this ratio. The `bc499c3` run of IHP holds the grids from before the judging moved one CLK
+slew of hold, D rising, so both trees search the same 553 points. Against the data committed at
+`ce7e73b`, 27 sky130 entries and 94 IHP entries moved by 0.5 ps or more, the most by 1.0 ps (IHP
+hold, D rising, at the D slew 2.0055 ns and the CLK slew 0.0186 ns). Bisected again to 0.1 ps at
+the new step, their boundaries lie −0.73 to +0.81 ps (sky130) and −0.66 to +1.19 ps (IHP) from
+the committed searches, which is the step's own move plus the lattice.
+
 ## Repository
 
 Generated files that we commit are kept apart from the code.
