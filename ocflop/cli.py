@@ -132,7 +132,6 @@ def cmd_bench(args):
 
 def cmd_midpoints(args):
     from ocflop import refine
-    from ocflop.kit import structure_text, write_structure
 
     kit = _kit(args.kit)
     cells = args.cells or FLOPS[kit.short]
@@ -149,6 +148,13 @@ def cmd_midpoints(args):
             summary.append(f"{table.case_name} {len(table.index_1)}x{len(table.index_2)}"
                            f"{' left out,' if table.left_out else ''} centre {centre:+.1f} ps, "
                            f"edge {edge:+.1f} ps")
+    return _write_grids(args, kit, line, lines, frozen, summary)
+
+
+def _write_grids(args, kit, line, lines, frozen, summary):
+    """The report of a refinement or judging run, and with --write-kit its grids in the kit file."""
+    from ocflop.kit import structure_text, write_structure
+
     out = Path(args.report)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
@@ -161,7 +167,6 @@ def cmd_midpoints(args):
 
 def cmd_judge(args):
     from ocflop import judge, refine, tables
-    from ocflop.kit import structure_text, write_structure
 
     kit = _kit(args.kit)
     cells = args.cells or FLOPS[kit.short]
@@ -180,14 +185,7 @@ def cmd_judge(args):
                            f"{' mended,' if moved else ''}{' left out,' if table.left_out else ''} "
                            f"centre {table.worst_centre()['difference']:+.1f} ps, "
                            f"edge {table.worst_edge()['difference']:+.1f} ps")
-    out = Path(args.report)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines))
-    if args.write_kit:
-        write_structure(kit.path, structure_text(line, frozen))
-        print(f"wrote the judged grids into {kit.path}")
-    print(f"wrote {out}: {', '.join(summary)}")
-    return 1 if any(table.left_out for table in frozen) else 0
+    return _write_grids(args, kit, line, lines, frozen, summary)
 
 
 def cmd_offgrid(args):

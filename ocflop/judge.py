@@ -1,7 +1,5 @@
 """Judging rounds on the frozen constraint grids, their entries taken from a build's data."""
 
-import itertools
-
 import numpy as np
 
 from ocflop import char, refine, tables
@@ -62,7 +60,7 @@ def judge_flop(kit, cell, frame, previous=None, build="build", jobs_count=None, 
         raise JudgeError(f"{cell} has no frozen D table {unknown} to scan")
     built = {grid.case_name: grid_values(frame, cell, grid) for grid in grids}
 
-    costs, round_costs = [], []
+    costs = []
     scans = {}
     if scan:
         scanned = [grid for grid in char.constraint_grids(kit, cell, frozen=False) if grid.case_name in scan]
@@ -83,20 +81,7 @@ def judge_flop(kit, cell, frame, previous=None, build="build", jobs_count=None, 
         table.values = dict(values)
         refinements.append(table)
 
-    number = itertools.count(1)
-
-    def simulate(entries):
-        this = next(number)
-        found = refine.search_entries(kit, cell, entries, build, jobs_count, label=f"{cell} judging {this}",
-                                      tag=f"judge{this}", bracket="scanned", costs=round_costs)
-        costs.append((f"round {this}", *round_costs[-1]))
-        return found
-
-    def progress(this, done):
-        sizes = ", ".join(f"{table.case_name} {len(table.index_1)}x{len(table.index_2)}"
-                          f"{'' if table.done else ' open'}" for table in done)
-        print(f"{cell} judging round {this}: {sizes}", flush=True)
-
+    simulate, progress = refine.round_runner(kit, cell, costs, build, jobs_count, tag="judge", label="judging")
     return grids, refine.refine(refinements, simulate, progress=progress), costs
 
 

@@ -398,23 +398,30 @@ def refine_flop(kit, cell, build="build", jobs_count=None, bound=BOUND_PS, max_p
         table.values = dict(kit_values[grid.case_name])
         tables.append(table)
 
+    simulate, progress = round_runner(kit, cell, costs, build, jobs_count)
+    return grids, refine(tables, simulate, bound, max_points, progress), costs
+
+
+def round_runner(kit, cell, costs, build="build", jobs_count=None, tag="round", label="round"):
+    """simulate and progress for refine(): each round's searches bracketed ±2 ps, their cost
+    appended to costs as (round N, searches, transients)."""
     rounds = itertools.count(1)
     round_costs = []
 
     def simulate(entries):
         # the decks of every round are named for it, so no round's run logs are written over
         number = next(rounds)
-        values = search_entries(kit, cell, entries, build, jobs_count, label=f"{cell} round {number}",
-                                tag=f"round{number}", bracket="scanned", costs=round_costs)
+        values = search_entries(kit, cell, entries, build, jobs_count, label=f"{cell} {label} {number}",
+                                tag=f"{tag}{number}", bracket="scanned", costs=round_costs)
         costs.append((f"round {number}", *round_costs[-1]))
         return values
 
     def progress(number, tables):
         sizes = ", ".join(f"{table.case_name} {len(table.index_1)}x{len(table.index_2)}"
                           f"{'' if table.done else ' open'}" for table in tables)
-        print(f"{cell} round {number}: {sizes}", flush=True)
+        print(f"{cell} {label} {number}: {sizes}", flush=True)
 
-    return grids, refine(tables, simulate, bound, max_points, progress), costs
+    return simulate, progress
 
 
 # report

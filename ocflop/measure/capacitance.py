@@ -187,10 +187,11 @@ def _output_lines(deck, state, before_ns, after_ns):
     return lines, fields
 
 
-def _sources(deck, skip=None):
+def _sources(deck, driven=None):
+    """Supply and a source a pin, but for the pin that the inverter drives."""
     sources, params = [deck.supply()], [".param ramp=0.1n"]
     for pin in deck.inputs():
-        if pin == skip:
+        if pin == driven:
             continue
         sources.append(_slot_source(f"vin_{pin.lower()}", deck.node(pin), f"l_{pin.lower()}"))
         params.append(_slot_params(f"l_{pin.lower()}"))
@@ -262,7 +263,7 @@ def driver_deck(kit, cell, corner, slew, pin, figures, step=STEP):
         raise ValueError(f"driver deck of {cell} {pin} needs the figures of that pin alone")
     driver_in, driver_out = driver_pins(kit)
     driver_netlist = kit.netlist(kit.driver)
-    sources, params = _sources(deck, skip=pin)
+    sources, params = _sources(deck, driven=pin)
     sources.append(_slot_source("vdrive", "drive", "l_drive"))
     params.append(_slot_params("l_drive"))
     count = len(loads_of(figures[0]))
