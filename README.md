@@ -546,34 +546,29 @@ CI (`.ci/run`) builds the listed entries at the nominal corners, runs the off-gr
 built Liberty files, maps the test design with them, times a two-flop path with its setup and
 hold checks on them, runs both signoff configurations whole and prints the pending list. It must
 finish within 60 minutes on 2 cores, and it prints the time of each step at the end. Fresh
-clones of `b5925dc` and `e797362` ran side by side, each under two cores of its own
-(`taskset -c 0,1` and `taskset -c 2,3`) with a bare environment (`env -i`, an empty HOME and
-only PATH kept). Both passed. The clone of `b5925dc`, whose `.ci/run` prints no step times, ran
-under `bash -x` with a time stamp on every traced command.
+clones of `ce7e73b` (searches at 4.9991 ps) and `eb84a2b` (at 2.4996 ps) ran side by side, each
+under two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`) with a bare environment
+(`env -i`, an empty HOME and only PATH kept), while a third clone used two more cores. Both
+passed.
 
-| step | `b5925dc` (s) | `e797362` (s) |
+| step | `ce7e73b` (s) | `eb84a2b` (s) |
 |---|---|---|
-| install and tests | 219 | 230 |
-| build sky130 | 91 | 83 |
-| build IHP | 257 | 153 |
+| install and tests | 281 | 343 |
+| build sky130 | 104 | 122 |
+| build IHP | 170 | 220 |
 | data check, both kits | 2 | 2 |
-| off-grid gate sky130 | 39 | 19 |
-| off-grid gate IHP | 35 | 33 |
+| off-grid gate sky130 | 21 | 34 |
+| off-grid gate IHP | 36 | 66 |
 | mapping and paths | 2 | 2 |
-| signoff sky130 | 54 | 76 |
-| signoff IHP | 110 | 125 |
-| in all | 809 | 723 |
+| signoff sky130 | 88 | 115 |
+| signoff IHP | 148 | 229 |
+| in all | 852 | 1133 |
 
-The IHP build takes 0.60 times as long, because it searches 28 of its 64 kit points in two decks
-of about equal length where one deck held all 64. The sky130 build searches 21 of 36 and takes
-0.91 times as long, since its bench sweep, delay decks and model loads weigh more there. The
-off-grid gate runs its four points of a table in one deck, not one deck a point, which halves the
-sky130 gate (a sky130 model load is costly). Signoff takes longer because it now plants 19 faults
-on sky130 and 15 on IHP, against 14 and 10, and catches every one. The tests ran 682 and 717
-cases. The gate found the same worst points at both commits (sky130 −2.00 ps, IHP +1.88 ps).
-Both signoff runs ended `SIGNOFF OPEN` at both commits, with only the Liberty rows of the cells
-not built yet and of the surrogate's corners open. The commit after `e797362` changes the README
-only. A first pair of clones, of `b5925dc` and `e10d146`, had taken 822 and 736 s. Earlier
-measurements of clean clones (2220 s at `fff0925`, 1899 s at `b5925dc`) came from other runs on
-other days, so only clones run side by side are compared.
+CI takes 1.33 times as long. The builds and the gate search at the halved step, and signoff
+plants 23 faults on sky130 and 19 on IHP, against 19 and 15, and catches every one. The tests ran
+717 and 815 cases, the new ones with the capacitance and crossing spice tests among them. The
+gate's worst points were −2.00 ps (sky130) and +1.88 ps (IHP) at `ce7e73b`, and +1.75 and
++1.88 ps at `eb84a2b`. Both signoff runs ended `SIGNOFF OPEN`, with only the Liberty rows of the
+cells not built yet and of the surrogate's corners open. A clone of `2815e2a`, which only merges
+two pairs of like code paths, passed in 1134 s, and the commit after it changes the README only.
 `.ci/run` takes `PDK_ROOT` from `/opt/pdk` when the caller sets none.
