@@ -345,11 +345,25 @@ def _steps(table, path):
     steps = []
     for key, default in (("search", SEARCH_STEP), ("delay", DELAY_STEP)):
         step = table.get(key, default)
-        if not isinstance(step, str) or not re.fullmatch(r"\d+(\.\d+)?p", step) or float(step[:-1]) <= 0:
+        try:
+            step_ps(step)
+        except KitError:
             raise KitError(f"kit file {path}: steps.{key} must be a positive time in ps such as "
-                           f"\"{default}\", not {step!r}")
+                           f"\"{default}\", not {step!r}") from None
         steps.append(step)
     return tuple(steps)
+
+
+def step_ps(step):
+    """A deck's step text ("4.9991p") in ps."""
+    if not isinstance(step, str) or not re.fullmatch(r"\d+(\.\d+)?p", step) or float(step[:-1]) <= 0:
+        raise KitError(f"time step {step!r} is not a positive number of ps")
+    return float(step[:-1])
+
+
+def fifth_step(step):
+    """The step a deck kind is judged against: a fifth of its own."""
+    return f"{step_ps(step) / 5:.5g}p"
 
 
 def _kit_file(name: str) -> Path:

@@ -5,6 +5,7 @@ import statistics
 from dataclasses import dataclass
 
 from ocflop import char, jobs, offgrid
+from ocflop.kit import KitError, fifth_step, step_ps as kit_step_ps
 from ocflop.measure import delays, searches
 
 # a deck kind keeps its step while a fifth of it moves a crossing by at most this much
@@ -25,19 +26,15 @@ class StepError(ValueError):
 
 def step_ps(step):
     """A deck's step text ("4.9991p") in ps."""
-    if not isinstance(step, str) or not step.endswith("p"):
-        raise StepError(f"time step {step!r} is not in ps")
     try:
-        value = float(step[:-1])
-    except ValueError:
-        raise StepError(f"time step {step!r} is not a number of ps") from None
-    if not math.isfinite(value) or value <= 0:
-        raise StepError(f"time step {step!r} is not positive")
-    return value
+        return kit_step_ps(step)
+    except KitError as error:
+        raise StepError(str(error)) from None
 
 
 def fifth(step):
-    return f"{step_ps(step) / 5:.5g}p"
+    step_ps(step)
+    return fifth_step(step)
 
 
 def halved(step):

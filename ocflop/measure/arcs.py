@@ -98,7 +98,7 @@ def _threshold(kit, kind, edge):
     return getattr(kit.header, f"{kind}_threshold_pct_{edge}") / 100.0
 
 
-def _s(ns):
+def seconds(ns):
     return f"{ns * 1e-9:.6e}"
 
 

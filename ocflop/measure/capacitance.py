@@ -6,11 +6,11 @@ import re
 from dataclasses import dataclass
 
 from ocflop import spice
-from ocflop.kit import KitError
-from ocflop.measure.arcs import DELAY_STEP, STORE_RAMP_NS, CellDeck, flop_roles, ramp_ns
+from ocflop.kit import KitError, fifth_step
+from ocflop.measure.arcs import DELAY_STEP, STORE_RAMP_NS, CellDeck, flop_roles, ramp_ns, seconds
 
 STEP = DELAY_STEP
-FINE_STEP = "0.39986p"
+FINE_STEP = fifth_step(STEP)
 
 # the kit slew nearest to this drives every capacitance deck
 SLEW_NS = 0.1
@@ -43,10 +43,6 @@ def kit_slew(kit, cell):
     arc = next(arc for arc in cs.timing if arc.timing_type == "rising_edge" and arc.pin == roles.q
                and arc.related_pin == roles.clock)
     return deck_slew(arc.tables["cell_rise"].index_1)
-
-
-def seconds(ns):
-    return f"{ns * 1e-9:.6e}"
 
 
 # ----------------------------------------------------------------------------------

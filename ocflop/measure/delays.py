@@ -1,7 +1,7 @@
 """CLK->Q delay and slew decks."""
 
 from ocflop import spice
-from ocflop.measure.arcs import (STORE_RAMP_NS, CellDeck, _async_sources, _fields, _s, _threshold,
+from ocflop.measure.arcs import (STORE_RAMP_NS, CellDeck, _async_sources, _fields, seconds, _threshold,
                                  ramp_ns)
 
 
@@ -49,20 +49,20 @@ def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew, step=None, n
             t2 = dfall + data_ramp + 0.5
             stop = t2 + clock_ramp + settle
             lines = [f"* point {index}"]
-            lines += [f"alterparam {name} = {_s(value)}" for name, value in
+            lines += [f"alterparam {name} = {seconds(value)}" for name, value in
                       (("t1", t1), ("clock_ramp", clock_ramp), ("fall", fall), ("dfall", dfall),
                        ("t2", t2), ("data_ramp", data_ramp))]
             lines.append(f"alterparam cl = {load * 1e-12:.6e}")
-            lines += ["reset", f"tran {step} {_s(stop)}"]
+            lines += ["reset", f"tran {step} {seconds(stop)}"]
             measures = [
-                ("c1", f"when v({clk})={th_in * vdd:.6g} rise=1 td={_s(t1 - 0.05)}"),
-                ("c2", f"when v({clk})={th_in * vdd:.6g} rise=1 td={_s(t2 - 0.05)}"),
-                ("q1", f"when v({q})={out_r:.6g} rise=1 td={_s(t1)}"),
-                ("q2", f"when v({q})={out_f:.6g} fall=1 td={_s(t2)}"),
-                ("r1", f"when v({q})={lower_r:.6g} rise=1 td={_s(t1)}"),
-                ("r2", f"when v({q})={upper_r:.6g} rise=1 td={_s(t1)}"),
-                ("f1", f"when v({q})={upper_f:.6g} fall=1 td={_s(t2)}"),
-                ("f2", f"when v({q})={lower_f:.6g} fall=1 td={_s(t2)}"),
+                ("c1", f"when v({clk})={th_in * vdd:.6g} rise=1 td={seconds(t1 - 0.05)}"),
+                ("c2", f"when v({clk})={th_in * vdd:.6g} rise=1 td={seconds(t2 - 0.05)}"),
+                ("q1", f"when v({q})={out_r:.6g} rise=1 td={seconds(t1)}"),
+                ("q2", f"when v({q})={out_f:.6g} fall=1 td={seconds(t2)}"),
+                ("r1", f"when v({q})={lower_r:.6g} rise=1 td={seconds(t1)}"),
+                ("r2", f"when v({q})={upper_r:.6g} rise=1 td={seconds(t1)}"),
+                ("f1", f"when v({q})={upper_f:.6g} fall=1 td={seconds(t2)}"),
+                ("f2", f"when v({q})={lower_f:.6g} fall=1 td={seconds(t2)}"),
             ]
             for name, how in measures:
                 lines += [f"let m_{name} = -1", f"meas tran m_{name} {how}",

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from ocflop import spice
 from ocflop.measure import bisect
 from ocflop.measure.arcs import (CASES, NOT_CAPTURED, PUSHOUT, STORE_RAMP_NS, CellDeck,
-                                 _async_sources, _fields, _judge_block, _measure_block, _s, _threshold,
+                                 _async_sources, _fields, _judge_block, _measure_block, seconds, _threshold,
                                  ramp_ns)
 
 
@@ -221,7 +221,7 @@ def _pwl(values):
         if isinstance(value, str):
             words.append(value)
         elif place % 2 == 0:
-            words.append(_s(value))
+            words.append(seconds(value))
         else:
             words.append(f"{value:g}")
     return "[ " + " ".join(words) + " ]"
@@ -262,23 +262,23 @@ def _reference_block(deck, index, clock_slew, gap_ns, step):
     th_in = th_clock * vdd
     out_rise = _threshold(kit, "output", "rise") * vdd
     out_fall = _threshold(kit, "output", "fall") * vdd
-    measures = [("c1", f"when v({clk})={th_in:.6g} rise=1 td={_s(window)}"),
-                ("q1", f"when v({q})={out_rise:.6g} rise=1 td={_s(window)}"),
-                ("c2", f"when v({clk})={th_in:.6g} rise=1 td={_s(t3)}"),
-                ("q2", f"when v({q})={out_fall:.6g} fall=1 td={_s(t3)}")]
-    lines = [f"* reference {index}, CLK slew {clock_slew:g} ns", alters, f"tran {step} {_s(stop)}"]
+    measures = [("c1", f"when v({clk})={th_in:.6g} rise=1 td={seconds(window)}"),
+                ("q1", f"when v({q})={out_rise:.6g} rise=1 td={seconds(window)}"),
+                ("c2", f"when v({clk})={th_in:.6g} rise=1 td={seconds(t3)}"),
+                ("q2", f"when v({q})={out_fall:.6g} fall=1 td={seconds(t3)}")]
+    lines = [f"* reference {index}, CLK slew {clock_slew:g} ns", alters, f"tran {step} {seconds(stop)}"]
     for name, how in measures:
         lines += [f"let m_{name} = -1", f"meas tran m_{name} {how}", f"let const.s_{name} = m_{name}",
                   f"if const.s_{name} < 0",
                   f'  echo "OCFLOP_ABORT reference run {index} has no {name} crossing"', "  quit", "end"]
     for name, at, low in (("qpre", t2, True), ("qmid", t3, False), ("qlast", stop - END_MARGIN_NS, True)):
         test = f"const.s_{name} < {0.1 * vdd:.6g}" if low else f"const.s_{name} > {0.9 * vdd:.6g}"
-        lines += [f"let m_{name} = -9", f"meas tran m_{name} find v({q}) at={_s(at)}",
+        lines += [f"let m_{name} = -9", f"meas tran m_{name} find v({q}) at={seconds(at)}",
                   f"let const.s_{name} = m_{name}", f"if {test}", "else",
                   f'  echo "OCFLOP_ABORT reference run {index} did not capture 1 and then 0"', "  quit", "end"]
     lines += [f"let const.s_ref_rise_{index} = const.s_q1 - const.s_c1",
               f"let const.s_ref_fall_{index} = const.s_q2 - const.s_c2",
-              f'echo "REF clock={index} rise=$&s_ref_rise_{index} fall=$&s_ref_fall_{index} stop={_s(stop)}"',
+              f'echo "REF clock={index} rise=$&s_ref_rise_{index} fall=$&s_ref_fall_{index} stop={seconds(stop)}"',
               "destroy all"]
     return "\n".join(lines)
 
@@ -340,17 +340,17 @@ def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, s
             label=f"{planned.case_name}{where}, {planned.kind} bracket",
             clock_pwl=clock_pwl,
             data_pwl=data_pwl,
-            clock_ramp=_s(clock_ramp),
+            clock_ramp=seconds(clock_ramp),
             reference=f"const.s_ref_{planned.edge}_{planned.clock}",
             pushout=f"{PUSHOUT}",
-            lead=_s(lead),
+            lead=seconds(lead),
             sign=str(sign),
-            base=_s(PRE_NS + STORE_RAMP_NS + gap_ns),
-            clock_offset=_s(th_clock * clock_ramp),
-            data_ramp=_s(data_ramp),
-            settle=_s(settle_ns),
-            window_start=_s(FALL_NS + STORE_RAMP_NS),
-            end_margin=_s(END_MARGIN_NS),
+            base=seconds(PRE_NS + STORE_RAMP_NS + gap_ns),
+            clock_offset=seconds(th_clock * clock_ramp),
+            data_ramp=seconds(data_ramp),
+            settle=seconds(settle_ns),
+            window_start=seconds(FALL_NS + STORE_RAMP_NS),
+            end_margin=seconds(END_MARGIN_NS),
             tstep=step,
             measures=measures,
             judge=_judge_block(case, vdd),

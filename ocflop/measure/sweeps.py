@@ -5,7 +5,7 @@ import math
 from ocflop import spice
 from ocflop.measure import bisect
 from ocflop.measure.arcs import (CASES, NOT_CAPTURED, SEARCH_STEP, STORE_RAMP_NS, CellDeck, _async_sources,
-                                 _fields, _measure_block, _reached, _s, _threshold, ramp_ns)
+                                 _fields, _measure_block, _reached, seconds, _threshold, ramp_ns)
 from ocflop.measure.searches import SearchPoint
 
 TIMING_PARAMS = ("t1", "clock_ramp", "fall", "pre", "data_ramp", "t2")
@@ -22,7 +22,7 @@ def _reach(prediction_ps):
 
 
 def _timing_alters(timing, load_pf):
-    return [f"alterparam {name} = {_s(timing[name])}" for name in TIMING_PARAMS] + \
+    return [f"alterparam {name} = {seconds(timing[name])}" for name in TIMING_PARAMS] + \
         [f"alterparam cl = {load_pf * 1e-12:.6e}"]
 
 
@@ -82,15 +82,15 @@ def sweep_deck(kit, cell, corner, case_name, axis_ps, clock_slew, data_slew, loa
     timing["window"] = (timing["fall"] + STORE_RAMP_NS + timing["t2"]) / 2
     params, sources, loads = _flop_stimulus(deck, case)
 
-    measures = _measure_block(deck, case, vdd, _s(timing["window"]), _s(timing["t2"]),
-                              _s(timing["stop"] - 0.01))
+    measures = _measure_block(deck, case, vdd, seconds(timing["window"]), seconds(timing["t2"]),
+                              seconds(timing["stop"] - 0.01))
     blocks = ["\n".join(_timing_alters(timing, load_pf))]
     for index, value in enumerate(axis_ps):
         blocks.append("\n".join([
             f"* point {index}",
             f"alterparam axis = {value * 1e-12:.6e}",
             "reset",
-            f"tran {SEARCH_STEP} {_s(timing['stop'])}",
+            f"tran {SEARCH_STEP} {seconds(timing['stop'])}",
             measures,
             f"  let const.s_tcq = {NOT_CAPTURED}",
             f"  if {_reached(case, vdd)}",
