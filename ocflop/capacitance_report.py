@@ -7,10 +7,8 @@ from ocflop import char, jobs
 from ocflop.kit import CapacitanceChoice, capacitance_text, write_capacitance
 from ocflop.measure import capacitance
 from ocflop.measure.arcs import ramp_ns
-
-# a delay shift within either bound passes the time step check
-SHIFT = 0.005
-SHIFT_PS = 0.25
+from ocflop.timestep import DELAY_LIMIT_PS as SHIFT_PS
+from ocflop.timestep import DELAY_LIMIT_SHARE as SHIFT
 
 
 @dataclass
@@ -62,11 +60,11 @@ class Shifts:
 def step_shifts(coarse, fine):
     """Shift of every figure and every delay of the coarse step from the fine one."""
     figures = []
-    for a, b in zip(coarse.figures, fine.figures):
+    for a, b in zip(coarse.figures, fine.figures, strict=True):
         figures += [abs(getattr(a, kind) / getattr(b, kind) - 1) for kind in capacitance.KINDS]
     delays = []
-    for a, b in zip(coarse.runs, fine.runs):
-        for x, y in zip([a.delay, *a.load_delays], [b.delay, *b.load_delays]):
+    for a, b in zip(coarse.runs, fine.runs, strict=True):
+        for x, y in zip([a.delay, *a.load_delays], [b.delay, *b.load_delays], strict=True):
             delays.append((abs(x / y - 1), abs(x - y)))
     return Shifts(figures, delays)
 

@@ -371,6 +371,11 @@ def test_time_step_shifts_within_their_bounds(plan):
     far = [dataclasses.replace(runs[0], delay=50.3), runs[1]]
     shifts = capacitance_report.step_shifts(coarse, capacitance_report.Measured("0.39986p", figures, far))
     assert shifts.figures_pass and not shifts.delays_pass
+    # a state that one step lacks fails, where pairing would quietly drop it
+    with pytest.raises(ValueError):
+        capacitance_report.step_shifts(coarse, capacitance_report.Measured("0.39986p", figures[:1], runs))
+    with pytest.raises(ValueError):
+        capacitance_report.step_shifts(coarse, capacitance_report.Measured("0.39986p", figures, runs[:1]))
 
 
 # against ngspice
