@@ -569,6 +569,7 @@ plants 23 faults on sky130 and 19 on IHP, against 19 and 15, and catches every o
 717 and 815 cases, the new ones with the capacitance and crossing spice tests among them. The
 gate's worst points were −2.00 ps (sky130) and +1.88 ps (IHP) at `ce7e73b`, and +1.75 and
 +1.88 ps at `eb84a2b`. Both signoff runs ended `SIGNOFF OPEN`, with only the Liberty rows of the
-cells not built yet and of the surrogate's corners open. A clone of `2815e2a`, which only merges
-two pairs of like code paths, passed in 1134 s, and the commit after it changes the README only.
+cells not built yet and of the surrogate's corners open. Clones of `2815e2a` and `799b2e9`, which
+only merge like code paths of this work, passed in 1134 s and 1330 s (the second beside another
+CI run), and the commit after `799b2e9` changes the README only.
 `.ci/run` takes `PDK_ROOT` from `/opt/pdk` when the caller sets none.
