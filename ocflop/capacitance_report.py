@@ -4,7 +4,7 @@ import statistics
 from dataclasses import dataclass, field
 
 from ocflop import char, jobs
-from ocflop.kit import CapacitanceChoice, capacitance_text, write_capacitance
+from ocflop.structure import CapacitanceChoice, capacitance_text, write_capacitance
 from ocflop.measure import capacitance
 from ocflop.measure.arcs import ramp_ns
 from ocflop.timestep import DELAY_LIMIT_PS as SHIFT_PS

@@ -54,7 +54,7 @@ def nominal(kit):
     return arcs.Corner(kit.nominal_corner, kit.vdd, kit.temp)
 
 
-def _arc(cs, timing_type, pin=None, related_pin=None):
+def arc_of(cs, timing_type, pin=None, related_pin=None):
     for arc in cs.timing:
         if arc.timing_type == timing_type and (pin is None or arc.pin == pin) \
                 and (related_pin is None or arc.related_pin == related_pin):
@@ -64,9 +64,9 @@ def _arc(cs, timing_type, pin=None, related_pin=None):
 
 def bench_slews(kit, cs, roles):
     """The bench runs at the first point of the kit's constraint grid and the least load."""
-    shape = _arc(cs, "setup_rising", roles.data, roles.clock).tables["rise_constraint"]
+    shape = arc_of(cs, "setup_rising", roles.data, roles.clock).tables["rise_constraint"]
     first = dict(zip(kit.header.templates[shape.template].variables, (shape.index_1[0], shape.index_2[0])))
-    delay = _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"]
+    delay = arc_of(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"]
     return first["related_pin_transition"], first["constrained_pin_transition"], delay.index_2[0]
 
 
@@ -150,12 +150,14 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
     counts = dict(decks=0, transients=0)
 
     # decks
-    clock_arc = _arc(cs, "rising_edge", roles.q, roles.clock)
-    shape = clock_arc.tables["cell_rise"]
-    for quantity in ("cell_fall", "rise_transition", "fall_transition"):
-        other = clock_arc.tables[quantity]
+    clock_arc = arc_of(cs, "rising_edge", roles.q, roles.clock)
+    shapes = {quantity: kit.table_shape(cell, clock_arc, quantity) for quantity in delays.TABLES}
+    shape = shapes["cell_rise"]
+    for quantity, other in shapes.items():
         if other.index_1 != shape.index_1 or other.index_2 != shape.index_2:
             raise ValueError(f"{cell}: {quantity} grid differs from cell_rise")
+    delay_left_out = next((frozen.left_out for frozen in (kit.frozen_table(cell, clock_arc, quantity)
+                                                          for quantity in delays.TABLES) if frozen and frozen.left_out), None)
     data_slew = shape.index_1[0]
     clock_slews, loads = shape.index_1, shape.index_2
     if selection is not None:
@@ -183,14 +185,17 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
     failed = [r for r in delay_results if isinstance(r, Exception)]
     if failed:
         missing.append(Missing(cell, f"{roles.clock}->{roles.q} delay and slew", str(failed[0])))
+    elif delay_left_out:
+        # the grid missed between its points, so the whole timing group stays out of the Liberty
+        counts["transients"] += sum(len(result.records("POINT")) for result in delay_results)
     else:
         derate = kit.header.slew_derate_from_library
         for result in delay_results:
             counts["transients"] += len(result.records("POINT"))
             for entry in delays.parse_delay(result, derate, len(loads)):
-                for quantity in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                for quantity in delays.TABLES:
                     rows.append(_row(corner.name, cell, roles.q, roles.clock, "rising_edge",
-                                     clock_arc.timing_sense, quantity, clock_arc.tables[quantity].template,
+                                     clock_arc.timing_sense, quantity, shapes[quantity].template,
                                      _snap(entry["slew"], shape.index_1), _snap(entry["load"], shape.index_2),
                                      entry[quantity], result.deck_hash))
 
@@ -364,7 +369,7 @@ def constraint_grids(kit, cell, frozen=True):
     grids = []
     for name in search_decks.TABLE_ORDER:
         case = arcs.CASES[name]
-        arc = _arc(cs, case["timing_type"], roles.data, roles.clock)
+        arc = arc_of(cs, case["timing_type"], roles.data, roles.clock)
         grid = ConstraintGrid.of(kit, cell, arc, case["quantity"], name, frozen)
         if not grid.left_out:
             grids.append(grid)
@@ -375,13 +380,13 @@ def clock_shape(kit, cell):
     """The grid of the CLK->Q tables of a flop."""
     cs = kit.cell(cell)
     roles = arcs.flop_roles(cs)
-    return _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"]
+    return arc_of(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"]
 
 
 def first_load(kit, cell):
     cs = kit.cell(cell)
     roles = arcs.flop_roles(cs)
-    return _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"].index_2[0]
+    return arc_of(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"].index_2[0]
 
 
 # The kit's points of a flop's D tables run in a fixed partition of decks. The sample decks hold
@@ -536,7 +541,7 @@ def fine_searches(kit, cell, entries, build="build", jobs_count=None, resolution
     corner = nominal(kit)
     cs = kit.cell(cell)
     roles = arcs.flop_roles(cs)
-    load = _arc(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"].index_2[0]
+    load = arc_of(cs, "rising_edge", roles.q, roles.clock).tables["cell_rise"].index_2[0]
     built = []
     gaps = gaps or [search_decks.GAP_NS] * len(entries)
     for (case_name, key, prediction), gap in zip(entries, gaps):

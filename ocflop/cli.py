@@ -68,6 +68,10 @@ def cmd_char(args):
             if frozen.cell == cell and frozen.left_out:
                 print(f"{cell}: {frozen.pin} {frozen.timing_type} {frozen.quantity} is left out: "
                       f"{frozen.left_out}", file=sys.stderr)
+        for grid in kit.delay_grids:
+            if grid.cell == cell and grid.left_out:
+                print(f"{cell}: {grid.related_pin}->{grid.pin} {grid.timing_type} is left out: {grid.left_out}",
+                      file=sys.stderr)
 
         # the coarse bench sweep gives the first bracket of each constraint table
         bench = dict(estimates={}, transients=0)
@@ -153,7 +157,7 @@ def cmd_midpoints(args):
 
 def _write_grids(args, kit, line, lines, frozen, summary):
     """The report of a refinement or judging run, and with --write-kit its grids in the kit file."""
-    from ocflop.kit import structure_text, write_structure
+    from ocflop.structure import structure_text, write_structure
 
     out = Path(args.report)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -188,10 +192,64 @@ def cmd_judge(args):
     return _write_grids(args, kit, line, lines, frozen, summary)
 
 
+def cmd_delay_grids(args):
+    from ocflop import delaygrid
+    from ocflop.structure import DelayGrid, delay_grids_text, write_delay_grids
+
+    kit = _kit(args.kit)
+    cells = args.cells or FLOPS[kit.short]
+    line = char.run_line(_command())
+    grids, arcs, costs = [], [], []
+    for cell in cells:
+        cs = kit.cell(cell)
+        roles = char.arcs.flop_roles(cs)
+        arc = char.arc_of(cs, "rising_edge", roles.q, roles.clock)
+        shape = kit.table_shape(cell, arc, "cell_rise")
+        grid = delaygrid.ArcGrid(f"{cell} {roles.clock}->{roles.q}", list(shape.index_1), list(shape.index_2))
+        delaygrid.judge([grid], delaygrid.clock_to_q(kit, cell, args.build, args.jobs, costs=costs))
+        grids.append(grid)
+        arcs.append((cell, arc))
+
+    out = Path(args.report)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(delaygrid.report_lines(kit, grids, line, costs)))
+    summary = []
+    for grid in grids:
+        worst = max((delaygrid.worst(grid.rounds[-1].rows[quantity]) for quantity in grid.quantities),
+                    key=delaygrid.excess)
+        summary.append(f"{grid.title} {len(grid.index_1)}x{len(grid.index_2)}"
+                       f"{' left out,' if grid.left_out else ''} worst {worst['difference']:+.2f} ps")
+    if args.write_kit:
+        frozen = [DelayGrid(cell, arc.pin, arc.related_pin or "", arc.timing_type or "",
+                            dict(zip(delaygrid.VARIABLES, (list(grid.index_1), list(grid.index_2)))),
+                            {quantity: round(grid.worst_centre(quantity)["difference"], 3)
+                             for quantity in grid.quantities},
+                            {quantity: round(grid.worst_edge(quantity)["difference"], 3)
+                             for quantity in grid.quantities},
+                            grid.left_out)
+                  for (cell, arc), grid in zip(arcs, grids)]
+        write_delay_grids(kit.path, delay_grids_text(line, frozen))
+        print(f"wrote the delay grids into {kit.path}")
+    print(f"wrote {out}: {', '.join(summary)}")
+    return 1 if any(grid.left_out for grid in grids) else 0
+
+
 def cmd_offgrid(args):
     from ocflop import offgrid
 
     lines, _, passed = offgrid.run_gate(args.kit, args.lib, args.report, args.build, args.jobs)
+    print("\n".join(lines))
+    return 0 if passed else 1
+
+
+def cmd_arcs_gate(args):
+    from ocflop import arcgate
+
+    try:
+        lines, passed = arcgate.run_gate(args.kit, args.report, args.lib, args.build, args.jobs)
+    except arcgate.ArcGateError as error:
+        print(f"ocflop: arcs gate {args.kit}: {error}", file=sys.stderr)
+        return 1
     print("\n".join(lines))
     return 0 if passed else 1
 
@@ -414,12 +472,35 @@ def main(argv=None):
                               help="write the judged grids and their worst points into the kit file")
     judge_parser.set_defaults(func=cmd_judge)
 
+    delay_parser = sub.add_parser(
+        "delay-grids", help="judge the CLK->Q delay and slew grids at every cell centre and grid-line "
+                            "midpoint, adding midpoints where they miss")
+    delay_parser.add_argument("--kit", required=True)
+    delay_parser.add_argument("--cells", nargs="*")
+    delay_parser.add_argument("--jobs", type=int, default=None)
+    delay_parser.add_argument("--report", required=True)
+    delay_parser.add_argument("--write-kit", action="store_true",
+                              help="write the judged grids and their worst points into the kit file")
+    delay_parser.set_defaults(func=cmd_delay_grids)
+
     offgrid_parser = sub.add_parser("offgrid", help="constraint tables against fresh searches off their grid")
     offgrid_parser.add_argument("--kit", required=True)
     offgrid_parser.add_argument("--lib", required=True)
     offgrid_parser.add_argument("--report", required=True)
     offgrid_parser.add_argument("--jobs", type=int, default=None)
     offgrid_parser.set_defaults(func=cmd_offgrid)
+
+    arcs_gate_parser = sub.add_parser(
+        "arcs-gate", help="delay and slew tables against the ngspice figures of signoff's arcs check, "
+                          "to 1.5 % or 0.6 ps")
+    arcs_gate_parser.add_argument("--kit", required=True)
+    arcs_gate_parser.add_argument("--report", required=True, help="signoff's report.json")
+    arcs_gate_parser.add_argument("--lib", required=True, help="the Liberty that signoff judged")
+    # the top-level --build stays in force when this one is not given
+    arcs_gate_parser.add_argument("--build", default=argparse.SUPPRESS,
+                                  help="build folder for our own decks (default: build)")
+    arcs_gate_parser.add_argument("--jobs", type=int, default=None)
+    arcs_gate_parser.set_defaults(func=cmd_arcs_gate)
 
     step_parser = sub.add_parser(
         "time-step", help="tcQ crossings, delays and slews at the decks' time step against a fifth of it")

@@ -5,12 +5,13 @@ from __future__ import annotations
 import os
 import re
 import tomllib
-from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
 
-from ocflop.views import (Arc, CellStructure, KitError, LibertyHeader, TableShape, Template, _floats,
-                          lef_area, read_cell, read_header, read_pin_capacitance)
+from ocflop.structure import (DELAY_AXES, DELAY_QUANTITIES, CapacitanceChoice, FrozenTable, capacitance_choices,
+                              delay_grids, frozen_tables)
+from ocflop.views import (Arc, CellStructure, KitError, LibertyHeader, TableShape, Template, lef_area, read_cell,
+                          read_header, read_pin_capacitance)
 
 KNOWN_KITS = ("sky130", "ihp-sg13g2")
 
@@ -75,9 +76,11 @@ class Kit:
 
         self.search_step, self.delay_step = _steps(config.get("steps"), self.path)
         self.constraint_template = config.get("liberty", {}).get("constraint_template")
-        self.structure_made_by, self.frozen = _frozen_tables(config.get("structure"), self.path)
-        self.capacitance_made_by, self.capacitance_choices = _capacitance_choices(
+        self.delay_template = config.get("liberty", {}).get("delay_template")
+        self.structure_made_by, self.frozen = frozen_tables(config.get("structure"), self.path)
+        self.capacitance_made_by, self.capacitance_choices = capacitance_choices(
             config.get("capacitance"), self.path, self.cells)
+        self.delay_grids_made_by, self.delay_grids = delay_grids(config.get("delay_grids"), self.path, self.cells)
 
     def __repr__(self) -> str:
         return f"Kit({self.name!r})"
@@ -251,14 +254,19 @@ class Kit:
     def area(self, cell: str) -> float:
         return lef_area(self._lef_text, cell, str(self.lef_path))
 
-    # frozen structure
+    # frozen structure and delay grids
 
     def frozen_table(self, cell: str, arc: Arc, quantity: str) -> FrozenTable | None:
-        key = (cell, arc.pin, arc.related_pin or "", arc.timing_type or "", quantity)
-        return next((table for table in self.frozen if table.key == key), None)
+        key = (cell, arc.pin, arc.related_pin or "", arc.timing_type or "")
+        if quantity in DELAY_QUANTITIES:
+            grid = next((grid for grid in self.delay_grids if grid.key == key), None)
+            if grid is not None:
+                return grid.table(quantity)
+        return next((table for table in self.frozen if table.key == key + (quantity,)), None)
 
     def table_shape(self, cell: str, arc: Arc, quantity: str) -> TableShape:
-        """The table's grid in the frozen structure, else the kit's, in the template's order."""
+        """The table's grid in the kit file's frozen structure or delay grids, else the kit's, in the
+        template's order."""
         shape = arc.tables[quantity]
         frozen = self.frozen_table(cell, arc, quantity)
         if frozen is None:
@@ -271,23 +279,23 @@ class Kit:
         return TableShape(self.size_template(shape.template, len(index_1), len(index_2)), index_1, index_2)
 
     def size_template(self, template: str, count_1: int, count_2: int) -> str:
-        """Our template of a refined constraint table, named for its size."""
-        if not self.constraint_template:
-            raise KitError(f"kit file {self.path} has no liberty.constraint_template for refined tables")
-        return self.constraint_template.format(n1=count_1, n2=count_2)
+        """Our template of a refined table, named for its size in the way of the kit's own template."""
+        known = self.header.templates.get(template)
+        if known is not None and sorted(known.variables) == sorted(DELAY_AXES):
+            key, pattern = "delay_template", self.delay_template
+        else:
+            key, pattern = "constraint_template", self.constraint_template
+        if not pattern:
+            raise KitError(f"kit file {self.path} has no liberty.{key} for refined tables")
+        return pattern.format(n1=count_1, n2=count_2)
 
     @cached_property
     def templates(self) -> dict[str, Template]:
         """The header's templates and the size-named ones that refined tables use."""
         templates = dict(self.header.templates)
-        for frozen in self.frozen:
-            cs = self.cell(frozen.cell)
-            arcs = [arc for arc in cs.timing if (arc.pin, arc.related_pin or "", arc.timing_type or "")
-                    == frozen.key[1:4] and frozen.quantity in arc.tables]
-            if not arcs:
-                raise KitError(f"kit file {self.path}: {frozen.name} is not a table of the kit's {frozen.cell}")
-            kit_template = self.header.templates[arcs[0].tables[frozen.quantity].template]
-            shape = self.table_shape(frozen.cell, arcs[0], frozen.quantity)
+        for cell, arc, quantity in self._tables_with_grids():
+            kit_template = self.header.templates[arc.tables[quantity].template]
+            shape = self.table_shape(cell, arc, quantity)
             ours = Template(shape.template, list(kit_template.variables),
                             [list(range(1, len(shape.index_1) + 1)), list(range(1, len(shape.index_2) + 1))])
             known = templates.get(ours.name)
@@ -296,6 +304,25 @@ class Kit:
                                f"a refined table needs {ours.variables}")
             templates.setdefault(ours.name, ours)
         return templates
+
+    def _tables_with_grids(self):
+        """(cell, arc, quantity) of every table that the kit file gives a grid."""
+        for frozen in self.frozen:
+            arcs = [arc for arc in self._arcs(frozen.cell, frozen.key[1:4]) if frozen.quantity in arc.tables]
+            if not arcs:
+                raise KitError(f"kit file {self.path}: {frozen.name} is not a table of the kit's {frozen.cell}")
+            yield frozen.cell, arcs[0], frozen.quantity
+        for grid in self.delay_grids:
+            arcs = self._arcs(grid.cell, grid.key[1:])
+            if not arcs:
+                raise KitError(f"kit file {self.path}: {grid.name} is not an arc of the kit's {grid.cell}")
+            for quantity in DELAY_QUANTITIES:
+                if quantity in arcs[0].tables:
+                    yield grid.cell, arcs[0], quantity
+
+    def _arcs(self, cell: str, key: tuple[str, str, str]) -> list[Arc]:
+        return [arc for arc in self.cell(cell).timing
+                if (arc.pin, arc.related_pin or "", arc.timing_type or "") == key]
 
     def cell(self, cell: str) -> CellStructure:
         if cell not in self.cells:
@@ -389,179 +416,6 @@ def load_kit(name: str | os.PathLike, root: str | os.PathLike | None = None) -> 
     else:
         path = _kit_file(text)
     return Kit(path, root)
-
-
-# frozen structure
-
-STRUCTURE_MARK = "# Frozen structure"
-STRUCTURE_KEYS = ("cell", "pin", "related_pin", "timing_type", "quantity")
-# what the refinement found at its last round, kept beside the grid for the reader
-FIGURE_KEYS = ("worst_centre_ps", "worst_edge_ps", "left_out")
-
-
-@dataclass(frozen=True)
-class FrozenTable:
-    cell: str
-    pin: str
-    related_pin: str
-    timing_type: str
-    quantity: str
-    axes: dict[str, list[float]]
-    worst_centre_ps: float | None = None
-    left_out: str | None = None
-    worst_edge_ps: float | None = None
-
-    @property
-    def key(self):
-        return (self.cell, self.pin, self.related_pin, self.timing_type, self.quantity)
-
-    @property
-    def name(self):
-        return f"{self.cell} {self.related_pin}->{self.pin} {self.timing_type} {self.quantity}"
-
-
-def _frozen_tables(section, path) -> tuple[str | None, list[FrozenTable]]:
-    if section is None:
-        return None, []
-    if not isinstance(section, dict) or "made_by" not in section:
-        raise KitError(f"kit file {path}: [structure] needs made_by")
-    found = []
-    for entry in section.get("constraint", []):
-        where = f"kit file {path}: structure.constraint {entry.get('cell')} {entry.get('timing_type')}"
-        missing = [key for key in STRUCTURE_KEYS if not isinstance(entry.get(key), str)]
-        if missing:
-            raise KitError(f"{where} has no {', '.join(missing)}")
-        axes = {}
-        for variable, values in entry.items():
-            if variable in STRUCTURE_KEYS or variable in FIGURE_KEYS:
-                continue
-            if variable not in ("related_pin_transition", "constrained_pin_transition"):
-                raise KitError(f"{where}: unknown key {variable}")
-            numbers = _floats(values, f"{where} {variable}")
-            if len(numbers) < 2 or any(b <= a for a, b in zip(numbers, numbers[1:])):
-                raise KitError(f"{where}: {variable} must rise through at least two values")
-            axes[variable] = numbers
-        if len(axes) != 2:
-            raise KitError(f"{where} needs related_pin_transition and constrained_pin_transition")
-        table = FrozenTable(*(entry[key] for key in STRUCTURE_KEYS), axes,
-                            entry.get("worst_centre_ps"), entry.get("left_out"), entry.get("worst_edge_ps"))
-        if any(table.key == other.key for other in found):
-            raise KitError(f"{where} is given twice")
-        found.append(table)
-    return str(section["made_by"]), found
-
-
-# pin capacitance choices
-
-CAPACITANCE_MARK = "# Pin capacitance"
-CAPACITANCE_KINDS = ("edge", "whole")
-CHOICE_KEYS = ("cell", "pin", "rise", "fall")
-
-
-@dataclass(frozen=True)
-class CapacitanceChoice:
-    cell: str
-    pin: str
-    rise: str
-    fall: str
-
-    def kind(self, edge: str) -> str:
-        return getattr(self, edge)
-
-
-def _capacitance_choices(section, path, cells) -> tuple[str | None, list[CapacitanceChoice]]:
-    if section is None:
-        return None, []
-    if not isinstance(section, dict) or not isinstance(section.get("made_by"), str):
-        raise KitError(f"kit file {path}: [capacitance] needs made_by")
-    unknown = sorted(set(section) - {"made_by", "pin"})
-    if unknown:
-        raise KitError(f"kit file {path}: [capacitance] has unknown keys {unknown}")
-    found = []
-    for entry in section.get("pin", []):
-        where = f"kit file {path}: capacitance.pin {entry.get('cell')} {entry.get('pin')}"
-        unknown = sorted(set(entry) - set(CHOICE_KEYS))
-        if unknown:
-            raise KitError(f"{where}: unknown key {', '.join(unknown)}")
-        missing = [key for key in CHOICE_KEYS if not isinstance(entry.get(key), str)]
-        if missing:
-            raise KitError(f"{where} has no {', '.join(missing)}")
-        if entry["cell"] not in cells:
-            raise KitError(f"{where}: {entry['cell']} is not a cell of the kit")
-        for edge in ("rise", "fall"):
-            if entry[edge] not in CAPACITANCE_KINDS:
-                raise KitError(f"{where}: {edge} must be one of {CAPACITANCE_KINDS}, not {entry[edge]!r}")
-        choice = CapacitanceChoice(*(entry[key] for key in CHOICE_KEYS))
-        if any((choice.cell, choice.pin) == (other.cell, other.pin) for other in found):
-            raise KitError(f"{where} is given twice")
-        found.append(choice)
-    return section["made_by"], found
-
-
-def capacitance_text(made_by: str, choices: list[CapacitanceChoice]) -> str:
-    """The capacitance section of a kit file, from CAPACITANCE_MARK to the frozen structure."""
-    lines = [CAPACITANCE_MARK + ": the charge each input edge is written with, chosen by an inverter's delay.",
-             "# Written by ocflop capacitance --write-kit, which rewrites it up to the frozen structure.",
-             "[capacitance]", f"made_by = {_toml_string(made_by)}"]
-    for choice in choices:
-        lines += ["", "[[capacitance.pin]]"]
-        lines += [f"{key} = {_toml_string(getattr(choice, key))}" for key in CHOICE_KEYS]
-    return "\n".join(lines) + "\n"
-
-
-def write_capacitance(path: Path, text: str) -> None:
-    """Put the capacitance section in place of an older one, else just above the frozen structure.
-    Other tables of the kit file keep their place, wherever they stand."""
-    lines = Path(path).read_text().rstrip("\n").split("\n")
-    starts = [index for index, line in enumerate(lines) if line.startswith(CAPACITANCE_MARK)]
-    if starts:
-        start = end = starts[0]
-        end += 1
-        while end < len(lines) and not _other_table(lines[end]):
-            end += 1
-        # comments and blank lines just above the next table belong to it
-        while end > start + 1 and (not lines[end - 1].strip() or lines[end - 1].startswith("#")):
-            end -= 1
-    else:
-        start = end = next((index for index, line in enumerate(lines) if line.startswith(STRUCTURE_MARK)),
-                           len(lines))
-    head = "\n".join(lines[:start]).rstrip("\n")
-    tail = "\n".join(lines[end:]).strip("\n")
-    Path(path).write_text("\n\n".join(part for part in (head, text.strip("\n"), tail) if part) + "\n")
-
-
-def _other_table(line: str) -> bool:
-    return line.startswith(STRUCTURE_MARK) or (
-        line.startswith("[") and line.strip() not in ("[capacitance]", "[[capacitance.pin]]"))
-
-
-def structure_text(made_by: str, tables: list[FrozenTable]) -> str:
-    """The generated end of a kit file, from STRUCTURE_MARK on."""
-    lines = [STRUCTURE_MARK + ": constraint grids refined at the nominal corner.",
-             "# Written by ocflop midpoints and ocflop judge, which rewrite everything from the line above to the end.",
-             "[structure]", f"made_by = {_toml_string(made_by)}"]
-    for table in tables:
-        lines += ["", "[[structure.constraint]]"]
-        lines += [f"{key} = {_toml_string(getattr(table, key))}" for key in STRUCTURE_KEYS]
-        for variable, values in table.axes.items():
-            lines.append(f"{variable} = [{', '.join(repr(float(value)) for value in values)}]")
-        for name in ("worst_centre_ps", "worst_edge_ps"):
-            if getattr(table, name) is not None:
-                lines.append(f"{name} = {round(float(getattr(table, name)), 3)!r}")
-        if table.left_out:
-            lines.append(f"left_out = {_toml_string(table.left_out)}")
-    return "\n".join(lines) + "\n"
-
-
-def write_structure(path: Path, text: str) -> None:
-    """Replace the generated end of a kit file, keeping the written part above it."""
-    old = Path(path).read_text()
-    head = old.split("\n" + STRUCTURE_MARK, 1)[0].rstrip("\n")
-    Path(path).write_text(head + "\n\n" + text)
-
-
-def _toml_string(text: str) -> str:
-    return '"' + str(text).replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
 # helpers

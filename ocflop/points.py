@@ -71,14 +71,15 @@ def read_points(path):
 
 
 def kit_rule(kit, cell):
-    """What the list must hold for one flop: every CLK->Q entry, every pin, and the D table that
-    the build searches whole."""
+    """What the list must hold for one flop: every CLK->Q entry of its frozen grid, every pin, and the
+    D table that the build searches whole."""
     from ocflop import char
 
     cs = kit.cell(cell)
     roles = arcs.flop_roles(cs)
-    delay = next(arc for arc in cs.timing if arc.timing_type == "rising_edge" and arc.pin == roles.q
-                 and arc.related_pin == roles.clock).tables["cell_rise"]
+    clock_arc = next(arc for arc in cs.timing if arc.timing_type == "rising_edge" and arc.pin == roles.q
+                     and arc.related_pin == roles.clock)
+    delay = kit.table_shape(cell, clock_arc, "cell_rise")
     whole = arcs.CASES[char.WHOLE_TABLE]
     pins = sorted(name for name, pin in cs.pins.items() if pin.direction == "input")
     return Selection(kit.short, cell, list(delay.index_1), list(delay.index_2),

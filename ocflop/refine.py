@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ocflop import jobs, placement, spice
-from ocflop.kit import FrozenTable
+from ocflop.structure import FrozenTable
 from ocflop.liberty.interp import interpolate
 from ocflop.liberty.write import format_index, format_value
 from ocflop.measure import searches

@@ -5,7 +5,8 @@ import types
 import pytest
 
 from ocflop import capacitance_report, char, cli, spice
-from ocflop.kit import KIT_DIR, CapacitanceChoice, KitError, capacitance_text, load_kit, write_capacitance
+from ocflop.kit import KIT_DIR, KitError, load_kit
+from ocflop.structure import CapacitanceChoice, capacitance_text, write_capacitance
 from ocflop.measure import capacitance
 
 IHP_CELL = "sg13g2_dfrbp_1"
@@ -245,7 +246,7 @@ def _choices(pins=("CLK", "D", "RESET_B")):
 
 
 def test_choices_sit_above_the_frozen_structure_and_are_replaced_in_place(tmp_path):
-    from ocflop.kit import structure_text, write_structure
+    from ocflop.structure import structure_text, write_structure
 
     path = _kit_with(tmp_path, capacitance_text("first", _choices()))
     write_capacitance(path, capacitance_text("again", _choices(("D",))))

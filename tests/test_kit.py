@@ -250,7 +250,7 @@ def test_unknown_cell_names_known_ones(ihp):
 # frozen structure
 
 def _frozen(tmp_path, tables, made_by="`ocflop midpoints --kit ihp-sg13g2` at commit 0000000 on 2026-01-01"):
-    from ocflop.kit import structure_text, write_structure
+    from ocflop.structure import structure_text, write_structure
 
     path = tmp_path / "ihp-sg13g2.toml"
     path.write_text((KIT_DIR / "ihp-sg13g2.toml").read_text())
@@ -259,7 +259,7 @@ def _frozen(tmp_path, tables, made_by="`ocflop midpoints --kit ihp-sg13g2` at co
 
 
 def _setup(**axes):
-    from ocflop.kit import FrozenTable
+    from ocflop.structure import FrozenTable
 
     return FrozenTable(DFRBP, "D", "CLK", "setup_rising", "rise_constraint", axes, 1.2)
 
@@ -284,7 +284,7 @@ def test_frozen_grid_and_its_template(tmp_path):
 
 def test_frozen_structure_is_rewritten_in_place(tmp_path):
     path = _frozen(tmp_path, [_setup(related_pin_transition=REFINED_CLOCK, constrained_pin_transition=KIT_DATA)])
-    from ocflop.kit import structure_text, write_structure
+    from ocflop.structure import structure_text, write_structure
 
     swapped = _setup(related_pin_transition=KIT_DATA, constrained_pin_transition=REFINED_CLOCK)
     write_structure(path, structure_text("again", [swapped]))

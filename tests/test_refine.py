@@ -444,7 +444,8 @@ def _refined_ihp_setup():
 
 def test_frozen_grid_keeps_each_axis_under_its_variable(tmp_path):
     from ocflop import char
-    from ocflop.kit import KIT_DIR, load_kit, structure_text, write_structure
+    from ocflop.kit import KIT_DIR, load_kit
+    from ocflop.structure import structure_text, write_structure
 
     table = _refined_ihp_setup()
     frozen = table.frozen(DFRBP, "D", "CLK", "setup_rising", "rise_constraint")

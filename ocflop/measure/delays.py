@@ -8,6 +8,9 @@ from ocflop.measure.arcs import (STORE_RAMP_NS, CellDeck, _async_sources, _field
 # ----------------------------------------------------------------------------------
 # CLK->Q delay and slew tables
 
+# what one transient a (slew, load) point gives
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
 
 def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew, step=None, name=None):
     """One transient a (slew, load) point: Q rises on the first edge and falls on the second; step
