@@ -218,7 +218,8 @@ def cmd_delay_grids(args):
         worst = max((delaygrid.worst(grid.rounds[-1].rows[quantity]) for quantity in grid.quantities),
                     key=delaygrid.excess)
         summary.append(f"{grid.title} {len(grid.index_1)}x{len(grid.index_2)}"
-                       f"{' left out,' if grid.left_out else ''} worst {worst['difference']:+.2f} ps")
+                       f"{' left out,' if grid.left_out else ''} worst {worst['difference']:+.2f} ps "
+                       f"({delaygrid.excess(worst):.2f} of its allowance)")
     if args.write_kit:
         frozen = [DelayGrid(cell, arc.pin, arc.related_pin or "", arc.timing_type or "",
                             dict(zip(delaygrid.VARIABLES, (list(grid.index_1), list(grid.index_2)))),

@@ -242,7 +242,8 @@ def report_lines(kit, grids, made_by, costs):
              f"four edge midpoints pass adds the midpoint of its interval of the axis whose edge midpoints "
              f"lie further off, while the axis holds fewer than {MAX_POINTS} points. The next round judges "
              f"the new grid. Slews are in ns, loads in pF and times in ps. The difference is the "
-             f"interpolated value less the simulated one.", "",
+             f"interpolated value less the simulated one, and a table's worst point is the one furthest "
+             f"off in allowances, so a small miss at a fast entry can rank above a larger one in ps.", "",
              "### Cost", "", "| round | points simulated | decks | transients |", "|---|---|---|---|"]
     lines += [f"| {number} | {points} | {decks} | {points} |" for number, (points, decks) in enumerate(costs, 1)]
     lines += [f"| all | {sum(points for points, _ in costs)} | {sum(decks for _, decks in costs)} | "
