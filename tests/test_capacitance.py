@@ -282,7 +282,7 @@ def test_a_pin_without_a_choice_fails_by_name(tmp_path, plan):
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace('rise = "edge"', 'rise = "half"', 1), "rise must be one of"),
-    (lambda text: text.replace('pin = "CLK"\n', "", 1), "has no pin"),
+    (lambda text: text.replace('\npin = "CLK"\n', "\n", 1), "has no pin"),
     (lambda text: text.replace('fall = "whole"', 'fall = "whole"\nedge = "rise"', 1), "unknown key edge"),
     (lambda text: text.replace('cell = "sg13g2_dfrbp_1"', 'cell = "nokit_dff"', 1), "not a cell of the kit"),
     (lambda text: text.replace('pin = "D"', 'pin = "CLK"', 1), "given twice"),

@@ -111,7 +111,10 @@ def _sections(kit, made_by):
                                                                 STRUCTURE_MARK])))
 def test_each_section_keeps_the_others(tmp_path, ihp, order):
     kit = ihp
-    base = (KIT_DIR / "ihp-sg13g2.toml").read_text().split("\n" + CAPACITANCE_MARK)[0].rstrip("\n")
+    text = (KIT_DIR / "ihp-sg13g2.toml").read_text()
+    first_mark = min(text.index("\n" + mark) for mark in (DELAY_GRIDS_MARK, CAPACITANCE_MARK, STRUCTURE_MARK)
+                     if "\n" + mark in text)
+    base = text[:first_mark].rstrip("\n")
     path = tmp_path / "ihp-sg13g2.toml"
     path.write_text(base + "\n")
 
