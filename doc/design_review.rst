@@ -441,3 +441,70 @@ R27 were built with issue 27. R26 and R28 belong to the scan flop and stand on
      - Not built. The scan flop is issue 29.
      - Kit corner entries first, gate points again once the scan flop's judging report exists.
        Pending row ``ocflop:char:sky130_fd_sc_hd__sdfxtp_1/time_step``.
+
+Sixth review
+------------
+
+The sixth reading (issue 28) came from a second testbench written at review, with its own decks
+and a 1 ps largest step, which drew 25 points a table from the CLK→Q delay and slew tables of
+both flops at ``b5925dc``. One reviewer then worked cases through the plan with the rule below.
+R29, R30, R31 (at the nominal corner) and R33 (delay and slew) were built with issue 28. R32 and
+the power part of R33 belong to the power issue, and the slow-corner part of R31 to the
+surrogate, and each stands on ``signoff/pending`` until its part is built.
+
+.. list-table:: Sixth review
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Case
+     - What we ran, and the status
+     - Rule, and what covers it
+   * - R29
+     - The rule that refines delay, slew and power grids was planned but not built, and IHP
+       ``dfrbp_1`` CLK→Q ``rise_transition`` lay up to 2.83 ps (6.1 %) under ngspice between
+       the loads 1 and 23.4 fF.
+     - ``ocflop delay-grids`` judged the CLK→Q grids of both flops at ``314d2d4``. In the first
+       round IHP ``rise_transition`` missed at 13 of 120 points, worst +2.49 ps (+4.25 %), and
+       two added loads (6.6 and 12.2 fF) and two CLK slews made a 9 × 9 grid whose worst point
+       is +0.60 ps. sky130 ``cell_fall`` missed at two centres (−1.57 %), and one CLK slew
+       (1.0754 ns) made an 8 × 7 grid, worst −10.17 ps (−1.32 %). 201 and 294 transients.
+     - Every centre and edge midpoint of every delay and slew table is simulated and judged to
+       1.5 % or 0.6 ps, a miss adds its interval's midpoint, at most 13 points an axis.
+       ``reports/<kit>/delay_midpoints.md`` and the kit files' ``[delay_grids]``.
+       ``tests/test_delaygrid.py`` tests a bend along load, the centre rule on both axes, misses
+       just past each limit, a sign change, the 13-point cap, a garbled point and interpolation
+       off the grid; ``tests/test_hand_delay.py`` runs a hand-written deck at one judged point a
+       kit (within 0.06 ps). The planted fault ``delay_judged_in_log_load`` is caught.
+   * - R30
+     - Leaving one table out breaks its arc.
+     - A delay grid that still misses makes ``char`` write none of the arc's rows, so the writer
+       leaves the whole timing group out, and ``char`` names the arc with its worst points. No
+       grid misses today.
+     - ``tests/test_liberty.py`` writes a Liberty of each kit with the CLK→Q group left out.
+       OpenSTA reads it with no warning, and our reader finds the constraint groups whole and no
+       trace of the arc.
+   * - R31
+     - 2 % or 1 ps left the surrogate too little of the held-out bound at a slow corner.
+     - The allowance is 1.5 % or 0.6 ps, judged at the nominal corner. Judging at the slowest
+       training corner waits for ``ocflop sample``.
+     - ``ocflop:surrogate:slow_corner_grids`` on ``signoff/pending``.
+   * - R32
+     - ``dfrbp_1`` energy would be counted twice by OpenSTA, once in Q's group and once in Q_N's.
+     - Not built. Power is issue 20.
+     - ``ocflop:power:internal_power`` on ``signoff/pending`` names the split.
+   * - R33
+     - A CI gate that simulated delay and slew between points repeated signoff's own work.
+     - ``ocflop arcs-gate`` reads signoff's ``arcs`` items (``table_ps``, ``ngspice_ps``) and
+       holds them to 1.5 % or 0.6 ps. signoff loads Q_N with Q's load, 2.0 % faster on IHP at
+       51.9 fF, so for a two-output cell the gate simulates each item's point with our own deck.
+       The power points of the gate wait for the power tables.
+     - ``tests/test_arcgate.py`` tests limits just past each bound, the slowest side state in
+       both orders, a missing item, field or report, garbled fields and text, and the stand-in.
+       Pending rows ``ocflop:arcs:sg13g2_dfrbp_1/CLK-Q/both_outputs_loaded`` (tool) and
+       ``ocflop:power:internal_power``.
+   * - R34
+     - The CI sample build had no room for the new judging.
+     - CI prints each step's time. The judging runs outside CI, which builds the frozen grids'
+       delay entries afresh and reads the gate from signoff.
+     - ``ocflop:surrogate:budget`` keeps the budget rows that are not measured.

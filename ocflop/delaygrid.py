@@ -173,8 +173,7 @@ class ArcGrid:
 
 def _signed(row):
     share = 100 * row["difference"] / abs(row["simulated"]) if row["simulated"] else float("inf")
-    return (f"{row['difference']:+.2f} ps ({share:+.2f} %) at {format_index(row['key'][0])} ns, "
-            f"{format_index(row['key'][1])} pF")
+    return f"{row['difference']:+.2f} ps ({share:+.2f} %) at {_point(row['key'][0])} ns, {_point(row['key'][1])} pF"
 
 
 def judge(arcs, simulate, max_points=MAX_POINTS, progress=None):
@@ -293,7 +292,12 @@ def _share(row):
 
 
 def _at(row):
-    return f"{format_index(row['key'][0])}, {format_index(row['key'][1])}"
+    return f"{_point(row['key'][0])}, {_point(row['key'][1])}"
+
+
+def _point(value):
+    # a cell centre is an unrounded mean of two index values
+    return f"{value:.6g}"
 
 
 def _point_table(grid, this):
@@ -307,6 +311,6 @@ def _point_table(grid, this):
             row = this.rows[quantity][position]
             mark = " miss" if missed(row) else ""
             cells += [f"{row['simulated']:.2f}", f"{row['difference']:+.2f}{mark}"]
-        lines.append(f"| {_kind(first)} | {format_index(first['key'][0])} | {format_index(first['key'][1])} | "
+        lines.append(f"| {_kind(first)} | {_point(first['key'][0])} | {_point(first['key'][1])} | "
                      + " | ".join(cells) + " |")
     return lines

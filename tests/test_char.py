@@ -317,3 +317,62 @@ def test_a_failed_sample_deck_leaves_out_every_table_it_holds(monkeypatch):
     assert list(searched.found) == [char.WHOLE_TABLE] and len(searched.found[char.WHOLE_TABLE]) == 16
     # the whole table has no rest, so nothing runs after the sample
     assert len(calls) == 1
+
+
+def _delay_stub(monkeypatch):
+    """Instant runs whose delay decks give every load of their slew, 300 ps and up."""
+    from ocflop.measure import delays
+
+    calls = _instant_runs(monkeypatch)
+    made = delays.delay_deck
+
+    def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew, **kwargs):
+        deck = made(kit, cell, corner, clock_slews, loads_pf, data_slew, **kwargs)
+        deck.points = [(slew, load) for slew in clock_slews for load in loads_pf]
+        return deck
+
+    def run_decks(decks, *args, **kwargs):
+        calls.append(list(decks))
+        return [types.SimpleNamespace(lines=[], deck_hash="cafe", points=getattr(deck, "points", []),
+                                      records=lambda kind, deck=deck: [None] * len(getattr(deck, "points", [])))
+                for deck in decks]
+
+    def parse_delay(result, derate, count, sequential=True):
+        return [dict(slew=slew, load=load, cell_rise=0.3 + load, cell_fall=0.32 + load,
+                     rise_transition=0.05 + load, fall_transition=0.04 + load) for slew, load in result.points]
+
+    monkeypatch.setattr(delays, "delay_deck", delay_deck)
+    monkeypatch.setattr(char.jobs, "run_decks", run_decks)
+    monkeypatch.setattr(delays, "parse_delay", parse_delay)
+    return calls
+
+
+def _clock_to_q(frame):
+    return frame[frame["timing_type"] == "rising_edge"]
+
+
+def test_clock_to_q_rows_lie_on_the_frozen_delay_grid(monkeypatch):
+    kit = load_kit("ihp-sg13g2")
+    _delay_stub(monkeypatch)
+    frame = char.characterise_flop(kit, IHP_CELL, predictions=PREDICTIONS).frame
+    rows = _clock_to_q(frame)
+    grid = kit.delay_grids[0]
+    assert sorted(set(rows["index_1"])) == grid.axes["input_net_transition"]
+    assert sorted(set(rows["index_2"])) == grid.axes["total_output_net_capacitance"]
+    assert len(rows) == 4 * 9 * 9
+    assert set(rows["template"]) == {"TIMING_DELAY_9x9ds1"}
+
+
+def test_a_delay_grid_left_out_drops_its_whole_arc(monkeypatch, tmp_path):
+    path = tmp_path / "ihp-sg13g2.toml"
+    text = (ROOT / "ocflop" / "kits" / "ihp-sg13g2.toml").read_text()
+    marker = 'timing_type = "rising_edge"\n'
+    assert text.count(marker) == 1
+    path.write_text(text.replace(marker, marker + 'left_out = "rise_transition missed with 13 x 13 points"\n'))
+    kit = load_kit(path)
+    _delay_stub(monkeypatch)
+    outcome = char.characterise_flop(kit, IHP_CELL, predictions=PREDICTIONS)
+    assert _clock_to_q(outcome.frame).empty
+    assert not outcome.missing
+    constraint = outcome.frame[outcome.frame["timing_type"].isin(["setup_rising", "hold_rising"])]
+    assert len(constraint) > 0

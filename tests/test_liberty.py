@@ -204,6 +204,26 @@ def test_opensta_reads_without_warning(tmp_path, short):
     assert "cells 1" in output, output
 
 
+@pytest.mark.parametrize("short", ["sky130", "ihp"])
+def test_a_clock_to_q_group_left_out_whole_reads_cleanly(tmp_path, short):
+    # a delay grid that still misses drops every row of its arc, so no timing group is half there
+    frame = flop_frame(short)
+    clock_to_q = frame["timing_type"] == "rising_edge"
+    assert clock_to_q.any()
+    path = write(tmp_path, short, frame=frame[~clock_to_q])
+    script = tmp_path / "read.tcl"
+    script.write_text(f'read_liberty {path.name}\nputs "cells [llength [get_lib_cells */*]]"\n')
+    code, output = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], tmp_path)
+    assert code == 0, output
+    assert_clean(output)
+
+    _, back = read_library(path)
+    assert not (back["timing_type"] == "rising_edge").any()
+    kept = frame[~clock_to_q & frame["timing_type"].isin(["setup_rising", "hold_rising"])]
+    assert len(back[back["timing_type"].isin(["setup_rising", "hold_rising"])]) == len(kept) > 0
+    assert "rising_edge" not in path.read_text()
+
+
 def test_opensta_check_catches_a_warning(tmp_path):
     path = write(tmp_path, "sky130")
     path.write_text(path.read_text().replace('clocked_on : "CLK"', 'clocked_on : "CLKX"'))

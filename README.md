@@ -13,7 +13,7 @@ the few values that do not are these.
 
 | in the written Liberty | where it comes from |
 |---|---|
-| index values of every table | the kit's own table of the same arc, and in setup and hold tables the points that the kit file's frozen structure adds (see Constraint grids) |
+| index values of every table | the kit's own table of the same arc, with the points that the kit file adds to setup and hold tables (see Constraint grids) and to CLK→Q delay and slew tables (see Delay and slew grids) |
 | `area` | the cell's `SIZE` in the kit's LEF, width times height |
 | `max_transition` of an input pin | the largest slew index of the library's timing tables |
 | `max_capacitance` of an output pin | the largest load index of the pin's delay tables, the least of them where the tables differ |
@@ -71,8 +71,11 @@ accepts it while the work is incomplete.
 | `signoff` | runs both signoff configurations |
 | `clean` | removes `build/` |
 
-The `ocflop` command itself has `char`, `bench`, `midpoints`, `judge`, `offgrid`, `time-step`,
-`capacitance`, `capacitance-match`, `data-check` and `bench-search`. `midpoints --write-kit`
+The `ocflop` command itself has `char`, `bench`, `midpoints`, `judge`, `offgrid`,
+`delay-grids`, `arcs-gate`, `time-step`, `capacitance`, `capacitance-match`, `data-check` and
+`bench-search`. `delay-grids --write-kit` judges the CLK→Q delay and slew grids and writes them
+into the kit file, and `arcs-gate` holds a built Liberty to signoff's simulations of its delay and
+slew tables (see Delay and slew grids). `midpoints --write-kit`
 places the constraint grids from line scans, judges them and writes them into the kit file.
 `judge` judges the frozen grids again on a build's data, and `offgrid` checks a built Liberty's
 constraint tables between their grid points (see Constraint grids). `time-step` judges the decks'
@@ -319,6 +322,49 @@ committed report, the worst cell centre and the worst edge midpoint of each axis
 two thirds along the last interval of both axes. It fails when bilinear interpolation of the
 Liberty lies more than 2 ps from any of them, and it takes no waiver. It also fails when the
 report does not match the Liberty's grids or values, and when either file is missing or garbled.
+
+## Delay and slew grids
+
+The four CLK→Q tables of a flop (`cell_rise`, `cell_fall`, `rise_transition`,
+`fall_transition`) share one grid, and one transient at a (slew, load) point gives all four
+entries. Every arc of a cell with two outputs is measured with the other output unloaded. This
+matters on IHP `dfrbp_1`, where Q_N's inverter shares its input with Q's: 1 fF on Q_N makes
+CLK→Q about 2 ps faster, and 51.9 fF makes CLK→Q fall 5.8 ps (2.0 %) faster.
+
+The kits' 7 × 7 grids are judged between their points by `ocflop delay-grids`. Each round
+simulates every cell centre and the midpoint of every interval on every grid line at the nominal
+corner and compares it with bilinear interpolation in the index values, which is what OpenSTA
+reads there. A point misses when it lies more than 1.5 % or 0.6 ps off, whichever is larger. That
+is what the held-out bound of 5 % or 2 ps leaves once the surrogate takes its share and a slow
+corner stretches the tables by about 1.3. An edge midpoint that misses adds the midpoint of its
+interval. A centre that misses while its four edge midpoints pass adds the midpoint of its
+interval of the axis whose edge midpoints lie further off. The next round judges the new grid,
+and an axis holds at most 13 points. A table that still misses takes its whole timing group out
+of the written Liberty, because OpenSTA reads a group without one of its tables as a zero slew,
+and the arc is listed with its worst point. The judged grids are frozen in the kit files'
+`[delay_grids]` tables with the worst centre and worst edge midpoint of each table, and
+`reports/<kit>/delay_midpoints.md` keeps every judged point of every round.
+
+The grids were judged at `314d2d4` and written into the kit files at `3539e1b`. Worst points are
+the interpolated value less ngspice, ranked by their share of the allowance.
+
+| kit | grid | points added | worst centre | worst edge midpoint | transients |
+|---|---|---|---|---|---|
+| sky130 `dfrtp_4` | 8 × 7 | CLK slew 1.0754 ns | `cell_fall` −10.17 ps (−1.32 %) | `fall_transition` −1.32 ps (−1.27 %) | 201 in 2 rounds |
+| IHP `dfrbp_1` | 9 × 9 | CLK slews 0.9519 and 1.8852 ns, loads 6.6 and 12.2 fF | `rise_transition` +0.59 ps (+2.11 %) | `rise_transition` +0.60 ps (+2.12 %) | 294 in 3 rounds |
+
+Before judging, IHP `rise_transition` lay up to 2.49 ps (4.25 %) above ngspice in the first load
+interval (1 to 23.4 fF), which two added loads mend. On sky130 two centres of `cell_fall` in the
+interval 0.65 to 1.5 ns of CLK slew missed by up to 1.57 %. A judged point of each kit is
+simulated again by a deck written by hand (`tests/test_hand_delay.py`): all four figures agree
+within 0.06 ps, and a load moved to Q_N or a swapped edge lies far outside the test's 0.3 ps.
+
+In CI, `ocflop arcs-gate` holds the built tables to the same allowance. It reads the `arcs`
+items of signoff's `report.json`, where signoff simulates each delay and slew table at one grid
+point and one point between points, and fails on a missing item or field. signoff loads every
+output with the same capacitance, so for a cell with two outputs the gate simulates each item's
+point again with our own deck, Q_N unloaded, and prints signoff's figure beside it. That stand-in
+is listed on `signoff/pending` with its reason.
 
 ## Pin capacitance
 
