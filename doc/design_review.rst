@@ -498,10 +498,18 @@ surrogate, and each stands on ``signoff/pending`` until its part is built.
      - ``ocflop arcs-gate`` reads signoff's ``arcs`` items (``table_ps``, ``ngspice_ps``) and
        holds them to 1.5 % or 0.6 ps. signoff loads Q_N with Q's load, 2.0 % faster on IHP at
        51.9 fF, so for a two-output cell the gate simulates each item's point with our own deck.
-       The power points of the gate wait for the power tables.
+       signoff's arcs transients take a largest step near 150 ps, and its sky130 CLK->Q fall slew
+       lies 0.74 ps above the table and a hand-written deck at a grid point (123.44, 123.45 ps at
+       1 ps and 0.2 ps steps), more than the smallest slew allowance, so every slew item is
+       simulated with our deck as well. On the CI build of ``290b163`` signoff's figure would
+       have failed the table between points by -1.80 ps against 1.57 ps; against the converged
+       104.03 ps it is -1.33 ps against 1.56 ps. The power points of the gate wait for the power
+       tables.
      - ``tests/test_arcgate.py`` tests limits just past each bound, the slowest side state in
-       both orders, a missing item, field or report, garbled fields and text, and the stand-in.
-       Pending rows ``ocflop:arcs:sg13g2_dfrbp_1/CLK-Q/both_outputs_loaded`` (tool) and
+       both orders, a missing item, field or report, garbled fields and text, and both
+       stand-ins, each passing where signoff's figure would miss and missing where it would
+       pass; a spice test simulates a grid point of each kit with the stand-in. Pending rows ``ocflop:arcs:sg13g2_dfrbp_1/CLK-Q/both_outputs_loaded`` (tool),
+       ``ocflop:arcs:CLK-Q/slew_coarse_step`` (tool) and
        ``ocflop:power:internal_power``.
    * - R34
      - The CI sample build had no room for the new judging.

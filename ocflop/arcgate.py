@@ -27,6 +27,13 @@ LOAD_VARIABLE = "total_output_net_capacitance"
 # only our own CLK->Q deck can stand in for signoff's figure
 SIMULATED_TYPE = "rising_edge"
 
+# Items that signoff's figure cannot judge, so our own deck stands in: every item of a cell with
+# two outputs, because signoff loads Q_N as Q, and every slew, because signoff's arcs transients
+# take a largest step near 150 ps: at the sky130 grid point slew 23.05 ps, load 53.35 fF its CLK->Q
+# fall slew is 124.18 ps, where our table gives 123.44 ps and the hand-written deck 123.45 ps at a
+# 1 ps and at a 0.2 ps step, a third of the 1.86 ps allowance with no interpolation at all.
+OWN_KINDS = ("slew",)
+
 ITEM_NAME = re.compile(r"(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<arc>[^/]+)/(?P<edge>[^/]+)"
                        r"(?:/(?P<suffix>.+))?")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -344,14 +351,19 @@ def simulate(kit, points, build="build", jobs_count=None):
 # the gate
 
 
-def _check_simulated(kit, arc):
+def held_to_own(item, two_outputs):
+    """Whether our own simulation, not signoff's figure, judges the item."""
+    return item.cell in two_outputs or item.kind in OWN_KINDS
+
+
+def _check_simulated(kit, arc, reason):
     """Our deck loads Q alone and measures CLK->Q, so that arc is the only one it can stand in for."""
     try:
         roles = arcs.flop_roles(kit.cell(arc.cell))
     except (KitError, ValueError) as error:
-        raise ArcGateError(f"{arc.title}: cannot simulate a two-output cell ({error})") from None
+        raise ArcGateError(f"{arc.title}: cannot simulate {reason} ({error})") from None
     if (arc.timing_type, arc.pin, arc.related_pin, arc.when) != (SIMULATED_TYPE, roles.q, roles.clock, ""):
-        raise ArcGateError(f"{arc.title}: {arc.cell} has two outputs, so signoff's figure cannot judge it, "
+        raise ArcGateError(f"{arc.title}: signoff's figure cannot judge {reason}, "
                            f"and only {roles.clock}->{roles.q} ({SIMULATED_TYPE}) can be simulated so far")
 
 
@@ -371,7 +383,7 @@ def plan(kit, report_path, lib_path):
     two_outputs = {cell for cell, pins in outputs.items() if len(pins) > 1}
     for (cell, _), arc in arcs_by_label.items():
         if cell in two_outputs:
-            _check_simulated(kit, arc)
+            _check_simulated(kit, arc, f"a cell with two outputs ({cell})")
 
     # report
     raw_items, notes = read_report(report_path)
@@ -396,14 +408,18 @@ def plan(kit, report_path, lib_path):
                 or item.quantity not in arcs_by_label[(item.cell, item.label)].tables:
             raise ArcGateError(f"{report_path}: item {name} has no table in {lib_path}")
         items.append(item)
+
+    # slews, which only our CLK->Q deck can judge
+    for cell, label in sorted({(item.cell, item.label) for item in items if item.kind in OWN_KINDS}):
+        _check_simulated(kit, arcs_by_label[(cell, label)], "a slew")
     return items, arcs_by_label, two_outputs
 
 
 def judge(items, arcs_by_label, two_outputs, simulate_points, report_path="report"):
-    """A verdict for every item; items of two-output cells are held to our own simulation."""
+    """A verdict for every item; slews and items of two-output cells are held to our own simulation."""
     points, chosen = [], {}
     for item in items:
-        if item.cell not in two_outputs:
+        if not held_to_own(item, two_outputs):
             continue
         slew_ns, load_pf = text_point(item.text, f"{report_path}: item {item.name}: text")
         table = arcs_by_label[(item.cell, item.label)].tables[item.quantity]
@@ -418,7 +434,7 @@ def judge(items, arcs_by_label, two_outputs, simulate_points, report_path="repor
 
     verdicts = []
     for item in items:
-        if item.cell not in two_outputs:
+        if not held_to_own(item, two_outputs):
             verdicts.append(Verdict(item, item.table_ps, item.signoff_ps, own=False))
             continue
         point, table = chosen[item.name]

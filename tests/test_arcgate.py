@@ -13,11 +13,11 @@ SKY130_LIB = CASES / "sky130.lib"
 SKY130_REPORT = CASES / "sky130_report.json"
 IHP_LIB = CASES / "ihp.lib"
 IHP_REPORT = CASES / "ihp_report.json"
-COMMITTED_IHP_LIB = Path(__file__).parent.parent / "liberty" / "ihp" / "typ_1p20V_25C.lib"
+LIBERTY_FOLDERS = {"ihp-sg13g2": "ihp", "sky130": "sky130"}
 
 SKY130 = "sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80"
 IHP = "sg13g2_dfrbp_1/typ_1p20V_25C"
-# the one item of the CI build that misses 1.5 % on signoff's figure
+# the one item of the CI build that misses 1.5 % on signoff's figure, a slew, which our deck judges
 SKY130_MISS = f"{SKY130}/slew/CLK-Q/fall/between"
 
 
@@ -42,23 +42,25 @@ def _passing_sky130():
 
 
 def _gate(tmp_path, report, kit="sky130", lib=SKY130_LIB, simulate_points=None):
+    if simulate_points is None:
+        simulate_points = _stub(lib=lib)
     return arcgate.run_gate(kit, _write(tmp_path, report), lib, tmp_path / "build", 1, simulate_points)
 
 
-def _table_values(points):
+def _table_values(points, lib=IHP_LIB):
     """Our Liberty's own values at every point, as a perfect simulation would give them."""
-    _, found = arcgate.read_arcs(IHP_LIB)
-    arc = found[("sg13g2_dfrbp_1", "CLK-Q")]
-    return [{quantity: table.at(point.slew_ns, point.load_pf) for quantity, table in arc.tables.items()}
+    _, found = arcgate.read_arcs(lib)
+    tables = {cell: arc.tables for (cell, label), arc in found.items() if label == "CLK-Q"}
+    return [{quantity: table.at(point.slew_ns, point.load_pf) for quantity, table in tables[point.cell].items()}
             for point in points]
 
 
-def _stub(overrides=None, seen=None):
+def _stub(overrides=None, seen=None, lib=IHP_LIB):
     """Stand-in for our decks: the table's values, with some (slew, load, quantity) set apart."""
     def simulate_points(points):
         if seen is not None:
             seen.extend(points)
-        found = _table_values(points)
+        found = _table_values(points, lib)
         for point, figures in zip(points, found):
             for (slew_ns, load_pf, quantity), value in (overrides or {}).items():
                 if math.isclose(point.slew_ns, slew_ns) and math.isclose(point.load_pf, load_pf):
@@ -83,13 +85,60 @@ def test_passing_report(tmp_path):
     assert lines[-1].endswith(", passed")
 
 
-def test_ci_build_misses_one_slew_between_points(tmp_path):
-    lines, passed = _gate(tmp_path, _report(SKY130_REPORT))
-    assert not passed
+def test_delays_read_signoff_and_slews_our_deck(tmp_path):
+    seen = []
+    lines, _ = _gate(tmp_path, _report(SKY130_REPORT), simulate_points=_stub(seen=seen, lib=SKY130_LIB))
+    for line in lines[:-1]:
+        assert (" own " in line) is ("/slew/" in line), line
+    # the four slew items lie at two grid points and two points between
+    assert len(seen) == 4 and len(set(seen)) == 4
+    assert Point("sky130_fd_sc_hd__dfrtp_4", 0.0878, 0.03498, 0.01) in seen
+
+
+def test_slew_passes_where_signoff_would_miss(tmp_path):
+    # the CI build's table against signoff's coarse step misses; against 104.03 ps, from our deck and
+    # the hand-written one at this point, it passes
+    stub = _stub({(0.0878, 0.03498, "fall_transition"): 104.03}, lib=SKY130_LIB)
+    lines, passed = _gate(tmp_path, _report(SKY130_REPORT), simulate_points=stub)
+    assert passed
     line = _line(lines, SKY130_MISS)
-    assert "table 102.70 ps  signoff 104.50 ps  -1.80 ps (-1.72 %)  allowance 1.57 ps  MISS" in line
-    assert lines[-1] == (f"arcs gate sky130: 8 items, worst {SKY130_MISS} at -1.80 ps (-1.72 %) against "
-                         "1.57 ps, 1 missed")
+    assert "table 102.70 ps  own 104.03 ps (signoff 104.50 ps)  -1.33 ps (-1.28 %)  allowance 1.56 ps  pass" in line
+    item = arcgate.read_item("report", SKY130_MISS, _item(_report(SKY130_REPORT), SKY130_MISS))
+    signoff = arcgate.Verdict(item, item.table_ps, item.signoff_ps, own=False)
+    assert not signoff.passed
+    assert round(signoff.difference, 2) == -1.80 and round(signoff.allowance, 2) == 1.57
+
+
+def test_slew_of_another_arc_cannot_be_judged(tmp_path):
+    # a RESET_B->Q clear group, as a later build will have it, has a slew our CLK->Q deck cannot give
+    text = SKY130_LIB.read_text()
+    start = text.index("            timing () {")
+    group = text[start:text.index("        pin (\"RESET_B\") {")]
+    # the slice ends with the closing braces of the timing group and of pin Q
+    group = group[:group.rindex("}")].rstrip() + "\n"
+    clear = group.replace('related_pin : "CLK";', 'related_pin : "RESET_B";').replace(
+        "timing_type : rising_edge;", "timing_type : clear;")
+    lib = tmp_path / "sky130_clear.lib"
+    lib.write_text(text.replace(group, group + clear, 1))
+    report = _passing_sky130()
+    items = report["checks"]["arcs"]["items"]
+    items += [dict(item, name=item["name"].replace("/CLK-Q/", "/RESET_B-Q/"))
+              for item in list(items) if "/CLK-Q/" in item["name"]]
+    with pytest.raises(ArcGateError, match=r"dfrtp_4 RESET_B->Q clear: signoff's figure cannot judge a slew, "
+                                           r"and only CLK->Q \(rising_edge\)"):
+        _gate(tmp_path, report, lib=lib)
+
+
+def test_slew_misses_where_signoff_would_pass(tmp_path):
+    name = f"{SKY130}/slew/CLK-Q/rise/between"
+    stub = _stub({(1.075, 0.001054, "rise_transition"): 41.60}, lib=SKY130_LIB)
+    lines, passed = _gate(tmp_path, _passing_sky130(), simulate_points=stub)
+    assert not passed
+    line = _line(lines, name)
+    assert "table 42.26 ps  own 41.60 ps (signoff 42.37 ps)  +0.66 ps (+1.60 %)  allowance 0.62 ps  MISS" in line
+    assert lines[-1].endswith(", 1 missed")
+    item = arcgate.read_item("report", name, _item(_report(SKY130_REPORT), name))
+    assert arcgate.Verdict(item, item.table_ps, item.signoff_ps, own=False).passed
 
 
 @pytest.mark.parametrize("factor, passed", [(1.0151, False), (1.0149, True), (0.9849, False), (0.9851, True)])
@@ -104,9 +153,9 @@ def test_percentage_bounds_a_large_value(tmp_path, factor, passed):
 
 @pytest.mark.parametrize("table_ps, passed", [(30.61, False), (30.59, True), (29.39, False), (29.41, True)])
 def test_floor_bounds_a_small_value(tmp_path, table_ps, passed):
-    # 1.5 % of 30 ps is 0.45 ps, so the 0.6 ps floor decides
+    # 1.5 % of 30 ps is 0.45 ps, so the 0.6 ps floor decides; a delay item reads signoff's figure
     report = _passing_sky130()
-    item = _item(report, f"{SKY130}/slew/CLK-Q/rise/between")
+    item = _item(report, f"{SKY130}/delay/CLK-Q/rise/between")
     item["table_ps"], item["ngspice_ps"] = table_ps, [30.0]
     lines, result = _gate(tmp_path, report)
     assert result is passed
@@ -314,7 +363,11 @@ def test_two_output_cell_with_another_arc(tmp_path):
 # command line
 
 
-def test_command_line(tmp_path, capsys):
+def test_command_line(tmp_path, capsys, monkeypatch):
+    def simulate(kit, points, build="build", jobs_count=None):
+        return _stub(lib=SKY130_LIB)(points)
+
+    monkeypatch.setattr(arcgate, "simulate", simulate)
     report = _write(tmp_path, _passing_sky130())
     assert cli.main(["arcs-gate", "--kit", "sky130", "--report", str(report), "--lib", str(SKY130_LIB),
                      "--build", str(tmp_path / "build"), "--jobs", "1"]) == 0
@@ -324,7 +377,9 @@ def test_command_line(tmp_path, capsys):
     assert cli.main(["arcs-gate", "--kit", "sky130", "--report", str(missing), "--lib", str(SKY130_LIB)]) == 1
     assert f"{missing}: no such report" in capsys.readouterr().err
 
-    assert cli.main(["arcs-gate", "--kit", "sky130", "--report", str(SKY130_REPORT),
+    missing_delay = _passing_sky130()
+    _item(missing_delay, f"{SKY130}/delay/CLK-Q/rise")["ngspice_ps"] = [1400.0]
+    assert cli.main(["arcs-gate", "--kit", "sky130", "--report", str(_write(tmp_path, missing_delay, "miss.json")),
                      "--lib", str(SKY130_LIB)]) == 1
     assert capsys.readouterr().out.splitlines()[-1].endswith(", 1 missed")
 
@@ -349,17 +404,24 @@ def test_command_line_build_folder(monkeypatch, before, after, build):
 
 
 @pytest.mark.spice
-def test_stand_in_agrees_with_the_committed_table(tmp_path):
+@pytest.mark.parametrize("kit_name, cell, corner, item", [
+    ("ihp-sg13g2", "sg13g2_dfrbp_1", "typ_1p20V_25C", f"{IHP}/delay/CLK-Q/fall"),
+    ("sky130", "sky130_fd_sc_hd__dfrtp_4", "tt_025C_1v80", f"{SKY130}/slew/CLK-Q/fall"),
+])
+def test_stand_in_agrees_with_the_committed_table(tmp_path, kit_name, cell, corner, item):
     # at a grid point the committed table is our own simulation, so the stand-in must give it back
-    kit = load_kit("ihp-sg13g2")
-    _, found = arcgate.read_arcs(COMMITTED_IHP_LIB)
-    arc = found[("sg13g2_dfrbp_1", "CLK-Q")]
-    name = f"{IHP}/delay/CLK-Q/fall"
-    slew_ns, load_pf = arcgate.text_point(_item(_report(IHP_REPORT), name)["text"])
+    kit = load_kit(kit_name)
+    lib = Path(__file__).parent.parent / "liberty" / LIBERTY_FOLDERS[kit_name] / f"{corner}.lib"
+    _, found = arcgate.read_arcs(lib)
+    arc = found[(cell, "CLK-Q")]
+    report = IHP_REPORT if kit_name == "ihp-sg13g2" else SKY130_REPORT
+    slew_ns, load_pf = arcgate.text_point(_item(_report(report), item)["text"])
     table = arc.tables["cell_fall"]
-    assert slew_ns in table.index_1 and load_pf in table.index_2
-    figures, = arcgate.simulate(kit, [Point("sg13g2_dfrbp_1", slew_ns, load_pf, table.first_slew)],
-                                tmp_path / "build", 1)
-    assert char.nominal(kit).name == "typ_1p20V_25C"
+    # the report's text rounds to four digits, so take the grid point it names
+    slew_ns = min(table.index_1, key=lambda value: abs(value - slew_ns))
+    load_pf = min(table.index_2, key=lambda value: abs(value - load_pf))
+    assert slew_ns == pytest.approx(arcgate.text_point(_item(_report(report), item)["text"])[0], rel=1e-3)
+    figures, = arcgate.simulate(kit, [Point(cell, slew_ns, load_pf, table.first_slew)], tmp_path / "build", 1)
+    assert char.nominal(kit).name == corner
     for quantity, table in arc.tables.items():
         assert figures[quantity] == pytest.approx(table.at(slew_ns, load_pf), abs=0.1), quantity

@@ -361,10 +361,20 @@ within 0.06 ps, and a load moved to Q_N or a swapped edge lies far outside the t
 
 In CI, `ocflop arcs-gate` holds the built tables to the same allowance. It reads the `arcs`
 items of signoff's `report.json`, where signoff simulates each delay and slew table at one grid
-point and one point between points, and fails on a missing item or field. signoff loads every
-output with the same capacitance, so for a cell with two outputs the gate simulates each item's
-point again with our own deck, Q_N unloaded, and prints signoff's figure beside it. That stand-in
-is listed on `signoff/pending` with its reason.
+point and one point between points, and fails on a missing item or field. Two kinds of item are
+simulated again at their point with our own deck, which prints signoff's figure beside ours. The
+first is every item of a cell with two outputs, because signoff loads every output with the same
+capacitance and our tables leave Q_N unloaded. The second is every slew, because signoff's arcs
+transients take a largest step near 150 ps. At the sky130 grid point 23.05 ps, 53.35 fF its
+CLK→Q fall slew is 124.18 ps, where the table (our deck at a 2 ps step) gives 123.44 ps and the
+hand-written deck 123.45 ps at both a 1 ps and a 0.2 ps step. At the point between,
+87.8 ps and 34.98 fF, it gives 104.50 ps against 104.03 ps from the hand-written deck at both
+steps and 104.02 ps from ours, so the table's 102.70 ps is −1.33 ps (−1.28 %) from a converged
+simulation and passes its 1.56 ps allowance, where signoff's figure would make it −1.80 ps and a
+miss. An offset of 0.74 ps is larger than the smallest slew allowance, 0.60 ps at the table's
+40.33 ps. Delays keep signoff's figure: there its offset is 0.5 ps at the same points, under a
+tenth of the smallest delay allowance of `dfrtp_4` (5.56 ps at 370.35 ps). Both stand-ins are listed on `signoff/pending` with their
+reasons. These runs were made on the CI build of `290b163`.
 
 ## Pin capacitance
 
