@@ -116,16 +116,23 @@ class CapacitanceChoice:
         return getattr(self, edge)
 
 
+def section_entries(section, path, name, list_key):
+    """made_by and the entries of a kit file section; a section without made_by or with another key
+    than the two is refused."""
+    if not isinstance(section, dict) or not isinstance(section.get("made_by"), str):
+        raise KitError(f"kit file {path}: [{name}] needs made_by")
+    unknown = sorted(set(section) - {"made_by", list_key})
+    if unknown:
+        raise KitError(f"kit file {path}: [{name}] has unknown keys {unknown}")
+    return section["made_by"], section.get(list_key, [])
+
+
 def capacitance_choices(section, path, cells) -> tuple[str | None, list[CapacitanceChoice]]:
     if section is None:
         return None, []
-    if not isinstance(section, dict) or not isinstance(section.get("made_by"), str):
-        raise KitError(f"kit file {path}: [capacitance] needs made_by")
-    unknown = sorted(set(section) - {"made_by", "pin"})
-    if unknown:
-        raise KitError(f"kit file {path}: [capacitance] has unknown keys {unknown}")
+    made_by, entries = section_entries(section, path, "capacitance", "pin")
     found = []
-    for entry in section.get("pin", []):
+    for entry in entries:
         where = f"kit file {path}: capacitance.pin {entry.get('cell')} {entry.get('pin')}"
         unknown = sorted(set(entry) - set(CHOICE_KEYS))
         if unknown:
@@ -142,7 +149,7 @@ def capacitance_choices(section, path, cells) -> tuple[str | None, list[Capacita
         if any((choice.cell, choice.pin) == (other.cell, other.pin) for other in found):
             raise KitError(f"{where} is given twice")
         found.append(choice)
-    return section["made_by"], found
+    return made_by, found
 
 
 def capacitance_text(made_by: str, choices: list[CapacitanceChoice]) -> str:
@@ -198,13 +205,9 @@ class DelayGrid:
 def delay_grids(section, path, cells) -> tuple[str | None, list[DelayGrid]]:
     if section is None:
         return None, []
-    if not isinstance(section, dict) or not isinstance(section.get("made_by"), str):
-        raise KitError(f"kit file {path}: [delay_grids] needs made_by")
-    unknown = sorted(set(section) - {"made_by", "arc"})
-    if unknown:
-        raise KitError(f"kit file {path}: [delay_grids] has unknown keys {unknown}")
+    made_by, entries = section_entries(section, path, "delay_grids", "arc")
     found = []
-    for entry in section.get("arc", []):
+    for entry in entries:
         where = (f"kit file {path}: delay_grids.arc {entry.get('cell')} "
                  f"{entry.get('related_pin')}->{entry.get('pin')} {entry.get('timing_type')}")
         unknown = sorted(set(entry) - set(DELAY_GRID_KEYS) - set(DELAY_AXES) - set(FIGURE_KEYS))
@@ -235,7 +238,7 @@ def delay_grids(section, path, cells) -> tuple[str | None, list[DelayGrid]]:
         if any(grid.key == other.key for other in found):
             raise KitError(f"{where} is given twice")
         found.append(grid)
-    return section["made_by"], found
+    return made_by, found
 
 
 def _worst_figures(table, where: str) -> dict[str, float]:
