@@ -508,11 +508,13 @@ surrogate, and each stands on ``signoff/pending`` until its part is built.
      - ``tests/test_arcgate.py`` tests limits just past each bound, the slowest side state in
        both orders, a missing item, field or report, garbled fields and text, and both
        stand-ins, each passing where signoff's figure would miss and missing where it would
-       pass; a spice test simulates a grid point of each kit with the stand-in. Pending rows ``ocflop:arcs:sg13g2_dfrbp_1/CLK-Q/both_outputs_loaded`` (tool),
+       pass; a spice test simulates a grid point of each kit with the stand-in. Pending rows
+       ``ocflop:arcs:sg13g2_dfrbp_1/CLK-Q/both_outputs_loaded`` (tool),
        ``ocflop:arcs:CLK-Q/slew_coarse_step`` (tool) and
        ``ocflop:power:internal_power``.
    * - R34
      - The CI sample build had no room for the new judging.
      - CI prints each step's time. The judging runs outside CI, which builds the frozen grids'
-       delay entries afresh and reads the gate from signoff.
+       delay entries afresh and reads the gate from signoff. A fresh clone of ``5367968`` passed
+       CI in 1280 s on 2 cores, the arcs gate taking 21 s of it.
      - ``ocflop:surrogate:budget`` keeps the budget rows that are not measured.

@@ -628,4 +628,10 @@ gate's worst points were −2.00 ps (sky130) and +1.88 ps (IHP) at `ce7e73b`, an
 cells not built yet and of the surrogate's corners open. Clones of `2815e2a` and `799b2e9`, which
 only merge like code paths of this work, passed in 1134 s and 1330 s (the second beside another
 CI run), and the commit after `799b2e9` changes the README only.
+
+With the judged delay grids (sky130 CLK→Q 8 × 7, IHP 9 × 9) and the arcs gate, a fresh clone of
+`5367968` passed in 1280 s under `taskset -c 2,3`, for its first 17 minutes beside another CI run
+on cores 0 and 1: install and tests 399 s, builds 129 s and 290 s, data checks 4 s, off-grid gate
+40 s and 68 s, mapping and paths 2 s, signoff 118 s and 209 s, arcs gate 15 s (sky130) and 6 s
+(IHP). The commit after `5367968` changes the README only.
 `.ci/run` takes `PDK_ROOT` from `/opt/pdk` when the caller sets none.
