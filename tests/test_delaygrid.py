@@ -48,7 +48,7 @@ def test_interpolation_off_the_grid_in_both_axes_and_in_the_last_interval():
     index_1, index_2 = [0.1, 0.3, 1.0], [0.002, 0.01, 0.05]
     grid = [[10.0, 13.0, 29.0], [17.0, 23.0, 47.0], [41.0, 52.0, 101.0]]
 
-    # inside the first cell, by hand
+    # inside the first cell, the weights written out
     x, y = 0.2, 0.004
     fx, fy = (x - 0.1) / 0.2, (y - 0.002) / 0.008
     expected = (1 - fx) * (1 - fy) * 10 + fx * (1 - fy) * 17 + (1 - fx) * fy * 13 + fx * fy * 23

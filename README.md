@@ -356,7 +356,8 @@ the interpolated value less ngspice, ranked by their share of the allowance.
 Before judging, IHP `rise_transition` lay up to 2.49 ps (4.25 %) above ngspice in the first load
 interval (1 to 23.4 fF), which two added loads mend. On sky130 two centres of `cell_fall` in the
 interval 0.65 to 1.5 ns of CLK slew missed by up to 1.57 %. A judged point of each kit is
-simulated again by a deck written by hand (`tests/test_hand_delay.py`): all four figures agree
+simulated again by a deck written out in plain SPICE apart from our templates
+(`tests/cases/hand_delay/`, run by `tests/test_hand_delay.py`): all four figures agree
 within 0.06 ps, and a load moved to Q_N or a swapped edge lies far outside the test's 0.3 ps.
 
 In CI, `ocflop arcs-gate` holds the built tables to the same allowance. It reads the `arcs`
