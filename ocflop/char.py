@@ -196,7 +196,8 @@ def characterise_flop(kit, cell, build="build", jobs_count=None, predictions=Non
                 for quantity in delays.TABLES:
                     rows.append(_row(corner.name, cell, roles.q, roles.clock, "rising_edge",
                                      clock_arc.timing_sense, quantity, shapes[quantity].template,
-                                     _snap(entry["slew"], shape.index_1), _snap(entry["load"], shape.index_2),
+                                     snap_to_index(entry["slew"], shape.index_1),
+                                     snap_to_index(entry["load"], shape.index_2),
                                      entry[quantity], result.deck_hash))
 
     # constraints on the added points, bracketed by interpolation of the kit's points
@@ -512,7 +513,7 @@ def search_kit_points(kit, cell, grids, predictions, build="build", jobs_count=N
     return searched
 
 
-def _snap(value, index):
+def snap_to_index(value, index):
     """The echoed index value, printed to six digits, back to the exact grid value."""
     best = min(index, key=lambda candidate: abs(candidate - value))
     if abs(best - value) > 1e-5 * max(abs(best), 1e-9):

@@ -18,7 +18,7 @@ _running = False
 _stopping = False
 
 
-def _stop(signum, frame):
+def stop_on_signal(signum, frame):
     # Only the first signal raises. A second one (Ctrl-C, then the main process's SIGTERM)
     # could otherwise land while spice.run is still killing ngspice and leave it running.
     global _stopping
@@ -49,11 +49,11 @@ def _init(root):
 
     # An idle worker only notes the signal, because raising inside the pool's queue read
     # would print a traceback. Decks it takes from the queue afterwards are refused.
-    signal.signal(signal.SIGINT, _stop)
-    signal.signal(signal.SIGTERM, _stop)
+    signal.signal(signal.SIGINT, stop_on_signal)
+    signal.signal(signal.SIGTERM, stop_on_signal)
 
 
-def _run(deck, cache_root):
+def run_deck(deck, cache_root):
     global _running
     if _stopping:
         raise KeyboardInterrupt
@@ -83,7 +83,7 @@ def run_decks(decks, build="build", jobs=None, cache=True, label="decks", keep_e
     with ProcessPoolExecutor(max_workers=min(jobs, max(1, len(decks))),
                              initializer=_init, initargs=(str(runs),)) as pool:
         try:
-            futures = {pool.submit(_run, deck, cache_root): index for index, deck in enumerate(decks)}
+            futures = {pool.submit(run_deck, deck, cache_root): index for index, deck in enumerate(decks)}
             # tqdm hides its bar when stderr is not a terminal, so it is forced on. In a CI
             # log it is redrawn every 10 s to keep the log short.
             interval = 0.1 if sys.stderr.isatty() else 10

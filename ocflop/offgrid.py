@@ -384,7 +384,7 @@ def constraint_tables(header, frame, pins):
 # points and verdicts
 
 
-def _printed(key):
+def printed_point(key):
     """A point as the report prints it, to seven significant digits."""
     return tuple(float(f"{value:.7g}") for value in key)
 
@@ -420,8 +420,8 @@ def plan_points(report, liberty):
                                f"Liberty template has {list(table.variables)}")
         size = (len(table.index_1), len(table.index_2))
         expected = table.judged()
-        if section.size != size or any({_printed(point.key) for point in section.points if point.kind == kind}
-                                       != {_printed(found) for found in keys} for kind, keys in expected.items()):
+        if section.size != size or any({printed_point(point.key) for point in section.points if point.kind == kind}
+                                       != {printed_point(found) for found in keys} for kind, keys in expected.items()):
             raise OffgridError(f"{section.where}: stale, its Final grid {section.size[0]} x {section.size[1]} "
                                f"is not the centres and midpoints of the Liberty's {size[0]} x {size[1]} grid")
         for point in section.points:

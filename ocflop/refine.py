@@ -464,11 +464,11 @@ def report_lines(cell, tables, grids, made_by, bound=BOUND_PS, max_points=MAX_PO
             lines += [f"### Round {number}, {len(this.index_1)} x {len(this.index_2)}", "",
                       f"{name_1}: {_values(this.index_1)}", "",
                       f"{name_2}: {_values(this.index_2)}", "",
-                      *_worst_lines(table, this.rows), "",
+                      *worst_lines(table, this.rows), "",
                       f"{missed_centres} of {len(centres)} centres and {len(misses) - missed_centres} of "
                       f"{len(edges)} midpoints on grid lines lie more than {bound:g} ps from interpolation."]
             if misses:
-                lines += ["", *_table(table, misses)]
+                lines += ["", *point_table_lines(table, misses)]
             for axis, point, slew, error in this.moves:
                 lines += ["", f"Moved: {table.variables[axis - 1]} {format_index(point)} to {format_index(slew)}, "
                               f"where its two intervals lie within {error:.1f} ps of the scans."]
@@ -481,7 +481,7 @@ def report_lines(cell, tables, grids, made_by, bound=BOUND_PS, max_points=MAX_PO
             continue
         last = table.rounds[-1]
         lines += [f"### Final grid, {len(last.index_1)} x {len(last.index_2)}", "",
-                  *_table(table, last.rows), "", *_worst_lines(table, last.rows), ""]
+                  *point_table_lines(table, last.rows), "", *worst_lines(table, last.rows), ""]
     return lines
 
 
@@ -530,7 +530,7 @@ def point_name(table, row):
     return "centre" if row["axis"] == CENTRE else f"midpoint of {table.variables[row['axis'] - 1]}"
 
 
-def _worst_lines(table, rows):
+def worst_lines(table, rows):
     """The worst centre and the worst midpoint of each axis, one line each."""
     worst = [("Worst cell centre", centre_rows(rows))]
     worst += [(f"Worst midpoint of {name}", edge_list(rows, axis)) for axis, name in enumerate(table.variables, 1)]
@@ -549,7 +549,7 @@ def _at(table, row):
     return ", ".join(f"{name} {format_value(value)}" for name, value in zip(table.variables, row["key"]))
 
 
-def _table(table, rows):
+def point_table_lines(table, rows):
     name_1, name_2 = table.variables
     lines = [f"| point | {name_1} | {name_2} | interpolated | simulated | difference |",
              "|---|---|---|---|---|---|"]

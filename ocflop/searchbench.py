@@ -220,4 +220,4 @@ def earlier_rest_ns(kit, cell, case_name, key, value_ps):
     _, data_ramp, lead = searches.ramps(kit, case, char.entry_point(kit, cell, case_name, key, value_ps))
     sign = -1 if case["axis"] == "setup" else 1
     lead = max(0.0, lead - sign * value_ps / 1000.0)
-    return 0.3 + sweeps._reach(value_ps) + data_ramp - lead
+    return 0.3 + sweeps.data_reach(value_ps) + data_ramp - lead

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ocflop.placement import MAX_POINTS
-from ocflop.views import KitError, _floats
+from ocflop.views import KitError, floats
 
 STRUCTURE_MARK = "# Frozen structure"
 CAPACITANCE_MARK = "# Pin capacitance"
@@ -59,7 +59,7 @@ def frozen_tables(section, path) -> tuple[str | None, list[FrozenTable]]:
                 continue
             if variable not in ("related_pin_transition", "constrained_pin_transition"):
                 raise KitError(f"{where}: unknown key {variable}")
-            numbers = _floats(values, f"{where} {variable}")
+            numbers = floats(values, f"{where} {variable}")
             if len(numbers) < 2 or any(b <= a for a, b in zip(numbers, numbers[1:])):
                 raise KitError(f"{where}: {variable} must rise through at least two values")
             axes[variable] = numbers
@@ -223,7 +223,7 @@ def delay_grids(section, path, cells) -> tuple[str | None, list[DelayGrid]]:
         for variable in DELAY_AXES:
             if variable not in entry:
                 raise KitError(f"{where} needs {' and '.join(DELAY_AXES)}")
-            numbers = _floats(entry[variable], f"{where} {variable}")
+            numbers = floats(entry[variable], f"{where} {variable}")
             if len(numbers) < 2 or any(b <= a for a, b in zip(numbers, numbers[1:])):
                 raise KitError(f"{where}: {variable} must rise through at least two values")
             if len(numbers) > MAX_POINTS:

@@ -134,7 +134,7 @@ class LibertyHeader:
                     variables.append(str(_plain(variable[0])))
                 values = group.get_attributes(f"index_{number}")
                 if values:
-                    index.append(_floats(values[0], f"{self.source}: template {name} index_{number}"))
+                    index.append(floats(values[0], f"{self.source}: template {name} index_{number}"))
             templates[name] = Template(name, variables, index)
         return templates
 
@@ -150,9 +150,9 @@ class LibertyHeader:
 
         where = f"{self.source}: normalized_driver_waveform"
         template = self.templates.get(str(_plain(group.args[0]))) if group.args else None
-        slews = _floats(_one(group, "index_1", where), f"{where} index_1")
-        voltages = _floats(_one(group, "index_2", where), f"{where} index_2")
-        rows = [_floats(row, f"{where} values") for row in _one(group, "values", where)]
+        slews = floats(_one(group, "index_1", where), f"{where} index_1")
+        voltages = floats(_one(group, "index_2", where), f"{where} index_2")
+        rows = [floats(row, f"{where} values") for row in _one(group, "values", where)]
 
         if template is not None and template.variables[:2] == ["normalized_voltage", "input_net_transition"]:
             slews, voltages = voltages, slews
@@ -324,7 +324,7 @@ def _cell_structure(
     test_cell_text = None
     match = re.search(r"^[ \t]*(test_cell\s*\()", text, re.M)
     if match:
-        test_cell_text = text[match.start(1):_group_end(text, match.start(1), where)]
+        test_cell_text = text[match.start(1):group_end(text, match.start(1), where)]
 
     return CellStructure(
         name=name,
@@ -350,7 +350,7 @@ def _table_shapes(group: Group, templates: dict[str, Template], where: str) -> d
         for number in (1, 2):
             values = table.get_attributes(f"index_{number}")
             if values:
-                index.append(_floats(values[0], f"{where}: {table.group_name} index_{number}"))
+                index.append(floats(values[0], f"{where}: {table.group_name} index_{number}"))
             elif template in templates and len(templates[template].index) >= number:
                 index.append(list(templates[template].index[number - 1]))
         if template != "scalar" and not index:
@@ -385,7 +385,7 @@ def _cell_group(text: str, cell: str, source: str) -> tuple[Group, str]:
     match = re.search(rf'^[ \t]*(cell\s*\(\s*"?{re.escape(cell)}"?\s*\))', text, re.M)
     if not match:
         raise KitError(f"{source}: no cell group {cell}")
-    cell_text = text[match.start(1):_group_end(text, match.start(1), f"{source}: cell {cell}")]
+    cell_text = text[match.start(1):group_end(text, match.start(1), f"{source}: cell {cell}")]
     try:
         return parse_liberty(cell_text), cell_text
     except Exception as error:
@@ -445,7 +445,7 @@ def lef_area(text: str, cell: str, source: str) -> float:
 _TOKENS = re.compile(r'"(?:\\.|[^"\\\n])*"|/\*.*?\*/|[{}]', re.S)
 
 
-def _group_end(text: str, start: int, where: str) -> int:
+def group_end(text: str, start: int, where: str) -> int:
     depth = 0
     for match in _TOKENS.finditer(text, start):
         token = match.group()
@@ -494,7 +494,7 @@ def _one(group: Group, name: str, where: str):
     return values[0]
 
 
-def _floats(value, where: str) -> list[float]:
+def floats(value, where: str) -> list[float]:
     if isinstance(value, list):
         text = ",".join(str(_plain(item)) for item in value)
     else:

@@ -52,9 +52,9 @@ def test_ihp_ramp_matches_its_thresholds(ihp):
 
 def test_snap_to_grid():
     grid = [0.0186, 0.0966, 0.174]
-    assert char._snap(0.0966001, grid) == 0.0966
+    assert char.snap_to_index(0.0966001, grid) == 0.0966
     with pytest.raises(spice.SpiceError, match="not on the grid"):
-        char._snap(0.0967, grid)
+        char.snap_to_index(0.0967, grid)
 
 
 def test_stimulus_levels_follow_the_bench_cases():

@@ -69,16 +69,16 @@ def test_worker_refuses_decks_after_a_signal(monkeypatch):
     monkeypatch.setattr(jobs, "_running", False)
 
     # idle: noted only
-    jobs._stop(signal.SIGINT, None)
+    jobs.stop_on_signal(signal.SIGINT, None)
     with pytest.raises(KeyboardInterrupt):
-        jobs._run(None, None)
+        jobs.run_deck(None, None)
 
     # running: the first signal raises, a second one is only noted
     monkeypatch.setattr(jobs, "_stopping", False)
     monkeypatch.setattr(jobs, "_running", True)
     with pytest.raises(KeyboardInterrupt):
-        jobs._stop(signal.SIGINT, None)
-    jobs._stop(signal.SIGTERM, None)
+        jobs.stop_on_signal(signal.SIGINT, None)
+    jobs.stop_on_signal(signal.SIGTERM, None)
 
 
 # Ctrl-C on a real run

@@ -506,5 +506,5 @@ def test_gate_on_the_ihp_setup_rise_table(tmp_path):
 
 def test_centres_match_as_the_report_prints_them():
     # (0.01 + 0.1325) / 2 is 0.07125000000000001 in floating point
-    assert offgrid._printed(((0.01 + 0.1325) / 2, 0.5)) == (0.07125, 0.5)
-    assert offgrid._printed((0.0712501, 0.5)) != (0.07125, 0.5)
+    assert offgrid.printed_point(((0.01 + 0.1325) / 2, 0.5)) == (0.07125, 0.5)
+    assert offgrid.printed_point((0.0712501, 0.5)) != (0.07125, 0.5)

@@ -480,8 +480,8 @@ def test_report_gives_the_last_round_as_its_final_grid():
     text = "\n".join(refine.report_lines(DFRBP, [table], grids, "a test"))
     section = offgrid.parse_report(text)[(DFRBP, "DR-QR")]
     assert section.size == (len(table.index_1), len(table.index_2))
-    assert {offgrid._printed(point.key) for point in section.points} == \
-        {offgrid._printed(row["key"]) for row in table.rounds[-1].rows}
+    assert {offgrid.printed_point(point.key) for point in section.points} == \
+        {offgrid.printed_point(row["key"]) for row in table.rounds[-1].rows}
 
     values = np.array([[table.values[(a, b)] for b in table.index_2] for a in table.index_1])
     liberty = offgrid.Table(DFRBP, "DR-QR", "setup_rising", "rise_constraint", tuple(IHP_VARIABLES),
@@ -491,9 +491,9 @@ def test_report_gives_the_last_round_as_its_final_grid():
                                                 "worst midpoint of related_pin_transition", "last interval"]
     # the gate takes the first of the points that the report prints alike, so each is one that lies
     # as far off as the refinement's worst of its kind, to the report's 0.1 ps
-    rows = {offgrid._printed(row["key"]): row for row in table.rounds[-1].rows}
+    rows = {offgrid.printed_point(row["key"]): row for row in table.rounds[-1].rows}
     for point, worst in zip(points[:3], (table.worst_centre(), table.worst_edge(1), table.worst_edge(2))):
-        row = rows[offgrid._printed(point.key)]
+        row = rows[offgrid.printed_point(point.key)]
         assert row["axis"] == worst["axis"]
         assert f"{row['difference']:+.1f}" == f"{worst['difference']:+.1f}"
 

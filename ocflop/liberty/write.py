@@ -5,7 +5,7 @@ import os
 import re
 
 from ocflop import files, tables
-from ocflop.views import _group_end
+from ocflop.views import group_end
 from ocflop.tables import LOAD_VARIABLES, PIN_QUANTITIES, SLEW_VARIABLES, TABLE_QUANTITIES, TableError
 
 # Device models are qualified from -40 to 125 C
@@ -109,7 +109,7 @@ def _add_templates(text, kit, names):
     starts = list(re.finditer(r"^[ \t]*lu_table_template\s*\(", text, re.M))
     if not starts:
         raise LibertyError("kit header has no lu_table_template to place ours after")
-    end = _group_end(text, starts[-1].start(), "kit header")
+    end = group_end(text, starts[-1].start(), "kit header")
     indent = starts[-1].group(0)[: len(starts[-1].group(0)) - len(starts[-1].group(0).lstrip(" \t"))]
     return text[:end] + "\n" + _template_groups(kit, names, indent or "  ") + text[end:]
 

@@ -94,7 +94,7 @@ def ramp_ns(kit, slew_ns, edge):
     return (t1 - t0) / (f1 - f0)
 
 
-def _threshold(kit, kind, edge):
+def threshold_fraction(kit, kind, edge):
     return getattr(kit.header, f"{kind}_threshold_pct_{edge}") / 100.0
 
 
@@ -158,14 +158,14 @@ class CellDeck:
 # transient measures and sources
 
 
-def _measure_block(deck, case, vdd, window, clock_at, end_at):
+def measure_block(deck, case, vdd, window, clock_at, end_at):
     """Measures of one transient, each behind a sentinel, copied into the const plot. The times
     are deck text: a number, or a $&vector that the search loop sets before each transient."""
     roles = deck.roles
     q = roles.q.lower()
-    clock_edge_threshold = _threshold(deck.kit, "input", "rise") * vdd
+    clock_edge_threshold = threshold_fraction(deck.kit, "input", "rise") * vdd
     target_edge = "rise" if case["q_after"] > case["q_before"] else "fall"
-    q_threshold = _threshold(deck.kit, "output", target_edge) * vdd
+    q_threshold = threshold_fraction(deck.kit, "output", target_edge) * vdd
     lines = [
         "let m_tclk = -1",
         f"meas tran m_tclk when v({roles.clock.lower()})={clock_edge_threshold:.6g} rise=1 td={window}",
@@ -188,12 +188,12 @@ def _measure_block(deck, case, vdd, window, clock_at, end_at):
     return "\n".join("  " + line for line in lines)
 
 
-def _judge_block(case, vdd):
+def judge_block(case, vdd):
     """Pass when Q reaches its new value no later than the pushout limit."""
     lines = [
         "let const.s_ok = 0",
         f"let const.s_tcq = {NOT_CAPTURED}",
-        f"if {_reached(case, vdd)}",
+        f"if {capture_reached(case, vdd)}",
         "  if const.s_tq < 0",
         '    echo "OCFLOP_ABORT Q reached its new value but its crossing is missing"',
         "    quit",
@@ -207,12 +207,12 @@ def _judge_block(case, vdd):
     return "\n".join("  " + line for line in lines)
 
 
-def _reached(case, vdd):
+def capture_reached(case, vdd):
     """Q ended at the value the case must capture."""
     return f"const.s_qend > {0.9 * vdd:.6g}" if case["q_after"] else f"const.s_qend < {0.1 * vdd:.6g}"
 
 
-def _async_sources(deck):
+def async_sources(deck):
     """Reset or set pins: asserted for the first 0.2 ns to fix the state, then released."""
     roles = deck.roles
     lines = []
@@ -224,7 +224,7 @@ def _async_sources(deck):
     return lines
 
 
-def _fields(fields, kind, names):
+def require_fields(fields, kind, names):
     missing = [name for name in names if name not in fields]
     if missing:
         raise spice.SpiceError(f"{kind} line without {', '.join(missing)}: {fields}")

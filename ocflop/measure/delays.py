@@ -1,7 +1,7 @@
 """CLK->Q delay and slew decks."""
 
 from ocflop import spice
-from ocflop.measure.arcs import (STORE_RAMP_NS, CellDeck, _async_sources, _fields, seconds, _threshold,
+from ocflop.measure.arcs import (STORE_RAMP_NS, CellDeck, async_sources, require_fields, seconds, threshold_fraction,
                                  ramp_ns)
 
 
@@ -20,7 +20,7 @@ def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew, step=None, n
     vdd = corner.vdd
     step = step or kit.delay_step
     header = kit.header
-    th_in = _threshold(kit, "input", "rise")
+    th_in = threshold_fraction(kit, "input", "rise")
     q = roles.q.lower()
 
     params = [".param t1=1n clock_ramp=0.1n fall=2n dfall=3n t2=4n data_ramp=0.05n cl=1f"]
@@ -28,15 +28,15 @@ def delay_deck(kit, cell, corner, clock_slews, loads_pf, data_slew, step=None, n
                f"vclock {roles.clock.lower()} 0 pwl(0 0 {{t1}} 0 {{t1+clock_ramp}} {{vdd}} {{fall}} {{vdd}} "
                f"{{fall+{STORE_RAMP_NS}n}} 0 {{t2}} 0 {{t2+clock_ramp}} {{vdd}})",
                f"vdata {roles.data.lower()} 0 pwl(0 {{vdd}} {{dfall}} {{vdd}} {{dfall+data_ramp}} 0)"]
-    sources += _async_sources(deck)
+    sources += async_sources(deck)
     loads = [f"cload {q} 0 {{cl}}"]
 
     lower_r = header.slew_lower_threshold_pct_rise / 100 * vdd
     upper_r = header.slew_upper_threshold_pct_rise / 100 * vdd
     lower_f = header.slew_lower_threshold_pct_fall / 100 * vdd
     upper_f = header.slew_upper_threshold_pct_fall / 100 * vdd
-    out_r = _threshold(kit, "output", "rise") * vdd
-    out_f = _threshold(kit, "output", "fall") * vdd
+    out_r = threshold_fraction(kit, "output", "rise") * vdd
+    out_f = threshold_fraction(kit, "output", "fall") * vdd
     clk = roles.clock.lower()
 
     blocks = []
@@ -96,7 +96,7 @@ def parse_delay(result, derate, count, sequential=True):
     records = result.records("POINT")
     signed = ("d_rise", "d_fall", "s_rise", "s_fall") if sequential else ("s_rise", "s_fall")
     for fields in records:
-        _fields(fields, "POINT", ("point", "slew", "load", "d_rise", "d_fall", "s_rise", "s_fall"))
+        require_fields(fields, "POINT", ("point", "slew", "load", "d_rise", "d_fall", "s_rise", "s_fall"))
         for name in signed:
             if fields[name] <= 0:
                 raise spice.SpiceError(f"non-positive {name} at point {int(fields['point'])}")

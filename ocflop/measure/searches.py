@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from ocflop import spice
 from ocflop.measure import bisect
 from ocflop.measure.arcs import (CASES, NOT_CAPTURED, PUSHOUT, STORE_RAMP_NS, CellDeck,
-                                 _async_sources, _fields, _judge_block, _measure_block, seconds, _threshold,
+                                 async_sources, require_fields, judge_block, measure_block, seconds, threshold_fraction,
                                  ramp_ns)
 
 
@@ -237,7 +237,7 @@ def _search_stimulus(deck, load_pf):
     sources = [deck.supply(),
                f"vclock {roles.clock.lower()} 0 pwl({clock})",
                f"vdata {roles.data.lower()} 0 pwl({data})"]
-    sources += _async_sources(deck)
+    sources += async_sources(deck)
     loads = [f"cload {roles.q.lower()} 0 {load_pf * 1e-12:.6e}"]
     return [], sources, loads
 
@@ -248,7 +248,7 @@ def _reference_block(deck, index, clock_slew, gap_ns, step):
     vdd = deck.corner.vdd
     roles = deck.roles
     q, clk = roles.q.lower(), roles.clock.lower()
-    th_clock = _threshold(kit, "input", "rise")
+    th_clock = threshold_fraction(kit, "input", "rise")
     clock_ramp = ramp_ns(kit, clock_slew, "rise")
     t2 = PRE_NS + STORE_RAMP_NS + gap_ns
     data_fall = t2 + clock_ramp + REFERENCE_SETTLE_NS
@@ -260,8 +260,8 @@ def _reference_block(deck, index, clock_slew, gap_ns, step):
         f"alter @vclock[pwl] = {_clock_pwl(vdd, t2, (t2 + clock_ramp, t4 + clock_ramp), t3, t4)}",
         f"alter @vdata[pwl] = {_data_pwl((0, vdd, 0), data_fall, data_fall + STORE_RAMP_NS)}"])
     th_in = th_clock * vdd
-    out_rise = _threshold(kit, "output", "rise") * vdd
-    out_fall = _threshold(kit, "output", "fall") * vdd
+    out_rise = threshold_fraction(kit, "output", "rise") * vdd
+    out_fall = threshold_fraction(kit, "output", "fall") * vdd
     measures = [("c1", f"when v({clk})={th_in:.6g} rise=1 td={seconds(window)}"),
                 ("q1", f"when v({q})={out_rise:.6g} rise=1 td={seconds(window)}"),
                 ("c2", f"when v({clk})={th_in:.6g} rise=1 td={seconds(t3)}"),
@@ -290,8 +290,8 @@ def ramps(kit, case, point):
     data_edge = "rise" if case["d_final"] else "fall"
     clock_ramp = ramp_ns(kit, point.clock_slew, "rise")
     data_ramp = ramp_ns(kit, point.data_slew, data_edge)
-    lead = (_threshold(kit, "input", data_edge) * data_ramp
-            - _threshold(kit, "input", "rise") * clock_ramp)
+    lead = (threshold_fraction(kit, "input", data_edge) * data_ramp
+            - threshold_fraction(kit, "input", "rise") * clock_ramp)
     return clock_ramp, data_ramp, lead
 
 
@@ -311,7 +311,7 @@ def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, s
     step = step or kit.search_step
     plan = search_plan(tables, partners, resolution_ps, given, bracket)
     params, sources, loads = _search_stimulus(deck, load_pf)
-    th_clock = _threshold(kit, "input", "rise")
+    th_clock = threshold_fraction(kit, "input", "rise")
 
     blocks = []
     referenced = set()
@@ -332,7 +332,7 @@ def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, s
         levels = tuple(vdd * case[key] for key in ("d_store", "d_clock", "d_final"))
         clock_pwl = _clock_pwl(vdd, "$&s_t2", ("$&s_t2r", 2e3 + clock_ramp))
         data_pwl = _data_pwl(levels, "$&s_tdat", "$&s_tdate")
-        measures = _measure_block(deck, case, vdd, "$&s_window", "$&s_t2", "$&s_qat")
+        measures = measure_block(deck, case, vdd, "$&s_window", "$&s_t2", "$&s_qat")
         where = f" at {point.key}" if point.key else ""
         blocks.append(spice.render(
             "search_point.ctl",
@@ -353,7 +353,7 @@ def search_deck(kit, cell, corner, tables, load_pf, title=None, partners=None, s
             end_margin=seconds(END_MARGIN_NS),
             tstep=step,
             measures=measures,
-            judge=_judge_block(case, vdd),
+            judge=judge_block(case, vdd),
             pass_guess=f"{centre} {'+' if high else '-'} {half:.6e}",
             fail_guess=f"{centre} {'-' if high else '+'} {half:.6e}",
             width=f"{2 * half:.6e}",
@@ -397,7 +397,7 @@ def parse_searches(result, plan):
     finals = {}
     references = {}
     for key, fields in result.lines:
-        _fields(fields, key, SEARCH_FIELDS.get(key, ()))
+        require_fields(fields, key, SEARCH_FIELDS.get(key, ()))
         if key == "STEP":
             steps.setdefault(int(fields["point"]), []).append(
                 bisect.Step(fields["t"] * 1e12, fields["ok"] == 1, fields["tcq"] * 1e12, fields["qend"]))

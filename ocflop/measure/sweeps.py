@@ -4,8 +4,8 @@ import math
 
 from ocflop import spice
 from ocflop.measure import bisect
-from ocflop.measure.arcs import (CASES, NOT_CAPTURED, SEARCH_STEP, STORE_RAMP_NS, CellDeck, _async_sources,
-                                 _fields, _measure_block, _reached, seconds, _threshold, ramp_ns)
+from ocflop.measure.arcs import (CASES, NOT_CAPTURED, SEARCH_STEP, STORE_RAMP_NS, CellDeck, async_sources,
+                                 require_fields, measure_block, capture_reached, seconds, threshold_fraction, ramp_ns)
 from ocflop.measure.searches import SearchPoint
 
 TIMING_PARAMS = ("t1", "clock_ramp", "fall", "pre", "data_ramp", "t2")
@@ -16,7 +16,7 @@ TIMING_PARAMS = ("t1", "clock_ramp", "fall", "pre", "data_ramp", "t2")
 SWEEP_REACH_PS = 10.0 * 2 ** (bisect.MAX_WIDEN + 1)
 
 
-def _reach(prediction_ps):
+def data_reach(prediction_ps):
     """How far the bench sweep's data edge can come before the clock."""
     return (abs(prediction_ps) + SWEEP_REACH_PS) / 1000.0
 
@@ -33,7 +33,7 @@ def _sweep_timing(deck, case, point):
     edge = "rise" if case["d_final"] else "fall"
     clock_ramp = ramp_ns(kit, point.clock_slew, "rise")
     data_ramp = ramp_ns(kit, point.data_slew, edge)
-    reach = _reach(point.prediction)
+    reach = data_reach(point.prediction)
     t1 = 0.5
     fall = t1 + STORE_RAMP_NS + 0.5
     pre = fall + STORE_RAMP_NS + 0.2
@@ -51,8 +51,8 @@ def _flop_stimulus(deck, case):
     edges around it."""
     roles = deck.roles
     kit = deck.kit
-    th_clock = _threshold(kit, "input", "rise")
-    th_data = _threshold(kit, "input", "rise" if case["d_final"] else "fall")
+    th_clock = threshold_fraction(kit, "input", "rise")
+    th_data = threshold_fraction(kit, "input", "rise" if case["d_final"] else "fall")
     fast = f"{STORE_RAMP_NS}n"
     params = [".param t1=1n clock_ramp=0.1n fall=2n pre=2n data_ramp=0.1n t2=4n axis=0 cl=1f"]
     sign = "-" if case["axis"] == "setup" else "+"
@@ -64,7 +64,7 @@ def _flop_stimulus(deck, case):
                f"{{fall+{fast}}} 0 {{t2}} 0 {{t2+clock_ramp}} {{vdd}})",
                f"vdata {roles.data.lower()} 0 pwl(0 {store} {{pre}} {store} {{pre+{fast}}} {at_clock} "
                f"{{tdat}} {at_clock} {{tdat+data_ramp}} {final})"]
-    sources += _async_sources(deck)
+    sources += async_sources(deck)
     loads = [f"cload {roles.q.lower()} 0 {{cl}}"]
     return params, sources, loads
 
@@ -76,13 +76,13 @@ def sweep_deck(kit, cell, corner, case_name, axis_ps, clock_slew, data_slew, loa
     vdd = corner.vdd
     extent = max(abs(value) for value in axis_ps)
     timing = _sweep_timing(deck, case, SearchPoint(clock_slew, data_slew, 0.0))
-    grow = max(0.0, extent / 1000.0 - _reach(0.0) + 0.4)
+    grow = max(0.0, extent / 1000.0 - data_reach(0.0) + 0.4)
     timing["t2"] += grow
     timing["stop"] += grow + (extent / 1000.0 if case["axis"] == "hold" else 0.0)
     timing["window"] = (timing["fall"] + STORE_RAMP_NS + timing["t2"]) / 2
     params, sources, loads = _flop_stimulus(deck, case)
 
-    measures = _measure_block(deck, case, vdd, seconds(timing["window"]), seconds(timing["t2"]),
+    measures = measure_block(deck, case, vdd, seconds(timing["window"]), seconds(timing["t2"]),
                               seconds(timing["stop"] - 0.01))
     blocks = ["\n".join(_timing_alters(timing, load_pf))]
     for index, value in enumerate(axis_ps):
@@ -93,7 +93,7 @@ def sweep_deck(kit, cell, corner, case_name, axis_ps, clock_slew, data_slew, loa
             f"tran {SEARCH_STEP} {seconds(timing['stop'])}",
             measures,
             f"  let const.s_tcq = {NOT_CAPTURED}",
-            f"  if {_reached(case, vdd)}",
+            f"  if {capture_reached(case, vdd)}",
             "    if const.s_tq < 0",
             '      echo "OCFLOP_ABORT Q reached its new value but its crossing is missing"',
             "      quit",
@@ -111,7 +111,7 @@ def parse_sweep(result):
     """(axis, tcq) in ps, tcq NaN where the correct value was not captured."""
     axis, tcq = [], []
     for fields in result.records("POINT"):
-        _fields(fields, "POINT", ("point", "axis", "tcq"))
+        require_fields(fields, "POINT", ("point", "axis", "tcq"))
         axis.append(fields["axis"] * 1e12)
         if fields["tcq"] == NOT_CAPTURED:
             tcq.append(math.nan)

@@ -65,7 +65,7 @@ def _write(path, made, sections, order, kept):
         lines += [f"## {case}: {table.timing_type} {table.quantity}", ""]
         if case in kept:
             lines += [f"### Final grid, {len(table.index_1)} x {len(table.index_2)}", "",
-                      *refine._table(table, rows), "", *refine._worst_lines(table, rows), ""]
+                      *refine.point_table_lines(table, rows), "", *refine.worst_lines(table, rows), ""]
         else:
             centre = refine.worst_row(refine.centre_rows(rows))
             edge = refine.worst_row(refine.edge_list(rows))
