@@ -374,8 +374,11 @@ steps and 104.02 ps from ours, so the table's 102.70 ps is −1.33 ps (−1.28 %
 simulation and passes its 1.56 ps allowance, where signoff's figure would make it −1.80 ps and a
 miss. An offset of 0.74 ps is larger than the smallest slew allowance, 0.60 ps at the table's
 40.33 ps. Delays keep signoff's figure: there its offset is 0.5 ps at the same points, under a
-tenth of the smallest delay allowance of `dfrtp_4` (5.56 ps at 370.35 ps). Both stand-ins are listed on `signoff/pending` with their
-reasons. These runs were made on the CI build of `290b163`.
+tenth of the smallest delay allowance of `dfrtp_4` (5.56 ps at 370.35 ps). Both stand-ins are
+listed on `signoff/pending` with their reasons. signoff's and our deck's figures come from
+`signoff run` and `ocflop arcs-gate` on the CI build of `290b163`. The hand-written figures come
+from `tests/cases/hand_delay/sky130_dfrtp_4.sp` run by ngspice with its point and its `tran`
+step edited by `sed`; `tests/test_hand_delay.py` runs only the committed point at 1 ps.
 
 ## Pin capacitance
 
